@@ -1,0 +1,69 @@
+use crate::geom::{Drawing, Rect};
+use crate::tech::GdsLayer;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub layer: String,
+    pub pin: GdsLayer,
+    pub text: GdsLayer,
+    pub rects: Vec<Rect>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub model: String,
+    /// drain, gate, source, bulk
+    pub nets: [String; 4],
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
+    pub group: String,
+    pub gates: Vec<Rect>,
+    /// a dummy with every terminal on one net, drawn but left out of the netlist
+    pub shorted: bool,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Instance {
+    pub cell: Cell,
+    pub x: i64,
+    pub y: i64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub drawing: Drawing,
+    pub instances: Vec<Instance>,
+    pub ports: Vec<Port>,
+    pub devices: Vec<Device>,
+    pub boundary: Rect,
+}
+
+impl Cell {
+    pub fn new(name: &str, boundary: Rect) -> Cell {
+        Cell {
+            name: name.to_string(),
+            drawing: Drawing::default(),
+            instances: Vec::new(),
+            ports: Vec::new(),
+            devices: Vec::new(),
+            boundary,
+        }
+    }
+
+    /// Every shape of the cell and its subcells, in the cell's coordinates.
+    pub fn flat(&self) -> Drawing {
+        let mut all = self.drawing.clone();
+        for instance in &self.instances {
+            all.extend(&instance.cell.flat().moved(instance.x, instance.y));
+        }
+        all
+    }
+
+    pub fn port(&self, name: &str) -> Option<&Port> {
+        self.ports.iter().find(|p| p.name == name)
+    }
+}

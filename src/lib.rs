@@ -1,0 +1,13 @@
+//! Typed layout primitives for IHP SG13G2 1.2 V CMOS: each writes its SPICE, GDS, LEF and device table.
+
+pub mod catalogue;
+pub mod cell;
+pub mod error;
+pub mod geom;
+pub mod mos;
+pub mod ring;
+pub mod tech;
+pub mod unit;
+pub mod views;
+
+pub use error::{Error, Result};

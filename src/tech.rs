@@ -1,0 +1,200 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use crate::error::{Error, Result};
+
+pub const KIT: &str = "ihp-sg13g2";
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct GdsLayer {
+    pub layer: i16,
+    pub datatype: i16,
+}
+
+#[derive(Debug, Clone)]
+pub struct Tech {
+    rules: BTreeMap<String, f64>,
+    layers: BTreeMap<String, GdsLayer>,
+    routing: BTreeMap<String, GdsLayer>,
+    pub grid: i64,
+}
+
+pub struct KitFiles {
+    pub rules: PathBuf,
+    pub layers: PathBuf,
+    pub map: PathBuf,
+}
+
+impl KitFiles {
+    pub fn under(pdk_root: &Path, kit: &str) -> Result<KitFiles> {
+        if kit != KIT {
+            return Err(Error::UnknownKit(kit.to_string()));
+        }
+        let tech = pdk_root.join(kit).join("libs.tech/klayout/tech");
+        Ok(KitFiles {
+            rules: tech.join("drc/rule_decks/sg13g2_tech_default.json"),
+            layers: tech.join("sg13g2.lyp"),
+            map: tech.join("sg13g2.map"),
+        })
+    }
+}
+
+fn read(path: &Path) -> Result<String> {
+    if !path.exists() {
+        return Err(Error::MissingFile(path.to_path_buf()));
+    }
+    std::fs::read_to_string(path).map_err(|e| Error::Read(path.to_path_buf(), e.to_string()))
+}
+
+impl Tech {
+    pub fn from_env(kit: &str) -> Result<Tech> {
+        let root = std::env::var_os("PDK_ROOT")
+            .ok_or_else(|| Error::Invalid("PDK_ROOT is not set".to_string()))?;
+        Tech::load(&KitFiles::under(Path::new(&root), kit)?)
+    }
+
+    pub fn load(files: &KitFiles) -> Result<Tech> {
+        let rules = parse_rules(&files.rules, &read(&files.rules)?)?;
+        let layers = parse_layer_properties(&files.layers, &read(&files.layers)?)?;
+        let routing = parse_map(&files.map, &read(&files.map)?)?;
+        let grid_um = *rules.get("grid").ok_or_else(|| Error::MissingRule("grid".to_string()))?;
+        let grid = um_to_nm("grid", grid_um)?;
+        if grid <= 0 {
+            return Err(Error::Invalid(format!("rule grid = {grid_um} um is not positive")));
+        }
+        Ok(Tech { rules, layers, routing, grid })
+    }
+
+    /// A length rule in nm.
+    pub fn rule(&self, name: &str) -> Result<i64> {
+        let value = *self.rules.get(name).ok_or_else(|| Error::MissingRule(name.to_string()))?;
+        um_to_nm(name, value)
+    }
+
+    pub fn layer(&self, name: &str, purpose: &str) -> Result<GdsLayer> {
+        let key = format!("{name}.{purpose}");
+        self.layers.get(&key).copied().ok_or(Error::MissingLayer(key))
+    }
+
+    /// A routing layer must be in the map as a net layer and agree with the layer properties.
+    pub fn routing_layer(&self, name: &str) -> Result<GdsLayer> {
+        let mapped = *self.routing.get(name).ok_or_else(|| Error::NotRoutingLayer(name.to_string()))?;
+        let drawn = self.layer(name, "drawing")?;
+        if mapped != drawn {
+            return Err(Error::Invalid(format!(
+                "layer {name} is {}/{} in the map but {}/{} in the layer properties",
+                mapped.layer, mapped.datatype, drawn.layer, drawn.datatype
+            )));
+        }
+        Ok(drawn)
+    }
+
+    pub fn check_grid(&self, what: &str, nm: i64) -> Result<i64> {
+        if nm % self.grid != 0 {
+            return Err(Error::OffGrid { what: what.to_string(), nm, grid: self.grid });
+        }
+        Ok(nm)
+    }
+
+    /// Micrometres from a description, to nm on the kit's grid.
+    pub fn length(&self, what: &str, um: f64) -> Result<i64> {
+        if !um.is_finite() {
+            return Err(Error::Invalid(format!("{what} = {um} is not a number")));
+        }
+        let nm = (um * 1000.0).round();
+        if (nm - um * 1000.0).abs() > 1e-6 {
+            return Err(Error::OffGrid { what: what.to_string(), nm: nm as i64, grid: self.grid });
+        }
+        self.check_grid(what, nm as i64)
+    }
+
+    pub fn snap_up(&self, nm: i64) -> i64 {
+        (nm + self.grid - 1).div_euclid(self.grid) * self.grid
+    }
+
+    pub fn snap_down(&self, nm: i64) -> i64 {
+        nm.div_euclid(self.grid) * self.grid
+    }
+}
+
+fn um_to_nm(name: &str, um: f64) -> Result<i64> {
+    let nm = (um * 1000.0).round();
+    if (nm - um * 1000.0).abs() > 1e-6 {
+        return Err(Error::RuleOffGrid(name.to_string(), um));
+    }
+    Ok(nm as i64)
+}
+
+fn parse_rules(path: &Path, text: &str) -> Result<BTreeMap<String, f64>> {
+    let json: serde_json::Value =
+        serde_json::from_str(text).map_err(|e| Error::Parse(path.to_path_buf(), e.to_string()))?;
+    let table = json
+        .get("drc_rules")
+        .and_then(|v| v.as_object())
+        .ok_or_else(|| Error::Parse(path.to_path_buf(), "no drc_rules table".to_string()))?;
+    let mut rules = BTreeMap::new();
+    for (name, value) in table {
+        if let Some(v) = value.as_f64() {
+            rules.insert(name.clone(), v);
+        }
+    }
+    Ok(rules)
+}
+
+fn tag<'a>(block: &'a str, name: &str) -> Option<&'a str> {
+    let open = format!("<{name}>");
+    let close = format!("</{name}>");
+    let start = block.find(&open)? + open.len();
+    let end = start + block[start..].find(&close)?;
+    Some(block[start..end].trim())
+}
+
+fn parse_layer_properties(path: &Path, text: &str) -> Result<BTreeMap<String, GdsLayer>> {
+    if !text.contains("<layer-properties>") {
+        return Err(Error::Parse(path.to_path_buf(), "no <layer-properties> element".to_string()));
+    }
+    let mut layers = BTreeMap::new();
+    for block in text.split("<properties>").skip(1) {
+        let block = block.split("</properties>").next().unwrap_or("");
+        let (Some(name), Some(source)) = (tag(block, "name"), tag(block, "source")) else {
+            continue;
+        };
+        let source = source.split('@').next().unwrap_or(source);
+        let Some((layer, datatype)) = source.split_once('/') else {
+            return Err(Error::Parse(path.to_path_buf(), format!("layer {name} has source '{source}'")));
+        };
+        let parsed = (layer.trim().parse::<i16>(), datatype.trim().parse::<i16>());
+        let (Ok(layer), Ok(datatype)) = parsed else {
+            return Err(Error::Parse(path.to_path_buf(), format!("layer {name} has source '{source}'")));
+        };
+        layers.insert(name.to_string(), GdsLayer { layer, datatype });
+    }
+    if layers.is_empty() {
+        return Err(Error::Parse(path.to_path_buf(), "no layers".to_string()));
+    }
+    Ok(layers)
+}
+
+fn parse_map(path: &Path, text: &str) -> Result<BTreeMap<String, GdsLayer>> {
+    let mut routing = BTreeMap::new();
+    for (index, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.len() != 4 {
+            return Err(Error::Parse(path.to_path_buf(), format!("line {} has {} fields", index + 1, fields.len())));
+        }
+        let (Ok(layer), Ok(datatype)) = (fields[2].parse::<i16>(), fields[3].parse::<i16>()) else {
+            return Err(Error::Parse(path.to_path_buf(), format!("line {}: '{line}'", index + 1)));
+        };
+        if fields[1].split(',').any(|kind| kind == "NET") {
+            routing.insert(fields[0].to_string(), GdsLayer { layer, datatype });
+        }
+    }
+    if routing.is_empty() {
+        return Err(Error::Parse(path.to_path_buf(), "no routing layers".to_string()));
+    }
+    Ok(routing)
+}

@@ -1,0 +1,20 @@
+use crate::cell::Cell;
+use crate::views::um;
+
+pub fn write(cell: &Cell) -> String {
+    let ports: Vec<&str> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+    let mut text = format!(".subckt {} {}\n", cell.name, ports.join(" "));
+    for device in cell.devices.iter().filter(|d| !d.shorted) {
+        text.push_str(&format!(
+            "X{} {} {} w={}u l={}u ng={} m=1\n",
+            device.name,
+            device.nets.join(" "),
+            device.model,
+            um(device.w),
+            um(device.l),
+            device.fingers
+        ));
+    }
+    text.push_str(".ends\n");
+    text
+}

@@ -1,0 +1,105 @@
+mod common;
+
+use std::path::Path;
+
+use gaugecells::tech::{GdsLayer, KitFiles, Tech};
+use gaugecells::unit::UnitMos;
+
+fn message<T: std::fmt::Debug>(result: gaugecells::Result<T>) -> String {
+    result.expect_err("must fail").to_string()
+}
+
+#[test]
+fn rules_and_layers_come_from_the_kit() {
+    let tech = common::tech();
+    assert_eq!(tech.grid, 5);
+    assert_eq!(tech.rule("Cnt_a").unwrap(), 160);
+    assert_eq!(tech.rule("M1_c1").unwrap(), 50);
+    assert_eq!(tech.layer("Metal1", "drawing").unwrap(), GdsLayer { layer: 8, datatype: 0 });
+    assert_eq!(tech.layer("Metal1", "text").unwrap(), GdsLayer { layer: 8, datatype: 25 });
+    assert_eq!(tech.layer("prBoundary", "boundary").unwrap(), GdsLayer { layer: 189, datatype: 4 });
+    assert_eq!(tech.routing_layer("Metal2").unwrap(), GdsLayer { layer: 10, datatype: 0 });
+}
+
+#[test]
+fn the_kit_nokit_is_refused_by_name() {
+    let text = message(KitFiles::under(&common::pdk_root(), "nokit").map(|_| ()));
+    assert!(text.contains("unknown kit 'nokit'"), "{text}");
+}
+
+#[test]
+fn a_missing_rule_file_is_named() {
+    let mut files = common::kit_files();
+    files.rules = Path::new("/nonexistent/sg13g2_tech_default.json").to_path_buf();
+    let text = message(Tech::load(&files));
+    assert_eq!(text, "missing file /nonexistent/sg13g2_tech_default.json");
+}
+
+#[test]
+fn a_garbled_rule_file_is_named() {
+    let mut files = common::kit_files();
+    files.rules = Path::new("tests/cases/garbled_rules.json").to_path_buf();
+    let text = message(Tech::load(&files));
+    assert!(text.starts_with("cannot parse tests/cases/garbled_rules.json"), "{text}");
+}
+
+#[test]
+fn a_rule_file_without_its_table_is_refused() {
+    let dir = tempfile::tempdir().unwrap();
+    let files = common::kit_with(dir.path(), "rules.json", "{\"rules\": {\"grid\": 0.005}}");
+    assert!(message(Tech::load(&files)).contains("no drc_rules table"));
+}
+
+#[test]
+fn a_missing_rule_name_is_named_where_a_cell_needs_it() {
+    let kit = std::fs::read_to_string(common::kit_files().rules).unwrap();
+    let without: String = kit.lines().filter(|l| !l.trim_start().starts_with("\"Cnt_e\"")).collect::<Vec<_>>().join("\n");
+    assert_ne!(kit.lines().count(), without.lines().count());
+    let dir = tempfile::tempdir().unwrap();
+    let tech = Tech::load(&common::kit_with(dir.path(), "rules.json", &without)).unwrap();
+    assert_eq!(message(tech.rule("Cnt_e")), "rule Cnt_e is not in the kit's rule file");
+    let unit: UnitMos = toml::from_str("[mos]\nkind = \"nmos\"\nw = 1.0\nl = 0.5\n").unwrap();
+    assert!(message(unit.build("unit", &tech)).contains("rule Cnt_e"));
+}
+
+#[test]
+fn a_rule_off_the_nanometre_is_refused() {
+    let dir = tempfile::tempdir().unwrap();
+    let files = common::kit_with(dir.path(), "rules.json", "{\"drc_rules\": {\"grid\": 0.005, \"Cnt_a\": 0.1601}}");
+    let tech = Tech::load(&files).unwrap();
+    assert!(message(tech.rule("Cnt_a")).contains("Cnt_a = 0.1601"));
+}
+
+#[test]
+fn a_layer_missing_from_the_properties_is_named() {
+    let kit = std::fs::read_to_string(common::kit_files().layers).unwrap();
+    let without = kit.replace("<name>HeatTrans.drawing</name>", "<name>HeatTrans.renamed</name>");
+    assert_ne!(kit, without);
+    let dir = tempfile::tempdir().unwrap();
+    let tech = Tech::load(&common::kit_with(dir.path(), "layers.lyp", &without)).unwrap();
+    assert_eq!(message(tech.layer("HeatTrans", "drawing")), "layer HeatTrans.drawing is not defined by the kit");
+    let unit: UnitMos = toml::from_str("[mos]\nkind = \"nmos\"\nw = 1.0\nl = 0.5\n").unwrap();
+    assert!(message(unit.build("unit", &tech)).contains("HeatTrans.drawing"));
+}
+
+#[test]
+fn a_garbled_layer_source_is_refused() {
+    let kit = std::fs::read_to_string(common::kit_files().layers).unwrap();
+    let garbled = kit.replacen("<source>8/0</source>", "<source>eight</source>", 1);
+    let dir = tempfile::tempdir().unwrap();
+    assert!(message(Tech::load(&common::kit_with(dir.path(), "layers.lyp", &garbled))).contains("eight"));
+    let files = common::kit_with(dir.path(), "layers.lyp", "<html></html>");
+    assert!(message(Tech::load(&files)).contains("no <layer-properties>"));
+}
+
+#[test]
+fn a_layer_outside_the_map_is_no_routing_layer() {
+    let tech = common::tech();
+    assert_eq!(message(tech.routing_layer("Activ")), "layer Activ is not a routing layer in the kit's map");
+    let dir = tempfile::tempdir().unwrap();
+    let map = "Metal1 NET,SPNET,PIN,LEFPIN,VIA 8 0\nMetal2 NET,SPNET 10\n";
+    assert!(message(Tech::load(&common::kit_with(dir.path(), "layers.map", map))).contains("line 2 has 3 fields"));
+    let map = "Metal1 NET 8 7\n";
+    let tech = Tech::load(&common::kit_with(dir.path(), "layers.map", map)).unwrap();
+    assert!(message(tech.routing_layer("Metal1")).contains("8/7 in the map but 8/0"));
+}

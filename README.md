@@ -1,0 +1,37 @@
+# gaugecells
+
+gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos). One typed description of a primitive writes its SPICE subcircuit, its GDS, its LEF and a table of device coordinates. We prove the library by building the 4-bit current-mode flash ADC front end of the thesis "Component implementation for digital slope control of high-voltage automotive switch applications", laid out whole, extracted and re-simulated.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the crate and writes every view of every cell in `cells/` under `build/` |
+| `make test` | runs `cargo test`, the Python tests and `signoff run signoff/primitives.toml`, then prints `signoff/pending` |
+
+`make lef` copies the built abstracts into `lef/` after a layout change. CI compares the committed `lef/` with `build/lef/` and never copies.
+
+## Tools we need
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC and LVS decks, Magic extraction, our benches on the extracted netlists, and the limits |
+| Rust (cargo) | the crate; `gds21` and `lef21` come from crates.io |
+| IHP SG13G2 kit under `$PDK_ROOT` | rules from its KLayout rule file, layers from its `sg13g2.lyp` and `sg13g2.map` |
+| KLayout, Magic, netgen, ngspice | called by `signoff` |
+| Python 3 with pytest | the command-line tests |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, the list of what is not built or not met yet.
+
+crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we pin that pre-release in `Cargo.toml`.
+
+## Cells
+
+| cell | primitive | device | layout |
+|---|---|---|---|
+| unit_nmos | `UnitMos` | sg13_lv_nmos W 5 um, L 5.6 um, 1 finger | one shorted dummy at each end, ptap ring |
+| unit_pmos | `UnitMos` | sg13_lv_pmos W 2 um, L 4 um, 1 finger | one shorted dummy at each end, ntap ring in NWell |
+
+The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1. The ring is b.
+
+See `doc/library.md` for how a primitive is drawn and `doc/design_review.rst` for the findings on the plan and what covers each.

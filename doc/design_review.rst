@@ -1,0 +1,200 @@
+Design review
+=============
+
+We reviewed the plan of the flash front end twice before building any block of it. This note keeps our table of the findings and names the test or run that covers each one.
+
+Only the unit transistors exist today. They are unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), each with its dummies and guard ring. The comparator, the arrays, the signal mirror, the input stage, the logic and every bench of the front end are still to be built. Every bench named below is therefore planned, and none of them has run.
+
+First review
+------------
+
+Three reviewers worked concrete cases at the corners, one from ordinary operation, one from limits and mode changes and one from the budgets. We changed the plan for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - A passive signal diode is too slow on small currents. At ss_hot a step from 15.5 to 0.5 LSB takes 26 ns to settle to 0.25 LSB with 50 fF on the node, and leaving I_OUT = 0 for level 1 takes about 50 ns. A smaller diode breaks the mismatch budget instead.
+     - critical
+     - The signal mirror is active. The input unit is the size of a copy, and an amplifier that holds its drain at V_X drives the shared gate line.
+     - Conversion bench with the steps 15.5 to 0.5 LSB and 0 to 1.5 LSB, and the sigcopy step response. Not built yet.
+   * - R2
+     - The buffer in front of the copy gates has no input range at ss_cold. The gate line spans 0.30 V to 0.69 V, which neither an NMOS nor a PMOS input pair can follow, and the class-AB buffer of Figure 3.14 needs 1.07 V between its gates.
+     - critical
+     - The amplifier's inputs sit at the fixed V_X, so no input has to follow the gate line.
+     - sigcopy DC sweep from 0 to 16 uA at every corner. Not built yet.
+   * - R3
+     - CI cannot end within 60 minutes on 2 cores. The time table was in 8-core minutes, and flash4 alone needed about 330 CPU minutes for its DC sweeps and ramp on the extracted top.
+     - critical
+     - The thresholds and mirrors benches run on sigmirror15 and refarray15, the ramp runs on flash4_analog with a short form, and the table is kept in 2-core minutes and replaced by measured times.
+     - CI time measured at each landing. Not measured yet for the cells and flash4 configurations, which have nothing built.
+   * - R4
+     - The mismatch budget left out the diode, the buffer offset and factuo, and its target of 0.47 LSB reads above 0.5 LSB for about 30 % of 40-sample seed sets.
+     - major
+     - Every term is budgeted at -40 C with gm/Id = 7.6 /V against a design target of 3 sigma <= 0.42 LSB. The amplifier offset enters only through the input unit's output conductance.
+     - mirror_spread row on the mirrors bench and the mismatch budget study. Not built yet.
+   * - R5
+     - At pol = 1 the input stage folds below I_MIN, so an input of zero gives code 3 or 4. A rising ramp from zero fills codes 1 to 3 twice and fails DNL and INL on a correct build.
+     - major
+     - Below I_MIN the stage steers I_MIN into a dump diode at both polarities, so I_OUT = max(0, abs(iin) - I_MIN). Both ramps start at iin = 0.
+     - Ramp bench from iin = 0 at both polarities, settling bench from idle. Not built yet.
+   * - R6
+     - The buffer cannot slew the gate line within its share of the conversion time, because 0.35 V on the line's 3.5 pF at 150 uA takes 8.2 ns.
+     - major
+     - The amplifier is sized for the 3.7 pF line with about 300 uA of slewing current and about 180 uA quiescent, and the supply table was redone.
+     - Conversion row, supply row at ff_cold. Not built yet.
+   * - R7
+     - The supply table counted the level currents twice and left out the first inverter of each comparator, which stays near its trip point after deciding.
+     - major
+     - Each branch counts max(copy, level), and the inverter current is set by sizing and measured at ff_cold.
+     - Supply row at every corner. Not built yet.
+   * - R8
+     - After a full-scale overload comparator 15 recovers on 0.5 uA. At ss_cold its node needs 13.6 ns to reach the trip point with 50 fF, and the comparator sees at most 0.25 LSB while the front end settles.
+     - major
+     - The comparator's slot is budgeted at 0.25 LSB of overdrive after an overload, with the array node capacitance.
+     - cmpdelay delay_overload_ns, held by the comparator_recovery row. Not built yet. S2 below shows that the planned case runs in the other direction.
+   * - R9
+     - On an even grid no output with an odd unit count can have its centroid on the centre, so level 1 misses the gradient bar by a factor of 27.
+     - major
+     - Odd by odd grid, level 1 on the centre site, zero-sum triples for the other odd levels.
+     - Gradient check on refarray15. Not built yet.
+
+Second review
+-------------
+
+A second reviewer read only the plan and reported six cases, S1 to S6, none of them simulated. We simulated S1 at schematic level and checked the counting argument of S6 with a short script. S2 to S5 we judged from the plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 34 22
+
+   * - id
+     - case
+     - outcome
+     - rule for the part's description
+     - covered by
+   * - S1
+     - When nodes 1 to 14 fall on an input step, their gate-drain overlap pulls the reference gate line down, and only the 4-unit diode restores it. Every level reads high for hundreds of nanoseconds.
+     - still open (and listed)
+     - refarray15 keeps level 15 within 0.1 LSB of its DC value from 9 ns (the mirror's share) after a 0.5 V, 100 ps fall of nodes 1 to 14, at every corner. The conversion bench adds a step from 0 to 14.5 LSB at each polarity.
+     - benches/review/kickback.sp ran at tt and ss_cold (schematic, below). A transient reflevels case on refarray15 and the 0 to 14.5 LSB conversion step are not built yet.
+   * - S2
+     - The planned overload case steps from -14.5 uA to +0.25 uA only. Coming from idle, node 15 sits about 0.2 V above the trip point at ss_cold and returns on 0.25 uA, which takes far longer than the 6 ns slot.
+     - not built yet
+     - cmpdelay runs the overload case both ways, -14.5 uA to +0.25 uA and +15 uA to -0.25 uA, with the array node capacitance, and prints the worse as delay_overload_ns. The conversion bench adds a step from 0 to 15.5 LSB at each polarity.
+     - cmpdelay and the conversion bench. Not built yet.
+   * - S3
+     - On a falling step the input unit's drain collapses below V_X, and a small new current recharges it slowly, so the copies read zero meanwhile. A step that ends at code 0 cannot see this.
+     - not built yet
+     - sigmirror15 keeps its input drain near V_X on a falling step, by a clamp or by design. The conversion bench adds a step from 15.5 to 1.5 LSB at each polarity that must end at code 1, and the sigcopy step response includes it.
+     - Conversion bench and sigcopy. Not built yet.
+   * - S4
+     - No row holds the absolute transitions. INL to IEEE 1241 removes offset and gain, so an input stage that subtracts 4.8 uA instead of 4 uA passes every row.
+     - not built yet
+     - The histogram takes inl_lsb at each polarity against the specified transitions I_MIN + k x 1 uA, with no offset or gain correction, and prints the worse polarity.
+     - Ramp bench and the histogram check, with a test whose I_MIN of 4.8 uA must fail. Not built yet.
+   * - S5
+     - The thresholds bench drives sigmirror15 directly, so neither the input stage's mismatch nor the polarity reaches any Monte Carlo row, although the no_missing_codes_mc row speaks of both polarities.
+     - not built yet
+     - The thresholds bench includes inputstage and sweeps the input magnitude from 0 to 20 uA at each polarity. A code is missing when either polarity lacks it.
+     - thresholds bench. Not built yet.
+   * - S6
+     - At 6 conversions per code one count is 0.167 LSB, so a code of true width 1.6 LSB can report a DNL of exactly +0.5 and pass.
+     - not built yet
+     - The histogram adds one count (1/N LSB at N conversions per code) to the magnitude of dnl_lsb and inl_lsb before printing.
+     - Histogram check with a test of a 1.6 LSB code at 6 per code that must fail at every ramp phase. Not built yet. The arithmetic below ran as a throwaway script.
+
+For S2 we chose the conversion step 0 to 15.5 LSB over the reviewer's 15.25 LSB, and for S1 the step 0 to 14.5 LSB over 14.3 LSB. Like the other conversion steps, these lie half an LSB past a threshold. The mirror then leaves the 0.25 LSB that the comparator's slot assumes, and cmpdelay covers the 0.25 LSB case itself. S2 to S5 keep the reviewer's failing cases, since we found nothing in the plan that contradicts them. S5 costs at least 120 more thresholds runs in CI, one per sample and corner for the second polarity.
+
+Reference gate line kickback (S1)
+---------------------------------
+
+The deck benches/review/kickback.sp models the reference gate line at schematic level with the kit's models. A diode of 4 PMOS units (W 2 um, L 4 um) fed by 4 uA drives 124 more units, grouped by level with m multipliers, and the 4 units of I_MIN. Every drain starts at 0.6 V. At 20 ns the drains of levels 1 to 14 fall by 0.5 V in 100 ps, while level 15 and I_MIN stay at 0.6 V. Level 14's DC value is its current at the end of the 3 us run, with its drain at 0.1 V. Times count from the end of the fall, at a resolution of 2 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, -40 C
+     - reviewer's estimate
+   * - gate line dip
+     - 5.9 mV
+     - 6.0 mV
+     - 3.8 mV
+   * - largest error of level 14 against its DC value
+     - +0.74 LSB (5.2 %)
+     - +0.87 LSB (6.1 %)
+     - +0.5 LSB (3.8 %)
+   * - level 14 back within 0.1 LSB of its DC value
+     - 468 ns
+     - 440 ns
+     - 
+   * - level 14 above the 14.3 uA input
+     - 368 ns
+     - 316 ns
+     - several conversions
+   * - gate line time constant
+     - 234 ns
+     - 204 ns
+     - 205 ns
+   * - diode gm
+     - 34.7 uS
+     - 39.9 uS
+     - 40 uS
+   * - gate capacitance per unit
+     - 63.3 fF
+     - 63.1 fF
+     - 64 fF
+   * - gate-drain overlap per unit
+     - 0.96 fF
+     - 0.97 fF
+     - 0.6 fF
+   * - level 14, drain at 0.6 V and at 0.1 V
+     - 14.01 uA, 14.15 uA
+     - 13.94 uA, 14.12 uA
+     - 
+
+The rows for gm, capacitance and overlap come from the operating point of the same circuit before the step, read with ngspice's show command. The deck does not print them. The 128 gates load the line with 8.1 pF, close to the reviewer's 8.2 pF. The overlap is about 1.6 times the reviewer's figure, so the dip and the level error are larger than estimated. The line recovers with the time constant the reviewer gave.
+
+Channel-length modulation adds a static error on top. Level 14 carries 0.13 LSB (tt) to 0.18 LSB (ss_cold) more with its drain at 0.1 V than at 0.6 V, which takes about half of the 0.3 LSB margin at 14.3 LSB. Level 14 therefore stays above the input for 16 to 18 conversions at 50 MHz.
+
+A decoupling capacitor alone cannot meet the rule. Level 15 moves by about 0.9 LSB at ss_cold (6.1 % of 15 uA), so the line would need about nine times its capacitance, and the recovery would stretch to about 2 us. A buffer that restores the line within 9 ns needs about 2 mS on 8.1 pF, that is 100 uA or more of bias against the 176 uA left in the supply budget. A cascode on each level keeps the mirror drains still, so the coupling does not reach the gate line, and it removes the static error too. We have not simulated any of these fixes.
+
+The deck is set to tt. We ran it from a folder that holds a copy of the kit's ``.spiceinit``, with ``PDK=ihp-sg13g2``, and ran the ss corner by editing three lines on the fly.
+
+.. code-block:: sh
+
+   ngspice -b kickback.sp
+   sed -e 's/mos_tt/mos_ss/; s/vdd=1.2 /vdd=1.08 /; s/^.temp 27/.temp -40/' kickback.sp | ngspice -b /dev/stdin
+
+Counting uncertainty of the ramp histogram (S6)
+-----------------------------------------------
+
+We modelled the 14 inner codes over 14 LSB with one code widened and the other 13 sharing the rest equally. The ideal ramp was sampled at N conversions per LSB, its phase swept over 6000 points of one step, and each code's DNL taken as its hits over the mean of the inner codes, less one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 35
+
+   * - conversions per code
+     - true width
+     - hits
+     - reported DNL, share of phases
+   * - 6
+     - 1.6 LSB
+     - 9 or 10
+     - +0.500 in 40 %, +0.667 in 60 %
+   * - 4
+     - 1.7 LSB
+     - 6 or 7
+     - +0.500 in 20 %, +0.750 in 80 %
+
+The lowest report is +0.5 LSB in both cases, which passes a limit of 0.5 LSB, so the reviewer's case holds. When the other codes keep 1 LSB instead, the span is not a whole number of steps and the same widened code reports as low as +0.45 LSB. With one count added, the printed figure never fell below the true DNL in either model. The price is that a correct build must keep its true DNL under about 0.33 LSB to pass at 6 conversions per code.

@@ -197,4 +197,4 @@ We modelled the 14 inner codes over 14 LSB with one code widened and the other 1
      - 6 or 7
      - +0.500 in 20 %, +0.750 in 80 %
 
-The lowest report is +0.5 LSB in both cases, which passes a limit of 0.5 LSB, so the reviewer's case holds. When the other codes keep 1 LSB instead, the span is not a whole number of steps and the same widened code reports as low as +0.45 LSB. With one count added, the printed figure never fell below the true DNL in either model. The price is that a correct build must keep its true DNL under about 0.33 LSB to pass at 6 conversions per code.
+The lowest report is +0.5 LSB in both cases, which passes a limit of 0.5 LSB, so the reviewer's case holds. When the other codes keep 1 LSB instead, the span is not a whole number of steps and the same widened code reports as low as +0.45 LSB. With one count added, the printed figure for the widened code never fell below its true DNL in either model. The price is that a correct build must keep its true DNL under about 0.33 LSB to pass at every phase at 6 conversions per code.

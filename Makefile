@@ -3,8 +3,9 @@ export PDK_ROOT
 PYTHON ?= python3
 CARGO ?= cargo
 GAUGECELLS := target/release/gaugecells
+KLAYOUT_PCELLS := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=. -r checks/pcell_match.py
 
-.PHONY: all views lef test cargo-test python-test signoff clean
+.PHONY: all views lef test cargo-test python-test pcell-check signoff clean
 
 all: views
 
@@ -13,6 +14,7 @@ $(GAUGECELLS): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
 views: $(GAUGECELLS)
 	$(GAUGECELLS) build --cells cells --out build
+	$(KLAYOUT_PCELLS) -rd mode=build
 
 # Refresh the committed abstracts after a layout change; CI compares them with build/lef.
 lef: views
@@ -21,14 +23,17 @@ lef: views
 cargo-test:
 	$(CARGO) test --release --locked
 
-python-test: $(GAUGECELLS)
+python-test: views
 	$(PYTHON) -m pytest -q tests/python
+
+pcell-check: views
+	$(KLAYOUT_PCELLS) -rd mode=check
 
 signoff: views
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
 	echo "== open items (signoff/pending)"; grep -v -E '^\s*(#|$$)' signoff/pending; exit $$status
 
-test: cargo-test python-test signoff
+test: cargo-test python-test pcell-check signoff
 
 clean:
 	rm -rf build

@@ -23,6 +23,8 @@ The crate holds rule names only. Values come from the kit's KLayout rule file `s
 
 The core is drawn as the SG13_dev PCell draws nmos and pmos for the same W, L and fingers: one contact column per source and drain, contacts spread over the width and floored to the grid as the PCell does, Activ, GatPoly, Cont and Metal1, pSD and NWell for pmos, and the PCell's markers (HeatTrans over each gate, the TEXT label, and the Substrate mark of a pmos). Its origin is the lower left of the diffusion, as in the PCell. Pin shapes of the PCell are not drawn, since the ports of our cells are on their buses.
 
+We hold the core to the PCell in two ways. `checks/pcell_match.py` runs in KLayout with the kit's PCell library, draws SG13_dev nmos or pmos at every W, L and finger count of the catalogue under `build/pcell/`, and XORs each against our core on every drawing-purpose layer. Any difference fails and names the layer and a place. The same script also puts the PCell in place of our core inside our unit, as the cell CELL_pcell, and signoff holds that wrapper to our unit's netlist by LVS beside the unit itself. `make` draws the PCells and wrappers, and `make test` runs the XOR.
+
 ## UnitMos
 
 The unit is the core as a subcell, with these parts added around it.

@@ -1,13 +1,20 @@
 use crate::geom::{Drawing, Rect};
 use crate::tech::GdsLayer;
 
+/// One shape of a port on a routing layer: its LEF name, its pin and text purposes in GDS.
 #[derive(Debug, Clone, PartialEq)]
-pub struct Port {
-    pub name: String,
+pub struct PinShape {
     pub layer: String,
     pub pin: GdsLayer,
     pub text: GdsLayer,
-    pub rects: Vec<Rect>,
+    pub rect: Rect,
+}
+
+/// A port's name is written as a text on its first shape.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Port {
+    pub name: String,
+    pub shapes: Vec<PinShape>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -19,10 +26,29 @@ pub struct Device {
     pub w: i64,
     pub l: i64,
     pub fingers: u32,
+    pub multiplier: u32,
     pub group: String,
     pub gates: Vec<Rect>,
     /// a dummy with every terminal on one net, drawn but left out of the netlist
     pub shorted: bool,
+}
+
+impl Device {
+    /// A dummy finger with every terminal but the bulk on `net`.
+    pub fn dummy(name: &str, model: &str, net: &str, w: i64, l: i64, gate: Rect) -> Device {
+        Device {
+            name: name.to_string(),
+            model: model.to_string(),
+            nets: [net, net, net, "b"].map(String::from),
+            w,
+            l,
+            fingers: 1,
+            multiplier: 1,
+            group: "dummy".to_string(),
+            gates: vec![gate],
+            shorted: true,
+        }
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]

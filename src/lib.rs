@@ -6,6 +6,7 @@ pub mod error;
 pub mod geom;
 pub mod mos;
 pub mod ring;
+pub mod row;
 pub mod tech;
 pub mod unit;
 pub mod views;

@@ -71,6 +71,16 @@ impl Tech {
         um_to_nm(name, value)
     }
 
+    /// An area rule in nm2.
+    pub fn area_rule(&self, name: &str) -> Result<i64> {
+        let value = *self.rules.get(name).ok_or_else(|| Error::MissingRule(name.to_string()))?;
+        let nm2 = (value * 1e6).round();
+        if (nm2 - value * 1e6).abs() > 1e-3 {
+            return Err(Error::RuleOffGrid(name.to_string(), value));
+        }
+        Ok(nm2 as i64)
+    }
+
     pub fn layer(&self, name: &str, purpose: &str) -> Result<GdsLayer> {
         let key = format!("{name}.{purpose}");
         self.layers.get(&key).copied().ok_or(Error::MissingLayer(key))

@@ -1,10 +1,10 @@
 use serde::{Deserialize, Serialize};
 
-use crate::cell::{Cell, Device, Instance, Port};
+use crate::cell::{Cell, Device, Port};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
-use crate::mos::{Mos, MosCore, MosKind, Terminal};
-use crate::ring::{GuardRing, TapKind};
+use crate::mos::{Mos, Terminal};
+use crate::row::{self, Rules};
 use crate::tech::Tech;
 
 /// A core with shorted dummy fingers at both ends, a gate strap and a guard ring.
@@ -25,130 +25,24 @@ fn one() -> u32 {
     1
 }
 
-struct Rules {
-    cont_size: i64,
-    cont_space: i64,
-    cont_in_poly: i64,
-    cont_to_activ: i64,
-    endcap: i64,
-    metal_space: i64,
-    poly_space: i64,
-}
-
-impl Rules {
-    fn read(tech: &Tech) -> Result<Rules> {
-        Ok(Rules {
-            cont_size: tech.rule("Cnt_a")?,
-            cont_space: tech.rule("Cnt_b")?,
-            cont_in_poly: tech.rule("Cnt_d")?,
-            cont_to_activ: tech.rule("Cnt_e")?,
-            endcap: tech.rule("M1_c1")?.max(tech.rule("M1_c")?),
-            metal_space: tech.rule("M1_b")?,
-            poly_space: tech.rule("Gat_b")?,
-        })
-    }
-}
-
-/// Poly pad and contact that tie a dummy gate to a metal bus at height `cont_y0`.
-fn gate_tie(rules: &Rules, gate: &Rect, cont_y0: i64) -> (Rect, Rect) {
-    let half = rules.cont_size / 2;
-    let cx = (gate.x0 + gate.x1) / 2;
-    let contact = Rect::new(cx - half, cont_y0, cx - half + rules.cont_size, cont_y0 + rules.cont_size);
-    let pad = Rect::new(
-        gate.x0.min(contact.x0 - rules.cont_in_poly),
-        contact.y0 - rules.cont_in_poly,
-        gate.x1.max(contact.x1 + rules.cont_in_poly),
-        contact.y1 + rules.cont_in_poly,
-    );
-    (pad, contact)
-}
-
-struct Dummy {
-    gate: Rect,
-    column: Rect,
-    net: Terminal,
-}
-
 impl UnitMos {
-    fn dummy_side(&self, core: &MosCore, cont_size: i64, metal_over: i64, dummy_l: i64, right: bool) -> Vec<Dummy> {
-        let (y0, y1) = (core.gates[0].y0, core.gates[0].y1);
-        let (metal_y0, metal_y1) = (core.columns[0].metal.y0, core.columns[0].metal.y1);
-        let mut dummies = Vec::new();
-        let edge = if right { core.columns.last() } else { core.columns.first() };
-        let Some(edge) = edge else { return dummies };
-        let net = edge.terminal;
-        let mut cont_x0 = edge.metal.x0 + metal_over;
-        for _ in 0..self.dummies {
-            let (gate, next) = if right {
-                let gx0 = cont_x0 + cont_size + core.gate_to_cont;
-                (Rect::new(gx0, y0, gx0 + dummy_l, y1), gx0 + dummy_l + core.gate_to_cont)
-            } else {
-                let gx1 = cont_x0 - core.gate_to_cont;
-                (Rect::new(gx1 - dummy_l, y0, gx1, y1), gx1 - dummy_l - core.gate_to_cont - cont_size)
-            };
-            cont_x0 = next;
-            let column = Rect::new(cont_x0 - metal_over, metal_y0, cont_x0 + cont_size + metal_over, metal_y1);
-            dummies.push(Dummy { gate, column, net });
-        }
-        dummies
-    }
-
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
         let core = self.mos.core(tech)?;
         let rules = Rules::read(tech)?;
-        let activ = tech.layer("Activ", "drawing")?;
         let poly = tech.layer("GatPoly", "drawing")?;
         let cont = tech.layer("Cont", "drawing")?;
         let metal1 = tech.layer("Metal1", "drawing")?;
-        let cont_in_activ = tech.rule("Cnt_c")?;
-        let dummy_l = match self.dummy_l {
-            Some(l) => {
-                let nm = tech.length("dummy_l", l)?;
-                let min_l = tech.rule("Gat_a")?;
-                if nm < min_l {
-                    return Err(Error::BelowMinimum {
-                        what: "dummy_l".to_string(),
-                        value_um: l,
-                        rule: "Gat_a".to_string(),
-                        minimum_um: min_l as f64 / 1000.0,
-                    });
-                }
-                nm
-            }
-            None => core.l,
-        };
-
+        let dummy_l = row::dummy_length(tech, &core, self.dummy_l)?;
         let mut top = Drawing::default();
 
         // DUMMY FINGERS
-        let metal_over = tech.rule("M1_c")?;
-        let mut dummies = self.dummy_side(&core, rules.cont_size, metal_over, dummy_l, false);
-        dummies.extend(self.dummy_side(&core, rules.cont_size, metal_over, dummy_l, true));
-        let square = 2 * cont_in_activ + rules.cont_size;
-        for dummy in &dummies {
-            top.rect(poly, dummy.gate);
-            top.rect(metal1, dummy.column);
-            for y in &core.cont_rows {
-                top.rect(cont, Rect::new(dummy.column.x0, *y, dummy.column.x0 + rules.cont_size, y + rules.cont_size));
-            }
-            top.rect(activ, Rect::new(dummy.column.x0 - cont_in_activ, 0, dummy.column.x0 - cont_in_activ + square, square));
-        }
-        let diffusion = dummies
-            .iter()
-            .map(|d| Rect::new(d.column.x0 - cont_in_activ, core.diffusion.y0, d.column.x1 + cont_in_activ, core.diffusion.y1))
-            .fold(core.diffusion, |a, b| a.union(&b));
-        if diffusion != core.diffusion {
-            top.rect(activ, diffusion);
-        }
-        if core.kind == MosKind::Pmos {
-            let psd = tech.layer("pSD", "drawing")?;
-            let over = tech.rule("pSD_c")?;
-            let gate_over = tech.rule("pSD_i")?;
-            top.rect(
-                psd,
-                Rect::new(diffusion.x0 - over, diffusion.y0 - gate_over, diffusion.x1 + over, diffusion.y1 + gate_over),
-            );
-        }
+        let (first, last) = match (core.columns.first(), core.columns.last()) {
+            (Some(first), Some(last)) => (*first, *last),
+            _ => return Err(Error::Invalid("a core without contact columns".to_string())),
+        };
+        let mut dummies = row::dummy_fingers(&rules, &core, &first, self.dummies, dummy_l, false);
+        dummies.extend(row::dummy_fingers(&rules, &core, &last, self.dummies, dummy_l, true));
+        let diffusion = row::draw_dummies(tech, &rules, &core, core.diffusion, &dummies, &mut top)?;
 
         let columns: Vec<(Rect, Terminal)> = core
             .columns
@@ -211,7 +105,7 @@ impl UnitMos {
                 Terminal::Source => source_cont_y0,
                 Terminal::Drain => drain_bus_y.0 + rules.endcap,
             };
-            let (pad, contact) = gate_tie(&rules, &dummy.gate, cont_y0);
+            let (pad, contact) = row::gate_tie(&rules, &dummy.gate, cont_y0);
             top.rect(poly, pad);
             top.rect(poly, dummy.gate.union(&Rect::new(dummy.gate.x0, contact.y0, dummy.gate.x1, contact.y1)));
             top.rect(cont, contact);
@@ -224,102 +118,28 @@ impl UnitMos {
         top.rect(metal1, source_bus);
         top.rect(metal1, drain_bus);
 
-        // GUARD RING
-        let mut device = core.drawing.clone();
-        device.extend(&top);
-        let mut inside = vec![activ, poly, cont, metal1];
-        if core.kind == MosKind::Pmos {
-            inside.push(tech.layer("pSD", "drawing")?);
-        }
-        let extent = device.bbox_of(&inside).ok_or_else(|| Error::Invalid("empty device".to_string()))?;
-        let gap = [
-            tech.rule("Act_b")?,
-            tech.rule("M1_b")?,
-            tech.rule("M1_e")?,
-            tech.rule("Gat_d")?,
-            tech.rule("pSD_d")? + tech.rule("pSD_c1")?,
-        ]
-        .into_iter()
-        .max()
-        .unwrap_or(0);
-        let inner = Rect::new(
-            tech.snap_down(extent.x0 - gap),
-            tech.snap_down(extent.y0 - gap),
-            tech.snap_up(extent.x1 + gap),
-            tech.snap_up(extent.y1 + gap),
-        );
-        let width = match self.ring_width {
-            Some(w) => tech.length("ring_width", w)?,
-            None => GuardRing::min_width(tech)?,
+        // RING, PORTS AND DEVICES
+        let row::Enclosed { mut cell, dx, dy, ring } = row::enclose(tech, name, &core, &[0], &top, self.ring_width)?;
+        let port = |name: &str, rects: &[Rect]| -> Result<Port> {
+            let shapes = rects.iter().map(|r| row::pin(tech, "Metal1", r.moved(dx, dy))).collect::<Result<Vec<_>>>()?;
+            Ok(Port { name: name.to_string(), shapes })
         };
-        let kind = match core.kind {
-            MosKind::Nmos => TapKind::Ptap,
-            MosKind::Pmos => TapKind::Ntap,
-        };
-        let ring = GuardRing { kind, inner, width }.draw(tech)?;
-        top.extend(&ring.drawing);
-
-        // BOUNDARY AND PLACEMENT
-        device.extend(&ring.drawing);
-        let extent = device.bbox().ok_or_else(|| Error::Invalid("empty cell".to_string()))?;
-        let (dx, dy) = (-extent.x0, -extent.y0);
-        let boundary = extent.moved(dx, dy);
-        let mut cell = Cell::new(name, boundary);
-        cell.drawing = top.moved(dx, dy);
-        cell.drawing.rect(tech.layer("prBoundary", "boundary")?, boundary);
-        let core_cell = Cell {
-            name: format!("{name}_core"),
-            drawing: core.drawing.clone(),
-            instances: Vec::new(),
-            ports: Vec::new(),
-            devices: Vec::new(),
-            boundary: core.drawing.bbox().unwrap_or(core.diffusion),
-        };
-        cell.instances.push(Instance { cell: core_cell, x: dx, y: dy });
-
-        // PORTS
-        let pin = tech.layer("Metal1", "pin")?;
-        let text = tech.layer("Metal1", "text")?;
-        tech.routing_layer("Metal1")?;
-        let port = |name: &str, rects: Vec<Rect>| Port {
-            name: name.to_string(),
-            layer: "Metal1".to_string(),
-            pin,
-            text,
-            rects: rects.iter().map(|r| r.moved(dx, dy)).collect(),
-        };
-        cell.ports = vec![
-            port("d", vec![drain_bus]),
-            port("g", vec![gate_pad]),
-            port("s", vec![source_bus]),
-            port("b", ring.metal.clone()),
-        ];
-
-        let fingers = core.fingers;
+        cell.ports = vec![port("d", &[drain_bus])?, port("g", &[gate_pad])?, port("s", &[source_bus])?, port("b", &ring.metal)?];
         cell.devices.push(Device {
             name: "M1".to_string(),
             model: core.kind.model().to_string(),
             nets: ["d", "g", "s", "b"].map(String::from),
-            w: core.finger_w * fingers as i64,
+            w: core.finger_w * core.fingers as i64,
             l: core.l,
-            fingers,
+            fingers: core.fingers,
+            multiplier: 1,
             group: "d".to_string(),
             gates: core.gates.iter().map(|g| g.moved(dx, dy)).collect(),
             shorted: false,
         });
         for (index, dummy) in dummies.iter().enumerate() {
             let net = if dummy.net == Terminal::Source { "s" } else { "d" };
-            cell.devices.push(Device {
-                name: format!("MD{}", index + 1),
-                model: core.kind.model().to_string(),
-                nets: [net, net, net, "b"].map(String::from),
-                w: core.finger_w,
-                l: dummy_l,
-                fingers: 1,
-                group: "dummy".to_string(),
-                gates: vec![dummy.gate.moved(dx, dy)],
-                shorted: true,
-            });
+            cell.devices.push(Device::dummy(&format!("MD{}", index + 1), core.kind.model(), net, core.finger_w, dummy_l, dummy.gate.moved(dx, dy)));
         }
         Ok(cell)
     }

@@ -87,7 +87,7 @@ fn every_catalogue_coordinate_is_on_the_grid() {
         let flat = cell.flat();
         let on_grid = |r: &Rect| [r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % tech.grid == 0);
         assert!(flat.shapes.iter().all(|(_, r)| on_grid(r)), "{name}");
-        assert!(cell.ports.iter().flat_map(|p| p.rects.iter()).all(on_grid), "{name}");
+        assert!(cell.ports.iter().flat_map(|p| p.shapes.iter()).all(|s| on_grid(&s.rect)), "{name}");
         assert_eq!((cell.boundary.x0, cell.boundary.y0), (0, 0));
         let extent = flat.bbox().unwrap();
         assert_eq!(extent, cell.boundary, "{name}: the boundary holds every shape");

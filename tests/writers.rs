@@ -1,4 +1,4 @@
-use gaugecells::cell::{Cell, Device, Port};
+use gaugecells::cell::{Cell, Device, PinShape, Port};
 use gaugecells::geom::Rect;
 use gaugecells::tech::GdsLayer;
 use gaugecells::views;
@@ -9,7 +9,13 @@ const METAL1_TEXT: GdsLayer = GdsLayer { layer: 8, datatype: 25 };
 const ACTIV: GdsLayer = GdsLayer { layer: 1, datatype: 0 };
 
 fn port(name: &str, rects: &[Rect]) -> Port {
-    Port { name: name.to_string(), layer: "Metal1".to_string(), pin: METAL1_PIN, text: METAL1_TEXT, rects: rects.to_vec() }
+    Port {
+        name: name.to_string(),
+        shapes: rects
+            .iter()
+            .map(|r| PinShape { layer: "Metal1".to_string(), pin: METAL1_PIN, text: METAL1_TEXT, rect: *r })
+            .collect(),
+    }
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -21,6 +27,7 @@ fn device(name: &str, model: &str, nets: [&str; 4], w: i64, l: i64, fingers: u32
         w,
         l,
         fingers,
+        multiplier: 1,
         group: if shorted { "dummy".to_string() } else { nets[0].to_string() },
         gates: gates.to_vec(),
         shorted,

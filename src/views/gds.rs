@@ -42,11 +42,12 @@ fn add(cell: &Cell, structs: &mut Vec<GdsStruct>) -> Result<()> {
     let mut strukt = GdsStruct::new(cell.name.clone());
     strukt.elems = elements(&cell.drawing)?;
     for port in &cell.ports {
-        for r in &port.rects {
-            strukt.elems.push(boundary(port.pin.layer, port.pin.datatype, r)?);
+        let first = port.shapes.first().ok_or_else(|| Error::Invalid(format!("port {} has no shape", port.name)))?;
+        for shape in &port.shapes {
+            strukt.elems.push(boundary(shape.pin.layer, shape.pin.datatype, &shape.rect)?);
         }
-        let (x, y) = port.rects[0].centre();
-        strukt.elems.push(text(port.text.layer, port.text.datatype, &port.name, x, y)?);
+        let (x, y) = first.rect.centre();
+        strukt.elems.push(text(first.text.layer, first.text.datatype, &port.name, x, y)?);
     }
     for instance in &cell.instances {
         strukt.elems.push(GdsElement::GdsStructRef(GdsStructRef {

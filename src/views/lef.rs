@@ -40,11 +40,22 @@ pub fn write(cell: &Cell, metal: &[(String, GdsLayer)]) -> Result<String> {
         let mut pin = LefPin::default();
         pin.name = port.name.clone();
         pin.direction = Some(LefPinDirection::Inout);
-        pin.ports = vec![LefPort { class: None, layers: vec![layer(&port.layer, &port.rects)] }];
+        let mut layers: Vec<LefLayerGeometries> = Vec::new();
+        for (name, _) in metal {
+            let rects: Vec<Rect> = port.shapes.iter().filter(|s| &s.layer == name).map(|s| s.rect).collect();
+            if !rects.is_empty() {
+                layers.push(layer(name, &rects));
+            }
+        }
+        if layers.len() != port.shapes.iter().map(|s| &s.layer).collect::<std::collections::BTreeSet<_>>().len() {
+            return Err(Error::Invalid(format!("port {} of {} is on a layer the LEF does not know", port.name, cell.name)));
+        }
+        pin.ports = vec![LefPort { class: None, layers }];
         lef_macro.pins.push(pin);
     }
     for (name, gds) in metal {
-        let pinned: Vec<&Rect> = cell.ports.iter().filter(|p| &p.layer == name).flat_map(|p| p.rects.iter()).collect();
+        let pinned: Vec<&Rect> =
+            cell.ports.iter().flat_map(|p| p.shapes.iter()).filter(|s| &s.layer == name).map(|s| &s.rect).collect();
         let mut rest: Vec<Rect> = flat.on(*gds).filter(|r| !pinned.contains(r)).copied().collect();
         rest.sort();
         rest.dedup();

@@ -6,13 +6,14 @@ pub fn write(cell: &Cell) -> String {
     let mut text = format!(".subckt {} {}\n", cell.name, ports.join(" "));
     for device in cell.devices.iter().filter(|d| !d.shorted) {
         text.push_str(&format!(
-            "X{} {} {} w={}u l={}u ng={} m=1\n",
+            "X{} {} {} w={}u l={}u ng={} m={}\n",
             device.name,
             device.nets.join(" "),
             device.model,
             um(device.w),
             um(device.l),
-            device.fingers
+            device.fingers,
+            device.multiplier
         ));
     }
     text.push_str(".ends\n");

@@ -5,6 +5,7 @@ use serde::Deserialize;
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::tech::Tech;
+use crate::mirror::Mirror;
 use crate::unit::UnitMos;
 use crate::views;
 
@@ -12,12 +13,14 @@ use crate::views;
 #[serde(tag = "primitive", rename_all = "snake_case")]
 pub enum Primitive {
     UnitMos(UnitMos),
+    Mirror(Mirror),
 }
 
 impl Primitive {
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
         match self {
             Primitive::UnitMos(unit) => unit.build(name, tech),
+            Primitive::Mirror(mirror) => mirror.build(name, tech),
         }
     }
 }
@@ -51,7 +54,10 @@ pub fn read(dir: &Path) -> Result<Vec<(String, Primitive)>> {
 /// Every view of one cell, by path under the output folder.
 pub fn views(cell: &Cell, tech: &Tech) -> Result<Vec<(PathBuf, Vec<u8>)>> {
     let name = &cell.name;
-    let metal = vec![("Metal1".to_string(), tech.routing_layer("Metal1")?)];
+    let metal = vec![
+        ("Metal1".to_string(), tech.routing_layer("Metal1")?),
+        ("Metal2".to_string(), tech.routing_layer("Metal2")?),
+    ];
     Ok(vec![
         (PathBuf::from(format!("gds/{name}.gds")), views::gds::write(cell)?),
         (PathBuf::from(format!("spice/{name}.spice")), views::spice::write(cell).into_bytes()),

@@ -4,6 +4,7 @@ pub mod catalogue;
 pub mod cell;
 pub mod error;
 pub mod geom;
+pub mod mirror;
 pub mod mos;
 pub mod ring;
 pub mod row;

@@ -56,7 +56,7 @@ def test_a_core_shifted_by_one_grid_step_fails_on_every_layer(tmp_path, theirs, 
 def test_a_wrong_width_fails(tmp_path, theirs, names):
     cells = tmp_path / "cells"
     cells.mkdir()
-    (cells / "unit_nmos.toml").write_text('primitive = "unit_mos"\n[mos]\nkind = "nmos"\nw = 4.995\nl = 5.6\n')
+    (cells / "unit_nmos.toml").write_text('primitive = "unit_mos"\n[mos]\nkind = "nmos"\nw = 4.99\nl = 5.6\nfingers = 2\n')
     result = subprocess.run([str(GAUGECELLS), "build", "--cells", str(cells), "--out", str(tmp_path / "out")], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     narrow = load(str(tmp_path / "out/gds/unit_nmos.gds"), "unit_nmos_core")

@@ -29,9 +29,11 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 
 | cell | primitive | device | layout |
 |---|---|---|---|
-| unit_nmos | `UnitMos` | sg13_lv_nmos W 5 um, L 5.6 um, 1 finger | one shorted dummy at each end, ptap ring |
-| unit_pmos | `UnitMos` | sg13_lv_pmos W 2 um, L 4 um, 1 finger | one shorted dummy at each end, ntap ring in NWell |
+| unit_nmos | `UnitMos` | sg13_lv_nmos W 5 um, L 5.6 um, 2 fingers | one shorted dummy at each end, ptap ring |
+| unit_pmos | `UnitMos` | sg13_lv_pmos W 2 um, L 4 um, 2 fingers | one shorted dummy at each end, ntap ring in NWell |
+| mirror_nmos | `Mirror` | 4 : 2, 4, 8 units of unit_nmos | interdigitated row, source rail, ptap ring |
+| mirror_pmos | `Mirror` | 4 : 4, 8, 15 units of unit_pmos | interdigitated row, source rail, ntap ring in NWell |
 
-The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1. The ring is b.
+The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`.
 
 See `doc/library.md` for how a primitive is drawn and `doc/design_review.rst` for the findings on the plan and what covers each.

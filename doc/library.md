@@ -43,6 +43,22 @@ The unit is the core as a subcell, with these parts added around it.
 | s | Metal1 | source bus |
 | b | Metal1 | guard ring |
 
+## Mirror
+
+A diode and its outputs in one interdigitated row of units, described with its results in `doc/mirror.md`.
+
+```toml
+primitive = "mirror"
+ratios = [4, 2, 4, 8]
+rail_width = 2.0
+
+[unit]
+kind = "nmos"
+w = 5.0
+l = 5.6
+fingers = 2
+```
+
 ## GuardRing
 
 A closed ring of tap diffusion of at least `Cnt_a + 2 Cnt_c` width, contacted all round at the PCell's contact spacing and strapped in Metal1. A ptap ring carries pSD over the diffusion by `pSD_c1` on both edges. An ntap ring fills its outline and inside with NWell, `NW_e` beyond the diffusion.
@@ -53,7 +69,7 @@ A closed ring of tap diffusion of at least `Cnt_a + 2 Cnt_c` width, contacted al
 |---|---|---|
 | GDS | build/gds/CELL.gds, the cell with its core as a subcell | never |
 | SPICE subcircuit | build/spice/CELL.spice, shorted dummies left out | no |
-| LEF abstract | build/lef/CELL.lef, pins on their buses and every other Metal1 shape as obstruction | lef/CELL.lef |
+| LEF abstract | build/lef/CELL.lef, pins on their buses and every other Metal1 and Metal2 shape as obstruction | lef/CELL.lef |
 | device coordinates | build/place/CELL.csv, one row a gate finger, dummies in group dummy | no |
 
-The GDS carries each port as a Metal1 pin shape (8/2) with its name as a Metal1 text (8/25), and the outline on prBoundary (189/4).
+The GDS carries each port as pin shapes (Metal1 8/2, Metal2 10/2) with its name as a text on its first shape's layer (8/25, 10/25), and the outline on prBoundary (189/4).

@@ -10,6 +10,7 @@ pub mod ring;
 pub mod row;
 pub mod tech;
 pub mod unit;
+pub mod unitrow;
 pub mod views;
 
 pub use error::{Error, Result};

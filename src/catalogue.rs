@@ -5,6 +5,8 @@ use serde::Deserialize;
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::tech::Tech;
+use crate::array::CentroidArray;
+use crate::diffpair::DiffPair;
 use crate::mirror::Mirror;
 use crate::unit::UnitMos;
 use crate::views;
@@ -14,6 +16,8 @@ use crate::views;
 pub enum Primitive {
     UnitMos(UnitMos),
     Mirror(Mirror),
+    DiffPair(DiffPair),
+    CentroidArray(CentroidArray),
 }
 
 impl Primitive {
@@ -21,6 +25,8 @@ impl Primitive {
         match self {
             Primitive::UnitMos(unit) => unit.build(name, tech),
             Primitive::Mirror(mirror) => mirror.build(name, tech),
+            Primitive::DiffPair(pair) => pair.build(name, tech),
+            Primitive::CentroidArray(array) => array.build(name, tech),
         }
     }
 }
@@ -57,6 +63,7 @@ pub fn views(cell: &Cell, tech: &Tech) -> Result<Vec<(PathBuf, Vec<u8>)>> {
     let metal = vec![
         ("Metal1".to_string(), tech.routing_layer("Metal1")?),
         ("Metal2".to_string(), tech.routing_layer("Metal2")?),
+        ("Metal3".to_string(), tech.routing_layer("Metal3")?),
     ];
     Ok(vec![
         (PathBuf::from(format!("gds/{name}.gds")), views::gds::write(cell)?),

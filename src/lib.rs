@@ -1,7 +1,9 @@
 //! Typed layout primitives for IHP SG13G2 1.2 V CMOS: each writes its SPICE, GDS, LEF and device table.
 
+pub mod array;
 pub mod catalogue;
 pub mod cell;
+pub mod diffpair;
 pub mod error;
 pub mod geom;
 pub mod mirror;

@@ -90,6 +90,7 @@ impl Mirror {
                 dummy_l,
                 rail_width: tech.length("rail_width", self.rail_width)?,
                 link: true,
+                tap: None,
             },
         )?;
         let top = layout.top.clone();

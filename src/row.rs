@@ -158,11 +158,16 @@ pub(crate) struct Enclosed {
     pub ring: RingDrawing,
 }
 
-/// Rings the cores at `offsets` and the shapes of `top`, then moves the whole to the origin.
+/// Rings the cores at `offsets` along x and the shapes of `top`, then moves the whole to the origin.
 pub(crate) fn enclose(tech: &Tech, name: &str, core: &MosCore, offsets: &[i64], top: &Drawing, ring_width: Option<f64>) -> Result<Enclosed> {
+    let placed: Vec<(i64, i64)> = offsets.iter().map(|x| (*x, 0)).collect();
+    enclose_at(tech, name, core, &placed, top, ring_width)
+}
+
+pub(crate) fn enclose_at(tech: &Tech, name: &str, core: &MosCore, offsets: &[(i64, i64)], top: &Drawing, ring_width: Option<f64>) -> Result<Enclosed> {
     let mut device = top.clone();
-    for x in offsets {
-        device.extend(&core.drawing.moved(*x, 0));
+    for (x, y) in offsets {
+        device.extend(&core.drawing.moved(*x, *y));
     }
     let mut inside = vec![
         tech.layer("Activ", "drawing")?,
@@ -217,8 +222,8 @@ pub(crate) fn enclose(tech: &Tech, name: &str, core: &MosCore, offsets: &[i64], 
         devices: Vec::new(),
         boundary: core.drawing.bbox().unwrap_or(core.diffusion),
     };
-    for x in offsets {
-        cell.instances.push(Instance { cell: core_cell.clone(), x: x + dx, y: dy });
+    for (x, y) in offsets {
+        cell.instances.push(Instance { cell: core_cell.clone(), x: x + dx, y: y + dy });
     }
     Ok(Enclosed { cell, dx, dy, ring })
 }

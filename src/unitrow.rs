@@ -4,6 +4,7 @@ use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
 use crate::mos::{contact_positions, MosCore, Terminal};
 use crate::row::{self, Rules};
+use crate::ring::TapKind;
 use crate::tech::Tech;
 
 /// One row of units sharing source columns. A slot holds a group, or `None` for a dummy unit,
@@ -17,6 +18,8 @@ pub(crate) struct RowSpec<'a> {
     pub rail_width: i64,
     /// join each net's gate track to its drain track at the row's left end
     pub link: bool,
+    /// a well or substrate tie along the bottom of the rail, where the source is also the bulk
+    pub tap: Option<TapKind>,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
@@ -144,6 +147,26 @@ pub(crate) fn build_row(tech: &Tech, rules: &Rules, core: &MosCore, spec: &RowSp
         rail_x = (rail_x.0.min(pad.x0), rail_x.1.max(pad.x1));
     }
     let rail = Rect::new(rail_x.0, rail_y0, rail_x.1, rail_y1);
+    if let Some(kind) = spec.tap {
+        // below the gate ties' poly pads by the poly-to-diffusion space
+        let cont_in_activ = rules.cont_in_activ;
+        let tap_y1 = tie_y0 - rules.cont_in_poly - tech.rule("Gat_d")?;
+        let tap = Rect::new(rail.x0, tap_y1 - rules.cont_size - 2 * cont_in_activ, rail.x1, tap_y1);
+        if tap.y0 < rail.y0 {
+            return Err(Error::Invalid(format!(
+                "rail_width = {} um cannot hold the gate ties and a tap below them",
+                spec.rail_width as f64 / 1000.0
+            )));
+        }
+        top.rect(tech.layer("Activ", "drawing")?, tap);
+        if kind == TapKind::Ptap {
+            top.rect(tech.layer("pSD", "drawing")?, tap.grow(tech.rule("pSD_c1")?));
+        }
+        let cy = tap.y0 + cont_in_activ;
+        for x in contact_positions(tech, tap.width(), cont_in_activ, rules.cont_size, rules.cont_space) {
+            top.rect(layers.cont, Rect::new(tap.x0 + x, cy, tap.x0 + x + rules.cont_size, cy + rules.cont_size));
+        }
+    }
     top.rect(layers.metal1, rail);
     top.rect(layers.metal2, rail);
     let inset = rules.via_endcap;

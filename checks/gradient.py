@@ -1,0 +1,89 @@
+import argparse
+import csv
+import math
+import sys
+
+import numpy as np
+
+COLUMNS = ["device", "group", "x_um", "y_um", "w_um", "l_um"]
+DIRECTIONS = {"x": (1.0, 0.0), "y": (0.0, 1.0), "diagonal": (math.sqrt(0.5), math.sqrt(0.5))}
+
+
+class GradientError(Exception):
+    pass
+
+
+def read_table(path):
+    """Gate fingers by group, as (x, y, w) arrays in um; dummies are left out."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise GradientError(f"cannot read {path}: {error.strerror}")
+    if not rows or rows[0] != COLUMNS:
+        raise GradientError(f"{path} does not open with the header {','.join(COLUMNS)}")
+    groups = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(COLUMNS):
+            raise GradientError(f"{path} line {number} has {len(row)} fields")
+        try:
+            x, y, w, l = (float(v) for v in row[2:])
+        except ValueError:
+            raise GradientError(f"{path} line {number} has a field that is not a number")
+        if not all(math.isfinite(v) for v in (x, y, w, l)) or w <= 0 or l <= 0:
+            raise GradientError(f"{path} line {number} has a size that is not positive")
+        if row[1] != "dummy":
+            groups.setdefault(row[1], []).append((x, y, w))
+    if not groups:
+        raise GradientError(f"{path} holds no device")
+    return {name: np.array(fingers) for name, fingers in groups.items()}
+
+
+def ratio_errors(groups, diode, slope_mv_per_um, gm_id):
+    """Each output's current per width against the diode's, in %, under a linear threshold slope."""
+    if diode not in groups:
+        raise GradientError(f"no group {diode} in the table")
+    if len(groups) < 2:
+        raise GradientError("the table holds the diode alone")
+    errors = {}
+    for direction, (ux, uy) in DIRECTIONS.items():
+        def current_per_width(fingers):
+            shift_v = slope_mv_per_um * 1e-3 * (fingers[:, 0] * ux + fingers[:, 1] * uy)
+            return np.sum(fingers[:, 2] * (1.0 - gm_id * shift_v)) / np.sum(fingers[:, 2])
+
+        reference = current_per_width(groups[diode])
+        for name, fingers in groups.items():
+            if name != diode:
+                errors[(name, direction)] = (current_per_width(fingers) / reference - 1.0) * 100.0
+    return errors
+
+
+def worst(errors):
+    key = max(errors, key=lambda k: (abs(errors[k]), k))
+    return key, errors[key]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="gradient.py")
+    parser.add_argument("table", help="build/place/CELL.csv")
+    parser.add_argument("--diode", required=True, help="group whose current the outputs copy")
+    parser.add_argument("--slope", type=float, default=0.1, help="threshold slope in mV/um")
+    parser.add_argument("--gm-id", type=float, default=10.0, help="gm/Id of the units in 1/V")
+    parser.add_argument("--limit", type=float, default=0.01, help="largest ratio error in %%")
+    args = parser.parse_args(argv)
+    try:
+        errors = ratio_errors(read_table(args.table), args.diode, args.slope, args.gm_id)
+    except GradientError as error:
+        print(f"gradient: ERROR {error}")
+        return 2
+    print(f"{'output':<12} {'direction':<9} {'error_pct':>10}")
+    for (name, direction), value in sorted(errors.items()):
+        print(f"{name:<12} {direction:<9} {value:>10.5f}")
+    (name, direction), value = worst(errors)
+    verdict = "PASS" if abs(value) <= args.limit else "FAIL"
+    print(f"gradient: {verdict} {args.table}: worst {value:.5f} % at {name} along {direction}, limit {args.limit} %")
+    return 0 if verdict == "PASS" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

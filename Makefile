@@ -5,7 +5,7 @@ CARGO ?= cargo
 GAUGECELLS := target/release/gaugecells
 KLAYOUT_PCELLS := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=. -r checks/pcell_match.py
 
-.PHONY: all views lef test cargo-test python-test pcell-check signoff clean
+.PHONY: all views lef test cargo-test python-test pcell-check gradient signoff clean
 
 all: views
 
@@ -29,11 +29,18 @@ python-test: views
 pcell-check: views
 	$(KLAYOUT_PCELLS) -rd mode=check
 
+# Threshold slope of 0.1 mV/um along x, y and the diagonal, at each cell's gm/Id
+gradient:
+	$(PYTHON) checks/gradient.py build/place/refarray15.csv --diode iref --gm-id 10
+	$(PYTHON) checks/gradient.py build/place/mirror_nmos.csv --diode in --gm-id 8
+	$(PYTHON) checks/gradient.py build/place/mirror_pmos.csv --diode in --gm-id 10
+	$(PYTHON) checks/gradient.py build/place/diffpair_nmos.csv --diode da --gm-id 10
+
 signoff: views
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
 	echo "== open items (signoff/pending)"; grep -v -E '^\s*(#|$$)' signoff/pending; exit $$status
 
-test: cargo-test python-test pcell-check signoff
+test: views cargo-test python-test pcell-check gradient signoff
 
 clean:
 	rm -rf build

@@ -187,6 +187,16 @@ impl CentroidArray {
             return Err(Error::Invalid(format!("an array needs exactly one diode output, not {}", diodes.len())));
         }
         let diode = self.outputs[diodes[0]].name.clone();
+        let mut names_seen: Vec<&str> = self.outputs.iter().map(|o| o.name.as_str()).collect();
+        names_seen.push(&self.source);
+        if self.bulk != self.source {
+            names_seen.push(&self.bulk);
+        }
+        for (index, name) in names_seen.iter().enumerate() {
+            if names_seen[..index].contains(name) {
+                return Err(Error::Invalid(format!("the array has the port name {name} twice")));
+            }
+        }
         let counts: Vec<u32> = self.outputs.iter().map(|o| o.units).collect();
         if counts.contains(&0) {
             return Err(Error::Invalid("every output needs at least one unit".to_string()));

@@ -7,7 +7,7 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 | command | what it does |
 |---|---|
 | `make` | builds the crate, writes every view of every cell in `cells/` under `build/`, and draws the kit's PCell of each unit under `build/pcell/` |
-| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell and `signoff run signoff/primitives.toml`, then prints `signoff/pending` |
+| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient check and `signoff run signoff/primitives.toml`, then prints `signoff/pending` |
 
 `make lef` copies the built abstracts into `lef/` after a layout change. CI compares the committed `lef/` with `build/lef/` and never copies.
 
@@ -19,7 +19,7 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 | Rust (cargo) | the crate; `gds21` and `lef21` come from crates.io |
 | IHP SG13G2 kit under `$PDK_ROOT` | rules from its KLayout rule file, layers from its `sg13g2.lyp` and `sg13g2.map` |
 | KLayout, Magic, netgen, ngspice | called by `signoff` |
-| Python 3 with pytest and klayout | the command-line and XOR tests |
+| Python 3 with pytest, numpy and klayout | the command-line tests, the XOR and the gradient check |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, the list of what is not built or not met yet.
 
@@ -33,7 +33,9 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 | unit_pmos | `UnitMos` | sg13_lv_pmos W 2 um, L 4 um, 2 fingers | one shorted dummy at each end, ntap ring in NWell |
 | mirror_nmos | `Mirror` | 4 : 2, 4, 8 units of unit_nmos | interdigitated row, source rail, ptap ring |
 | mirror_pmos | `Mirror` | 4 : 4, 8, 15 units of unit_pmos | interdigitated row, source rail, ntap ring in NWell |
+| diffpair_nmos | `DiffPair` | 2 units a side, sg13_lv_nmos W 4 um, L 1 um | A B B A row, common source rail, ptap ring |
+| refarray15 | `CentroidArray` | 128 units of unit_pmos: diode 4, I_MIN 4, levels 1 to 15 | 11 by 13 sites, dummy ring, ntap ring in NWell |
 
-The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`.
+The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`.
 
 See `doc/library.md` for how a primitive is drawn and `doc/design_review.rst` for the findings on the plan and what covers each.

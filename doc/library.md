@@ -59,6 +59,10 @@ l = 5.6
 fingers = 2
 ```
 
+## DiffPair and CentroidArray
+
+An interdigitated A B B A pair with a common source, and a common-centroid array of units with a ratio per output, both described in `doc/array.md`.
+
 ## GuardRing
 
 A closed ring of tap diffusion of at least `Cnt_a + 2 Cnt_c` width, contacted all round at the PCell's contact spacing and strapped in Metal1. A ptap ring carries pSD over the diffusion by `pSD_c1` on both edges. An ntap ring fills its outline and inside with NWell, `NW_e` beyond the diffusion.

@@ -1,0 +1,42 @@
+# Differential pair, centroid array and the gradient check
+
+## DiffPair
+
+`DiffPair` puts the two halves of a pair in one row of units in the order A B B A, repeated, with one shorted dummy finger at each end and a common source rail below. With an even count of units a side, both halves have their centroid on the row centre. Each run of neighbouring units of one half has its own gate strap. Two units of a run share a gate pad over their common source column, and a lone unit has its pad over one of its gates, which needs a gate of about 0.4 um or longer. The four Metal2 tracks (ga, gb, da, db) all span the same length, so both halves see the same wiring.
+
+| port | layer |
+|---|---|
+| da, db, ga, gb | Metal2 tracks |
+| s | Metal1 and Metal2 rail |
+| b | Metal1 guard ring |
+
+The catalogue's `diffpair_nmos` has two units a side of sg13_lv_nmos W 4 um, L 1 um, 2 fingers.
+
+## CentroidArray
+
+`CentroidArray` places units of one size on a grid of sites so that the centroid of every output is the grid's centre, and builds each grid row as a row of units.
+
+- An output of an odd count needs a centre site, so the grid must be odd by odd. The odd output of fewest units takes the centre.
+- Each other odd output takes a zero-sum triple of sites. Two such outputs share a triple and its mirror image. A last odd output leaves its triple's mirror image as spare sites.
+- Everything else goes in point-symmetric pairs, sorted from the centre outwards and dealt to the outputs in proportion to their counts, so that each output has pairs near and far.
+- Spare sites and a ring of dummy units around the grid hold units with drain and gate tied to the source rail.
+- Every row has the same pitch, so that point-symmetric sites stay point-symmetric in the layout.
+- Each row's Metal2 tracks run to one Metal3 line an output. The gate line carries no current and meets the diode's drain line only at the top.
+- Where the source is also the bulk, every row carries a well or substrate tie under its rail, and the rails join the guard ring.
+
+`refarray15` is the reference array of the front end: 128 units of the PMOS reference unit (diode 4, I_MIN 4, levels 1 to 15) on 11 by 13 sites, 15 spare sites, one ring of dummy units, ports iref, lvl1 to lvl15, imin and vdd. Its outline is 116.06 by 134.91 um, about three times the 4300 um2 of the plan. Each row carries a channel of up to twelve tracks, and that channel sets the row pitch.
+
+## Gradient check
+
+`checks/gradient.py` reads a device table (build/place/CELL.csv), applies a threshold slope of 0.1 mV/um along x, along y and along the diagonal, and turns it into current with a stated gm/Id, to first order. It reports each output's current per unit width against the diode's and fails when any lies more than 0.01 % from nominal. Dummies do not count. A missing or garbled table is an error.
+
+| cell | diode | gm/Id | worst error |
+|---|---|---|---|
+| refarray15 | iref | 10 /V | 0.00000 % |
+| mirror_nmos | in | 8 /V | 0.00000 % |
+| mirror_pmos | in | 10 /V | 0.00000 % |
+| diffpair_nmos | da | 10 /V | 0.00000 % |
+
+The figures are from `make gradient` at commit "Differential pair and centroid array notes, the units-in-sequence fault, and their tests". The test of two units 100 um apart along x gives -10 % at 10 /V, which is 0.1 mV/um x 100 um x 10 /V, and -7.07 % along the diagonal.
+
+The fault `units_in_sequence` (tests/faults/units_in_sequence.patch) places the units of the array output after output. The check then reports -7.1 % for imin along y, and signoff's faults check holds that `make gradient` fails on it.

@@ -5,7 +5,7 @@ CARGO ?= cargo
 GAUGECELLS := target/release/gaugecells
 KLAYOUT_PCELLS := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=. -r checks/pcell_match.py
 
-.PHONY: all views lef test cargo-test python-test pcell-check gradient signoff clean
+.PHONY: all views lef test cargo-test python-test pcell-check gradient rings signoff clean
 
 all: views
 
@@ -36,11 +36,14 @@ gradient:
 	$(PYTHON) checks/gradient.py build/place/mirror_pmos.csv --diode in --gm-id 10
 	$(PYTHON) checks/gradient.py build/place/diffpair_nmos.csv --diode da --gm-id 10
 
+rings:
+	$(PYTHON) checks/ring_continuity.py build/gds/*.gds build/pcell/*_pcell.gds
+
 signoff: views
 	status=0; signoff run signoff/primitives.toml || status=$$?; \
 	echo "== open items (signoff/pending)"; grep -v -E '^\s*(#|$$)' signoff/pending; exit $$status
 
-test: views cargo-test python-test pcell-check gradient signoff
+test: views cargo-test python-test pcell-check gradient rings signoff
 
 clean:
 	rm -rf build

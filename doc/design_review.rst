@@ -1,9 +1,9 @@
 Design review
 =============
 
-We reviewed the plan of the flash front end twice before building any block of it. This note keeps our table of the findings and names the test or run that covers each one.
+The plan of the flash front end had two reviews before any block of it was built. This note keeps our table of their findings and names the test or run that covers each one.
 
-Only the unit transistors exist today. They are unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), each with its dummies and guard ring. The comparator, the arrays, the signal mirror, the input stage, the logic and every bench of the front end are still to be built. Every bench named below is therefore planned, and none of them has run.
+Today the primitives exist: the unit transistors unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), the mirrors, a differential pair and the placement of the reference array, refarray15. The comparator, the signal mirror, the input stage, the logic and every bench of the front end but the mirror bench are still to be built. The benches named below are therefore planned, and none of them has run.
 
 First review
 ------------
@@ -33,7 +33,7 @@ Three reviewers worked concrete cases at the corners, one from ordinary operatio
      - CI cannot end within 60 minutes on 2 cores. The time table was in 8-core minutes, and flash4 alone needed about 330 CPU minutes for its DC sweeps and ramp on the extracted top.
      - critical
      - The thresholds and mirrors benches run on sigmirror15 and refarray15, the ramp runs on flash4_analog with a short form, and the table is kept in 2-core minutes and replaced by measured times.
-     - CI time measured at each landing. Not measured yet for the cells and flash4 configurations, which have nothing built.
+     - CI time measured at each landing. The primitives configuration takes about 2.5 minutes on 8 cores, and the cells and flash4 configurations have nothing built yet.
    * - R4
      - The mismatch budget left out the diode, the buffer offset and factuo, and its target of 0.47 LSB reads above 0.5 LSB for about 30 % of 40-sample seed sets.
      - major
@@ -63,7 +63,7 @@ Three reviewers worked concrete cases at the corners, one from ordinary operatio
      - On an even grid no output with an odd unit count can have its centroid on the centre, so level 1 misses the gradient bar by a factor of 27.
      - major
      - Odd by odd grid, level 1 on the centre site, zero-sum triples for the other odd levels.
-     - Gradient check on refarray15. Not built yet.
+     - Gradient check on refarray15 (``make gradient``): every output reads 0.00000 % along x, y and the diagonal. The fault units_in_sequence makes it fail.
 
 Second review
 -------------

@@ -29,7 +29,7 @@ pub struct CentroidArray {
     pub columns: u32,
     pub rows: u32,
     pub outputs: Vec<ArrayOutput>,
-    #[serde(default = "one")]
+    #[serde(default = "crate::row::one")]
     pub dummy_ring: u32,
     pub rail_width: f64,
     #[serde(default = "source")]
@@ -37,10 +37,6 @@ pub struct CentroidArray {
     #[serde(default = "bulk")]
     pub bulk: String,
     pub ring_width: Option<f64>,
-}
-
-fn one() -> u32 {
-    1
 }
 
 fn source() -> String {
@@ -150,25 +146,9 @@ pub fn place(columns: u32, rows: u32, counts: &[u32]) -> Result<Vec<Option<usize
     if wanted as usize > pairs.len() {
         return Err(Error::Invalid(format!("{} pairs are left on the grid, {wanted} are needed", pairs.len())));
     }
-    let mut dealt = vec![0u32; counts.len()];
-    for step in 1..=wanted {
-        let mut best = None;
-        let mut best_deficit = i64::MIN;
-        for (group, &need) in needs.iter().enumerate() {
-            if dealt[group] >= need {
-                continue;
-            }
-            let deficit = need as i64 * step as i64 - dealt[group] as i64 * wanted as i64;
-            if deficit > best_deficit {
-                best_deficit = deficit;
-                best = Some(group);
-            }
-        }
-        let Some(group) = best else { break };
-        let site = pairs[(step - 1) as usize];
-        owner.insert(site, group);
-        owner.insert(mirrored(site), group);
-        dealt[group] += 1;
+    for (site, group) in pairs.iter().zip(crate::mirror::deal(&needs)) {
+        owner.insert(*site, group);
+        owner.insert(mirrored(*site), group);
     }
 
     let mut sites = Vec::new();

@@ -14,15 +14,11 @@ use crate::unitrow::{build_row, RowSpec, Track};
 pub struct DiffPair {
     pub unit: Mos,
     pub units: u32,
-    #[serde(default = "one")]
+    #[serde(default = "crate::row::one")]
     pub dummies: u32,
     pub dummy_l: Option<f64>,
     pub rail_width: f64,
     pub ring_width: Option<f64>,
-}
-
-fn one() -> u32 {
-    1
 }
 
 /// A B B A repeated; both halves share the row centre when `units` is even.

@@ -16,7 +16,7 @@ use crate::unitrow::{build_row, RowSpec, Track};
 pub struct Mirror {
     pub unit: Mos,
     pub ratios: Vec<u32>,
-    #[serde(default = "one")]
+    #[serde(default = "crate::row::one")]
     pub dummies: u32,
     pub dummy_l: Option<f64>,
     /// width in um of the source rail, drawn in Metal1 and Metal2
@@ -24,36 +24,27 @@ pub struct Mirror {
     pub ring_width: Option<f64>,
 }
 
-fn one() -> u32 {
-    1
+/// Groups dealt out one at a time, each step to the group furthest behind its share, the first of equals.
+pub(crate) fn deal(needs: &[u32]) -> Vec<usize> {
+    let total: u32 = needs.iter().sum();
+    let mut dealt = vec![0u32; needs.len()];
+    let mut order = Vec::new();
+    for step in 1..=total {
+        let behind = (0..needs.len())
+            .filter(|&g| dealt[g] < needs[g])
+            .max_by_key(|&g| (needs[g] as i64 * step as i64 - dealt[g] as i64 * total as i64, std::cmp::Reverse(g)));
+        if let Some(group) = behind {
+            dealt[group] += 1;
+            order.push(group);
+        }
+    }
+    order
 }
 
 /// The unit sequence of the row, mirror-symmetric about its centre where the counts allow.
 /// Each half interleaves the groups in proportion to their counts.
 pub fn interdigitate(counts: &[u32]) -> Vec<usize> {
-    let halves: Vec<u32> = counts.iter().map(|c| c / 2).collect();
-    let total: u32 = halves.iter().sum();
-    let mut placed = vec![0u32; counts.len()];
-    let mut half = Vec::new();
-    for step in 1..=total {
-        // the group furthest behind its share at this step, the first of equals
-        let mut best = None;
-        let mut best_deficit = i64::MIN;
-        for (group, &count) in halves.iter().enumerate() {
-            if placed[group] >= count {
-                continue;
-            }
-            let deficit = count as i64 * step as i64 - placed[group] as i64 * total as i64;
-            if deficit > best_deficit {
-                best_deficit = deficit;
-                best = Some(group);
-            }
-        }
-        if let Some(group) = best {
-            placed[group] += 1;
-            half.push(group);
-        }
-    }
+    let half = deal(&counts.iter().map(|c| c / 2).collect::<Vec<u32>>());
     let middle: Vec<usize> = counts.iter().enumerate().filter(|(_, c)| *c % 2 == 1).map(|(g, _)| g).collect();
     let mut sequence = half.clone();
     sequence.extend(middle);

@@ -5,6 +5,11 @@ use crate::mos::{Column, MosCore, MosKind, Terminal};
 use crate::ring::{GuardRing, RingDrawing, TapKind};
 use crate::tech::Tech;
 
+/// The serde default of the dummy counts.
+pub(crate) fn one() -> u32 {
+    1
+}
+
 pub(crate) struct Rules {
     pub cont_size: i64,
     pub cont_space: i64,

@@ -13,16 +13,12 @@ use crate::tech::Tech;
 #[serde(deny_unknown_fields)]
 pub struct UnitMos {
     pub mos: Mos,
-    #[serde(default = "one")]
+    #[serde(default = "crate::row::one")]
     pub dummies: u32,
     /// dummy gate length in um, the core's length when absent
     pub dummy_l: Option<f64>,
     /// ring width in um, the narrowest contacted ring when absent
     pub ring_width: Option<f64>,
-}
-
-fn one() -> u32 {
-    1
 }
 
 impl UnitMos {

@@ -213,6 +213,7 @@ impl CentroidArray {
                     crate::mos::MosKind::Nmos => crate::ring::TapKind::Ptap,
                     crate::mos::MosKind::Pmos => crate::ring::TapKind::Ntap,
                 }),
+                source_nets: None,
             };
             layouts.push(build_row(tech, &rules, &core, &spec)?);
         }
@@ -223,7 +224,7 @@ impl CentroidArray {
             .unwrap_or(0);
         // One pitch for every row, so that point-symmetric sites stay point-symmetric in the layout.
         let core_extent = core.drawing.bbox().unwrap_or(core.diffusion);
-        let extents: Vec<Rect> = layouts.iter().map(|l| l.top.bbox().unwrap_or(l.rail).union(&core_extent)).collect();
+        let extents: Vec<Rect> = layouts.iter().map(|l| l.top.bbox().unwrap_or(core_extent).union(&core_extent)).collect();
         let low = extents.iter().map(|e| e.y0).min().unwrap_or(0);
         let high = extents.iter().map(|e| e.y1).max().unwrap_or(0);
         let row_pitch = tech.snap_up(high - low + spacing);
@@ -252,7 +253,7 @@ impl CentroidArray {
                 devices_gates[group].extend(gates.iter().map(|g| g.moved(0, rise)));
             }
             dummy_gates.extend(layout.dummy_gates.iter().map(|g| g.moved(0, rise)));
-            rails.push(layout.rail.moved(0, rise));
+            rails.push(layout.rail.ok_or_else(|| Error::Invalid("an array row without its rail".to_string()))?.moved(0, rise));
             for (key, track) in &layout.tracks {
                 let k = keys.iter().position(|x| x == key).ok_or_else(|| Error::Invalid(format!("unknown track {key:?}")))?;
                 let track = track.moved(0, rise);

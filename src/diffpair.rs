@@ -50,6 +50,7 @@ impl DiffPair {
                 rail_width: tech.length("rail_width", self.rail_width)?,
                 link: false,
                 tap: None,
+                source_nets: None,
             },
         )?;
         let mut top = layout.top.clone();
@@ -68,13 +69,14 @@ impl DiffPair {
             tracks.push((net, full));
         }
 
+        let rail = layout.rail.ok_or_else(|| Error::Invalid("a pair without its rail".to_string()))?;
         let row::Enclosed { mut cell, dx, dy, ring } = row::enclose(tech, name, &core, &layout.offsets, &top, self.ring_width)?;
         let shape = |layer: &str, r: &Rect| row::pin(tech, layer, r.moved(dx, dy));
         let mut ports = Vec::new();
         for (net, track) in &tracks {
             ports.push(Port { name: net.to_string(), shapes: vec![shape("Metal2", track)?] });
         }
-        ports.push(Port { name: "s".to_string(), shapes: vec![shape("Metal1", &layout.rail)?, shape("Metal2", &layout.rail)?] });
+        ports.push(Port { name: "s".to_string(), shapes: vec![shape("Metal1", &rail)?, shape("Metal2", &rail)?] });
         ports.push(Port { name: "b".to_string(), shapes: ring.metal.iter().map(|r| shape("Metal1", r)).collect::<Result<Vec<_>>>()? });
         cell.ports = ports;
         for (group, (drain, gate)) in [("da", "ga"), ("db", "gb")].iter().enumerate() {

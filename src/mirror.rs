@@ -82,11 +82,12 @@ impl Mirror {
                 rail_width: tech.length("rail_width", self.rail_width)?,
                 link: true,
                 tap: None,
+                source_nets: None,
             },
         )?;
         let top = layout.top.clone();
         let offsets = layout.offsets.clone();
-        let rail = layout.rail;
+        let rail = layout.rail.ok_or_else(|| Error::Invalid("a mirror without its rail".to_string()))?;
         let track = |key: Track| layout.track(&key).copied().ok_or_else(|| Error::Invalid(format!("no track {key:?}")));
         let gate_track = track(Track::Gate(names[0].clone()))?;
         let mut drain_tracks = Vec::new();

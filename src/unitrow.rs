@@ -20,6 +20,8 @@ pub(crate) struct RowSpec<'a> {
     pub link: bool,
     /// a well or substrate tie along the bottom of the rail, where the source is also the bulk
     pub tap: Option<TapKind>,
+    /// source net of each group for a row of isolated units, each on its diffusion, without rail
+    pub source_nets: Option<&'a [String]>,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
@@ -31,7 +33,7 @@ pub(crate) enum Track {
 pub(crate) struct RowLayout {
     pub top: Drawing,
     pub offsets: Vec<i64>,
-    pub rail: Rect,
+    pub rail: Option<Rect>,
     pub tracks: Vec<(Track, Rect)>,
     pub links: Vec<(String, Rect)>,
     pub gates: Vec<Vec<Rect>>,
@@ -84,99 +86,123 @@ pub(crate) fn build_row(tech: &Tech, rules: &Rules, core: &MosCore, spec: &RowSp
     let groups = spec.gate_nets.len();
 
     // UNITS
+    let isolated = spec.source_nets.is_some();
+    if isolated && (spec.end_dummies > 0 || spec.slots.iter().any(|s| s.is_none())) {
+        return Err(Error::Invalid("a row of isolated units takes no dummies".to_string()));
+    }
     let first = core.columns[0];
     let last = *core.columns.last().unwrap_or(&first);
-    let pitch = last.metal.x0 - first.metal.x0;
+    let pitch = if isolated {
+        let gap = tech.rule("Act_b")?.max(rules.metal_space);
+        tech.snap_up(core.diffusion.width() + gap)
+    } else {
+        last.metal.x0 - first.metal.x0
+    };
     let offsets: Vec<i64> = (0..spec.slots.len() as i64).map(|i| i * pitch).collect();
-    let mut drains: Vec<(Rect, usize)> = Vec::new();
+    let mut drains: Vec<(Rect, String)> = Vec::new();
     let mut to_rail: Vec<Rect> = Vec::new();
     let mut gates: Vec<Vec<Rect>> = vec![Vec::new(); groups];
     let mut tied_gates: Vec<Rect> = Vec::new();
     for (unit, (slot, &x)) in spec.slots.iter().zip(&offsets).enumerate() {
+        if let Some(group) = slot {
+            if *group >= groups {
+                return Err(Error::Invalid(format!("slot of group {group} beyond the {groups} groups")));
+            }
+        }
         for (index, column) in core.columns.iter().enumerate() {
             let metal = column.metal.moved(x, 0);
-            match (column.terminal, slot) {
-                (Terminal::Drain, Some(group)) => drains.push((metal, *group)),
-                (Terminal::Drain, None) => to_rail.push(metal),
-                (Terminal::Source, _) if unit == 0 || index > 0 => to_rail.push(metal),
-                (Terminal::Source, _) => {}
+            match (column.terminal, slot, spec.source_nets) {
+                (Terminal::Drain, Some(group), _) => drains.push((metal, spec.drain_nets[*group].clone())),
+                (Terminal::Drain, None, _) => to_rail.push(metal),
+                (Terminal::Source, Some(group), Some(sources)) => drains.push((metal, sources[*group].clone())),
+                (Terminal::Source, _, _) if unit == 0 || index > 0 => to_rail.push(metal),
+                (Terminal::Source, _, _) => {}
             }
         }
         let unit_gates = core.gates.iter().map(|g| g.moved(x, 0));
         match slot {
-            Some(group) if *group < groups => gates[*group].extend(unit_gates),
-            Some(group) => return Err(Error::Invalid(format!("slot of group {group} beyond the {groups} groups"))),
+            Some(group) => gates[*group].extend(unit_gates),
             None => tied_gates.extend(unit_gates),
         }
     }
     let row_diffusion = core.diffusion.union(&core.diffusion.moved(*offsets.last().unwrap_or(&0), 0));
 
     // DUMMY FINGERS
-    let mut edge_right = last;
-    edge_right.metal = last.metal.moved(*offsets.last().unwrap_or(&0), 0);
-    let mut dummies = row::dummy_fingers(rules, core, &first, spec.end_dummies, spec.dummy_l, false);
-    dummies.extend(row::dummy_fingers(rules, core, &edge_right, spec.end_dummies, spec.dummy_l, true));
-    let diffusion = row::draw_dummies(tech, rules, core, row_diffusion, &dummies, &mut top)?;
-    to_rail.extend(dummies.iter().map(|d| d.column));
-    tied_gates.extend(dummies.iter().map(|d| d.gate));
+    let diffusion = if isolated {
+        row_diffusion
+    } else {
+        let mut edge_right = last;
+        edge_right.metal = last.metal.moved(*offsets.last().unwrap_or(&0), 0);
+        let mut dummies = row::dummy_fingers(rules, core, &first, spec.end_dummies, spec.dummy_l, false);
+        dummies.extend(row::dummy_fingers(rules, core, &edge_right, spec.end_dummies, spec.dummy_l, true));
+        let diffusion = row::draw_dummies(tech, rules, core, row_diffusion, &dummies, &mut top)?;
+        to_rail.extend(dummies.iter().map(|d| d.column));
+        tied_gates.extend(dummies.iter().map(|d| d.gate));
+        diffusion
+    };
     let columns = to_rail.iter().chain(drains.iter().map(|d| &d.0));
     let metal_bottom = columns.clone().map(|r| r.y0).min().unwrap_or(0);
     let metal_top = columns.map(|r| r.y1).max().unwrap_or(0);
 
     // SOURCE RAIL
-    let tie_y1 = (metal_bottom - rules.metal_space - rules.endcap).min(diffusion.y0.min(0) - rules.cont_to_activ);
-    let tie_y0 = tie_y1 - rules.cont_size;
-    let rail_y1 = tie_y1 + rules.endcap;
-    let rail_y0 = rail_y1 - spec.rail_width;
-    if rail_y0 > tie_y0 - rules.endcap {
-        return Err(Error::Invalid(format!(
-            "rail_width = {} um cannot hold the dummy gate contacts",
-            spec.rail_width as f64 / 1000.0
-        )));
-    }
-    let mut rail_x = (i64::MAX, i64::MIN);
-    for column in &to_rail {
-        top.rect(layers.metal1, Rect::new(column.x0, rail_y0, column.x1, column.y1));
-        rail_x = (rail_x.0.min(column.x0), rail_x.1.max(column.x1));
-    }
-    for gate in &tied_gates {
-        let (pad, contact) = row::gate_tie(rules, gate, tie_y0);
-        top.rect(layers.poly, pad);
-        top.rect(layers.poly, gate.union(&Rect::new(gate.x0, contact.y0, gate.x1, contact.y1)));
-        top.rect(layers.cont, contact);
-        rail_x = (rail_x.0.min(pad.x0), rail_x.1.max(pad.x1));
-    }
-    let rail = Rect::new(rail_x.0, rail_y0, rail_x.1, rail_y1);
-    if let Some(kind) = spec.tap {
-        // below the gate ties' poly pads by the poly-to-diffusion space
-        let cont_in_activ = rules.cont_in_activ;
-        let tap_y1 = tie_y0 - rules.cont_in_poly - tech.rule("Gat_d")?;
-        let tap = Rect::new(rail.x0, tap_y1 - rules.cont_size - 2 * cont_in_activ, rail.x1, tap_y1);
-        if tap.y0 < rail.y0 {
+    let rail = if isolated {
+        None
+    } else {
+        let tie_y1 = (metal_bottom - rules.metal_space - rules.endcap).min(diffusion.y0.min(0) - rules.cont_to_activ);
+        let tie_y0 = tie_y1 - rules.cont_size;
+        let rail_y1 = tie_y1 + rules.endcap;
+        let rail_y0 = rail_y1 - spec.rail_width;
+        if rail_y0 > tie_y0 - rules.endcap {
             return Err(Error::Invalid(format!(
-                "rail_width = {} um cannot hold the gate ties and a tap below them",
+                "rail_width = {} um cannot hold the dummy gate contacts",
                 spec.rail_width as f64 / 1000.0
             )));
         }
-        top.rect(tech.layer("Activ", "drawing")?, tap);
-        if kind == TapKind::Ptap {
-            top.rect(tech.layer("pSD", "drawing")?, tap.grow(tech.rule("pSD_c1")?));
+        let mut rail_x = (i64::MAX, i64::MIN);
+        for column in &to_rail {
+            top.rect(layers.metal1, Rect::new(column.x0, rail_y0, column.x1, column.y1));
+            rail_x = (rail_x.0.min(column.x0), rail_x.1.max(column.x1));
         }
-        let cy = tap.y0 + cont_in_activ;
-        for x in contact_positions(tech, tap.width(), cont_in_activ, rules.cont_size, rules.cont_space) {
-            top.rect(layers.cont, Rect::new(tap.x0 + x, cy, tap.x0 + x + rules.cont_size, cy + rules.cont_size));
+        for gate in &tied_gates {
+            let (pad, contact) = row::gate_tie(rules, gate, tie_y0);
+            top.rect(layers.poly, pad);
+            top.rect(layers.poly, gate.union(&Rect::new(gate.x0, contact.y0, gate.x1, contact.y1)));
+            top.rect(layers.cont, contact);
+            rail_x = (rail_x.0.min(pad.x0), rail_x.1.max(pad.x1));
         }
-    }
-    top.rect(layers.metal1, rail);
-    top.rect(layers.metal2, rail);
-    let inset = rules.via_endcap;
-    let along = contact_positions(tech, rail.width(), inset, rules.via_size, rules.via_space);
-    let across = contact_positions(tech, rail.height(), inset, rules.via_size, rules.via_space);
-    for x in &along {
-        for y in &across {
-            top.rect(layers.via1, Rect::new(rail.x0 + x, rail.y0 + y, rail.x0 + x + rules.via_size, rail.y0 + y + rules.via_size));
+        let rail = Rect::new(rail_x.0, rail_y0, rail_x.1, rail_y1);
+        if let Some(kind) = spec.tap {
+            // below the gate ties' poly pads by the poly-to-diffusion space
+            let cont_in_activ = rules.cont_in_activ;
+            let tap_y1 = tie_y0 - rules.cont_in_poly - tech.rule("Gat_d")?;
+            let tap = Rect::new(rail.x0, tap_y1 - rules.cont_size - 2 * cont_in_activ, rail.x1, tap_y1);
+            if tap.y0 < rail.y0 {
+                return Err(Error::Invalid(format!(
+                    "rail_width = {} um cannot hold the gate ties and a tap below them",
+                    spec.rail_width as f64 / 1000.0
+                )));
+            }
+            top.rect(tech.layer("Activ", "drawing")?, tap);
+            if kind == TapKind::Ptap {
+                top.rect(tech.layer("pSD", "drawing")?, tap.grow(tech.rule("pSD_c1")?));
+            }
+            let cy = tap.y0 + cont_in_activ;
+            for x in contact_positions(tech, tap.width(), cont_in_activ, rules.cont_size, rules.cont_space) {
+                top.rect(layers.cont, Rect::new(tap.x0 + x, cy, tap.x0 + x + rules.cont_size, cy + rules.cont_size));
+            }
         }
-    }
+        top.rect(layers.metal1, rail);
+        top.rect(layers.metal2, rail);
+        let inset = rules.via_endcap;
+        let along = contact_positions(tech, rail.width(), inset, rules.via_size, rules.via_space);
+        let across = contact_positions(tech, rail.height(), inset, rules.via_size, rules.via_space);
+        for x in &along {
+            for y in &across {
+                top.rect(layers.via1, Rect::new(rail.x0 + x, rail.y0 + y, rail.x0 + x + rules.via_size, rail.y0 + y + rules.via_size));
+            }
+        }
+        Some(rail)
+    };
 
     // GATE STRAPS AND PADS
     // A strap joins each run of neighbouring units on one gate net. Its pads sit over the source
@@ -207,18 +233,19 @@ pub(crate) fn build_row(tech: &Tech, rules: &Rules, core: &MosCore, spec: &RowSp
         for gate in &run_gates {
             top.rect(layers.poly, Rect::new(gate.x0, gate.y1, gate.x1, strap.y1));
         }
-        let centres: Vec<i64> = if run_end - run_start > 1 {
+        let centres: Vec<i64> = if run_end - run_start > 1 && !isolated {
             (run_start + 1..run_end).map(|u| first.metal.moved(offsets[u], 0).centre().0).collect()
         } else {
+            // over the first gate of each unit, between its columns
             let gate = run_gates[0];
             let clearance = (gate.width() / 2 + core.gate_to_cont) - (rules.cont_size / 2 + rules.endcap);
             if clearance < rules.metal_space {
                 return Err(Error::Invalid(format!(
-                    "a lone unit's gate of {} um is too short for a gate pad between its columns",
+                    "a gate of {} um is too short for a gate pad between its columns",
                     gate.width() as f64 / 1000.0
                 )));
             }
-            vec![gate.centre().0]
+            (run_start..run_end).map(|u| gate.moved(offsets[u] - offsets[run_start], 0).centre().0).collect()
         };
         for cx in centres {
             let (pad, contact) = rules.contact_pad(tech, cx, pad_cont_y0);
@@ -231,19 +258,39 @@ pub(crate) fn build_row(tech: &Tech, rules: &Rules, core: &MosCore, spec: &RowSp
     let pad_top = pads.iter().map(|p| p.0.y1).max().unwrap_or(pad_cont_y0 + rules.cont_size + rules.cont_in_poly);
 
     // TRACKS
+    // Each gate track comes first, followed by its drain track where the two are linked.
     let mut keys: Vec<Track> = Vec::new();
     for (_, net) in &pads {
         let key = Track::Gate(net.clone());
         if !keys.contains(&key) {
             keys.push(key);
+            let drain = Track::Drain(net.clone());
+            if spec.link && drains.iter().any(|d| &d.1 == net) {
+                keys.push(drain);
+            }
         }
     }
-    for group in 0..groups {
-        let key = Track::Drain(spec.drain_nets[group].clone());
-        if drains.iter().any(|d| d.1 == group) && !keys.contains(&key) {
+    for (_, net) in &drains {
+        let key = Track::Drain(net.clone());
+        if !keys.contains(&key) {
             keys.push(key);
         }
     }
+    // drains are met in row order, so list them by group instead
+    let mut ordered: Vec<Track> = keys.iter().filter(|k| matches!(k, Track::Gate(_))).cloned().collect();
+    for net in spec.drain_nets.iter().chain(spec.source_nets.unwrap_or(&[])) {
+        let key = Track::Drain(net.clone());
+        if keys.contains(&key) && !ordered.contains(&key) {
+            let after_gate = spec.link && ordered.contains(&Track::Gate(net.clone()));
+            if after_gate {
+                let at = ordered.iter().position(|k| k == &Track::Gate(net.clone())).unwrap_or(0) + 1;
+                ordered.insert(at, key);
+            } else {
+                ordered.push(key);
+            }
+        }
+    }
+    let keys = ordered;
     let width = track_width(rules);
     let landing = rules.via_size + 2 * rules.via_endcap;
     let base = tech.snap_up(pad_top + rules.metal_space + landing / 2 - width / 2);
@@ -264,9 +311,8 @@ pub(crate) fn build_row(tech: &Tech, rules: &Rules, core: &MosCore, spec: &RowSp
         let stub = Rect::new(cx - rules.cont_size / 2, pad.y0, cx + rules.cont_size / 2, pad.y1);
         land(&mut top, t, cx, stub);
     }
-    for (drain, group) in &drains {
-        let key = Track::Drain(spec.drain_nets[*group].clone());
-        let t = keys.iter().position(|k| k == &key).unwrap_or(0);
+    for (drain, net) in &drains {
+        let t = keys.iter().position(|k| k == &Track::Drain(net.clone())).unwrap_or(0);
         land(&mut top, t, drain.centre().0, *drain);
     }
     let linked: Vec<String> = if spec.link {

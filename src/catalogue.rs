@@ -6,6 +6,7 @@ use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::tech::Tech;
 use crate::array::CentroidArray;
+use crate::cascode::WideSwingCascode;
 use crate::diffpair::DiffPair;
 use crate::mirror::Mirror;
 use crate::unit::UnitMos;
@@ -18,6 +19,7 @@ pub enum Primitive {
     Mirror(Mirror),
     DiffPair(DiffPair),
     CentroidArray(CentroidArray),
+    WideSwingCascode(WideSwingCascode),
 }
 
 impl Primitive {
@@ -27,6 +29,7 @@ impl Primitive {
             Primitive::Mirror(mirror) => mirror.build(name, tech),
             Primitive::DiffPair(pair) => pair.build(name, tech),
             Primitive::CentroidArray(array) => array.build(name, tech),
+            Primitive::WideSwingCascode(cascode) => cascode.build(name, tech),
         }
     }
 }

@@ -170,8 +170,19 @@ pub(crate) fn enclose(tech: &Tech, name: &str, core: &MosCore, offsets: &[i64], 
 }
 
 pub(crate) fn enclose_at(tech: &Tech, name: &str, core: &MosCore, offsets: &[(i64, i64)], top: &Drawing, ring_width: Option<f64>) -> Result<Enclosed> {
+    let placed: Vec<(&MosCore, i64, i64)> = offsets.iter().map(|(x, y)| (core, *x, *y)).collect();
+    enclose_cores(tech, name, &placed, top, ring_width)
+}
+
+/// Rings placed cores of one kind or more and the shapes of `top`, then moves the whole to the origin.
+/// The first core becomes the subcell NAME_core, a second one NAME_core2, and so on.
+pub(crate) fn enclose_cores(tech: &Tech, name: &str, placed: &[(&MosCore, i64, i64)], top: &Drawing, ring_width: Option<f64>) -> Result<Enclosed> {
+    let first = placed.first().ok_or_else(|| Error::Invalid("nothing to enclose".to_string()))?.0;
     let mut device = top.clone();
-    for (x, y) in offsets {
+    for (core, x, y) in placed {
+        if core.kind != first.kind {
+            return Err(Error::Invalid("one guard ring holds cores of one kind".to_string()));
+        }
         device.extend(&core.drawing.moved(*x, *y));
     }
     let mut inside = vec![
@@ -180,8 +191,9 @@ pub(crate) fn enclose_at(tech: &Tech, name: &str, core: &MosCore, offsets: &[(i6
         tech.layer("Cont", "drawing")?,
         tech.layer("Metal1", "drawing")?,
         tech.layer("Metal2", "drawing")?,
+        tech.layer("Metal3", "drawing")?,
     ];
-    if core.kind == MosKind::Pmos {
+    if first.kind == MosKind::Pmos {
         inside.push(tech.layer("pSD", "drawing")?);
     }
     let extent = device.bbox_of(&inside).ok_or_else(|| Error::Invalid("empty device".to_string()))?;
@@ -205,7 +217,7 @@ pub(crate) fn enclose_at(tech: &Tech, name: &str, core: &MosCore, offsets: &[(i6
         Some(w) => tech.length("ring_width", w)?,
         None => GuardRing::min_width(tech)?,
     };
-    let kind = match core.kind {
+    let kind = match first.kind {
         MosKind::Nmos => TapKind::Ptap,
         MosKind::Pmos => TapKind::Ntap,
     };
@@ -219,16 +231,23 @@ pub(crate) fn enclose_at(tech: &Tech, name: &str, core: &MosCore, offsets: &[(i6
     drawing.extend(&ring.drawing);
     cell.drawing = drawing.moved(dx, dy);
     cell.drawing.rect(tech.layer("prBoundary", "boundary")?, boundary);
-    let core_cell = Cell {
-        name: format!("{name}_core"),
-        drawing: core.drawing.clone(),
-        instances: Vec::new(),
-        ports: Vec::new(),
-        devices: Vec::new(),
-        boundary: core.drawing.bbox().unwrap_or(core.diffusion),
-    };
-    for (x, y) in offsets {
-        cell.instances.push(Instance { cell: core_cell.clone(), x: x + dx, y: y + dy });
+    let mut cores: Vec<(*const MosCore, Cell)> = Vec::new();
+    for (core, x, y) in placed {
+        let key = *core as *const MosCore;
+        if !cores.iter().any(|(k, _)| *k == key) {
+            let suffix = if cores.is_empty() { String::new() } else { (cores.len() + 1).to_string() };
+            let subcell = Cell {
+                name: format!("{name}_core{suffix}"),
+                drawing: core.drawing.clone(),
+                instances: Vec::new(),
+                ports: Vec::new(),
+                devices: Vec::new(),
+                boundary: core.drawing.bbox().unwrap_or(core.diffusion),
+            };
+            cores.push((key, subcell));
+        }
+        let subcell = cores.iter().find(|(k, _)| *k == key).map(|(_, c)| c.clone()).unwrap_or_else(|| Cell::new(name, boundary));
+        cell.instances.push(Instance { cell: subcell, x: x + dx, y: y + dy });
     }
     Ok(Enclosed { cell, dx, dy, ring })
 }

@@ -1,0 +1,53 @@
+Output resistance and compliance of the wide-swing cascode against a simple mirror of the same unit
+.param unit=16u
+
+Vdd vdd 0 {vdd}
+
+* WIDE-SWING CASCODE, TWO UNITS A SIDE
+Iin_w vdd in_w {2*unit}
+Ibias vdd vbias {1.75*unit}
+Xw in_w out_w vbias 0 0 cascode_wide
+Vw out_w 0 0.6
+
+* SIMPLE MIRROR, TWO UNITS A SIDE
+Iin_s vdd in_s {2*unit}
+Xs1 in_s in_s 0 0 unit_nmos
+Xs2 in_s in_s 0 0 unit_nmos
+Xs3 out_s in_s 0 0 unit_nmos
+Xs4 out_s in_s 0 0 unit_nmos
+* the simple mirror's output follows the swept one
+Es follow 0 out_w 0 1
+Vs follow out_s 0
+
+.control
+set num_threads=1
+dc Vw 0 1.08 0.005
+let vout = v(out_w)
+let iw = abs(i(Vw))
+let is = abs(i(Vs))
+* 0.6 V is point 120 of the sweep; resistances come from the points either side.
+let dv = vout[121] - vout[119]
+let rw06 = dv/abs(iw[121] - iw[119])
+let rs06 = dv/abs(is[121] - is[119])
+let rout_wide_mohm = rw06/1e6
+let rout_simple_mohm = rs06/1e6
+let rout_gain = rw06/rs06
+* Going down from 0.6 V, stop where the output resistance falls below half its value there,
+* that is where the current changes by more than twice as much over the same step.
+let k = 120
+while k > 1 and abs(iw[k] - iw[k - 2]) le 2*dv/rw06
+  let k = k - 1
+end
+let compliance_wide_v = vout[k]
+let k = 120
+while k > 1 and abs(is[k] - is[k - 2]) le 2*dv/rs06
+  let k = k - 1
+end
+let compliance_simple_v = vout[k]
+echo rout_wide_mohm = $&rout_wide_mohm
+echo rout_simple_mohm = $&rout_simple_mohm
+echo rout_gain = $&rout_gain
+echo compliance_wide_v = $&compliance_wide_v
+echo compliance_simple_v = $&compliance_simple_v
+.endc
+.end

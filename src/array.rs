@@ -320,13 +320,7 @@ impl CentroidArray {
         let bulk_shapes: Vec<_> = guard.metal.iter().map(|r| shape("Metal1", r)).collect::<Result<Vec<_>>>()?;
         if self.source == self.bulk {
             // tie the rails to the ring, so that source and bulk are one port
-            let metal1 = tech.layer("Metal1", "drawing")?;
-            for rail in &rails {
-                let left = Rect::new(guard.outer.x0, rail.y0, rail.x0, rail.y1);
-                let right = Rect::new(rail.x1, rail.y0, guard.outer.x1, rail.y1);
-                cell.drawing.rect(metal1, left.moved(dx, dy));
-                cell.drawing.rect(metal1, right.moved(dx, dy));
-            }
+            row::tie_rails(tech, &mut cell, &rails, &guard, dx, dy)?;
             source_shapes.extend(bulk_shapes);
             ports.push(Port { name: self.source.clone(), shapes: source_shapes });
         } else {

@@ -2,12 +2,13 @@ use serde::{Deserialize, Serialize};
 
 use crate::cell::{Cell, Device, Port};
 use crate::error::{Error, Result};
-use crate::geom::{Drawing, Rect};
+use crate::geom::Rect;
 use crate::mirror::interdigitate;
 use crate::mos::{Mos, MosCore};
 use crate::row::{self, Rules};
 use crate::tech::Tech;
-use crate::unitrow::{build_row, track_pitch, track_width, RowLayout, RowSpec, Track};
+use crate::stack::stack;
+use crate::unitrow::{build_row, RowSpec, Track};
 
 /// A wide-swing cascode mirror: the mirror row at the bottom, with the bias diode among its units,
 /// and a row of isolated cascode units above it whose gates share the bias diode's voltage.
@@ -24,16 +25,6 @@ pub struct WideSwingCascode {
     pub dummies: u32,
     pub rail_width: f64,
     pub ring_width: Option<f64>,
-}
-
-/// Where a net's tracks meet its Metal3 line: each track runs on to the line and steps up by Via2.
-pub(crate) fn tap_track(tech: &Tech, rules: &Rules, top: &mut Drawing, track: Rect, line_x0: i64) -> Result<Rect> {
-    let wide = track_width(rules);
-    let (via, landing) = rules.via(line_x0 + wide / 2, (track.y0 + track.y1) / 2);
-    top.rect(tech.layer("Metal2", "drawing")?, track.union(&landing));
-    top.rect(tech.layer("Via2", "drawing")?, via);
-    top.rect(tech.layer("Metal3", "drawing")?, landing);
-    Ok(landing)
 }
 
 impl WideSwingCascode {
@@ -104,74 +95,25 @@ impl WideSwingCascode {
         )?;
 
         // STACKING
-        // The cascode row sits above the mirror row's tracks, centred on it.
-        let spacing = [rules.metal_space, rules.metal2_space, tech.rule("Act_b")?, tech.rule("M1_e")?, tech.rule("Mn_e")?]
-            .into_iter()
-            .max()
-            .unwrap_or(0);
-        let extent = |layout: &RowLayout, core: &MosCore| {
-            let mut all = layout.top.clone();
-            for x in &layout.offsets {
-                all.extend(&core.drawing.moved(*x, 0));
-            }
-            all.bbox().unwrap_or(core.diffusion)
-        };
-        let low = extent(&bottom, &mirror);
-        let high = extent(&upper, &cascode);
-        let rise = tech.snap_up(low.y1 + spacing - high.y0);
-        let shift = tech.snap_down(((low.x0 + low.x1) - (high.x0 + high.x1)) / 2);
-        let mut top = bottom.top.clone();
-        top.extend(&upper.top.moved(shift, rise));
-
-        // METAL3 LINES
-        // One line a net that both rows use, left of both rows.
-        let pitch = track_pitch(&rules);
-        let wide = track_width(&rules);
         let mut nets: Vec<String> = vec!["vbias".to_string(), "in".to_string()];
         nets.extend(inner.iter().cloned());
-        let left = low.x0.min(high.x0 + shift) - nets.len() as i64 * pitch;
-        let metal3 = tech.layer("Metal3", "drawing")?;
-        let mut lines: Vec<(String, Rect)> = Vec::new();
-        for (k, net) in nets.iter().enumerate() {
-            let x0 = left + k as i64 * pitch;
-            let mut span = (i64::MAX, i64::MIN);
-            let taps = bottom
-                .tracks
-                .iter()
-                .map(|(key, r)| (key, *r))
-                .chain(upper.tracks.iter().map(|(key, r)| (key, r.moved(shift, rise))));
-            for (key, track) in taps {
-                let on_net = match key {
-                    Track::Gate(n) | Track::Drain(n) => n == net,
-                };
-                // the bias diode's drain track is linked to its gate track already
-                if on_net && !(net == "vbias" && matches!(key, Track::Drain(_))) {
-                    let landing = tap_track(tech, &rules, &mut top, Rect::new(x0, track.y0, track.x1, track.y1), x0)?;
-                    span = (span.0.min(landing.y0), span.1.max(landing.y1));
-                }
-            }
-            if span.0 > span.1 {
-                return Err(Error::Invalid(format!("net {net} has no track")));
-            }
-            let line = Rect::new(x0, span.0, x0 + wide, span.1);
-            top.rect(metal3, line);
-            lines.push((net.clone(), line));
-        }
+        // the bias diode's drain track is linked to its gate track already
+        let skip = |net: &str, key: &Track| net == "vbias" && matches!(key, Track::Drain(_));
+        let stacked = stack(tech, &rules, &[(&bottom, &mirror), (&upper, &cascode)], &nets, &skip)?;
+        let (shift, rise) = stacked.moves[1];
+        let top = stacked.top.clone();
 
         // RING, PORTS AND DEVICES
-        let mut placed: Vec<(&MosCore, i64, i64)> = bottom.offsets.iter().map(|x| (&mirror, *x, 0)).collect();
-        placed.extend(upper.offsets.iter().map(|x| (&cascode, x + shift, rise)));
-        let row::Enclosed { mut cell, dx, dy, ring } = row::enclose_cores(tech, name, &placed, &top, self.ring_width)?;
+        let row::Enclosed { mut cell, dx, dy, ring } = row::enclose_cores(tech, name, &stacked.placed, &top, self.ring_width)?;
         let shape = |layer: &str, r: &Rect| row::pin(tech, layer, r.moved(dx, dy));
-        let line = |net: &str| lines.iter().find(|l| l.0 == net).map(|l| l.1).ok_or_else(|| Error::Invalid(format!("no line {net}")));
-        let mut ports = vec![Port { name: "in".to_string(), shapes: vec![shape("Metal3", &line("in")?)?] }];
+        let mut ports = vec![Port { name: "in".to_string(), shapes: vec![shape("Metal3", &stacked.line("in")?)?] }];
         for name in names.iter().skip(1) {
             let track = upper
                 .track(&Track::Drain(name.clone()))
                 .ok_or_else(|| Error::Invalid(format!("no track for {name}")))?;
             ports.push(Port { name: name.clone(), shapes: vec![shape("Metal2", &track.moved(shift, rise))?] });
         }
-        ports.push(Port { name: "vbias".to_string(), shapes: vec![shape("Metal3", &line("vbias")?)?] });
+        ports.push(Port { name: "vbias".to_string(), shapes: vec![shape("Metal3", &stacked.line("vbias")?)?] });
         let rail = bottom.rail.ok_or_else(|| Error::Invalid("a mirror row without its rail".to_string()))?;
         ports.push(Port { name: "s".to_string(), shapes: vec![shape("Metal1", &rail)?, shape("Metal2", &rail)?] });
         ports.push(Port { name: "b".to_string(), shapes: ring.metal.iter().map(|r| shape("Metal1", r)).collect::<Result<Vec<_>>>()? });

@@ -11,6 +11,7 @@ pub mod mirror;
 pub mod mos;
 pub mod ring;
 pub mod row;
+pub mod stack;
 pub mod tech;
 pub mod unit;
 pub mod unitrow;

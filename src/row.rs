@@ -252,6 +252,16 @@ pub(crate) fn enclose_cores(tech: &Tech, name: &str, placed: &[(&MosCore, i64, i
     Ok(Enclosed { cell, dx, dy, ring })
 }
 
+/// Metal1 from each rail's ends to the guard ring, where the source is also the bulk.
+pub(crate) fn tie_rails(tech: &Tech, cell: &mut Cell, rails: &[Rect], ring: &RingDrawing, dx: i64, dy: i64) -> Result<()> {
+    let metal1 = tech.layer("Metal1", "drawing")?;
+    for rail in rails {
+        cell.drawing.rect(metal1, Rect::new(ring.outer.x0, rail.y0, rail.x0, rail.y1).moved(dx, dy));
+        cell.drawing.rect(metal1, Rect::new(rail.x1, rail.y0, ring.outer.x1, rail.y1).moved(dx, dy));
+    }
+    Ok(())
+}
+
 pub(crate) fn pin(tech: &Tech, layer: &str, rect: Rect) -> Result<PinShape> {
     tech.routing_layer(layer)?;
     Ok(PinShape { layer: layer.to_string(), pin: tech.layer(layer, "pin")?, text: tech.layer(layer, "text")?, rect })

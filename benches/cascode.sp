@@ -1,4 +1,4 @@
-Output resistance and compliance of the wide-swing cascode against a simple mirror of the same unit
+Output resistance and compliance of both cascodes against a simple mirror of the same unit
 .param unit=16u
 
 Vdd vdd 0 {vdd}
@@ -8,6 +8,13 @@ Iin_w vdd in_w {2*unit}
 Ibias vdd vbias {1.75*unit}
 Xw in_w out_w vbias 0 0 cascode_wide
 Vw out_w 0 0.6
+
+* REGULATED CASCODE, TWO UNITS A SIDE
+Iin_r vdd in_r {2*unit}
+Iload vbp 0 {unit/4}
+Xr in_r out_r vbp vdd 0 0 cascode_regulated
+Er follow_r 0 out_w 0 1
+Vr follow_r out_r 0
 
 * SIMPLE MIRROR, TWO UNITS A SIDE
 Iin_s vdd in_s {2*unit}
@@ -25,13 +32,17 @@ dc Vw 0 1.08 0.005
 let vout = v(out_w)
 let iw = abs(i(Vw))
 let is = abs(i(Vs))
+let ir = abs(i(Vr))
 * 0.6 V is point 120 of the sweep; resistances come from the points either side.
 let dv = vout[121] - vout[119]
 let rw06 = dv/abs(iw[121] - iw[119])
 let rs06 = dv/abs(is[121] - is[119])
+let rr06 = dv/abs(ir[121] - ir[119])
 let rout_wide_mohm = rw06/1e6
 let rout_simple_mohm = rs06/1e6
 let rout_gain = rw06/rs06
+let rout_regulated_mohm = rr06/1e6
+let rout_gain_regulated = rr06/rs06
 * Going down from 0.6 V, stop where the output resistance falls below half its value there,
 * that is where the current changes by more than twice as much over the same step.
 let k = 120
@@ -44,10 +55,18 @@ while k > 1 and abs(is[k] - is[k - 2]) le 2*dv/rs06
   let k = k - 1
 end
 let compliance_simple_v = vout[k]
+let k = 120
+while k > 1 and abs(ir[k] - ir[k - 2]) le 2*dv/rr06
+  let k = k - 1
+end
+let compliance_regulated_v = vout[k]
 echo rout_wide_mohm = $&rout_wide_mohm
 echo rout_simple_mohm = $&rout_simple_mohm
 echo rout_gain = $&rout_gain
+echo rout_regulated_mohm = $&rout_regulated_mohm
+echo rout_gain_regulated = $&rout_gain_regulated
 echo compliance_wide_v = $&compliance_wide_v
 echo compliance_simple_v = $&compliance_simple_v
+echo compliance_regulated_v = $&compliance_regulated_v
 .endc
 .end

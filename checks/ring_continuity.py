@@ -39,18 +39,7 @@ def closed_loop(region, channels):
     return None
 
 
-def problems(layout, cell, names):
-    """What keeps the cell's guard ring from being one closed, contacted, strapped loop of tap diffusion."""
-    get = lambda name: flat(layout, cell, names[name])  # noqa: E731
-    activ, poly, cont, metal1, psd, nwell = (get(name) for name in NEEDED)
-    channels = activ & poly
-    if channels.is_empty():
-        return ["no transistor channel to guard"]
-    tap = ((activ & psd) - nwell) + ((activ & nwell) - psd)
-    tap.merge()
-    ring = closed_loop(tap, channels)
-    if ring is None:
-        return ["no closed loop of tap diffusion around every channel"]
+def ring_problems(ring, channels, cont, metal1, dbu):
     found = []
     band = kdb.Region(ring)
     box = ring.bbox()
@@ -66,12 +55,38 @@ def problems(layout, cell, names):
     for side, area in sides.items():
         if (contacts & kdb.Region(area)).is_empty():
             found.append(f"no contact on the {side} side of the ring")
-    strap = metal1 & band
-    if closed_loop(strap, channels) is None:
-        where = band - metal1
-        place = next(iter(where.each()), None)
-        at = "" if place is None else f" near ({place.bbox().center().x * layout.dbu:.3f}, {place.bbox().center().y * layout.dbu:.3f}) um"
+    if closed_loop(metal1 & band, channels) is None:
+        place = next(iter((band - metal1).each()), None)
+        at = "" if place is None else f" near ({place.bbox().center().x * dbu:.3f}, {place.bbox().center().y * dbu:.3f}) um"
         found.append(f"the Metal1 strap over the ring does not close{at}")
+    return found
+
+
+def problems(layout, cell, names):
+    """What keeps each guard ring of the cell from being one closed, contacted, strapped loop of tap diffusion."""
+    get = lambda name: flat(layout, cell, names[name])  # noqa: E731
+    activ, poly, cont, metal1, psd, nwell = (get(name) for name in NEEDED)
+    channels = activ & poly
+    if channels.is_empty():
+        return ["no transistor channel to guard"]
+    tap = ((activ & psd) - nwell) + ((activ & nwell) - psd)
+    tap.merge()
+    found = []
+    guarded = kdb.Region()
+    for polygon in tap.each_merged():
+        if polygon.holes() == 0:
+            continue
+        inside = channels & kdb.Region(polygon).hulls()
+        if inside.is_empty():
+            continue
+        guarded += inside
+        where = polygon.bbox().center()
+        for line in ring_problems(polygon, inside, cont, metal1, layout.dbu):
+            found.append(f"{line} (ring around ({where.x * layout.dbu:.3f}, {where.y * layout.dbu:.3f}) um)")
+    outside = channels - guarded
+    if not outside.is_empty():
+        place = next(iter(outside.each())).bbox().center()
+        found.insert(0, f"no closed loop of tap diffusion around the channel at ({place.x * layout.dbu:.3f}, {place.y * layout.dbu:.3f}) um")
     return found
 
 
@@ -90,7 +105,7 @@ def check(paths, lyp_path=LYP):
         if found:
             failed += 1
         else:
-            print(f"ring: PASS {cell_name}: one closed, contacted and strapped loop")
+            print(f"ring: PASS {cell_name}: every channel inside a closed, contacted and strapped loop")
     return failed
 
 

@@ -9,6 +9,7 @@ use crate::array::CentroidArray;
 use crate::cascode::WideSwingCascode;
 use crate::diffpair::DiffPair;
 use crate::mirror::Mirror;
+use crate::regulated::RegulatedCascode;
 use crate::unit::UnitMos;
 use crate::views;
 
@@ -20,6 +21,7 @@ pub enum Primitive {
     DiffPair(DiffPair),
     CentroidArray(CentroidArray),
     WideSwingCascode(WideSwingCascode),
+    RegulatedCascode(RegulatedCascode),
 }
 
 impl Primitive {
@@ -30,6 +32,7 @@ impl Primitive {
             Primitive::DiffPair(pair) => pair.build(name, tech),
             Primitive::CentroidArray(array) => array.build(name, tech),
             Primitive::WideSwingCascode(cascode) => cascode.build(name, tech),
+            Primitive::RegulatedCascode(cascode) => cascode.build(name, tech),
         }
     }
 }
@@ -67,12 +70,14 @@ pub fn views(cell: &Cell, tech: &Tech) -> Result<Vec<(PathBuf, Vec<u8>)>> {
         ("Metal1".to_string(), tech.routing_layer("Metal1")?),
         ("Metal2".to_string(), tech.routing_layer("Metal2")?),
         ("Metal3".to_string(), tech.routing_layer("Metal3")?),
+        ("Metal4".to_string(), tech.routing_layer("Metal4")?),
     ];
     Ok(vec![
         (PathBuf::from(format!("gds/{name}.gds")), views::gds::write(cell)?),
         (PathBuf::from(format!("spice/{name}.spice")), views::spice::write(cell).into_bytes()),
         (PathBuf::from(format!("lef/{name}.lef")), views::lef::write(cell, &metal)?.into_bytes()),
         (PathBuf::from(format!("place/{name}.csv")), views::place::write(cell).into_bytes()),
+        (PathBuf::from(format!("cores/{name}.csv")), views::place::cores(cell).into_bytes()),
     ])
 }
 

@@ -58,9 +58,20 @@ pub struct Instance {
     pub y: i64,
 }
 
+/// The device a core subcell draws, as the kit's PCell takes it: total width, length, fingers.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct CoreDevice {
+    pub model: &'static str,
+    pub kind: &'static str,
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cell {
     pub name: String,
+    pub core: Option<CoreDevice>,
     pub drawing: Drawing,
     pub instances: Vec<Instance>,
     pub ports: Vec<Port>,
@@ -72,6 +83,7 @@ impl Cell {
     pub fn new(name: &str, boundary: Rect) -> Cell {
         Cell {
             name: name.to_string(),
+            core: None,
             drawing: Drawing::default(),
             instances: Vec::new(),
             ports: Vec::new(),
@@ -87,6 +99,24 @@ impl Cell {
             all.extend(&instance.cell.flat().moved(instance.x, instance.y));
         }
         all
+    }
+
+    /// Every core subcell below this cell, each once, in the order first placed.
+    pub fn cores(&self) -> Vec<(&str, CoreDevice)> {
+        let mut found: Vec<(&str, CoreDevice)> = Vec::new();
+        for instance in &self.instances {
+            if let Some(core) = instance.cell.core {
+                if !found.iter().any(|(n, _)| *n == instance.cell.name) {
+                    found.push((&instance.cell.name, core));
+                }
+            }
+            for below in instance.cell.cores() {
+                if !found.iter().any(|(n, _)| *n == below.0) {
+                    found.push(below);
+                }
+            }
+        }
+        found
     }
 
     pub fn port(&self, name: &str) -> Option<&Port> {

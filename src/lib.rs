@@ -9,6 +9,7 @@ pub mod error;
 pub mod geom;
 pub mod mirror;
 pub mod mos;
+pub mod regulated;
 pub mod ring;
 pub mod row;
 pub mod stack;

@@ -1,4 +1,4 @@
-use crate::cell::{Cell, Instance, PinShape};
+use crate::cell::{Cell, CoreDevice, Instance, PinShape};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
 use crate::mos::{Column, MosCore, MosKind, Terminal};
@@ -238,6 +238,13 @@ pub(crate) fn enclose_cores(tech: &Tech, name: &str, placed: &[(&MosCore, i64, i
             let suffix = if cores.is_empty() { String::new() } else { (cores.len() + 1).to_string() };
             let subcell = Cell {
                 name: format!("{name}_core{suffix}"),
+                core: Some(CoreDevice {
+                    model: core.kind.model(),
+                    kind: core.kind.name(),
+                    w: core.finger_w * core.fingers as i64,
+                    l: core.l,
+                    fingers: core.fingers,
+                }),
                 drawing: core.drawing.clone(),
                 instances: Vec::new(),
                 ports: Vec::new(),

@@ -46,7 +46,7 @@ fn a_refused_cell_leaves_no_view_behind() {
     std::fs::remove_file(cells.path().join("b_narrow.toml")).unwrap();
     let written = catalogue::build(&common::tech(), cells.path(), out.path()).unwrap();
     let names: Vec<String> = written.iter().map(|p| p.strip_prefix(out.path()).unwrap().display().to_string()).collect();
-    assert_eq!(names, ["gds/a_good.gds", "spice/a_good.spice", "lef/a_good.lef", "place/a_good.csv"]);
+    assert_eq!(names, ["gds/a_good.gds", "spice/a_good.spice", "lef/a_good.lef", "place/a_good.csv", "cores/a_good.csv"]);
 }
 
 #[test]

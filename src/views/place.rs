@@ -14,3 +14,12 @@ pub fn write(cell: &Cell) -> String {
     }
     text
 }
+
+/// The core subcells and the devices they draw, for the comparison with the kit's PCell.
+pub fn cores(cell: &Cell) -> String {
+    let mut text = String::from("core,kind,w_um,l_um,fingers\n");
+    for (name, core) in cell.cores() {
+        text.push_str(&format!("{name},{},{},{},{}\n", core.kind, um(core.w), um(core.l), core.fingers));
+    }
+    text
+}

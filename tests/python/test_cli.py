@@ -27,7 +27,7 @@ def test_build_writes_four_views_a_cell(tmp_path):
     out = tmp_path / "out"
     result = run("build", "--cells", str(cells), "--out", str(out))
     assert result.returncode == 0, result.stderr
-    assert files(out) == ["gds/unit_p.gds", "lef/unit_p.lef", "place/unit_p.csv", "spice/unit_p.spice"]
+    assert files(out) == ["cores/unit_p.csv", "gds/unit_p.gds", "lef/unit_p.lef", "place/unit_p.csv", "spice/unit_p.spice"]
     assert (out / "spice/unit_p.spice").read_text().startswith(".subckt unit_p d g s b\n")
 
 

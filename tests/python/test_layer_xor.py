@@ -14,7 +14,7 @@ from layer_xor import MatchError, differences, layer_names, load  # noqa: E402
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LYP = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 GAUGECELLS = pathlib.Path(os.environ.get("GAUGECELLS", ROOT / "target" / "release" / "gaugecells"))
-PCELL = ROOT / "build/pcell/unit_nmos_pcell_core.gds"
+PCELL = ROOT / "build/pcell/unit_nmos_core.gds"
 OURS = ROOT / "build/gds/unit_nmos.gds"
 
 
@@ -27,7 +27,7 @@ def names():
 def theirs():
     if not PCELL.exists() or not OURS.exists():
         pytest.fail("run make first: the PCell and our unit must be built")
-    return load(str(PCELL), "unit_nmos_pcell_core")
+    return load(str(PCELL), "unit_nmos_core_pcell")
 
 
 def ours_changed(tmp_path, change):
@@ -85,9 +85,21 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         layer_names(str(tmp_path / "none.lyp"))
 
 
+def test_the_check_fails_without_the_core_list(tmp_path):
+    shutil.copytree(ROOT / "build/gds", tmp_path / "build/gds")
+    result = subprocess.run(
+        ["klayout", "-zz", "-rd", f"root={tmp_path}", "-rd", "mode=check", "-r", str(ROOT / "checks/pcell_match.py")],
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 1
+    assert "missing folder" in result.stdout
+
+
 def test_the_check_fails_without_the_pcell_views(tmp_path):
     shutil.copytree(ROOT / "cells", tmp_path / "cells")
     shutil.copytree(ROOT / "build/gds", tmp_path / "build/gds")
+    shutil.copytree(ROOT / "build/cores", tmp_path / "build/cores")
     result = subprocess.run(
         ["klayout", "-zz", "-rd", f"root={tmp_path}", "-rd", "mode=check", "-r", str(ROOT / "checks/pcell_match.py")],
         capture_output=True,

@@ -50,6 +50,7 @@ def right_side(names):
 def test_a_closed_ring_passes(names, capsys):
     assert ring_continuity.check([str(UNIT)]) == 0
     assert "ring: PASS unit_nmos" in capsys.readouterr().out
+    assert ring_continuity.check([str(ROOT / "build/gds/cascode_regulated.gds")]) == 0
 
 
 def test_an_open_ring_fails(tmp_path, names, capsys):

@@ -7,7 +7,7 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 | command | what it does |
 |---|---|
 | `make` | builds the crate, writes every view of every cell in `cells/` under `build/`, and draws the kit's PCell of each unit under `build/pcell/` |
-| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient check and `signoff run signoff/primitives.toml`, then prints `signoff/pending` |
+| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks and `signoff run signoff/primitives.toml`, then prints `signoff/pending` |
 
 `make lef` copies the built abstracts into `lef/` after a layout change. CI compares the committed `lef/` with `build/lef/` and never copies.
 
@@ -35,7 +35,9 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 | mirror_pmos | `Mirror` | 4 : 4, 8, 15 units of unit_pmos | interdigitated row, source rail, ntap ring in NWell |
 | diffpair_nmos | `DiffPair` | 2 units a side, sg13_lv_nmos W 4 um, L 1 um | A B B A row, common source rail, ptap ring |
 | refarray15 | `CentroidArray` | 128 units of unit_pmos: diode 4, I_MIN 4, levels 1 to 15 | 11 by 13 sites, dummy ring, ntap ring in NWell |
+| cascode_wide | `WideSwingCascode` | 2 : 2 units of unit_nmos, cascodes W 20 um, L 1 um | mirror row with the bias diode, cascode row above, ptap ring |
+| cascode_regulated | `RegulatedCascode` | 2 : 2 units of unit_nmos, a cascode and a local amplifier a branch | NMOS rows in a ptap ring, PMOS loads in an ntap ring beside it |
 
-The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`.
+The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`.
 
 See `doc/library.md` for how a primitive is drawn and `doc/design_review.rst` for the findings on the plan and what covers each.

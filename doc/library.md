@@ -23,7 +23,7 @@ The crate holds rule names only. Values come from the kit's KLayout rule file `s
 
 The core is drawn as the SG13_dev PCell draws nmos and pmos for the same W, L and fingers: one contact column per source and drain, contacts spread over the width and floored to the grid as the PCell does, Activ, GatPoly, Cont and Metal1, pSD and NWell for pmos, and the PCell's markers (HeatTrans over each gate, the TEXT label, and the Substrate mark of a pmos). Its origin is the lower left of the diffusion, as in the PCell. Pin shapes of the PCell are not drawn, since the ports of our cells are on their buses.
 
-We hold the core to the PCell in two ways. `checks/pcell_match.py` runs in KLayout with the kit's PCell library, draws SG13_dev nmos or pmos at every W, L and finger count of the catalogue under `build/pcell/`, and XORs each against our core on every drawing-purpose layer. Any difference fails and names the layer and a place. The same script also puts the PCell in place of our core inside our unit, as the cell CELL_pcell, and signoff holds that wrapper to our unit's netlist by LVS beside the unit itself. `make` draws the PCells and wrappers, and `make test` runs the XOR.
+We hold the core to the PCell in two ways. `checks/pcell_match.py` runs in KLayout with the kit's PCell library. It reads every core subcell of the catalogue from build/cores, draws SG13_dev nmos or pmos at that W, L and finger count under `build/pcell/`, and XORs it against our core on every drawing-purpose layer. Any difference fails and names the layer and a place. The same script also puts the PCells in place of our cores inside each cell, as the cell CELL_pcell, and signoff holds the wrappers of the two unit cells to their netlists by LVS beside the units themselves. `make` draws the PCells and wrappers, and `make test` runs the XOR.
 
 ## UnitMos
 
@@ -63,6 +63,10 @@ fingers = 2
 
 An interdigitated A B B A pair with a common source, and a common-centroid array of units with a ratio per output, both described in `doc/array.md`.
 
+## WideSwingCascode and RegulatedCascode
+
+Cascode mirrors from a mirror row and a row of isolated cascode units, described with their results in `doc/cascode.md`.
+
 ## GuardRing
 
 A closed ring of tap diffusion of at least `Cnt_a + 2 Cnt_c` width, contacted all round at the PCell's contact spacing and strapped in Metal1. A ptap ring carries pSD over the diffusion by `pSD_c1` on both edges. An ntap ring fills its outline and inside with NWell, `NW_e` beyond the diffusion.
@@ -75,5 +79,6 @@ A closed ring of tap diffusion of at least `Cnt_a + 2 Cnt_c` width, contacted al
 | SPICE subcircuit | build/spice/CELL.spice, shorted dummies left out | no |
 | LEF abstract | build/lef/CELL.lef, pins on their buses and every other Metal1 and Metal2 shape as obstruction | lef/CELL.lef |
 | device coordinates | build/place/CELL.csv, one row a gate finger, dummies in group dummy | no |
+| core list | build/cores/CELL.csv, each core subcell with the kind, W, L and fingers it draws | no |
 
 The GDS carries each port as pin shapes (Metal1 8/2, Metal2 10/2) with its name as a text on its first shape's layer (8/25, 10/25), and the outline on prBoundary (189/4).

@@ -18,13 +18,13 @@ def names():
     return ring_continuity.layers(ring_continuity.LYP)
 
 
-def changed(tmp_path, names, cuts, layers):
-    """unit_nmos flattened, with each box (um) cut out of the named layers."""
-    if not UNIT.exists():
-        pytest.fail("run make first: unit_nmos must be built")
+def changed(tmp_path, names, cuts, layers, source=UNIT):
+    """A built cell flattened, with each box (um) cut out of the named layers."""
+    if not source.exists():
+        pytest.fail(f"run make first: {source.name} must be built")
     layout = kdb.Layout()
-    layout.read(str(UNIT))
-    cell = layout.cell("unit_nmos")
+    layout.read(str(source))
+    cell = layout.cell(source.stem)
     cell.flatten(True)
     for name in layers:
         index = layout.find_layer(*names[name])
@@ -33,7 +33,7 @@ def changed(tmp_path, names, cuts, layers):
             region -= kdb.Region(kdb.DBox(*box).to_itype(layout.dbu))
         cell.shapes(index).clear()
         cell.shapes(index).insert(region)
-    path = tmp_path / "unit_nmos.gds"
+    path = tmp_path / source.name
     layout.write(str(path))
     return path
 
@@ -65,6 +65,18 @@ def test_a_ring_broken_only_in_metal1_fails(tmp_path, names, capsys):
     out = capsys.readouterr().out
     assert "the Metal1 strap over the ring does not close near" in out
     assert "no closed loop" not in out
+
+
+def test_one_open_ring_of_two_fails(tmp_path, names, capsys):
+    source = ROOT / "build/gds/cascode_regulated.gds"
+    layout = kdb.Layout()
+    layout.read(str(source))
+    box = layout.top_cell().dbbox()
+    # the PMOS block's ring is the rightmost shape of the cell
+    cut = (box.right - 1.0, box.bottom + 1.0, box.right + 0.1, box.bottom + 2.0)
+    path = changed(tmp_path, names, [cut], ["Activ.drawing", "Metal1.drawing", "Cont.drawing"], source)
+    assert ring_continuity.check([str(path)]) == 1
+    assert "no closed loop of tap diffusion around the channel" in capsys.readouterr().out
 
 
 def test_a_side_without_contacts_fails(tmp_path, names, capsys):

@@ -202,18 +202,12 @@ impl CentroidArray {
         let mut layouts: Vec<RowLayout> = Vec::new();
         for slots in &grid_rows {
             let spec = RowSpec {
-                slots,
-                gate_nets: &gate_nets,
-                drain_nets: &names,
-                end_dummies: 0,
-                dummy_l: core.l,
                 rail_width,
-                link: false,
                 tap: (self.source == self.bulk).then_some(match core.kind {
                     crate::mos::MosKind::Nmos => crate::ring::TapKind::Ptap,
                     crate::mos::MosKind::Pmos => crate::ring::TapKind::Ntap,
                 }),
-                source_nets: None,
+                ..RowSpec::new(slots, &gate_nets, &names, core.l)
             };
             layouts.push(build_row(tech, &rules, &core, &spec)?);
         }

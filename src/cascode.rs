@@ -29,9 +29,7 @@ pub struct WideSwingCascode {
 
 impl WideSwingCascode {
     pub fn port_names(&self) -> Vec<String> {
-        let mut names = vec!["in".to_string()];
-        names.extend((1..self.ratios.len()).map(|k| format!("out{k}")));
-        names
+        crate::mirror::branch_names(self.ratios.len())
     }
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
@@ -63,15 +61,10 @@ impl WideSwingCascode {
             &rules,
             &mirror,
             &RowSpec {
-                slots: &slots,
-                gate_nets: &gate_nets,
-                drain_nets: &drain_nets,
                 end_dummies: self.dummies,
-                dummy_l: mirror.l,
                 rail_width: tech.length("rail_width", self.rail_width)?,
                 link: true,
-                tap: None,
-                source_nets: None,
+                ..RowSpec::new(&slots, &gate_nets, &drain_nets, mirror.l)
             },
         )?;
 
@@ -82,15 +75,8 @@ impl WideSwingCascode {
             &rules,
             &cascode,
             &RowSpec {
-                slots: &cascode_slots,
-                gate_nets: &vec!["vbias".to_string(); groups],
-                drain_nets: &names,
-                end_dummies: 0,
-                dummy_l: cascode.l,
-                rail_width: 0,
-                link: false,
-                tap: None,
                 source_nets: Some(&inner),
+                ..RowSpec::new(&cascode_slots, &vec!["vbias".to_string(); groups], &names, cascode.l)
             },
         )?;
 

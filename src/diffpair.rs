@@ -42,15 +42,9 @@ impl DiffPair {
             &rules,
             &core,
             &RowSpec {
-                slots: &slots,
-                gate_nets: &gate_nets,
-                drain_nets: &drain_nets,
                 end_dummies: self.dummies,
-                dummy_l,
                 rail_width: tech.length("rail_width", self.rail_width)?,
-                link: false,
-                tap: None,
-                source_nets: None,
+                ..RowSpec::new(&slots, &gate_nets, &drain_nets, dummy_l)
             },
         )?;
         let mut top = layout.top.clone();

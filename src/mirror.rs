@@ -52,11 +52,16 @@ pub fn interdigitate(counts: &[u32]) -> Vec<usize> {
     sequence
 }
 
+/// in, out1, out2 and so on, for a diode or input and its outputs.
+pub fn branch_names(branches: usize) -> Vec<String> {
+    let mut names = vec!["in".to_string()];
+    names.extend((1..branches).map(|k| format!("out{k}")));
+    names
+}
+
 impl Mirror {
     pub fn port_names(&self) -> Vec<String> {
-        let mut names = vec!["in".to_string()];
-        names.extend((1..self.ratios.len()).map(|k| format!("out{k}")));
-        names
+        branch_names(self.ratios.len())
     }
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
@@ -74,15 +79,10 @@ impl Mirror {
             &rules,
             &core,
             &RowSpec {
-                slots: &slots,
-                gate_nets: &gate_nets,
-                drain_nets: &names,
                 end_dummies: self.dummies,
-                dummy_l,
                 rail_width: tech.length("rail_width", self.rail_width)?,
                 link: true,
-                tap: None,
-                source_nets: None,
+                ..RowSpec::new(&slots, &gate_nets, &names, dummy_l)
             },
         )?;
         let top = layout.top.clone();

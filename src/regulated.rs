@@ -8,7 +8,7 @@ use crate::mos::{contact_positions, Mos, MosCore, MosKind};
 use crate::row::{self, Rules};
 use crate::stack::{row_spacing, stack, Stacked};
 use crate::tech::Tech;
-use crate::unitrow::{build_row, track_pitch, track_width, RowLayout, RowSpec, Track};
+use crate::unitrow::{build_row, track_pitch, track_width, RowSpec, Track};
 
 /// A regulated cascode mirror. Every branch, the input's too, has a mirror unit row, a cascode, and a
 /// local amplifier: a common-source transistor that senses the mirror drain and drives the cascode
@@ -63,13 +63,7 @@ fn enclose(tech: &Tech, name: &str, stacked: &Stacked, top: &Drawing, ring_width
 
 impl RegulatedCascode {
     pub fn port_names(&self) -> Vec<String> {
-        let mut names = vec!["in".to_string()];
-        names.extend((1..self.ratios.len()).map(|k| format!("out{k}")));
-        names
-    }
-
-    fn row(&self, tech: &Tech, rules: &Rules, core: &MosCore, spec: RowSpec) -> Result<RowLayout> {
-        build_row(tech, rules, core, &spec)
+        crate::mirror::branch_names(self.ratios.len())
     }
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
@@ -95,38 +89,19 @@ impl RegulatedCascode {
         let unit_slots: Vec<Option<usize>> = interdigitate(&self.ratios).into_iter().map(Some).collect();
         let branch_slots: Vec<Option<usize>> = (0..branches).map(Some).collect();
         let in_nets = vec!["in".to_string(); branches];
-        let mirror_row = self.row(tech, &rules, &mirror, RowSpec {
-            slots: &unit_slots,
-            gate_nets: &in_nets,
-            drain_nets: &inner,
+        let mirror_row = build_row(tech, &rules, &mirror, &RowSpec {
             end_dummies: self.dummies,
-            dummy_l: mirror.l,
             rail_width,
-            link: false,
-            tap: None,
-            source_nets: None,
+            ..RowSpec::new(&unit_slots, &in_nets, &inner, mirror.l)
         })?;
-        let cascode_row = self.row(tech, &rules, &cascode, RowSpec {
-            slots: &unit_slots,
-            gate_nets: &gates,
-            drain_nets: &names,
-            end_dummies: 0,
-            dummy_l: cascode.l,
-            rail_width: 0,
-            link: false,
-            tap: None,
+        let cascode_row = build_row(tech, &rules, &cascode, &RowSpec {
             source_nets: Some(&inner),
+            ..RowSpec::new(&unit_slots, &gates, &names, cascode.l)
         })?;
-        let amplifier_row = self.row(tech, &rules, &amplifier, RowSpec {
-            slots: &branch_slots,
-            gate_nets: &inner,
-            drain_nets: &gates,
+        let amplifier_row = build_row(tech, &rules, &amplifier, &RowSpec {
             end_dummies: self.dummies,
-            dummy_l: amplifier.l,
             rail_width,
-            link: false,
-            tap: None,
-            source_nets: None,
+            ..RowSpec::new(&branch_slots, &inner, &gates, amplifier.l)
         })?;
         let mut nmos_nets = vec!["in".to_string()];
         nmos_nets.extend(inner.iter().cloned());
@@ -153,16 +128,11 @@ impl RegulatedCascode {
         let vbp = vec!["vbp".to_string(); branches + 1];
         let mut load_drains = vec!["vbp".to_string()];
         load_drains.extend(gates.iter().cloned());
-        let load_row = self.row(tech, &rules, &load, RowSpec {
-            slots: &load_slots,
-            gate_nets: &vbp,
-            drain_nets: &load_drains,
+        let load_row = build_row(tech, &rules, &load, &RowSpec {
             end_dummies: self.dummies,
-            dummy_l: load.l,
             rail_width,
             link: true,
-            tap: None,
-            source_nets: None,
+            ..RowSpec::new(&load_slots, &vbp, &load_drains, load.l)
         })?;
         let mut pmos_nets = vec!["vbp".to_string()];
         pmos_nets.extend(gates.iter().cloned());

@@ -24,6 +24,13 @@ pub(crate) struct RowSpec<'a> {
     pub source_nets: Option<&'a [String]>,
 }
 
+impl<'a> RowSpec<'a> {
+    /// A row without dummies, rail, links or tap, to be filled in field by field.
+    pub fn new(slots: &'a [Option<usize>], gate_nets: &'a [String], drain_nets: &'a [String], dummy_l: i64) -> RowSpec<'a> {
+        RowSpec { slots, gate_nets, drain_nets, end_dummies: 0, dummy_l, rail_width: 0, link: false, tap: None, source_nets: None }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
 pub(crate) enum Track {
     Gate(String),

@@ -6,7 +6,7 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 
 | command | what it does |
 |---|---|
-| `make` | builds the crate, writes every view of every cell in `cells/` under `build/`, and draws the kit's PCell of each unit under `build/pcell/` |
+| `make` | builds the crate, writes every view of every cell in `cells/` under `build/`, and draws the kit's PCell of every core under `build/pcell/`, with each cell rebuilt on those PCells |
 | `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks and `signoff run signoff/primitives.toml`, then prints `signoff/pending` |
 
 `make lef` copies the built abstracts into `lef/` after a layout change. CI compares the committed `lef/` with `build/lef/` and never copies.
@@ -19,7 +19,7 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 | Rust (cargo) | the crate; `gds21` and `lef21` come from crates.io |
 | IHP SG13G2 kit under `$PDK_ROOT` | rules from its KLayout rule file, layers from its `sg13g2.lyp` and `sg13g2.map` |
 | KLayout, Magic, netgen, ngspice | called by `signoff` |
-| Python 3 with pytest, numpy and klayout | the command-line tests, the XOR and the gradient check |
+| Python 3 with pytest, numpy and klayout | the command-line tests, the XOR, the gradient and the ring continuity checks |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, the list of what is not built or not met yet.
 

@@ -323,18 +323,9 @@ impl CentroidArray {
         }
         cell.ports = ports;
         for (group, output) in self.outputs.iter().enumerate() {
-            cell.devices.push(Device {
-                name: format!("M{}", output.name),
-                model: core.kind.model().to_string(),
-                nets: [output.name.as_str(), diode.as_str(), self.source.as_str(), self.bulk.as_str()].map(String::from),
-                w: core.finger_w * core.fingers as i64,
-                l: core.l,
-                fingers: core.fingers,
-                multiplier: output.units,
-                group: output.name.clone(),
-                gates: devices_gates[group].iter().map(|g| g.moved(dx, dy)).collect(),
-                shorted: false,
-            });
+            let nets = [output.name.as_str(), diode.as_str(), self.source.as_str(), self.bulk.as_str()];
+            let gates = devices_gates[group].iter().map(|g| g.moved(dx, dy)).collect();
+            cell.devices.push(core.device(&format!("M{}", output.name), nets, output.units, &output.name, gates));
         }
         for (index, gate) in dummy_gates.iter().enumerate() {
             let mut dummy = Device::dummy(&format!("MD{}", index + 1), core.kind.model(), &self.source, core.finger_w, gate.width(), gate.moved(dx, dy));

@@ -4,7 +4,7 @@ use crate::cell::{Cell, Device, Port};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
 use crate::mirror::interdigitate;
-use crate::mos::{Mos, MosCore};
+use crate::mos::Mos;
 use crate::row::{self, Rules};
 use crate::tech::Tech;
 use crate::stack::stack;
@@ -105,25 +105,14 @@ impl WideSwingCascode {
         ports.push(Port { name: "b".to_string(), shapes: ring.metal.iter().map(|r| shape("Metal1", r)).collect::<Result<Vec<_>>>()? });
         cell.ports = ports;
 
-        let device = |name: String, core: &MosCore, nets: [&str; 4], m: u32, group: &str, gates: &[Rect], x: i64, y: i64| Device {
-            name,
-            model: core.kind.model().to_string(),
-            nets: nets.map(String::from),
-            w: core.finger_w * core.fingers as i64,
-            l: core.l,
-            fingers: core.fingers,
-            multiplier: m,
-            group: group.to_string(),
-            gates: gates.iter().map(|g| g.moved(x + dx, y + dy)).collect(),
-            shorted: false,
-        };
+        let at = |gates: &[Rect], x: i64, y: i64| gates.iter().map(|g| g.moved(x + dx, y + dy)).collect::<Vec<_>>();
         for k in 0..groups {
-            cell.devices.push(device(format!("M{}", names[k]), &mirror, [&inner[k], "in", "s", "b"], self.ratios[k], &names[k], &bottom.gates[k], 0, 0));
+            cell.devices.push(mirror.device(&format!("M{}", names[k]), [&inner[k], "in", "s", "b"], self.ratios[k], &names[k], at(&bottom.gates[k], 0, 0)));
         }
-        cell.devices.push(device("Mbias".to_string(), &mirror, ["vbias", "vbias", "s", "b"], self.bias_units, "vbias", &bottom.gates[groups], 0, 0));
+        cell.devices.push(mirror.device("Mbias", ["vbias", "vbias", "s", "b"], self.bias_units, "vbias", at(&bottom.gates[groups], 0, 0)));
         for k in 0..groups {
             let group = format!("{}_cascode", names[k]);
-            cell.devices.push(device(format!("MC{}", names[k]), &cascode, [&names[k], "vbias", &inner[k], "b"], self.ratios[k], &group, &upper.gates[k], shift, rise));
+            cell.devices.push(cascode.device(&format!("MC{}", names[k]), [&names[k], "vbias", &inner[k], "b"], self.ratios[k], &group, at(&upper.gates[k], shift, rise)));
         }
         for (index, gate) in bottom.dummy_gates.iter().enumerate() {
             cell.devices.push(Device::dummy(&format!("MD{}", index + 1), mirror.kind.model(), "s", mirror.finger_w, gate.width(), gate.moved(dx, dy)));

@@ -74,18 +74,8 @@ impl DiffPair {
         ports.push(Port { name: "b".to_string(), shapes: ring.metal.iter().map(|r| shape("Metal1", r)).collect::<Result<Vec<_>>>()? });
         cell.ports = ports;
         for (group, (drain, gate)) in [("da", "ga"), ("db", "gb")].iter().enumerate() {
-            cell.devices.push(Device {
-                name: format!("M{}", &drain[1..]),
-                model: core.kind.model().to_string(),
-                nets: [*drain, *gate, "s", "b"].map(String::from),
-                w: core.finger_w * core.fingers as i64,
-                l: core.l,
-                fingers: core.fingers,
-                multiplier: self.units,
-                group: drain.to_string(),
-                gates: layout.gates[group].iter().map(|g| g.moved(dx, dy)).collect(),
-                shorted: false,
-            });
+            let gates = layout.gates[group].iter().map(|g| g.moved(dx, dy)).collect();
+            cell.devices.push(core.device(&format!("M{}", &drain[1..]), [drain, gate, "s", "b"], self.units, drain, gates));
         }
         for (index, gate) in layout.dummy_gates.iter().enumerate() {
             cell.devices.push(Device::dummy(&format!("MD{}", index + 1), core.kind.model(), "s", core.finger_w, gate.width(), gate.moved(dx, dy)));

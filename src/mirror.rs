@@ -117,18 +117,8 @@ impl Mirror {
         for (group, count) in self.ratios.iter().enumerate() {
             let drain = &names[group];
             let gate = &names[0];
-            cell.devices.push(Device {
-                name: format!("M{drain}"),
-                model: core.kind.model().to_string(),
-                nets: [drain.as_str(), gate.as_str(), "s", "b"].map(String::from),
-                w: core.finger_w * core.fingers as i64,
-                l: core.l,
-                fingers: core.fingers,
-                multiplier: *count,
-                group: drain.clone(),
-                gates: gates[group].iter().map(|g| g.moved(dx, dy)).collect(),
-                shorted: false,
-            });
+            let moved = gates[group].iter().map(|g| g.moved(dx, dy)).collect();
+            cell.devices.push(core.device(&format!("M{drain}"), [drain, gate, "s", "b"], *count, drain, moved));
         }
         for (index, gate) in dummies.iter().enumerate() {
             cell.devices.push(Device::dummy(&format!("MD{}", index + 1), core.kind.model(), "s", core.finger_w, gate.width(), gate.moved(dx, dy)));

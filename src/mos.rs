@@ -1,5 +1,6 @@
 use serde::{Deserialize, Serialize};
 
+use crate::cell::Device;
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
 use crate::tech::Tech;
@@ -88,6 +89,24 @@ pub(crate) fn contact_positions(tech: &Tech, span: i64, overlap: i64, size: i64,
             numerator.div_euclid(gaps * grid) * grid
         })
         .collect()
+}
+
+impl MosCore {
+    /// The netlist device of `multiplier` copies of this core, nets in drain, gate, source, bulk order.
+    pub fn device(&self, name: &str, nets: [&str; 4], multiplier: u32, group: &str, gates: Vec<Rect>) -> Device {
+        Device {
+            name: name.to_string(),
+            model: self.kind.model().to_string(),
+            nets: nets.map(String::from),
+            w: self.finger_w * self.fingers as i64,
+            l: self.l,
+            fingers: self.fingers,
+            multiplier,
+            group: group.to_string(),
+            gates,
+            shorted: false,
+        }
+    }
 }
 
 impl Mos {

@@ -4,7 +4,7 @@ use crate::cell::{Cell, Device, Instance, Port};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
 use crate::mirror::interdigitate;
-use crate::mos::{contact_positions, Mos, MosCore, MosKind};
+use crate::mos::{contact_positions, Mos, MosKind};
 use crate::row::{self, Rules};
 use crate::stack::{row_spacing, stack, Stacked};
 use crate::tech::Tech;
@@ -199,29 +199,17 @@ impl RegulatedCascode {
         cell.ports = ports;
 
         // DEVICES
-        let device = |name: String, core: &MosCore, nets: [&str; 4], m: u32, group: String, gates: Vec<Rect>| Device {
-            name,
-            model: core.kind.model().to_string(),
-            nets: nets.map(String::from),
-            w: core.finger_w * core.fingers as i64,
-            l: core.l,
-            fingers: core.fingers,
-            multiplier: m,
-            group,
-            gates,
-            shorted: false,
-        };
         let moved = |gates: &[Rect], (dx, dy): (i64, i64)| gates.iter().map(|g| n_at(&g.moved(dx, dy))).collect::<Vec<_>>();
         for k in 0..branches {
             let (m, c, a) = (&names[k], &inner[k], &gates[k]);
-            cell.devices.push(device(format!("M{m}"), &mirror, [c, "in", "s", "b"], self.ratios[k], m.clone(), moved(&mirror_row.gates[k], nmos.moves[0])));
-            cell.devices.push(device(format!("MC{m}"), &cascode, [m, a, c, "b"], self.ratios[k], format!("{m}_cascode"), moved(&cascode_row.gates[k], nmos.moves[1])));
-            cell.devices.push(device(format!("MA{m}"), &amplifier, [a, c, "s", "b"], 1, format!("{m}_amplifier"), moved(&amplifier_row.gates[k], nmos.moves[2])));
+            cell.devices.push(mirror.device(&format!("M{m}"), [c, "in", "s", "b"], self.ratios[k], m, moved(&mirror_row.gates[k], nmos.moves[0])));
+            cell.devices.push(cascode.device(&format!("MC{m}"), [m, a, c, "b"], self.ratios[k], &format!("{m}_cascode"), moved(&cascode_row.gates[k], nmos.moves[1])));
+            cell.devices.push(amplifier.device(&format!("MA{m}"), [a, c, "s", "b"], 1, &format!("{m}_amplifier"), moved(&amplifier_row.gates[k], nmos.moves[2])));
         }
         let p_gates = |group: usize| load_row.gates[group].iter().map(|g| p_at(g)).collect::<Vec<_>>();
-        cell.devices.push(device("MPbias".to_string(), &load, ["vbp", "vbp", "vdd", "vdd"], 1, "vbp".to_string(), p_gates(0)));
+        cell.devices.push(load.device("MPbias", ["vbp", "vbp", "vdd", "vdd"], 1, "vbp", p_gates(0)));
         for k in 0..branches {
-            cell.devices.push(device(format!("MP{}", names[k]), &load, [&gates[k], "vbp", "vdd", "vdd"], 1, format!("{}_load", names[k]), p_gates(k + 1)));
+            cell.devices.push(load.device(&format!("MP{}", names[k]), [&gates[k], "vbp", "vdd", "vdd"], 1, &format!("{}_load", names[k]), p_gates(k + 1)));
         }
         let mut index = 0;
         for (row, core, at) in [(&mirror_row, &mirror, nmos.moves[0]), (&amplifier_row, &amplifier, nmos.moves[2])] {

@@ -121,18 +121,7 @@ impl UnitMos {
             Ok(Port { name: name.to_string(), shapes })
         };
         cell.ports = vec![port("d", &[drain_bus])?, port("g", &[gate_pad])?, port("s", &[source_bus])?, port("b", &ring.metal)?];
-        cell.devices.push(Device {
-            name: "M1".to_string(),
-            model: core.kind.model().to_string(),
-            nets: ["d", "g", "s", "b"].map(String::from),
-            w: core.finger_w * core.fingers as i64,
-            l: core.l,
-            fingers: core.fingers,
-            multiplier: 1,
-            group: "d".to_string(),
-            gates: core.gates.iter().map(|g| g.moved(dx, dy)).collect(),
-            shorted: false,
-        });
+        cell.devices.push(core.device("M1", ["d", "g", "s", "b"], 1, "d", core.gates.iter().map(|g| g.moved(dx, dy)).collect()));
         for (index, dummy) in dummies.iter().enumerate() {
             let net = if dummy.net == Terminal::Source { "s" } else { "d" };
             cell.devices.push(Device::dummy(&format!("MD{}", index + 1), core.kind.model(), net, core.finger_w, dummy_l, dummy.gate.moved(dx, dy)));

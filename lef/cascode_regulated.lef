@@ -216,10 +216,10 @@ MACRO cascode_regulated ;
             RECT 29.33 21.51 37.77 22.51 ; 
             RECT 30.39 20.89 36.71 21.27 ; 
             RECT 31.08 18.53 34.64 18.91 ; 
-            RECT 31.335 24.555 31.625 24.935 ; 
-            RECT 32.025 25.735 32.315 26.115 ; 
-            RECT 34.095 25.145 34.385 25.525 ; 
-            RECT 34.785 26.325 35.075 26.705 ; 
+            RECT 31.245 24.555 31.625 24.935 ; 
+            RECT 31.935 25.735 32.315 26.115 ; 
+            RECT 34.005 25.145 34.385 25.525 ; 
+            RECT 34.695 26.325 35.075 26.705 ; 
             RECT 65.49 3.805 89.635 4.185 ; 
             RECT 66.08 4.985 85.255 5.365 ; 
             RECT 66.67 5.575 94.015 5.955 ; 
@@ -227,8 +227,8 @@ MACRO cascode_regulated ;
             RECT 75.825 3.805 76.205 4.775 ; 
             RECT 75.825 3.805 89.635 4.185 ; 
             RECT 75.825 4.395 76.495 4.775 ; 
-            RECT 84.965 4.985 85.255 5.365 ; 
-            RECT 93.725 5.575 94.015 5.955 ; 
+            RECT 84.875 4.985 85.255 5.365 ; 
+            RECT 93.635 5.575 94.015 5.955 ; 
         LAYER Metal3 ;
             RECT 0.595 5.14 0.885 5.43 ; 
             RECT 0.595 19.165 0.885 19.455 ; 

@@ -94,7 +94,7 @@ MACRO diffpair_nmos ;
             RECT 2.625 4.595 11.195 4.975 ; 
             RECT 3.315 5.775 11.885 6.155 ; 
             RECT 6.075 6.365 9.125 6.745 ; 
-            RECT 7.455 5.185 7.745 5.565 ; 
+            RECT 7.365 5.185 7.745 5.565 ; 
     END 
 END diffpair_nmos 
 END LIBRARY 

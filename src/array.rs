@@ -240,6 +240,7 @@ impl CentroidArray {
         let mut devices_gates: Vec<Vec<Rect>> = vec![Vec::new(); names.len()];
         let mut dummy_gates: Vec<Rect> = Vec::new();
         let mut rails = Vec::new();
+        let mut taps = Vec::new();
         for (layout, &rise) in layouts.iter().zip(&rises) {
             top.extend(&layout.top.moved(0, rise));
             offsets_xy.extend(layout.offsets.iter().map(|x| (*x, rise)));
@@ -248,6 +249,7 @@ impl CentroidArray {
             }
             dummy_gates.extend(layout.dummy_gates.iter().map(|g| g.moved(0, rise)));
             rails.push(layout.rail.ok_or_else(|| Error::Invalid("an array row without its rail".to_string()))?.moved(0, rise));
+            taps.extend(layout.tap.map(|(kind, tap)| (kind, tap.moved(0, rise))));
             for (key, track) in &layout.tracks {
                 let k = keys.iter().position(|x| x == key).ok_or_else(|| Error::Invalid(format!("unknown track {key:?}")))?;
                 let track = track.moved(0, rise);
@@ -314,7 +316,7 @@ impl CentroidArray {
         let bulk_shapes: Vec<_> = guard.metal.iter().map(|r| shape("Metal1", r)).collect::<Result<Vec<_>>>()?;
         if self.source == self.bulk {
             // tie the rails to the ring, so that source and bulk are one port
-            row::tie_rails(tech, &mut cell, &rails, &guard, dx, dy)?;
+            row::tie_rails(tech, &mut cell, &rails, &taps, &guard, dx, dy)?;
             source_shapes.extend(bulk_shapes);
             ports.push(Port { name: self.source.clone(), shapes: source_shapes });
         } else {

@@ -9,8 +9,8 @@ use crate::tech::Tech;
 use crate::unitrow::{build_row, RowSpec, Track};
 
 /// A diode and its outputs in one interdigitated row of units, with a shared source rail and a guard ring.
-/// `ratios` counts units, the diode first. Each unit has an even finger count, so that it ends on
-/// source columns and neighbouring units share them.
+/// `ratios` counts units, the diode first. Units of an even finger count share their end source
+/// columns; units of an odd count each sit on a diffusion of their own.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Mirror {

@@ -133,6 +133,18 @@ impl Mos {
                 minimum_um: min_w as f64 / 1000.0,
             });
         }
+        // The PCell centres a finger narrower than a contact column on that column and floors the
+        // half difference to the grid, so an odd number of grid steps leaves the contact span short
+        // of one contact and the device without contacts. We refuse such a width.
+        let column = 2 * tech.rule("Cnt_c")? + tech.rule("Cnt_a")?;
+        if finger_w < column && (column - finger_w) % (2 * tech.grid) != 0 {
+            return Err(Error::Invalid(format!(
+                "finger width = {} um is narrower than a contact column (Cnt_a + 2 Cnt_c = {} um) by an odd number of {} um grid steps, which the kit's PCell draws without contacts",
+                finger_w as f64 / 1000.0,
+                column as f64 / 1000.0,
+                tech.grid as f64 / 1000.0
+            )));
+        }
         let min_l = tech.rule("Gat_a")?;
         if l < min_l {
             return Err(Error::BelowMinimum {

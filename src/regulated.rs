@@ -140,7 +140,7 @@ impl RegulatedCascode {
         let pmos = stack(tech, &rules, &[(&load_row, &load)], &pmos_nets, &skip)?;
         let mut p = enclose(tech, &format!("{name}_p"), &pmos, &pmos.top, self.ring_width)?;
         let load_rail = load_row.rail.ok_or_else(|| Error::Invalid("a load row without its rail".to_string()))?;
-        row::tie_rails(tech, &mut p.cell, &[load_rail], &p.ring, p.dx, p.dy)?;
+        row::tie_rails(tech, &mut p.cell, &[load_rail], &[], &p.ring, p.dx, p.dy)?;
 
         // PLACEMENT
         let gap = tech.snap_up(tech.rule("NW_d")? + tech.rule("NW_f")? + tech.rule("pSD_c1")?);

@@ -25,6 +25,9 @@ pub(crate) struct Rules {
     pub via_space: i64,
     pub via_endcap: i64,
     pub metal2_space: i64,
+    /// Metal1 around a Via1 on the sides without endcap, which also covers the Metal2 enclosure
+    pub via_side: i64,
+    pub grid: i64,
 }
 
 impl Rules {
@@ -44,6 +47,8 @@ impl Rules {
             via_space: tech.rule("V1_b1")?.max(tech.rule("V1_b")?),
             via_endcap: tech.rule("V1_c1")?.max(tech.rule("V1_c")?).max(tech.rule("Mn_c")?),
             metal2_space: tech.rule("Mn_b")?,
+            via_side: tech.rule("V1_c")?.max(tech.rule("Mn_c")?),
+            grid: tech.grid,
         })
     }
 
@@ -63,12 +68,31 @@ impl Rules {
         let via = Rect::new(cx - half, cy - half, cx - half + self.via_size, cy - half + self.via_size);
         (via, via.grow(self.via_endcap))
     }
+
+    /// A contacted pad with its endcaps above and below only, for a place between close columns.
+    pub fn narrow_pad(&self, cx: i64, cont_y0: i64) -> (Rect, Rect) {
+        let half = self.cont_size / 2;
+        let contact = Rect::new(cx - half, cont_y0, cx - half + self.cont_size, cont_y0 + self.cont_size);
+        let pad = Rect::new(contact.x0 - self.metal_over, contact.y0 - self.endcap, contact.x1 + self.metal_over, contact.y1 + self.endcap);
+        (pad, contact)
+    }
+
+    /// A Via1 with its endcaps above and below only; the track over it covers the sides.
+    pub fn narrow_via(&self, cx: i64, cy: i64) -> (Rect, Rect) {
+        let (via, _) = self.via(cx, cy);
+        (via, Rect::new(via.x0 - self.via_side, via.y0 - self.via_endcap, via.x1 + self.via_side, via.y1 + self.via_endcap))
+    }
+
+    /// The centre of a gate along x, on the grid; a gate of an odd number of grid steps has its true centre between two.
+    pub fn gate_centre(&self, gate: &Rect) -> i64 {
+        (gate.x0 + gate.x1).div_euclid(2 * self.grid) * self.grid
+    }
 }
 
 /// Poly pad and contact that tie a dummy gate to a metal bus at height `cont_y0`.
 pub(crate) fn gate_tie(rules: &Rules, gate: &Rect, cont_y0: i64) -> (Rect, Rect) {
     let half = rules.cont_size / 2;
-    let cx = (gate.x0 + gate.x1) / 2;
+    let cx = rules.gate_centre(gate);
     let contact = Rect::new(cx - half, cont_y0, cx - half + rules.cont_size, cont_y0 + rules.cont_size);
     let pad = Rect::new(
         gate.x0.min(contact.x0 - rules.cont_in_poly),
@@ -121,22 +145,29 @@ pub(crate) fn dummy_fingers(rules: &Rules, core: &MosCore, edge: &Column, count:
     dummies
 }
 
+/// A contact column of the core's height with its contacts at `cont_x0`, and the square of diffusion
+/// that the PCell draws under every column. Returns the column's metal.
+pub(crate) fn draw_column(tech: &Tech, rules: &Rules, core: &MosCore, cont_x0: i64, top: &mut Drawing) -> Result<Rect> {
+    let edge = core.columns.first().ok_or_else(|| Error::Invalid("a core without contact columns".to_string()))?;
+    let metal = Rect::new(cont_x0 - rules.metal_over, edge.metal.y0, cont_x0 + rules.cont_size + rules.metal_over, edge.metal.y1);
+    top.rect(tech.layer("Metal1", "drawing")?, metal);
+    let cont = tech.layer("Cont", "drawing")?;
+    for y in &core.cont_rows {
+        top.rect(cont, Rect::new(cont_x0, *y, cont_x0 + rules.cont_size, y + rules.cont_size));
+    }
+    let square = 2 * rules.cont_in_activ + rules.cont_size;
+    let x0 = cont_x0 - rules.cont_in_activ;
+    top.rect(tech.layer("Activ", "drawing")?, Rect::new(x0, 0, x0 + square, square));
+    Ok(metal)
+}
+
 /// Dummy gates, their contact columns and the diffusion (with pSD for pmos) that carries them to the row.
 pub(crate) fn draw_dummies(tech: &Tech, rules: &Rules, core: &MosCore, row: Rect, dummies: &[Dummy], top: &mut Drawing) -> Result<Rect> {
     let activ = tech.layer("Activ", "drawing")?;
     let poly = tech.layer("GatPoly", "drawing")?;
-    let cont = tech.layer("Cont", "drawing")?;
-    let metal1 = tech.layer("Metal1", "drawing")?;
-    let square = 2 * rules.cont_in_activ + rules.cont_size;
     for dummy in dummies {
         top.rect(poly, dummy.gate);
-        top.rect(metal1, dummy.column);
-        for y in &core.cont_rows {
-            let x0 = dummy.column.x0 + rules.metal_over;
-            top.rect(cont, Rect::new(x0, *y, x0 + rules.cont_size, y + rules.cont_size));
-        }
-        let x0 = dummy.column.x0 + rules.metal_over - rules.cont_in_activ;
-        top.rect(activ, Rect::new(x0, 0, x0 + square, square));
+        draw_column(tech, rules, core, dummy.column.x0 + rules.metal_over, top)?;
     }
     let diffusion = dummies
         .iter()
@@ -259,12 +290,24 @@ pub(crate) fn enclose_cores(tech: &Tech, name: &str, placed: &[(&MosCore, i64, i
     Ok(Enclosed { cell, dx, dy, ring })
 }
 
-/// Metal1 from each rail's ends to the guard ring, where the source is also the bulk.
-pub(crate) fn tie_rails(tech: &Tech, cell: &mut Cell, rails: &[Rect], ring: &RingDrawing, dx: i64, dy: i64) -> Result<()> {
+/// Metal1 from each rail's ends to the guard ring, where the source is also the bulk, and the
+/// rail's tap on into the ring's diffusion, so that its implant joins the ring's.
+pub(crate) fn tie_rails(tech: &Tech, cell: &mut Cell, rails: &[Rect], taps: &[(TapKind, Rect)], ring: &RingDrawing, dx: i64, dy: i64) -> Result<()> {
     let metal1 = tech.layer("Metal1", "drawing")?;
     for rail in rails {
         cell.drawing.rect(metal1, Rect::new(ring.outer.x0, rail.y0, rail.x0, rail.y1).moved(dx, dy));
         cell.drawing.rect(metal1, Rect::new(rail.x1, rail.y0, ring.outer.x1, rail.y1).moved(dx, dy));
+    }
+    let activ = tech.layer("Activ", "drawing")?;
+    let psd = tech.layer("pSD", "drawing")?;
+    let over = tech.rule("pSD_c1")?;
+    for (kind, tap) in taps {
+        for side in [Rect::new(ring.outer.x0, tap.y0, tap.x0, tap.y1), Rect::new(tap.x1, tap.y0, ring.outer.x1, tap.y1)] {
+            cell.drawing.rect(activ, side.moved(dx, dy));
+            if *kind == TapKind::Ptap {
+                cell.drawing.rect(psd, Rect::new(side.x0, side.y0 - over, side.x1, side.y1 + over).moved(dx, dy));
+            }
+        }
     }
     Ok(())
 }

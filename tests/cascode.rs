@@ -71,5 +71,5 @@ fn refusals_name_the_reason() {
         CASCODE.replace("l = 1.0", "l = 0.13")
     ))
     .unwrap();
-    assert!(short_gate.build("r", &tech).unwrap_err().to_string().contains("too short for a gate pad"));
+    assert!(short_gate.build("r", &tech).is_ok(), "a cascode of the kit's shortest gate builds");
 }

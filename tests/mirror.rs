@@ -40,7 +40,6 @@ fn each_half_interleaves_in_proportion() {
 fn refusals_name_the_reason() {
     let tech = common::tech();
     let message = |m: Mirror| m.build("m", &tech).expect_err("must be refused").to_string();
-    assert!(message(mirror("nmos", "[4, 2]", 1, 1.0)).contains("even finger count"));
     assert!(message(mirror("nmos", "[4]", 2, 1.0)).contains("at least one output"));
     assert!(message(mirror("nmos", "[4, 0, 2]", 2, 1.0)).contains("at least one output"));
     assert!(message(mirror("nmos", "[4, 2]", 2, 0.25)).contains("rail_width = 0.25 um cannot hold"));

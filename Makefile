@@ -14,7 +14,9 @@ $(GAUGECELLS): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
 views: $(GAUGECELLS)
 	$(GAUGECELLS) build --cells cells --out build
+	$(GAUGECELLS) build --cells tests/cases/sizes --out build/sizes
 	$(KLAYOUT_PCELLS) -rd mode=build
+	$(KLAYOUT_PCELLS) -rd mode=build -rd out=build/sizes
 
 # Refresh the committed abstracts after a layout change; CI compares them with build/lef.
 lef: views
@@ -28,6 +30,7 @@ python-test: views
 
 pcell-check: views
 	$(KLAYOUT_PCELLS) -rd mode=check
+	$(KLAYOUT_PCELLS) -rd mode=check -rd out=build/sizes
 
 # Threshold slope of 0.1 mV/um along x, y and the diagonal, at each cell's gm/Id
 gradient:
@@ -37,10 +40,11 @@ gradient:
 	$(PYTHON) checks/gradient.py build/place/diffpair_nmos.csv --diode da --gm-id 10
 
 rings:
-	$(PYTHON) checks/ring_continuity.py build/gds/*.gds build/pcell/*_pcell.gds
+	$(PYTHON) checks/ring_continuity.py build/gds/*.gds build/pcell/*_pcell.gds build/sizes/gds/*.gds
 
 signoff: views
-	status=0; signoff run signoff/primitives.toml || status=$$?; \
+	status=0; \
+	for config in primitives sizes; do signoff run signoff/$$config.toml || status=1; done; \
 	echo "== open items (signoff/pending)"; grep -v -E '^\s*(#|$$)' signoff/pending; exit $$status
 
 test: views cargo-test python-test pcell-check gradient rings signoff

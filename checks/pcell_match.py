@@ -8,13 +8,14 @@ from layer_xor import MatchError, differences, layer_names, load
 
 ROOT = os.path.abspath(globals().get("root", "."))
 MODE = globals().get("mode", "build")
+OUT = os.path.join(ROOT, globals().get("out", "build"))
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 COLUMNS = ["core", "kind", "w_um", "l_um", "fingers"]
 
 
 def catalogue():
-    """Each built cell with its core subcells and the device each draws, from build/cores/CELL.csv."""
-    folder = os.path.join(ROOT, "build/cores")
+    """Each built cell with its core subcells and the device each draws, from OUT/cores/CELL.csv."""
+    folder = os.path.join(OUT, "cores")
     if not os.path.isdir(folder):
         raise MatchError(f"missing folder {folder}: build the views first")
     cells = []
@@ -24,11 +25,11 @@ def catalogue():
         with open(os.path.join(folder, name), newline="") as handle:
             rows = list(csv.reader(handle))
         if not rows or rows[0] != COLUMNS:
-            raise MatchError(f"build/cores/{name} does not open with {','.join(COLUMNS)}")
+            raise MatchError(f"{folder}/{name} does not open with {','.join(COLUMNS)}")
         cores = []
         for row in rows[1:]:
             if len(row) != len(COLUMNS) or row[1] not in ("nmos", "pmos"):
-                raise MatchError(f"build/cores/{name} has the line {','.join(row)}")
+                raise MatchError(f"{folder}/{name} has the line {','.join(row)}")
             cores.append({"core": row[0], "kind": row[1], "w": row[2], "l": row[3], "fingers": row[4]})
         if cores:
             cells.append((name[:-4], cores))
@@ -55,14 +56,14 @@ def pcell(core):
 def build(folder):
     os.makedirs(folder, exist_ok=True)
     for cell, cores in catalogue():
-        unit_layout, unit = load(os.path.join(ROOT, "build/gds", f"{cell}.gds"), cell)
+        unit_layout, unit = load(os.path.join(OUT, "gds", f"{cell}.gds"), cell)
         for core in cores:
             layout, flat = pcell(core)
             layout.write(os.path.join(folder, f"{core['core']}.gds"))
             # the wrapper is our cell with each core's shapes replaced by the PCell's
             ours = unit_layout.cell(core["core"])
             if ours is None:
-                raise MatchError(f"no cell {core['core']} in build/gds/{cell}.gds")
+                raise MatchError(f"no cell {core['core']} in {OUT}/gds/{cell}.gds")
             ours.clear()
             for index in layout.layer_indexes():
                 ours.shapes(unit_layout.layer(layout.get_info(index))).insert(flat.shapes(index))
@@ -73,10 +74,10 @@ def build(folder):
         unit.name = f"{cell}_pcell"
         unit_layout.write(os.path.join(folder, f"{cell}_pcell.gds"))
         # the same netlist as our cell's, under the wrapper's name
-        with open(os.path.join(ROOT, "build/spice", f"{cell}.spice")) as handle:
+        with open(os.path.join(OUT, "spice", f"{cell}.spice")) as handle:
             netlist = handle.read()
         if not netlist.startswith(f".subckt {cell} "):
-            raise MatchError(f"build/spice/{cell}.spice does not open with .subckt {cell}")
+            raise MatchError(f"{OUT}/spice/{cell}.spice does not open with .subckt {cell}")
         with open(os.path.join(folder, f"{cell}_pcell.spice"), "w") as handle:
             handle.write(netlist.replace(f".subckt {cell} ", f".subckt {cell}_pcell ", 1))
         print(f"pcell_match: wrote {cell}_pcell with {len(cores)} PCell cores")
@@ -88,7 +89,7 @@ def check(folder):
     for cell, cores in catalogue():
         for core in cores:
             theirs = load(os.path.join(folder, f"{core['core']}.gds"), f"{core['core']}_pcell")
-            ours = load(os.path.join(ROOT, "build/gds", f"{cell}.gds"), core["core"])
+            ours = load(os.path.join(OUT, "gds", f"{cell}.gds"), core["core"])
             found = differences(ours, theirs, names)
             size = f"{core['kind']} w={core['w']} l={core['l']} ng={core['fingers']}"
             if found:
@@ -101,7 +102,7 @@ def check(folder):
 
 
 try:
-    folder = os.path.join(ROOT, "build/pcell")
+    folder = os.path.join(OUT, "pcell")
     if MODE == "build":
         build(folder)
         status = 0

@@ -1,0 +1,6 @@
+primitive = "unit_mos"
+[mos]
+kind = "nmos"
+w = 0.295
+l = 1.0
+fingers = 1

@@ -1,0 +1,8 @@
+primitive = "mirror"
+ratios = [2, 1]
+rail_width = 1.0
+[unit]
+kind = "nmos"
+w = 2.0
+l = 1.0
+fingers = 1

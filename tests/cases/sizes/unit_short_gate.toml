@@ -1,0 +1,6 @@
+primitive = "unit_mos"
+[mos]
+kind = "nmos"
+w = 1.0
+l = 0.13
+fingers = 1

@@ -6,8 +6,8 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 
 | command | what it does |
 |---|---|
-| `make` | builds the crate, writes every view of every cell in `cells/` under `build/`, and draws the kit's PCell of every core under `build/pcell/`, with each cell rebuilt on those PCells |
-| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks and `signoff run signoff/primitives.toml`, then prints `signoff/pending` |
+| `make` | builds the crate, writes every view of every cell in `cells/` under `build/` and of every edge size in `tests/cases/sizes/` under `build/sizes/`, and draws the kit's PCell of every core under `build/pcell/` and `build/sizes/pcell/`, with each cell rebuilt on those PCells |
+| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks, `signoff run signoff/primitives.toml` and `signoff run signoff/sizes.toml`, then prints `signoff/pending` |
 
 `make lef` copies the built abstracts into `lef/` after a layout change. CI compares the committed `lef/` with `build/lef/` and never copies.
 
@@ -37,6 +37,8 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 | refarray15 | `CentroidArray` | 128 units of unit_pmos: diode 4, I_MIN 4, levels 1 to 15 | 11 by 13 sites, dummy ring, ntap ring in NWell |
 | cascode_wide | `WideSwingCascode` | 2 : 2 units of unit_nmos, cascodes W 20 um, L 1 um | mirror row with the bias diode, cascode row above, ptap ring |
 | cascode_regulated | `RegulatedCascode` | 2 : 2 units of unit_nmos, a cascode and a local amplifier a branch | NMOS rows in a ptap ring, PMOS loads in an ntap ring beside it |
+
+`signoff/sizes.toml` holds the edge sizes of `tests/cases/sizes/` to the kit's DRC and LVS, and its bench `sizes` holds each extracted edge unit to the drain current of the kit's device of its description. doc/library.md lists the sizes each primitive takes and refuses.
 
 The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`.
 

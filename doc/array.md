@@ -2,7 +2,7 @@
 
 ## DiffPair
 
-`DiffPair` puts the two halves of a pair in one row of units in the order A B B A, repeated, with one shorted dummy finger at each end and a common source rail below. With an even count of units a side, both halves have their centroid on the row centre. Each run of neighbouring units of one half has its own gate strap. Two units of a run share a gate pad over their common source column, and a lone unit has its pad over one of its gates, which needs a gate of about 0.4 um or longer. The four Metal2 tracks (ga, gb, da, db) all span the same length, so both halves see the same wiring.
+`DiffPair` puts the two halves of a pair in one row of units in the order A B B A, repeated, with one shorted dummy finger at each end and a common source rail below. With an even count of units a side, both halves have their centroid on the row centre. Each run of neighbouring units of one half has its own gate strap. Two units of a run share a gate pad over their common source column, and a lone unit has its pad over its first gate, or beside it towards its source column where the gate is shorter than about 0.43 um (doc/library.md, Rows of units). The four Metal2 tracks (ga, gb, da, db) all span the same length, so both halves see the same wiring.
 
 | port | layer |
 |---|---|

@@ -13,7 +13,7 @@ l = 5.6
 fingers = 1
 ```
 
-Sizes are in um as the kit's PCell takes them, and `w` is the total over all fingers. A size off the 5 nm grid, a finger narrower than `Act_a` or a gate shorter than `Gat_a` is refused with the rule's name.
+Sizes are in um as the kit's PCell takes them, and `w` is the total over all fingers. A size off the 5 nm grid, a finger narrower than `Act_a` or a gate shorter than `Gat_a` is refused with the rule's name. Every other size the kit allows builds in every primitive, as the table under Sizes below sets out.
 
 ## Technology
 
@@ -22,6 +22,8 @@ The crate holds rule names only. Values come from the kit's KLayout rule file `s
 ## Mos
 
 The core is drawn as the SG13_dev PCell draws nmos and pmos for the same W, L and fingers: one contact column per source and drain, contacts spread over the width and floored to the grid as the PCell does, Activ, GatPoly, Cont and Metal1, pSD and NWell for pmos, and the PCell's markers (HeatTrans over each gate, the TEXT label, and the Substrate mark of a pmos). Its origin is the lower left of the diffusion, as in the PCell. Pin shapes of the PCell are not drawn, since the ports of our cells are on their buses.
+
+A finger narrower than a contact column (`Cnt_a + 2 Cnt_c`, 0.3 um) sits centred on the column's square of diffusion. The PCell floors half the difference to the grid, so where the difference is an odd number of 5 nm steps (0.295 um, or 0.155 um) the contact span comes out a little short of one contact, and the PCell draws the device without contacts. We refuse such a finger, before any view is written, rather than draw a core that differs from the PCell.
 
 We hold the core to the PCell in two ways. `checks/pcell_match.py` runs in KLayout with the kit's PCell library. It reads every core subcell of the catalogue from build/cores, draws SG13_dev nmos or pmos at that W, L and finger count under `build/pcell/`, and XORs it against our core on every drawing-purpose layer. Any difference fails and names the layer and a place. The same script also puts the PCells in place of our cores inside each cell, as the cell CELL_pcell, and signoff holds the wrappers of the two unit cells to their netlists by LVS beside the units themselves. `make` draws the PCells and wrappers, and `make test` runs the XOR.
 
@@ -32,7 +34,7 @@ The unit is the core as a subcell, with these parts added around it.
 - Dummy fingers at both ends on the same diffusion, at the core's own gate-to-contact spacing, with the core's length unless `dummy_l` is given.
 - Each dummy is tied, gate and far diffusion, to the core terminal it borders. All its terminals then sit on one net, so it carries no current and LVS drops it as a shorted device. With an odd finger count the right-hand dummy borders the drain and is tied to it.
 - The source bus runs below the diffusion in Metal1. Source columns and source-side dummies reach down to it.
-- The gates are joined by a poly strap above the diffusion, contacted to the gate pad at its left end, left of the first drain column.
+- The gates are joined by a poly strap above the diffusion, contacted to the gate pad at its left end, left of the first drain column. A tie contact on a gate of an odd number of grid steps sits half a step left of the gate's centre, on the grid.
 - The drain bus runs above the gate pad. Drain columns and drain-side dummies reach up to it.
 - A guard ring closes around all of it, a ptap ring for nmos and an ntap ring filled with NWell for pmos. Its gap to the device is the largest of `Act_b`, `M1_b`, `M1_e`, `Gat_d` and `pSD_d + pSD_c1`.
 
@@ -62,6 +64,38 @@ fingers = 2
 ## DiffPair and CentroidArray
 
 An interdigitated A B B A pair with a common source, and a common-centroid array of units with a ratio per output, both described in `doc/array.md`.
+
+## Rows of units
+
+The mirror, the pair, the array and the cascodes are built of rows of units by one builder.
+
+- A unit of an even finger count starts and ends on a source column, and neighbouring units share it. Shorted dummy fingers on the same diffusion close the row's ends.
+- A unit of an odd finger count ends on its drain, so it cannot share. Each unit then sits on a diffusion of its own, all in one orientation, `Act_b` from the next. The row's dummy fingers sit on diffusions of their own one unit gap beyond the end units, so that every unit sees the same neighbours. A pmos row of such units gets one pSD over the whole row.
+- The units of a cascode row are isolated: each has its own diffusion, and its source rises to a track like its drain.
+- A run of neighbouring units on one gate net shares a poly strap, with its gate pads over the source columns inside the run, where no drain column rises.
+- A lone unit, or a unit of an isolated row, has its pad over its first gate where the pad and its Via1 landing fit between the gate's columns with `M1_b` to spare, which takes a gate of about 0.43 um. Otherwise the pad and landing are drawn narrow, with their `M1_c1` and `V1_c1` endcaps above and below only, at the nearest place where they clear every rising column and every other pad, and the strap runs out to the pad with `Gat_b` to the next run's strap. For a gate of the kit's minimum length that place is over the unit's source column. An isolated row whose gates are too short for that widens the space between its units until the pad fits there.
+- A Metal2 track with a single landing is lengthened towards the row's left end to the Metal2 minimum area.
+- Where the source is also the bulk, each rail carries a tap below it, and the tap runs on into the guard ring's diffusion, so that its implant joins the ring's.
+
+## Sizes
+
+Every size that the kit allows for sg13_lv_nmos and sg13_lv_pmos builds in every primitive, with the exceptions below. The edge sizes in `tests/cases/sizes/` (the kit's minimum W and L of each kind, gates of an odd number of grid steps, one finger and sixteen, a 20 um gate, odd finger counts in every row primitive, a 31 by 31 array and an NMOS array with its source on the bulk) are signed off in DRC and LVS by `signoff/sizes.toml`, beside the catalogue.
+
+| primitive | refuses | reason |
+|---|---|---|
+| every one | a size off the 5 nm grid, a total width that the fingers do not divide on the grid | the kit's `grid` rule |
+| every one | a finger narrower than `Act_a`, a gate or dummy gate shorter than `Gat_a` | the kit's minimum |
+| every one | a finger under 0.3 um that differs from 0.3 um by an odd number of 5 nm steps | the kit's PCell draws it without contacts |
+| every one | a ring narrower than `Cnt_a + 2 Cnt_c` | no contact would fit |
+| every row primitive | a rail too narrow for the dummy gate ties, or for the ties and a tap | the ties sit inside the rail |
+| `Mirror` | fewer than one diode and one output, or a branch of no units | |
+| `DiffPair` | no unit a side | |
+| `CentroidArray` | anything but one diode, given first; a port name given twice; an output of no units | the diode's line meets the gate line |
+| `CentroidArray` | an odd count on a grid with an even side; two outputs of one unit; more units than sites; no free triple or pair left | no centroid on the centre |
+| `WideSwingCascode` | a mirror and cascode of different kinds, no bias unit | |
+| `RegulatedCascode` | anything but nmos mirror, cascode and amplifier with a pmos load | |
+
+Refused descriptions give the reason and write no view. `tests/cases/refused/` holds the narrow finger, and cargo test holds its message.
 
 ## WideSwingCascode and RegulatedCascode
 

@@ -1,6 +1,6 @@
 # Ratioed current mirror
 
-`Mirror` puts a diode and its outputs in one row of identical units. Each unit is a core of an even finger count, so it starts and ends on a source column, and neighbouring units share that column. The row order mirrors about the centre, and each half interleaves the groups in proportion to their counts. A group with an even count then has its centroid on the row centre. One shorted dummy finger closes each end of the row.
+`Mirror` puts a diode and its outputs in one row of identical units. A unit of an even finger count starts and ends on a source column, and neighbouring units share that column. Units of an odd finger count, one finger included, each sit on a diffusion of their own (doc/library.md, Rows of units). The row order mirrors about the centre, and each half interleaves the groups in proportion to their counts. A group with an even count then has its centroid on the row centre. One shorted dummy finger closes each end of the row.
 
 - The source rail runs below the row in Metal1 and Metal2 with a Via1 array between them, and every source column drops onto it.
 - The gates share one poly strap above the row. A gate pad sits over every source column between two units, where no drain column passes.

@@ -2,7 +2,8 @@ use std::collections::BTreeMap;
 
 use serde::{Deserialize, Serialize};
 
-use crate::cell::{Cell, Device, Port};
+use crate::bounds;
+use crate::cell::{check_name, Cell, Device, Port};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
 use crate::mos::{contact_positions, Mos};
@@ -173,18 +174,26 @@ impl CentroidArray {
             names_seen.push(&self.bulk);
         }
         for (index, name) in names_seen.iter().enumerate() {
-            if names_seen[..index].contains(name) {
-                return Err(Error::Invalid(format!("the array has the port name {name} twice")));
+            check_name("port", name)?;
+            // SPICE does not tell the case of a name
+            if let Some(other) = names_seen[..index].iter().find(|n| n.eq_ignore_ascii_case(name)) {
+                return Err(Error::Invalid(format!("the array has the port names {other} and {name}, which SPICE takes as one")));
             }
         }
         let counts: Vec<u32> = self.outputs.iter().map(|o| o.units).collect();
         if counts.contains(&0) {
             return Err(Error::Invalid("every output needs at least one unit".to_string()));
         }
+        bounds::count("columns", self.columns, bounds::MAX_SITES)?;
+        bounds::count("rows", self.rows, bounds::MAX_SITES)?;
+        bounds::count("dummy_ring", self.dummy_ring, bounds::MAX_DUMMIES)?;
+        bounds::units(&counts, self.unit.w)?;
+        let (across, up) = (self.columns + 2 * self.dummy_ring, self.rows + 2 * self.dummy_ring);
+        bounds::units(&[across * up], self.unit.w)?;
         let sites = place(self.columns, self.rows, &counts)?;
         let core = self.unit.core(tech)?;
         let rules = Rules::read(tech)?;
-        let rail_width = tech.length("rail_width", self.rail_width)?;
+        let rail_width = row::rail_width(tech, self.rail_width)?;
         let names: Vec<String> = self.outputs.iter().map(|o| o.name.clone()).collect();
         let gate_nets = vec![diode.clone(); names.len()];
         let ring = self.dummy_ring as usize;

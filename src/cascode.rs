@@ -1,5 +1,6 @@
 use serde::{Deserialize, Serialize};
 
+use crate::bounds;
 use crate::cell::{Cell, Device, Port};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
@@ -38,6 +39,11 @@ impl WideSwingCascode {
                 "a cascode mirror needs an input, at least one output and a bias diode, each of one unit or more".to_string(),
             ));
         }
+        bounds::count("dummies", self.dummies, bounds::MAX_DUMMIES)?;
+        let mut mirror_units = self.ratios.clone();
+        mirror_units.push(self.bias_units);
+        bounds::units(&mirror_units, self.mirror.w)?;
+        bounds::units(&self.ratios, self.cascode.w)?;
         if self.mirror.kind != self.cascode.kind {
             return Err(Error::Invalid("the mirror and cascode units must be of one kind".to_string()));
         }
@@ -62,7 +68,7 @@ impl WideSwingCascode {
             &mirror,
             &RowSpec {
                 end_dummies: self.dummies,
-                rail_width: tech.length("rail_width", self.rail_width)?,
+                rail_width: row::rail_width(tech, self.rail_width)?,
                 link: true,
                 ..RowSpec::new(&slots, &gate_nets, &drain_nets, mirror.l)
             },

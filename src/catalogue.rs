@@ -1,8 +1,9 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::cell::Cell;
+use crate::cell::{check_name, Cell};
 use crate::error::{Error, Result};
 use crate::tech::Tech;
 use crate::array::CentroidArray;
@@ -38,8 +39,11 @@ impl Primitive {
 }
 
 pub fn read(dir: &Path) -> Result<Vec<(String, Primitive)>> {
-    if !dir.is_dir() {
+    if !dir.exists() {
         return Err(Error::MissingFile(dir.to_path_buf()));
+    }
+    if !dir.is_dir() {
+        return Err(Error::NotAFolder(dir.to_path_buf()));
     }
     let entries = std::fs::read_dir(dir).map_err(|e| Error::Read(dir.to_path_buf(), e.to_string()))?;
     let mut files: Vec<PathBuf> = entries
@@ -51,17 +55,30 @@ pub fn read(dir: &Path) -> Result<Vec<(String, Primitive)>> {
         return Err(Error::Invalid(format!("no cells in {}", dir.display())));
     }
     let mut cells = Vec::new();
+    let mut refused = Vec::new();
     for file in files {
         let name = file.file_stem().and_then(|s| s.to_str()).unwrap_or("").to_string();
-        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
-            return Err(Error::Invalid(format!("{}: a cell name takes letters, digits and _", file.display())));
+        let read = || -> Result<Primitive> {
+            check_name("cell", &name)?;
+            if name.ends_with(PCELL_SUFFIX) {
+                return Err(Error::Invalid(format!("cell names ending in {PCELL_SUFFIX} are kept for the PCell wrappers")));
+            }
+            let text = std::fs::read_to_string(&file).map_err(|e| Error::Read(file.clone(), e.to_string()))?;
+            toml::from_str(&text).map_err(|e| Error::Parse(file.clone(), e.to_string()))
+        };
+        match read() {
+            Ok(primitive) => cells.push((name, primitive)),
+            Err(e) => refused.push(format!("{}: {e}", file.display())),
         }
-        let text = std::fs::read_to_string(&file).map_err(|e| Error::Read(file.clone(), e.to_string()))?;
-        let primitive: Primitive = toml::from_str(&text).map_err(|e| Error::Parse(file.clone(), e.to_string()))?;
-        cells.push((name, primitive));
+    }
+    if !refused.is_empty() {
+        return Err(Error::Refused(refused));
     }
     Ok(cells)
 }
+
+/// The wrappers that the PCell check writes take the cell's name with this suffix.
+pub const PCELL_SUFFIX: &str = "_pcell";
 
 /// Every view of one cell, by path under the output folder.
 pub fn views(cell: &Cell, tech: &Tech) -> Result<Vec<(PathBuf, Vec<u8>)>> {
@@ -81,37 +98,147 @@ pub fn views(cell: &Cell, tech: &Tech) -> Result<Vec<(PathBuf, Vec<u8>)>> {
     ])
 }
 
-/// Builds every cell before writing any file, so that a refused cell leaves no view behind.
-pub fn build(tech: &Tech, cells_dir: &Path, out: &Path) -> Result<Vec<PathBuf>> {
-    let mut files = Vec::new();
-    for (name, primitive) in read(cells_dir)? {
-        let cell = primitive.build(&name, tech).map_err(|e| Error::Invalid(format!("cell {name}: {e}")))?;
-        files.extend(views(&cell, tech)?);
+/// Names of the cell and of every cell below it, each once.
+fn structures(cell: &Cell, found: &mut Vec<String>) {
+    if !found.contains(&cell.name) {
+        found.push(cell.name.clone());
     }
-    let mut written = Vec::new();
-    for (relative, bytes) in files {
-        let path = out.join(&relative);
-        let result = write_atomic(&path, &bytes);
-        if let Err(e) = result {
-            for done in &written {
-                let _ = std::fs::remove_file(done);
-            }
-            return Err(e);
-        }
-        written.push(path);
+    for instance in &cell.instances {
+        structures(&instance.cell, found);
     }
-    Ok(written)
 }
 
-fn write_atomic(path: &Path, bytes: &[u8]) -> Result<()> {
-    let fail = |e: std::io::Error| Error::Write(path.to_path_buf(), e.to_string());
-    if let Some(parent) = path.parent() {
-        std::fs::create_dir_all(parent).map_err(fail)?;
+/// Two cells that write GDS structures or subcircuits of one name, compared without case as
+/// SPICE and netgen compare them.
+fn collisions(cells: &[Cell]) -> Vec<String> {
+    let mut owners: BTreeMap<String, (String, String)> = BTreeMap::new();
+    let mut found = Vec::new();
+    for cell in cells {
+        let mut names = Vec::new();
+        structures(cell, &mut names);
+        for structure in names {
+            let key = structure.to_ascii_lowercase();
+            match owners.get(&key) {
+                Some((owner, theirs)) if owner != &cell.name && theirs == &structure => {
+                    found.push(format!("cells {owner} and {} both write a structure named {structure}", cell.name))
+                }
+                Some((owner, theirs)) if owner != &cell.name => {
+                    found.push(format!("cells {owner} and {} write the structures {theirs} and {structure}, which differ only in case", cell.name))
+                }
+                Some(_) => {}
+                None => {
+                    owners.insert(key, (cell.name.clone(), structure));
+                }
+            }
+        }
     }
-    let partial = path.with_extension("partial");
-    std::fs::write(&partial, bytes).map_err(fail)?;
-    std::fs::rename(&partial, path).map_err(|e| {
-        let _ = std::fs::remove_file(&partial);
-        fail(e)
-    })
+    found
+}
+
+/// Builds every cell before writing any file. A refused cell, a clash of names or a failed write
+/// leaves the output folder as it was, and the error says so.
+pub fn build(tech: &Tech, cells_dir: &Path, out: &Path) -> Result<Vec<PathBuf>> {
+    let unchanged = format!("nothing under {} was changed", out.display());
+    let refuse = |mut lines: Vec<String>| {
+        lines.push(unchanged.clone());
+        Error::Refused(lines)
+    };
+    let descriptions = read(cells_dir).map_err(|e| refuse(vec![e.to_string()]))?;
+    let mut cells = Vec::new();
+    let mut refused = Vec::new();
+    for (name, primitive) in descriptions {
+        match primitive.build(&name, tech) {
+            Ok(cell) => cells.push(cell),
+            Err(e) => refused.push(format!("cell {name}: {e}")),
+        }
+    }
+    refused.extend(collisions(&cells));
+    if !refused.is_empty() {
+        return Err(refuse(refused));
+    }
+    let mut files = Vec::new();
+    for cell in &cells {
+        files.extend(views(cell, tech).map_err(|e| refuse(vec![format!("cell {}: {e}", cell.name)]))?);
+    }
+    commit(out, &files).map_err(|e| refuse(vec![e.to_string()]))
+}
+
+/// A file moved into place, and where the file it replaced waits until all are in.
+struct Moved {
+    target: PathBuf,
+    replaced: Option<PathBuf>,
+}
+
+/// Writes every view into a staging folder inside `out`, then moves them into place one by one,
+/// keeping each file it replaces until the last is in. On any failure it moves everything back.
+fn commit(out: &Path, files: &[(PathBuf, Vec<u8>)]) -> Result<Vec<PathBuf>> {
+    let fail = |path: &Path, e: std::io::Error| Error::Write(path.to_path_buf(), e.to_string());
+    let out_existed = out.exists();
+    std::fs::create_dir_all(out).map_err(|e| fail(out, e))?;
+    let staging = out.join(format!(".staging-{}", std::process::id()));
+    let (new, old) = (staging.join("new"), staging.join("old"));
+    let mut created: Vec<PathBuf> = Vec::new();
+    let result = (|| -> Result<Vec<PathBuf>> {
+        // STAGE
+        for (relative, bytes) in files {
+            let path = new.join(relative);
+            if let Some(parent) = path.parent() {
+                std::fs::create_dir_all(parent).map_err(|e| fail(parent, e))?;
+            }
+            std::fs::write(&path, bytes).map_err(|e| fail(&path, e))?;
+        }
+        // MOVE INTO PLACE
+        let mut moved: Vec<Moved> = Vec::new();
+        for (relative, _) in files {
+            let target = out.join(relative);
+            let step = (|| -> Result<Moved> {
+                if let Some(parent) = target.parent() {
+                    if !parent.exists() {
+                        std::fs::create_dir_all(parent).map_err(|e| fail(parent, e))?;
+                        created.push(parent.to_path_buf());
+                    }
+                }
+                let replaced = if target.exists() {
+                    let keep = old.join(relative);
+                    if let Some(parent) = keep.parent() {
+                        std::fs::create_dir_all(parent).map_err(|e| fail(parent, e))?;
+                    }
+                    std::fs::rename(&target, &keep).map_err(|e| fail(&target, e))?;
+                    Some(keep)
+                } else {
+                    None
+                };
+                if let Err(e) = std::fs::rename(new.join(relative), &target) {
+                    if let Some(keep) = &replaced {
+                        let _ = std::fs::rename(keep, &target);
+                    }
+                    return Err(fail(&target, e));
+                }
+                Ok(Moved { target: target.clone(), replaced })
+            })();
+            match step {
+                Ok(done) => moved.push(done),
+                Err(e) => {
+                    for done in moved.iter().rev() {
+                        let _ = std::fs::remove_file(&done.target);
+                        if let Some(keep) = &done.replaced {
+                            let _ = std::fs::rename(keep, &done.target);
+                        }
+                    }
+                    return Err(e);
+                }
+            }
+        }
+        Ok(moved.into_iter().map(|m| m.target).collect())
+    })();
+    let _ = std::fs::remove_dir_all(&staging);
+    if result.is_err() {
+        for folder in created.iter().rev() {
+            let _ = std::fs::remove_dir(folder);
+        }
+        if !out_existed {
+            let _ = std::fs::remove_dir(out);
+        }
+    }
+    result
 }

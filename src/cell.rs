@@ -1,4 +1,16 @@
+use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
+
+/// The one rule for every cell, port and net name: a letter, then letters, digits and underscores.
+/// A name such as 0 would be ground in SPICE, and a space or a comma would split it in the views.
+pub fn check_name(what: &str, name: &str) -> Result<()> {
+    let mut chars = name.chars();
+    let first = chars.next().is_some_and(|c| c.is_ascii_alphabetic());
+    if !first || !chars.all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(Error::Invalid(format!("{what} '{name}' is not a name: a letter, then letters, digits and _")));
+    }
+    Ok(())
+}
 use crate::tech::GdsLayer;
 
 /// One shape of a port on a routing layer: its LEF name, its pin and text purposes in GDS.

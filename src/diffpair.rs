@@ -1,5 +1,6 @@
 use serde::{Deserialize, Serialize};
 
+use crate::bounds;
 use crate::cell::{Cell, Device, Port};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
@@ -31,6 +32,8 @@ impl DiffPair {
         if self.units == 0 {
             return Err(Error::Invalid("a differential pair needs at least one unit a side".to_string()));
         }
+        bounds::count("dummies", self.dummies, bounds::MAX_DUMMIES)?;
+        bounds::units(&[self.units, self.units], self.unit.w)?;
         let core = self.unit.core(tech)?;
         let rules = Rules::read(tech)?;
         let slots: Vec<Option<usize>> = abba(self.units).into_iter().map(Some).collect();
@@ -43,7 +46,7 @@ impl DiffPair {
             &core,
             &RowSpec {
                 end_dummies: self.dummies,
-                rail_width: tech.length("rail_width", self.rail_width)?,
+                rail_width: row::rail_width(tech, self.rail_width)?,
                 ..RowSpec::new(&slots, &gate_nets, &drain_nets, dummy_l)
             },
         )?;

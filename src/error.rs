@@ -8,10 +8,13 @@ pub enum Error {
     Read(PathBuf, String),
     Parse(PathBuf, String),
     MissingRule(String),
-    RuleOffGrid(String, f64),
+    BadRule { name: String, value: String, why: &'static str },
     MissingLayer(String),
     NotRoutingLayer(String),
-    OffGrid { what: String, nm: i64, grid: i64 },
+    OffGrid { what: String, value_um: f64, grid: i64 },
+    AboveMaximum { what: String, value: f64, unit: &'static str, maximum: f64 },
+    NotAFolder(PathBuf),
+    Refused(Vec<String>),
     BelowMinimum { what: String, value_um: f64, rule: String, minimum_um: f64 },
     Invalid(String),
     Write(PathBuf, String),
@@ -25,12 +28,17 @@ impl fmt::Display for Error {
             Error::Read(path, why) => write!(f, "cannot read {}: {why}", path.display()),
             Error::Parse(path, why) => write!(f, "cannot parse {}: {why}", path.display()),
             Error::MissingRule(name) => write!(f, "rule {name} is not in the kit's rule file"),
-            Error::RuleOffGrid(name, value) => write!(f, "rule {name} = {value} um is not a whole number of nm"),
+            Error::BadRule { name, value, why } => write!(f, "rule {name} = {value} in the kit's rule file {why}"),
             Error::MissingLayer(name) => write!(f, "layer {name} is not defined by the kit"),
             Error::NotRoutingLayer(name) => write!(f, "layer {name} is not a routing layer in the kit's map"),
-            Error::OffGrid { what, nm, grid } => {
-                write!(f, "{what} = {} um is off the {} um grid", *nm as f64 / 1000.0, *grid as f64 / 1000.0)
+            Error::OffGrid { what, value_um, grid } => {
+                write!(f, "{what} = {value_um} um is off the {} um grid", *grid as f64 / 1000.0)
             }
+            Error::AboveMaximum { what, value, unit, maximum } => {
+                write!(f, "{what} = {value}{unit} is above the largest that gaugecells draws, {maximum}{unit}")
+            }
+            Error::NotAFolder(path) => write!(f, "{} is not a folder", path.display()),
+            Error::Refused(lines) => write!(f, "{}", lines.join("\n")),
             Error::BelowMinimum { what, value_um, rule, minimum_um } => {
                 write!(f, "{what} = {value_um} um is below the kit's minimum {rule} = {minimum_um} um")
             }

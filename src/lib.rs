@@ -1,6 +1,7 @@
 //! Typed layout primitives for IHP SG13G2 1.2 V CMOS: each writes its SPICE, GDS, LEF and device table.
 
 pub mod array;
+pub mod bounds;
 pub mod cascode;
 pub mod catalogue;
 pub mod cell;

@@ -1,5 +1,6 @@
 use serde::{Deserialize, Serialize};
 
+use crate::bounds;
 use crate::cell::{Cell, Device, Port};
 use crate::error::{Error, Result};
 use crate::geom::Rect;
@@ -68,6 +69,8 @@ impl Mirror {
         if self.ratios.len() < 2 || self.ratios.contains(&0) {
             return Err(Error::Invalid("a mirror needs a diode and at least one output, each of one unit or more".to_string()));
         }
+        bounds::count("dummies", self.dummies, bounds::MAX_DUMMIES)?;
+        bounds::units(&self.ratios, self.unit.w)?;
         let core = self.unit.core(tech)?;
         let rules = Rules::read(tech)?;
         let names = self.port_names();
@@ -80,7 +83,7 @@ impl Mirror {
             &core,
             &RowSpec {
                 end_dummies: self.dummies,
-                rail_width: tech.length("rail_width", self.rail_width)?,
+                rail_width: row::rail_width(tech, self.rail_width)?,
                 link: true,
                 ..RowSpec::new(&slots, &gate_nets, &names, dummy_l)
             },

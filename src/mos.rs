@@ -1,5 +1,6 @@
 use serde::{Deserialize, Serialize};
 
+use crate::bounds;
 use crate::cell::Device;
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
@@ -114,16 +115,19 @@ impl Mos {
         if self.fingers == 0 {
             return Err(Error::Invalid("fingers = 0: a device needs at least one finger".to_string()));
         }
+        bounds::count("fingers", self.fingers, bounds::MAX_FINGERS)?;
         let w = tech.length("w", self.w)?;
         let l = tech.length("l", self.l)?;
-        if w % self.fingers as i64 != 0 {
+        bounds::length("finger width", self.w / self.fingers as f64)?;
+        bounds::length("l", self.l)?;
+        if w % (self.fingers as i64 * tech.grid) != 0 {
             return Err(Error::OffGrid {
                 what: format!("finger width w / {}", self.fingers),
-                nm: w / self.fingers as i64,
+                value_um: self.w / self.fingers as f64,
                 grid: tech.grid,
             });
         }
-        let finger_w = tech.check_grid(&format!("finger width w / {}", self.fingers), w / self.fingers as i64)?;
+        let finger_w = w / self.fingers as i64;
         let min_w = tech.rule("Act_a")?;
         if finger_w < min_w {
             return Err(Error::BelowMinimum {

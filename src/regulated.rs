@@ -1,5 +1,6 @@
 use serde::{Deserialize, Serialize};
 
+use crate::bounds;
 use crate::cell::{Cell, Device, Instance, Port};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
@@ -70,6 +71,11 @@ impl RegulatedCascode {
         if self.ratios.len() < 2 || self.ratios.contains(&0) {
             return Err(Error::Invalid("a cascode mirror needs an input and at least one output, each of one unit or more".to_string()));
         }
+        bounds::count("dummies", self.dummies, bounds::MAX_DUMMIES)?;
+        bounds::units(&self.ratios, self.mirror.w)?;
+        bounds::units(&self.ratios, self.cascode.w)?;
+        bounds::units(&[self.ratios.len() as u32], self.amplifier.w)?;
+        bounds::units(&[self.ratios.len() as u32 + 1], self.load.w)?;
         let kinds = [self.mirror.kind, self.cascode.kind, self.amplifier.kind];
         if kinds.iter().any(|k| *k != MosKind::Nmos) || self.load.kind != MosKind::Pmos {
             return Err(Error::Invalid("the regulated cascode takes nmos mirror, cascode and amplifier units and a pmos load".to_string()));
@@ -79,7 +85,7 @@ impl RegulatedCascode {
         let cascode = self.cascode.core(tech)?;
         let amplifier = self.amplifier.core(tech)?;
         let load = self.load.core(tech)?;
-        let rail_width = tech.length("rail_width", self.rail_width)?;
+        let rail_width = row::rail_width(tech, self.rail_width)?;
         let names = self.port_names();
         let branches = names.len();
         let inner: Vec<String> = (0..branches).map(|k| format!("x{k}")).collect();

@@ -1,3 +1,4 @@
+use crate::bounds;
 use crate::cell::{Cell, CoreDevice, Instance, PinShape};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
@@ -111,6 +112,7 @@ pub(crate) struct Dummy {
 
 pub(crate) fn dummy_length(tech: &Tech, core: &MosCore, dummy_l: Option<f64>) -> Result<i64> {
     let Some(l) = dummy_l else { return Ok(core.l) };
+    bounds::length("dummy_l", l)?;
     let nm = tech.length("dummy_l", l)?;
     let min_l = tech.rule("Gat_a")?;
     if nm < min_l {
@@ -122,6 +124,11 @@ pub(crate) fn dummy_length(tech: &Tech, core: &MosCore, dummy_l: Option<f64>) ->
         });
     }
     Ok(nm)
+}
+
+pub(crate) fn rail_width(tech: &Tech, um: f64) -> Result<i64> {
+    bounds::length("rail_width", um)?;
+    tech.length("rail_width", um)
 }
 
 /// Dummy fingers beyond an edge column of a row of cores, at the core's gate-to-contact spacing.
@@ -245,7 +252,10 @@ pub(crate) fn enclose_cores(tech: &Tech, name: &str, placed: &[(&MosCore, i64, i
         tech.snap_up(extent.y1 + gap),
     );
     let width = match ring_width {
-        Some(w) => tech.length("ring_width", w)?,
+        Some(w) => {
+            bounds::length("ring_width", w)?;
+            tech.length("ring_width", w)?
+        }
         None => GuardRing::min_width(tech)?,
     };
     let kind = match first.kind {

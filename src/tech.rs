@@ -11,9 +11,27 @@ pub struct GdsLayer {
     pub datatype: i16,
 }
 
+/// The rules the crate reads, each a positive length in um.
+const LENGTH_RULES: &[&str] = &[
+    "grid", "Act_a", "Act_b", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Gat_a", "Gat_b", "Gat_c", "Gat_d",
+    "M1_b", "M1_c1", "M1_e", "Mn_b", "Mn_e", "V1_a", "V1_b", "V1_b1", "V1_c1", "pSD_c", "pSD_c1", "pSD_d", "pSD_i",
+    "NW_c", "NW_d", "NW_e", "NW_f",
+];
+/// Metal enclosures on the sides without endcap, which the kit may set to zero.
+const ENCLOSURE_RULES: &[&str] = &["M1_c", "Mn_c", "V1_c"];
+/// Minimum areas in um2.
+const AREA_RULES: &[&str] = &["M1_d", "Mn_d"];
+const DRAWN_LAYERS: &[&str] = &[
+    "Activ", "GatPoly", "Cont", "Metal1", "Metal2", "Metal3", "Metal4", "Via1", "Via2", "Via3", "HeatTrans", "TEXT", "pSD",
+    "NWell", "Substrate",
+];
+/// Layers that carry ports, with their pin and text purposes.
+const ROUTING_LAYERS: &[&str] = &["Metal1", "Metal2", "Metal3", "Metal4"];
+
 #[derive(Debug, Clone)]
 pub struct Tech {
-    rules: BTreeMap<String, f64>,
+    /// lengths in nm, areas in nm2
+    rules: BTreeMap<String, i64>,
     layers: BTreeMap<String, GdsLayer>,
     routing: BTreeMap<String, GdsLayer>,
     pub grid: i64,
@@ -53,32 +71,51 @@ impl Tech {
         Tech::load(&KitFiles::under(Path::new(&root), kit)?)
     }
 
+    /// Reads the kit's files and checks every rule and layer that the crate uses, so that a fault
+    /// of the kit stops the build before any cell is drawn.
     pub fn load(files: &KitFiles) -> Result<Tech> {
-        let rules = parse_rules(&files.rules, &read(&files.rules)?)?;
+        let table = parse_rules(&files.rules, &read(&files.rules)?)?;
         let layers = parse_layer_properties(&files.layers, &read(&files.layers)?)?;
         let routing = parse_map(&files.map, &read(&files.map)?)?;
-        let grid_um = *rules.get("grid").ok_or_else(|| Error::MissingRule("grid".to_string()))?;
-        let grid = um_to_nm("grid", grid_um)?;
-        if grid <= 0 {
-            return Err(Error::Invalid(format!("rule grid = {grid_um} um is not positive")));
+        let mut rules = BTreeMap::new();
+        for (names, scale, zero) in [(LENGTH_RULES, 1e3, false), (ENCLOSURE_RULES, 1e3, true), (AREA_RULES, 1e6, false)] {
+            for name in names {
+                rules.insert(name.to_string(), rule_value(&table, name, scale, zero)?);
+            }
         }
-        Ok(Tech { rules, layers, routing, grid })
+        let grid = rules["grid"];
+        let tech = Tech { rules, layers, routing, grid };
+        for name in DRAWN_LAYERS {
+            tech.layer(name, "drawing")?;
+        }
+        tech.layer("prBoundary", "boundary")?;
+        for name in ROUTING_LAYERS {
+            tech.routing_layer(name)?;
+            tech.layer(name, "pin")?;
+            tech.layer(name, "text")?;
+        }
+        for (name, value) in &tech.rules {
+            if LENGTH_RULES.contains(&name.as_str()) && value % grid != 0 {
+                return Err(Error::BadRule { name: name.clone(), value: um_text(*value), why: "is off the kit's own grid" });
+            }
+        }
+        Ok(tech)
     }
 
     /// A length rule in nm.
     pub fn rule(&self, name: &str) -> Result<i64> {
-        let value = *self.rules.get(name).ok_or_else(|| Error::MissingRule(name.to_string()))?;
-        um_to_nm(name, value)
+        if AREA_RULES.contains(&name) {
+            return Err(Error::Invalid(format!("rule {name} is an area")));
+        }
+        self.rules.get(name).copied().ok_or_else(|| Error::Invalid(format!("rule {name} is not among the rules gaugecells reads")))
     }
 
     /// An area rule in nm2.
     pub fn area_rule(&self, name: &str) -> Result<i64> {
-        let value = *self.rules.get(name).ok_or_else(|| Error::MissingRule(name.to_string()))?;
-        let nm2 = (value * 1e6).round();
-        if (nm2 - value * 1e6).abs() > 1e-3 {
-            return Err(Error::RuleOffGrid(name.to_string(), value));
+        if !AREA_RULES.contains(&name) {
+            return Err(Error::Invalid(format!("rule {name} is not an area")));
         }
-        Ok(nm2 as i64)
+        self.rules.get(name).copied().ok_or_else(|| Error::Invalid(format!("rule {name} is not among the rules gaugecells reads")))
     }
 
     pub fn layer(&self, name: &str, purpose: &str) -> Result<GdsLayer> {
@@ -101,21 +138,21 @@ impl Tech {
 
     pub fn check_grid(&self, what: &str, nm: i64) -> Result<i64> {
         if nm % self.grid != 0 {
-            return Err(Error::OffGrid { what: what.to_string(), nm, grid: self.grid });
+            return Err(Error::OffGrid { what: what.to_string(), value_um: nm as f64 / 1000.0, grid: self.grid });
         }
         Ok(nm)
     }
 
-    /// Micrometres from a description, to nm on the kit's grid.
+    /// Micrometres from a description, to nm on the kit's grid. A refusal quotes the value as given.
     pub fn length(&self, what: &str, um: f64) -> Result<i64> {
         if !um.is_finite() {
             return Err(Error::Invalid(format!("{what} = {um} is not a number")));
         }
         let nm = (um * 1000.0).round();
-        if (nm - um * 1000.0).abs() > 1e-6 {
-            return Err(Error::OffGrid { what: what.to_string(), nm: nm as i64, grid: self.grid });
+        if (nm - um * 1000.0).abs() > 1e-6 || nm as i64 % self.grid != 0 {
+            return Err(Error::OffGrid { what: what.to_string(), value_um: um, grid: self.grid });
         }
-        self.check_grid(what, nm as i64)
+        Ok(nm as i64)
     }
 
     pub fn snap_up(&self, nm: i64) -> i64 {
@@ -127,28 +164,33 @@ impl Tech {
     }
 }
 
-fn um_to_nm(name: &str, um: f64) -> Result<i64> {
-    let nm = (um * 1000.0).round();
-    if (nm - um * 1000.0).abs() > 1e-6 {
-        return Err(Error::RuleOffGrid(name.to_string(), um));
-    }
-    Ok(nm as i64)
+fn um_text(nm: i64) -> String {
+    format!("{}", nm as f64 / 1000.0)
 }
 
-fn parse_rules(path: &Path, text: &str) -> Result<BTreeMap<String, f64>> {
+/// A rule of the table in whole nm (`scale` 1e3) or nm2 (1e6), positive, or not negative where `zero` allows it.
+fn rule_value(table: &BTreeMap<String, serde_json::Value>, name: &str, scale: f64, zero: bool) -> Result<i64> {
+    let value = table.get(name).ok_or_else(|| Error::MissingRule(name.to_string()))?;
+    let bad = |why| Error::BadRule { name: name.to_string(), value: value.to_string(), why };
+    let um = value.as_f64().ok_or_else(|| bad("is not a number"))?;
+    if um < 0.0 || (um == 0.0 && !zero) {
+        return Err(bad(if zero { "is negative" } else { "is not a positive number" }));
+    }
+    let scaled = (um * scale).round();
+    if (scaled - um * scale).abs() > 1e-3 {
+        return Err(bad(if scale > 1e3 { "is not a whole number of nm2" } else { "is not a whole number of nm" }));
+    }
+    Ok(scaled as i64)
+}
+
+fn parse_rules(path: &Path, text: &str) -> Result<BTreeMap<String, serde_json::Value>> {
     let json: serde_json::Value =
         serde_json::from_str(text).map_err(|e| Error::Parse(path.to_path_buf(), e.to_string()))?;
     let table = json
         .get("drc_rules")
         .and_then(|v| v.as_object())
         .ok_or_else(|| Error::Parse(path.to_path_buf(), "no drc_rules table".to_string()))?;
-    let mut rules = BTreeMap::new();
-    for (name, value) in table {
-        if let Some(v) = value.as_f64() {
-            rules.insert(name.clone(), v);
-        }
-    }
-    Ok(rules)
+    Ok(table.iter().map(|(name, value)| (name.clone(), value.clone())).collect())
 }
 
 fn tag<'a>(block: &'a str, name: &str) -> Option<&'a str> {

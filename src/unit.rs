@@ -1,5 +1,6 @@
 use serde::{Deserialize, Serialize};
 
+use crate::bounds;
 use crate::cell::{Cell, Device, Port};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
@@ -23,6 +24,7 @@ pub struct UnitMos {
 
 impl UnitMos {
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
+        bounds::count("dummies", self.dummies, bounds::MAX_DUMMIES)?;
         let core = self.mos.core(tech)?;
         let rules = Rules::read(tech)?;
         let poly = tech.layer("GatPoly", "drawing")?;

@@ -69,7 +69,7 @@ fn an_array_needs_one_diode() {
     let array: CentroidArray = toml::from_str(text).unwrap();
     assert!(array.build("x", &tech).unwrap_err().to_string().contains("exactly one diode"));
     let array: CentroidArray = toml::from_str(&text.replacen("units = 1\n", "units = 1\ndiode = true\n", 1)).unwrap();
-    assert!(array.build("x", &tech).unwrap_err().to_string().contains("port name b twice"));
+    assert!(array.build("x", &tech).unwrap_err().to_string().contains("port names b and b"));
     let array: CentroidArray = toml::from_str(&text.replacen("units = 1\n", "units = 1\ndiode = true\n", 1).replace("\"b\"", "\"c\"")).unwrap();
     let cell = array.build("x", &tech).unwrap();
     let ports: Vec<&str> = cell.ports.iter().map(|p| p.name.as_str()).collect();

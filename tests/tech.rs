@@ -3,7 +3,6 @@ mod common;
 use std::path::Path;
 
 use gaugecells::tech::{GdsLayer, KitFiles, Tech};
-use gaugecells::unit::UnitMos;
 
 fn message<T: std::fmt::Debug>(result: gaugecells::Result<T>) -> String {
     result.expect_err("must fail").to_string()
@@ -51,23 +50,36 @@ fn a_rule_file_without_its_table_is_refused() {
 }
 
 #[test]
-fn a_missing_rule_name_is_named_where_a_cell_needs_it() {
+fn a_missing_rule_name_is_named_before_any_cell() {
     let kit = std::fs::read_to_string(common::kit_files().rules).unwrap();
     let without: String = kit.lines().filter(|l| !l.trim_start().starts_with("\"Cnt_e\"")).collect::<Vec<_>>().join("\n");
     assert_ne!(kit.lines().count(), without.lines().count());
     let dir = tempfile::tempdir().unwrap();
-    let tech = Tech::load(&common::kit_with(dir.path(), "rules.json", &without)).unwrap();
-    assert_eq!(message(tech.rule("Cnt_e")), "rule Cnt_e is not in the kit's rule file");
-    let unit: UnitMos = toml::from_str("[mos]\nkind = \"nmos\"\nw = 1.0\nl = 0.5\n").unwrap();
-    assert!(message(unit.build("unit", &tech)).contains("rule Cnt_e"));
+    assert_eq!(message(Tech::load(&common::kit_with(dir.path(), "rules.json", &without))), "rule Cnt_e is not in the kit's rule file");
 }
 
 #[test]
-fn a_rule_off_the_nanometre_is_refused() {
-    let dir = tempfile::tempdir().unwrap();
-    let files = common::kit_with(dir.path(), "rules.json", "{\"drc_rules\": {\"grid\": 0.005, \"Cnt_a\": 0.1601}}");
-    let tech = Tech::load(&files).unwrap();
-    assert!(message(tech.rule("Cnt_a")).contains("Cnt_a = 0.1601"));
+fn every_rule_the_crate_reads_is_checked_when_the_kit_is_loaded() {
+    let tech = common::tech();
+    let mut read = 0;
+    for file in std::fs::read_dir("src").unwrap().chain(std::fs::read_dir("src/views").unwrap()) {
+        let path = file.unwrap().path();
+        if path.extension().is_none_or(|x| x != "rs") {
+            continue;
+        }
+        let text = std::fs::read_to_string(&path).unwrap();
+        for (call, area) in [(".rule(\"", false), (".area_rule(\"", true)] {
+            for piece in text.split(call).skip(1) {
+                let name = piece.split('"').next().unwrap();
+                let found = if area { tech.area_rule(name).is_ok() } else { tech.rule(name).is_ok() };
+                assert!(found, "{}: rule {name} is read but not checked at load", path.display());
+                read += 1;
+            }
+        }
+    }
+    assert!(read > 30, "only {read} reads of a rule found");
+    assert!(message(tech.rule("LBE_h")).contains("not among the rules gaugecells reads"));
+    assert!(message(tech.rule("M1_d")).contains("is an area"));
 }
 
 #[test]
@@ -76,10 +88,8 @@ fn a_layer_missing_from_the_properties_is_named() {
     let without = kit.replace("<name>HeatTrans.drawing</name>", "<name>HeatTrans.renamed</name>");
     assert_ne!(kit, without);
     let dir = tempfile::tempdir().unwrap();
-    let tech = Tech::load(&common::kit_with(dir.path(), "layers.lyp", &without)).unwrap();
-    assert_eq!(message(tech.layer("HeatTrans", "drawing")), "layer HeatTrans.drawing is not defined by the kit");
-    let unit: UnitMos = toml::from_str("[mos]\nkind = \"nmos\"\nw = 1.0\nl = 0.5\n").unwrap();
-    assert!(message(unit.build("unit", &tech)).contains("HeatTrans.drawing"));
+    let error = message(Tech::load(&common::kit_with(dir.path(), "layers.lyp", &without)));
+    assert_eq!(error, "layer HeatTrans.drawing is not defined by the kit");
 }
 
 #[test]
@@ -100,6 +110,5 @@ fn a_layer_outside_the_map_is_no_routing_layer() {
     let map = "Metal1 NET,SPNET,PIN,LEFPIN,VIA 8 0\nMetal2 NET,SPNET 10\n";
     assert!(message(Tech::load(&common::kit_with(dir.path(), "layers.map", map))).contains("line 2 has 3 fields"));
     let map = "Metal1 NET 8 7\n";
-    let tech = Tech::load(&common::kit_with(dir.path(), "layers.map", map)).unwrap();
-    assert!(message(tech.routing_layer("Metal1")).contains("8/7 in the map but 8/0"));
+    assert!(message(Tech::load(&common::kit_with(dir.path(), "layers.map", map))).contains("8/7 in the map but 8/0"));
 }

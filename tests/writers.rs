@@ -129,3 +129,11 @@ fn gds_writer_refuses_an_empty_rectangle() {
     cell.drawing.rect(METAL1, Rect::new(10, 10, 10, 50));
     assert!(views::gds::write(&cell).is_err());
 }
+
+#[test]
+fn two_writes_of_a_cell_give_the_same_gds_bytes() {
+    let first = views::gds::write(&pair()).unwrap();
+    // the header's dates count seconds
+    std::thread::sleep(std::time::Duration::from_millis(1100));
+    assert_eq!(views::gds::write(&pair()).unwrap(), first);
+}

@@ -1,4 +1,4 @@
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
@@ -64,6 +64,8 @@ pub fn write(cell: &Cell) -> Result<Vec<u8>> {
     let mut library = GdsLibrary::new("gaugecells");
     library.units = GdsUnits::new(1e-3, 1e-9);
     add(cell, &mut library.structs)?;
+    // one fixed date, so that two builds of a cell give the same bytes
+    library.set_all_dates(GdsDateTime { year: 70, month: 1, day: 1, hour: 0, minute: 0, second: 0 });
     let mut bytes = Vec::new();
     library.write(&mut bytes).map_err(|e| Error::Invalid(format!("GDS of {}: {e:?}", cell.name)))?;
     Ok(bytes)

@@ -13,11 +13,11 @@ l = 5.6
 fingers = 1
 ```
 
-Sizes are in um as the kit's PCell takes them, and `w` is the total over all fingers. A size off the 5 nm grid, a finger narrower than `Act_a` or a gate shorter than `Gat_a` is refused with the rule's name. Every other size the kit allows builds in every primitive, as the table under Sizes below sets out.
+Sizes are in um as the kit's PCell takes them, and `w` is the total over all fingers. A size off the 5 nm grid, a finger narrower than `Act_a` or a gate shorter than `Gat_a` is refused with the rule's name, and a refusal quotes the size as it was given. Every other size the kit allows builds in every primitive, as the table under Sizes below sets out.
 
 ## Technology
 
-The crate holds rule names only. Values come from the kit's KLayout rule file `sg13g2_tech_default.json`, layer numbers from `sg13g2.lyp`, and the routing layers from `sg13g2.map`, which must agree with the layer properties. A missing file, rule or layer stops the build with its name. Coordinates are integer nm.
+The crate holds rule names only. Values come from the kit's KLayout rule file `sg13g2_tech_default.json`, layer numbers from `sg13g2.lyp`, and the routing layers from `sg13g2.map`, which must agree with the layer properties. Every rule and layer that the crate uses is read and checked when the kit is loaded, before any cell. A missing file, rule or layer stops the build with its name, and so does a rule that is not a positive number of whole nm on the kit's grid. Only the metal enclosures of contacts and vias on their sides without endcap (`M1_c`, `V1_c`, `Mn_c`) may be zero. Coordinates are integer nm.
 
 ## Mos
 
@@ -95,7 +95,20 @@ Every size that the kit allows for sg13_lv_nmos and sg13_lv_pmos builds in every
 | `WideSwingCascode` | a mirror and cascode of different kinds, no bias unit | |
 | `RegulatedCascode` | anything but nmos mirror, cascode and amplifier with a pmos load | |
 
-Refused descriptions give the reason and write no view. `tests/cases/refused/` holds the narrow finger, and cargo test holds its message.
+gaugecells also sets its own upper bounds, so that a mistyped size is refused before anything is drawn rather than drawn into a file of gigabytes.
+
+| quantity | largest |
+|---|---|
+| finger width, gate length, dummy gate length, rail and ring width | 100 um |
+| fingers of a core | 256 |
+| units of a cell, over all outputs, dummy sites of an array included | 4096 |
+| gate width of a cell, over all its units | 20000 um |
+| sites along either side of an array | 101 |
+| dummy fingers at a row's end, rings of dummy units around an array | 16 |
+
+Every cell, port and net name is a letter followed by letters, digits and underscores, so that no name reads as ground or splits in a view. Two port names of an array that differ only in case are refused, because SPICE takes them as one, and so are two cells whose GDS structures would differ only in case. A cell may not end in `_pcell`, which the PCell wrappers take.
+
+Refused descriptions give the reason and write no view. Every refused cell is named. The views of a run are written to a staging folder inside the output folder and moved into place only when all are written, and a refusal or a failed write leaves the output folder as it was, which the error says. `tests/cases/refused/` holds the narrow finger, and cargo test holds its message.
 
 ## WideSwingCascode and RegulatedCascode
 
@@ -109,7 +122,7 @@ A closed ring of tap diffusion of at least `Cnt_a + 2 Cnt_c` width, contacted al
 
 | view | path | committed |
 |---|---|---|
-| GDS | build/gds/CELL.gds, the cell with its core as a subcell | never |
+| GDS | build/gds/CELL.gds, the cell with its core as a subcell, dated 1 January 1970 so that two builds give the same bytes | never |
 | SPICE subcircuit | build/spice/CELL.spice, shorted dummies left out | no |
 | LEF abstract | build/lef/CELL.lef, pins on their buses and every other Metal1 and Metal2 shape as obstruction | lef/CELL.lef |
 | device coordinates | build/place/CELL.csv, one row a gate finger, dummies in group dummy | no |

@@ -1,7 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PYTHON ?= python3
 CARGO ?= cargo
+# Our checks run in a Python environment of their own, made from the pinned requirements when absent.
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 GAUGECELLS := target/release/gaugecells
 KLAYOUT_PCELLS := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=. -r checks/pcell_match.py
 
@@ -9,14 +11,19 @@ KLAYOUT_PCELLS := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout 
 
 all: views
 
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 $(GAUGECELLS): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	$(CARGO) build --release --locked
 
 views: $(GAUGECELLS)
 	$(GAUGECELLS) build --cells cells --out build
 	$(GAUGECELLS) build --cells tests/cases/sizes --out build/sizes
-	$(KLAYOUT_PCELLS) -rd mode=build
-	$(KLAYOUT_PCELLS) -rd mode=build -rd out=build/sizes
+	$(KLAYOUT_PCELLS) -rd mode=build -rd cells=cells
+	$(KLAYOUT_PCELLS) -rd mode=build -rd cells=tests/cases/sizes -rd out=build/sizes
 
 # Refresh the committed abstracts after a layout change; CI compares them with build/lef.
 lef: views
@@ -25,21 +32,21 @@ lef: views
 cargo-test:
 	$(CARGO) test --release --locked
 
-python-test: views
+python-test: views $(PYTHON)
 	$(PYTHON) -m pytest -q tests/python
 
 pcell-check: views
-	$(KLAYOUT_PCELLS) -rd mode=check
-	$(KLAYOUT_PCELLS) -rd mode=check -rd out=build/sizes
+	$(KLAYOUT_PCELLS) -rd mode=check -rd cells=cells
+	$(KLAYOUT_PCELLS) -rd mode=check -rd cells=tests/cases/sizes -rd out=build/sizes
 
 # Threshold slope of 0.1 mV/um along x, y and the diagonal, at each cell's gm/Id
-gradient:
-	$(PYTHON) checks/gradient.py build/place/refarray15.csv --diode iref --gm-id 10
-	$(PYTHON) checks/gradient.py build/place/mirror_nmos.csv --diode in --gm-id 8
-	$(PYTHON) checks/gradient.py build/place/mirror_pmos.csv --diode in --gm-id 10
-	$(PYTHON) checks/gradient.py build/place/diffpair_nmos.csv --diode da --gm-id 10
+gradient: views $(PYTHON)
+	$(PYTHON) checks/gradient.py build/place/refarray15.csv --netlist build/spice/refarray15.spice --diode iref --gm-id 10
+	$(PYTHON) checks/gradient.py build/place/mirror_nmos.csv --netlist build/spice/mirror_nmos.spice --diode in --gm-id 8
+	$(PYTHON) checks/gradient.py build/place/mirror_pmos.csv --netlist build/spice/mirror_pmos.spice --diode in --gm-id 10
+	$(PYTHON) checks/gradient.py build/place/diffpair_nmos.csv --netlist build/spice/diffpair_nmos.spice --diode da --gm-id 10
 
-rings:
+rings: views $(PYTHON)
 	$(PYTHON) checks/ring_continuity.py build/gds/*.gds build/pcell/*_pcell.gds build/sizes/gds/*.gds
 
 signoff: views

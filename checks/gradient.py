@@ -1,6 +1,8 @@
 import argparse
 import csv
+import io
 import math
+import re
 import sys
 
 import numpy as np
@@ -13,13 +15,22 @@ class GradientError(Exception):
     pass
 
 
+def read_text(path, what):
+    try:
+        with open(path, encoding="utf-8", newline="") as handle:
+            return handle.read()
+    except OSError as error:
+        raise GradientError(f"cannot read {what} {path}: {error.strerror}")
+    except UnicodeDecodeError as error:
+        raise GradientError(f"{what} {path} is not UTF-8 text: {error.reason} at byte {error.start}")
+
+
 def read_table(path):
     """Gate fingers by group, as (x, y, w) arrays in um; dummies are left out."""
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise GradientError(f"cannot read {path}: {error.strerror}")
+        rows = list(csv.reader(io.StringIO(read_text(path, "table"), newline="")))
+    except csv.Error as error:
+        raise GradientError(f"table {path} is not CSV: {error}")
     if not rows or rows[0] != COLUMNS:
         raise GradientError(f"{path} does not open with the header {','.join(COLUMNS)}")
     groups = {}
@@ -37,6 +48,57 @@ def read_table(path):
     if not groups:
         raise GradientError(f"{path} holds no device")
     return {name: np.array(fingers) for name, fingers in groups.items()}
+
+
+def read_netlist(path):
+    """Gate rows each drain net declares, m times ng summed over its devices."""
+    lines = read_text(path, "netlist").splitlines()
+    body = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("*")]
+    if not body:
+        raise GradientError(f"netlist {path} is empty")
+    first, last = body[0], body[-1]
+    if first[1][0].lower() != ".subckt" or len(first[1]) < 2:
+        raise GradientError(f"netlist {path} line {first[0]} does not open a .subckt")
+    if last[1][0].lower() != ".ends":
+        raise GradientError(f"netlist {path} line {last[0]} does not close the .subckt with .ends")
+    declared = {}
+    for number, fields in body[1:-1]:
+        where = f"netlist {path} line {number}"
+        if not fields[0].upper().startswith("X") or len(fields) < 6:
+            raise GradientError(f"{where} is not a device of the form X... d g s b model")
+        parameters = {}
+        for field in fields[6:]:
+            key, equals, value = field.partition("=")
+            if not equals or not key or key.lower() in parameters:
+                raise GradientError(f"{where} has the parameter {field}")
+            parameters[key.lower()] = value
+        # SPICE takes one finger and one copy where ng or m is left out
+        count = 1
+        for key in ("ng", "m"):
+            value = parameters.get(key, "1")
+            if not re.fullmatch(r"[0-9]+", value) or int(value) < 1:
+                raise GradientError(f"{where} has {key}={value}, not a whole number of at least 1")
+            count *= int(value)
+        drain = fields[1]
+        declared[drain] = declared.get(drain, 0) + count
+    if not declared:
+        raise GradientError(f"netlist {path} holds no device")
+    return declared
+
+
+def compare(groups, declared, table, netlist):
+    """Each declared output with the gate rows the netlist gives it, and no other group."""
+    problems = []
+    for name in sorted(declared):
+        found = len(groups.get(name, ()))
+        if found == 0:
+            problems.append(f"output {name} is missing")
+        elif found != declared[name]:
+            problems.append(f"output {name} has {found} gate rows, not {declared[name]}")
+    for name in sorted(set(groups) - set(declared)):
+        problems.append(f"group {name} is not an output")
+    if problems:
+        raise GradientError(f"{table} does not hold the outputs of {netlist}: " + ", ".join(problems))
 
 
 def ratio_errors(groups, diode, slope_mv_per_um, gm_id):
@@ -66,13 +128,17 @@ def worst(errors):
 def main(argv):
     parser = argparse.ArgumentParser(prog="gradient.py")
     parser.add_argument("table", help="build/place/CELL.csv")
+    parser.add_argument("--netlist", required=True, help="build/spice/CELL.spice, which declares the outputs")
     parser.add_argument("--diode", required=True, help="group whose current the outputs copy")
     parser.add_argument("--slope", type=float, default=0.1, help="threshold slope in mV/um")
     parser.add_argument("--gm-id", type=float, default=10.0, help="gm/Id of the units in 1/V")
     parser.add_argument("--limit", type=float, default=0.01, help="largest ratio error in %%")
     args = parser.parse_args(argv)
     try:
-        errors = ratio_errors(read_table(args.table), args.diode, args.slope, args.gm_id)
+        declared = read_netlist(args.netlist)
+        groups = read_table(args.table)
+        compare(groups, declared, args.table, args.netlist)
+        errors = ratio_errors(groups, args.diode, args.slope, args.gm_id)
     except GradientError as error:
         print(f"gradient: ERROR {error}")
         return 2

@@ -1,5 +1,6 @@
 import os
 import re
+from xml.etree import ElementTree
 
 try:
     import klayout.db as kdb
@@ -15,13 +16,29 @@ def layer_names(lyp_path):
     """(layer, datatype) to the kit's name, such as Activ.drawing."""
     if not os.path.exists(lyp_path):
         raise MatchError(f"missing layer properties {lyp_path}")
-    text = open(lyp_path).read()
+    try:
+        with open(lyp_path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MatchError(f"cannot read layer properties {lyp_path}: {error.strerror}")
+    except UnicodeDecodeError as error:
+        raise MatchError(f"layer properties {lyp_path} are not UTF-8 text: {error.reason} at byte {error.start}")
+    if not text.rstrip().endswith("</layer-properties>"):
+        raise MatchError(f"layer properties {lyp_path} do not close with </layer-properties>, so the file is cut short")
+    try:
+        root = ElementTree.fromstring(text.encode("utf-8"))
+    except ElementTree.ParseError as error:
+        raise MatchError(f"layer properties {lyp_path} are not well-formed XML: {error}")
     names = {}
-    for block in text.split("<properties>")[1:]:
-        name = re.search(r"<name>([^<]*)</name>", block)
-        source = re.search(r"<source>(\d+)/(\d+)", block)
-        if name and source:
-            names[(int(source.group(1)), int(source.group(2)))] = name.group(1)
+    for block in root.iter("properties"):
+        name = (block.findtext("name") or "").strip()
+        source = (block.findtext("source") or "").strip()
+        match = re.fullmatch(r"(\d+)/(\d+)(@\d+)?", source)
+        if not match:
+            raise MatchError(f"layer properties {lyp_path} give {name or 'a layer'} the source {source!r}, not layer/datatype")
+        if not name:
+            raise MatchError(f"layer properties {lyp_path} give the source {source} no name")
+        names[(int(match.group(1)), int(match.group(2)))] = name
     if not names:
         raise MatchError(f"no layers in {lyp_path}")
     return names
@@ -64,15 +81,23 @@ def differences(ours, theirs, names):
     (our_layout, our_cell), (their_layout, their_cell) = ours, theirs
     if our_layout.dbu != their_layout.dbu:
         raise MatchError(f"database units differ: {our_layout.dbu} against {their_layout.dbu}")
+    ours_drawn = drawn_layers(our_layout, our_cell)
+    theirs_drawn = drawn_layers(their_layout, their_cell)
+    unnamed = [
+        f"{key[0]}/{key[1]} in {cell.name}"
+        for drawn, cell in ((ours_drawn, our_cell), (theirs_drawn, their_cell))
+        for key in sorted(drawn)
+        if key not in names
+    ]
+    if unnamed:
+        raise MatchError(f"layers drawn without a name in the layer properties: {', '.join(unnamed)}")
     found = []
-    keys = sorted(drawn_layers(our_layout, our_cell) | drawn_layers(their_layout, their_cell))
-    for key in keys:
+    for key in sorted(ours_drawn | theirs_drawn):
         xor = region(our_layout, our_cell, key) ^ region(their_layout, their_cell, key)
         if xor.is_empty():
             continue
         box = next(iter(xor.each())).bbox()
         x = box.center().x * our_layout.dbu
         y = box.center().y * our_layout.dbu
-        name = names.get(key, "unnamed")
-        found.append(f"{name} {key[0]}/{key[1]} at ({x:.3f}, {y:.3f}) um")
+        found.append(f"{names[key]} {key[0]}/{key[1]} at ({x:.3f}, {y:.3f}) um")
     return found

@@ -1,41 +1,109 @@
 import csv
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya
 from layer_xor import MatchError, differences, layer_names, load
 
-ROOT = os.path.abspath(globals().get("root", "."))
-MODE = globals().get("mode", "build")
-OUT = os.path.join(ROOT, globals().get("out", "build"))
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 COLUMNS = ["core", "kind", "w_um", "l_um", "fingers"]
+LARGEST_UM = 100
+FINGERS = range(1, 257)
 
 
-def catalogue():
-    """Each built cell with its core subcells and the device each draws, from OUT/cores/CELL.csv."""
-    folder = os.path.join(OUT, "cores")
-    if not os.path.isdir(folder):
-        raise MatchError(f"missing folder {folder}: build the views first")
-    cells = []
-    for name in sorted(os.listdir(folder)):
-        if not name.endswith(".csv"):
-            continue
-        with open(os.path.join(folder, name), newline="") as handle:
+def decimal(text):
+    """A plain positive decimal number such as 0.5 or 20, else None."""
+    if not re.fullmatch(r"(0|[1-9][0-9]*)(\.[0-9]+)?", text) or float(text) <= 0:
+        return None
+    return float(text)
+
+
+def size_problems(core):
+    """What keeps the PCell from drawing a core at its size, checked in text before any drawing."""
+    problems = []
+    if core["kind"] not in ("nmos", "pmos"):
+        problems.append(f"kind {core['kind']} is neither nmos nor pmos")
+    w, l = decimal(core["w"]), decimal(core["l"])
+    fingers = int(core["fingers"]) if re.fullmatch(r"[1-9][0-9]*", core["fingers"]) else None
+    for what, text, value in (("w_um", core["w"], w), ("l_um", core["l"], l)):
+        if value is None:
+            problems.append(f"{what} = {text!r} is not a plain positive decimal number")
+    if fingers is None or fingers not in FINGERS:
+        problems.append(f"fingers = {core['fingers']!r} is not a whole number from {FINGERS[0]} to {FINGERS[-1]}")
+    elif w is not None and w / fingers > LARGEST_UM:
+        problems.append(f"finger width = {core['w']} / {fingers} um is above {LARGEST_UM} um")
+    if l is not None and l > LARGEST_UM:
+        problems.append(f"l_um = {core['l']} is above {LARGEST_UM} um")
+    return problems
+
+
+def read_cores(path):
+    """The lines of one core list after its header, each with its line number."""
+    try:
+        with open(path, encoding="utf-8", newline="") as handle:
             rows = list(csv.reader(handle))
-        if not rows or rows[0] != COLUMNS:
-            raise MatchError(f"{folder}/{name} does not open with {','.join(COLUMNS)}")
+    except UnicodeDecodeError as error:
+        raise MatchError(f"{path} is not UTF-8 text: {error.reason} at byte {error.start}")
+    except csv.Error as error:
+        raise MatchError(f"{path} is not CSV: {error}")
+    if not rows or rows[0] != COLUMNS:
+        raise MatchError(f"{path} does not open with {','.join(COLUMNS)}")
+    if len(rows) < 2:
+        raise MatchError(f"{path} lists no core")
+    return list(enumerate(rows[1:], start=2))
+
+
+def catalogue(cells, out):
+    """Each described cell with the cores of out/cores/CELL.csv, every size checked before any PCell is drawn."""
+    if not os.path.isdir(cells):
+        raise MatchError(f"missing folder {cells}: give the cell descriptions with -rd cells=FOLDER")
+    names = sorted(name[: -len(".toml")] for name in os.listdir(cells) if name.endswith(".toml"))
+    if not names:
+        raise MatchError(f"no cell description (CELL.toml) in {cells}")
+    found, problems = [], []
+    for cell in names:
+        path = os.path.join(out, "cores", f"{cell}.csv")
+        if not os.path.isfile(path):
+            problems.append(f"{cell} has no core list {path}: build the views first")
+            continue
+        try:
+            lines = read_cores(path)
+        except (MatchError, OSError) as error:
+            problems.append(str(error))
+            continue
         cores = []
-        for row in rows[1:]:
-            if len(row) != len(COLUMNS) or row[1] not in ("nmos", "pmos"):
-                raise MatchError(f"{folder}/{name} has the line {','.join(row)}")
-            cores.append({"core": row[0], "kind": row[1], "w": row[2], "l": row[3], "fingers": row[4]})
-        if cores:
-            cells.append((name[:-4], cores))
-    if not cells:
-        raise MatchError(f"no cores listed in {folder}")
-    return cells
+        for number, row in lines:
+            if len(row) != len(COLUMNS):
+                problems.append(f"{path} line {number} has {len(row)} fields, not {len(COLUMNS)}")
+                continue
+            core = dict(zip(["core", "kind", "w", "l", "fingers"], row), line=number)
+            problems += [f"{path} line {number}: {problem}" for problem in size_problems(core)]
+            cores.append(core)
+        found.append((cell, cores))
+    if problems:
+        raise MatchError("\n".join(problems))
+    return found
+
+
+def verified(cells, out):
+    """The catalogue, once each core it lists is a subcell of its cell's GDS."""
+    found = catalogue(cells, out)
+    problems = []
+    for cell, cores in found:
+        path = os.path.join(out, "gds", f"{cell}.gds")
+        try:
+            layout, _ = load(path, cell)
+        except MatchError as error:
+            problems.append(str(error))
+            continue
+        for core in cores:
+            if layout.cell(core["core"]) is None:
+                problems.append(f"{out}/cores/{cell}.csv line {core['line']}: core {core['core']} is not in {path}")
+    if problems:
+        raise MatchError("\n".join(problems))
+    return found
 
 
 def pcell(core):
@@ -45,6 +113,9 @@ def pcell(core):
     device = layout.create_cell(core["kind"], "SG13_dev", {"w": core["w"] + "u", "l": core["l"] + "u", "ng": core["fingers"]})
     if device is None:
         raise MatchError(f"SG13_dev has no {core['kind']}: run with KLAYOUT_PATH set to the kit's klayout folder")
+    # The kit's PCell prints its own errors and hands back an empty cell, so an empty cell is a refusal.
+    if device.bbox().empty():
+        raise MatchError(f"SG13_dev drew nothing for {core['core']} ({core['kind']} w={core['w']} l={core['l']} ng={core['fingers']})")
     flat = layout.create_cell(f"{core['core']}_pcell")
     flat.copy_tree(device)
     flat.flatten(True)
@@ -53,17 +124,16 @@ def pcell(core):
     return layout, flat
 
 
-def build(folder):
+def build(found, out):
+    folder = os.path.join(out, "pcell")
     os.makedirs(folder, exist_ok=True)
-    for cell, cores in catalogue():
-        unit_layout, unit = load(os.path.join(OUT, "gds", f"{cell}.gds"), cell)
+    for cell, cores in found:
+        unit_layout, unit = load(os.path.join(out, "gds", f"{cell}.gds"), cell)
         for core in cores:
             layout, flat = pcell(core)
             layout.write(os.path.join(folder, f"{core['core']}.gds"))
             # the wrapper is our cell with each core's shapes replaced by the PCell's
             ours = unit_layout.cell(core["core"])
-            if ours is None:
-                raise MatchError(f"no cell {core['core']} in {OUT}/gds/{cell}.gds")
             ours.clear()
             for index in layout.layer_indexes():
                 ours.shapes(unit_layout.layer(layout.get_info(index))).insert(flat.shapes(index))
@@ -74,43 +144,54 @@ def build(folder):
         unit.name = f"{cell}_pcell"
         unit_layout.write(os.path.join(folder, f"{cell}_pcell.gds"))
         # the same netlist as our cell's, under the wrapper's name
-        with open(os.path.join(OUT, "spice", f"{cell}.spice")) as handle:
+        with open(os.path.join(out, "spice", f"{cell}.spice"), encoding="utf-8") as handle:
             netlist = handle.read()
         if not netlist.startswith(f".subckt {cell} "):
-            raise MatchError(f"{OUT}/spice/{cell}.spice does not open with .subckt {cell}")
+            raise MatchError(f"{out}/spice/{cell}.spice does not open with .subckt {cell}")
         with open(os.path.join(folder, f"{cell}_pcell.spice"), "w") as handle:
             handle.write(netlist.replace(f".subckt {cell} ", f".subckt {cell}_pcell ", 1))
         print(f"pcell_match: wrote {cell}_pcell with {len(cores)} PCell cores")
 
 
-def check(folder):
+def check(found, out):
     names = layer_names(LYP)
     failed = 0
-    for cell, cores in catalogue():
+    for cell, cores in found:
         for core in cores:
-            theirs = load(os.path.join(folder, f"{core['core']}.gds"), f"{core['core']}_pcell")
-            ours = load(os.path.join(OUT, "gds", f"{cell}.gds"), core["core"])
-            found = differences(ours, theirs, names)
             size = f"{core['kind']} w={core['w']} l={core['l']} ng={core['fingers']}"
-            if found:
+            try:
+                theirs = load(os.path.join(out, "pcell", f"{core['core']}.gds"), f"{core['core']}_pcell")
+                ours = load(os.path.join(out, "gds", f"{cell}.gds"), core["core"])
+                differing = differences(ours, theirs, names)
+            except MatchError as error:
+                differing = [str(error)]
+            if differing:
                 failed += 1
-                for line in found:
+                for line in differing:
                     print(f"pcell_match: {core['core']} ({size}) differs on {line}")
             else:
                 print(f"pcell_match: {core['core']} ({size}) matches the SG13_dev PCell")
     return failed
 
 
-try:
-    folder = os.path.join(OUT, "pcell")
-    if MODE == "build":
-        build(folder)
-        status = 0
-    elif MODE == "check":
-        status = 1 if check(folder) else 0
-    else:
-        raise MatchError(f"unknown mode {MODE}")
-except (MatchError, OSError) as error:
-    print(f"pcell_match: {error}")
-    status = 1
-sys.exit(status)
+def main(variables):
+    root = os.path.abspath(variables.get("root", "."))
+    mode = variables.get("mode", "build")
+    cells = os.path.join(root, variables.get("cells", "cells"))
+    out = os.path.join(root, variables.get("out", "build"))
+    try:
+        if mode not in ("build", "check"):
+            raise MatchError(f"unknown mode {mode}")
+        found = verified(cells, out)
+        if mode == "build":
+            build(found, out)
+            return 0
+        return 1 if check(found, out) else 0
+    except (MatchError, OSError, UnicodeDecodeError) as error:
+        for line in str(error).splitlines():
+            print(f"pcell_match: {line}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(globals()))

@@ -1,3 +1,4 @@
+import collections
 import pathlib
 import subprocess
 import sys
@@ -9,17 +10,36 @@ sys.path.insert(0, str(ROOT / "checks"))
 import gradient  # noqa: E402
 
 HEADER = "device,group,x_um,y_um,w_um,l_um\n"
+CASES = ROOT / "tests/cases/gradient"
+RANDOM = ROOT / "tests/cases/random_bytes.bin"
 
 
 def table(tmp_path, rows, name="cell.csv"):
+    """A device table with the netlist that declares its groups, one gate row a finger."""
     path = tmp_path / name
     path.write_text(HEADER + "".join(row + "\n" for row in rows))
+    counts = collections.Counter(row.split(",")[1] for row in rows if row.split(",")[1:2] != ["dummy"])
+    devices = "".join(f"XM{group} {group} in s b sg13_lv_nmos w=1u l=1u ng=1 m={count}\n" for group, count in counts.items())
+    netlist(tmp_path, devices, path.with_suffix(".spice").name)
     return path
 
 
-def run(path, *extra):
-    return gradient.main([str(path), "--diode", "in", *extra])
+def netlist(tmp_path, devices, name="cell.spice"):
+    path = tmp_path / name
+    path.write_text(f".subckt cell in s b\n{devices}.ends\n")
+    return path
 
+
+def run(path, *extra, spice=None):
+    spice = spice or pathlib.Path(path).with_suffix(".spice")
+    return gradient.main([str(path), "--diode", "in", "--netlist", str(spice), *extra])
+
+
+def command(*args):
+    return subprocess.run([sys.executable, str(ROOT / "checks/gradient.py"), *map(str, args)], capture_output=True, text=True)
+
+
+# RATIO ERRORS
 
 def test_two_units_against_a_hand_calculation(tmp_path):
     # 0.1 mV/um over 100 um is 10 mV, and 10 /V times 10 mV takes 10 % off the output
@@ -54,19 +74,128 @@ def test_a_common_centroid_passes_and_dummies_do_not_count(tmp_path):
 
 
 def test_missing_or_garbled_tables_fail(tmp_path):
-    assert run(tmp_path / "none.csv") == 2
+    spice = netlist(tmp_path, "XMin in in s b sg13_lv_nmos w=1u l=1u ng=1 m=1\nXMout out in s b sg13_lv_nmos w=1u l=1u ng=1 m=1\n")
+    assert run(tmp_path / "none.csv", spice=spice) == 2
     (tmp_path / "header.csv").write_text("device,x,y\nM,1,2\n")
-    assert run(tmp_path / "header.csv") == 2
-    assert run(table(tmp_path, ["Min,in,0,0,1"])) == 2
+    assert run(tmp_path / "header.csv", spice=spice) == 2
+    assert run(table(tmp_path, ["Min,in,0,0,1"]), spice=spice) == 2
     assert run(table(tmp_path, ["Min,in,zero,0,1,1", "Mout,out,0,0,1,1"])) == 2
     assert run(table(tmp_path, ["Min,in,0,0,-1,1", "Mout,out,0,0,1,1"])) == 2
     assert run(table(tmp_path, ["Mout,out,0,0,1,1"])) == 2
     assert run(table(tmp_path, ["Min,in,0,0,1,1"])) == 2
-    assert run(table(tmp_path, [])) == 2
+    assert run(table(tmp_path, []), spice=spice) == 2
+    assert run(tmp_path, spice=spice) == 2
+
+
+def test_a_table_of_random_bytes_fails_with_a_message(tmp_path):
+    result = command(RANDOM, "--diode", "in", "--netlist", CASES / "mirror_nmos.spice")
+    assert result.returncode == 2
+    assert result.stdout.startswith("gradient: ERROR"), result.stdout
+    assert "Traceback" not in result.stderr
 
 
 def test_the_command_line_exits_by_verdict(tmp_path):
     path = table(tmp_path, ["Min,in,0,0,1,1", "Mout,out,100,0,1,1"])
-    result = subprocess.run([sys.executable, str(ROOT / "checks/gradient.py"), str(path), "--diode", "in"], capture_output=True, text=True)
+    result = command(path, "--diode", "in", "--netlist", path.with_suffix(".spice"))
     assert result.returncode == 1
-    assert result.stdout.strip().splitlines()[-1].startswith("gradient: FAIL")
+    assert result.stdout.strip().splitlines()[-1].startswith(f"gradient: FAIL {path}: ")
+
+
+# DECLARED OUTPUTS
+
+def test_a_whole_table_passes_and_the_same_table_cut_at_a_group_boundary_fails(capsys):
+    spice = CASES / "mirror_nmos.spice"
+    assert gradient.main([str(CASES / "mirror_nmos.csv"), "--diode", "in", "--gm-id", "8", "--netlist", str(spice)]) == 0
+    assert gradient.main([str(CASES / "mirror_nmos_cut.csv"), "--diode", "in", "--gm-id", "8", "--netlist", str(spice)]) == 2
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    assert last.startswith("gradient: ERROR") and "out2" in last, last
+
+
+def test_the_netlist_declares_m_times_ng_gate_rows_by_drain_net(tmp_path):
+    spice = netlist(tmp_path, "XMin in in s b sg13_lv_nmos w=2u l=1u ng=2 m=3\nXMo1 out in s b sg13_lv_nmos w=1u l=1u ng=1 m=2\nXMo2 out in s b sg13_lv_nmos w=1u l=1u ng=4 m=1\n")
+    assert gradient.read_netlist(spice) == {"in": 6, "out": 6}
+
+
+def test_one_gate_row_fewer_or_more_than_declared_fails(tmp_path):
+    spice = netlist(tmp_path, "XMin in in s b sg13_lv_nmos w=1u l=1u ng=2 m=1\nXMout out in s b sg13_lv_nmos w=1u l=1u ng=2 m=1\n")
+    inside = ["Min,in,-1,0,1,1", "Min,in,1,0,1,1", "Mout,out,-1,0,1,1", "Mout,out,1,0,1,1"]
+    assert run(table(tmp_path, inside, "equal.csv"), spice=spice) == 0
+    assert run(table(tmp_path, inside[:3], "fewer.csv"), spice=spice) == 2
+    assert run(table(tmp_path, inside + ["Mout,out,0,0,1,1"], "more.csv"), spice=spice) == 2
+    assert run(table(tmp_path, inside[1:], "fewer_diode.csv"), spice=spice) == 2
+    assert run(table(tmp_path, ["Min,in,0,0,1,1"] + inside, "more_diode.csv"), spice=spice) == 2
+
+
+def test_a_declared_output_missing_or_an_undeclared_group_fails(tmp_path):
+    spice = netlist(tmp_path, "XMin in in s b sg13_lv_nmos w=1u l=1u ng=1 m=1\nXMa a in s b sg13_lv_nmos w=1u l=1u ng=1 m=1\nXMb b in s b sg13_lv_nmos w=1u l=1u ng=1 m=1\n")
+    assert run(table(tmp_path, ["Min,in,0,0,1,1", "Ma,a,0,0,1,1", "Mb,b,0,0,1,1"], "all.csv"), spice=spice) == 0
+    assert run(table(tmp_path, ["Min,in,0,0,1,1", "Ma,a,0,0,1,1"], "without_b.csv"), spice=spice) == 2
+    assert run(table(tmp_path, ["Min,in,0,0,1,1", "Mb,b,0,0,1,1"], "without_a.csv"), spice=spice) == 2
+    extra = ["Min,in,0,0,1,1", "Ma,a,0,0,1,1", "Mb,b,0,0,1,1", "Mc,c,0,0,1,1"]
+    assert run(table(tmp_path, extra, "extra.csv"), spice=spice) == 2
+
+
+NETLIST = ".subckt cell in out s b\nXMin in in s b sg13_lv_nmos w=1u l=1u ng=1 m=2\nXMout out in s b sg13_lv_nmos w=1u l=1u ng=1 m=1\n.ends\n"
+DIODE = "XMin in in s b sg13_lv_nmos w=1u l=1u ng=1 m=2\n"
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "\n\n",
+        ".subckt cell in out s b\n.ends\n",
+        NETLIST.replace(".subckt cell in out s b\n", ""),
+        NETLIST.replace(".ends\n", ""),
+        NETLIST + NETLIST,
+        NETLIST.replace(DIODE, "XMin in in s b\n"),
+        NETLIST.replace("ng=1 m=2", "ng=two m=2"),
+        NETLIST.replace("ng=1 m=2", "ng=0 m=2"),
+        NETLIST.replace("ng=1 m=2", "ng=1 m=-2"),
+        NETLIST.replace("ng=1 m=2", "ng=1 m=2.5"),
+        NETLIST.replace("ng=1 m=2", "ng=1 m=2 m=2"),
+        NETLIST.replace("ng=1 m=2", "ng 1 m=2"),
+        NETLIST.replace(DIODE, DIODE + "R1 in s 1k\n"),
+        NETLIST.replace(DIODE, DIODE + "+ ng=2\n"),
+    ],
+    ids=[
+        "empty",
+        "blank",
+        "no_device",
+        "no_subckt",
+        "no_ends",
+        "two_subckts",
+        "short_device",
+        "ng_not_a_number",
+        "ng_zero",
+        "m_negative",
+        "m_fraction",
+        "m_twice",
+        "ng_without_value",
+        "resistor",
+        "continuation",
+    ],
+)
+def test_an_empty_or_garbled_netlist_fails(tmp_path, text):
+    path = table(tmp_path, ["Min,in,0,0,1,1", "Min,in,0,0,1,1", "Mout,out,0,0,1,1"])
+    spice = tmp_path / "garbled.spice"
+    spice.write_text(NETLIST)
+    assert run(path, spice=spice) == 0
+    spice.write_text(text)
+    assert run(path, spice=spice) == 2
+
+
+def test_a_missing_or_undecodable_netlist_fails(tmp_path):
+    path = CASES / "mirror_nmos.csv"
+    assert run(path, spice=tmp_path / "none.spice") == 2
+    assert run(path, spice=tmp_path) == 2
+    result = command(path, "--diode", "in", "--netlist", RANDOM)
+    assert result.returncode == 2
+    assert result.stdout.startswith("gradient: ERROR"), result.stdout
+    assert "Traceback" not in result.stderr
+
+
+def test_the_netlist_is_required():
+    result = command(CASES / "mirror_nmos.csv", "--diode", "in")
+    assert result.returncode != 0
+    assert "--netlist" in result.stderr

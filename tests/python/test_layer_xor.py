@@ -1,6 +1,5 @@
 import os
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -85,25 +84,68 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         layer_names(str(tmp_path / "none.lyp"))
 
 
-def test_the_check_fails_without_the_core_list(tmp_path):
-    shutil.copytree(ROOT / "build/gds", tmp_path / "build/gds")
-    result = subprocess.run(
-        ["klayout", "-zz", "-rd", f"root={tmp_path}", "-rd", "mode=check", "-r", str(ROOT / "checks/pcell_match.py")],
-        capture_output=True,
-        text=True,
-    )
-    assert result.returncode == 1
-    assert "missing folder" in result.stdout
+# LAYER PROPERTIES
+
+CASES = ROOT / "tests/cases/layer_xor"
 
 
-def test_the_check_fails_without_the_pcell_views(tmp_path):
-    shutil.copytree(ROOT / "cells", tmp_path / "cells")
-    shutil.copytree(ROOT / "build/gds", tmp_path / "build/gds")
-    shutil.copytree(ROOT / "build/cores", tmp_path / "build/cores")
-    result = subprocess.run(
-        ["klayout", "-zz", "-rd", f"root={tmp_path}", "-rd", "mode=check", "-r", str(ROOT / "checks/pcell_match.py")],
-        capture_output=True,
-        text=True,
-    )
-    assert result.returncode == 1
-    assert "missing GDS" in result.stdout
+def cut(tmp_path, text, name="cut.lyp"):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_a_small_properties_file_names_each_source():
+    assert layer_names(str(CASES / "two_layers.lyp")) == {(1, 0): "Activ.drawing", (5, 0): "GatPoly.drawing"}
+
+
+def test_the_kit_properties_cut_in_half_fail(tmp_path):
+    lines = LYP.read_text().splitlines(keepends=True)
+    with pytest.raises(MatchError, match="close with </layer-properties>"):
+        layer_names(cut(tmp_path, "".join(lines[: len(lines) // 2])))
+    # every layer block whole, the closing tag alone missing
+    last = max(number for number, line in enumerate(lines) if "</properties>" in line)
+    with pytest.raises(MatchError, match="close with </layer-properties>"):
+        layer_names(cut(tmp_path, "".join(lines[: last + 1])))
+
+
+def test_the_closing_tag_is_the_limit(tmp_path):
+    text = LYP.read_text().rstrip()
+    assert layer_names(cut(tmp_path, text, "whole.lyp")) == layer_names(str(LYP))
+    with pytest.raises(MatchError, match="close with </layer-properties>"):
+        layer_names(cut(tmp_path, text[:-1], "short.lyp"))
+
+
+def test_garbled_properties_fail(tmp_path):
+    with pytest.raises(MatchError, match="not UTF-8"):
+        layer_names(str(ROOT / "tests/cases/random_bytes.bin"))
+    with pytest.raises(MatchError):
+        layer_names(cut(tmp_path, "", "empty.lyp"))
+    with pytest.raises(MatchError, match="not well-formed XML"):
+        layer_names(str(CASES / "unclosed_properties.lyp"))
+    with pytest.raises(MatchError, match="GatPoly"):
+        layer_names(str(CASES / "source_not_a_layer.lyp"))
+    with pytest.raises(MatchError, match="5/0@1"):
+        layer_names(str(CASES / "name_missing.lyp"))
+    with pytest.raises(MatchError, match="cannot read"):
+        layer_names(str(tmp_path))
+
+
+def test_a_layer_without_a_name_fails_on_either_side(tmp_path, theirs, names):
+    def draw_unnamed(layout, cell):
+        cell.shapes(layout.layer(250, 0)).insert(kdb.Box(0, 0, 100, 100))
+
+    assert (250, 0) not in names
+    extra = ours_changed(tmp_path, draw_unnamed)
+    with pytest.raises(MatchError, match="250/0"):
+        differences(extra, theirs, names)
+    with pytest.raises(MatchError, match="250/0"):
+        differences(theirs, extra, names)
+
+
+def test_a_matching_layer_without_a_name_fails(theirs, names):
+    without_heat = {key: name for key, name in names.items() if key != (51, 0)}
+    with pytest.raises(MatchError, match="51/0"):
+        differences(theirs, theirs, without_heat)
+    with pytest.raises(MatchError, match="51/0"):
+        differences(load(str(OURS), "unit_nmos_core"), theirs, without_heat)

@@ -6,8 +6,10 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 
 | command | what it does |
 |---|---|
-| `make` | builds the crate, writes every view of every cell in `cells/` under `build/` and of every edge size in `tests/cases/sizes/` under `build/sizes/`, and draws the kit's PCell of every core under `build/pcell/` and `build/sizes/pcell/`, with each cell rebuilt on those PCells |
+| `make` | builds the crate, writes every view of every cell in `cells/` under `build/` and of every edge size in `tests/cases/sizes/` under `build/sizes/`, and runs KLayout with the kit's PCell library to draw the kit's PCell of every core under `build/pcell/` and `build/sizes/pcell/`, with each cell rebuilt on those PCells |
 | `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks, `signoff run signoff/primitives.toml` and `signoff run signoff/sizes.toml`, then prints `signoff/pending` |
+
+Both commands expect `PDK_ROOT` to name the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make test` makes the Python environment of our checks in `.venv/` from the pinned `requirements.txt` when it is absent, and CI's `.ci/run` calls the same `make test`. A failed build leaves `build/` as the last good build wrote it and says so.
 
 `make lef` copies the built abstracts into `lef/` after a layout change. CI compares the committed `lef/` with `build/lef/` and never copies.
 
@@ -15,11 +17,12 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 
 | tool | use |
 |---|---|
-| `signoff` | the project's sign-off: the kit's DRC and LVS decks, Magic extraction, our benches on the extracted netlists, and the limits |
+| `signoff` | the project's sign-off: the kit's DRC and LVS decks, Magic extraction, our benches on the extracted netlists, and the limits; CI ran signoff 1.6c |
 | Rust (cargo) | the crate; `gds21` and `lef21` come from crates.io |
 | IHP SG13G2 kit under `$PDK_ROOT` | rules from its KLayout rule file, layers from its `sg13g2.lyp` and `sg13g2.map` |
-| KLayout, Magic, netgen, ngspice | called by `signoff` |
-| Python 3 with pytest, numpy and klayout | the command-line tests, the XOR, the gradient and the ring continuity checks |
+| KLayout | `make` and the XOR run it with the kit's PCell library on `KLAYOUT_PATH`, and `signoff` runs the kit's DRC deck in it |
+| Magic, netgen, ngspice | called by `signoff` |
+| Python 3 with venv | `make test` installs pytest, numpy and klayout from `requirements.txt` for the command-line tests, the gradient and the ring continuity checks |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, the list of what is not built or not met yet.
 

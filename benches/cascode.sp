@@ -68,5 +68,19 @@ echo rout_gain_regulated = $&rout_gain_regulated
 echo compliance_wide_v = $&compliance_wide_v
 echo compliance_simple_v = $&compliance_simple_v
 echo compliance_regulated_v = $&compliance_regulated_v
+* Ratio error at 0.4 V and 0.6 V, points 80 and 120, the range of the comparator node
+let iin = @iin_w[dc]
+let ratio_error_simple_04_pct = (is[80]/iin - 1)*100
+let ratio_error_simple_06_pct = (is[120]/iin - 1)*100
+let ratio_error_wide_04_pct = (iw[80]/iin - 1)*100
+let ratio_error_wide_06_pct = (iw[120]/iin - 1)*100
+let ratio_error_regulated_04_pct = (ir[80]/iin - 1)*100
+let ratio_error_regulated_06_pct = (ir[120]/iin - 1)*100
+echo ratio_error_simple_04_pct = $&ratio_error_simple_04_pct
+echo ratio_error_simple_06_pct = $&ratio_error_simple_06_pct
+echo ratio_error_wide_04_pct = $&ratio_error_wide_04_pct
+echo ratio_error_wide_06_pct = $&ratio_error_wide_06_pct
+echo ratio_error_regulated_04_pct = $&ratio_error_regulated_04_pct
+echo ratio_error_regulated_06_pct = $&ratio_error_regulated_06_pct
 .endc
 .end

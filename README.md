@@ -43,6 +43,8 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 
 `signoff/sizes.toml` holds the edge sizes of `tests/cases/sizes/` to the kit's DRC and LVS, and its bench `sizes` holds each extracted edge unit to the drain current of the kit's device of its description. doc/library.md lists the sizes each primitive takes and refuses.
 
+Each catalogue cell also has a schematic written directly in SPICE under `schematic/`, apart from the generator. signoff holds every layout to it by LVS, and a test holds the generated netlist equal to it device for device.
+
 The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`.
 
 See `doc/library.md` for how a primitive is drawn and `doc/design_review.rst` for the findings on the plan and what covers each.

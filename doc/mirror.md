@@ -65,3 +65,27 @@ We compared this with `signoff sim signoff/primitives.toml mirror --corner tt --
 | pmos out3 | 15 : 4 | 0.427 % | 0.428 % | 0 % |
 
 All six agree within 5 %, against the 25 % asked. The width term matters for the PMOS unit, whose 1 um fingers make a 4 nm width error worth 0.4 % a finger. Left out, the hand figure for pmos out1 drops to 0.50 %, 6 % under the simulation. The first 40 of these samples are the seeds of the signed-off run, whose sigma for pmos out1 reads 0.65 %, 21 % above the hand figure. That is within two spreads of a 40-sample estimate.
+
+## At the comparator node
+
+The mirror bench holds every output at its diode's voltage, where a simple mirror copies exactly. In the front end a copy's drain sits at the comparator node instead, which moves between about 0.4 V and 0.6 V. The bench therefore also holds every output of both mirrors at 0.4 V and at 0.6 V, and the stretch rows mirror_ratio_at_0v4 and mirror_ratio_at_0v6 print the result against the 0.5 % of mirror_ratio. The cascode bench gives the same two figures for a simple mirror of two unit_nmos a side and for both cascodes, at 16 uA a unit.
+
+From `signoff run signoff/primitives.toml` at commit "Mirror and cascode benches read the ratio error with outputs at 0.4 V and 0.6 V, and two stretch rows of our own hold the mirrors there". The mirror columns give the worst output of each mirror.
+
+| corner | mirror_nmos 0.4 V | mirror_nmos 0.6 V | mirror_pmos 0.4 V | mirror_pmos 0.6 V |
+|---|---|---|---|---|
+| tt | -1.92 % | +0.91 % | +0.59 % | +0.16 % |
+| ss_hot | -2.88 % | -0.02 % | +0.25 % | -0.24 % |
+| ss_cold | -2.45 % | +0.71 % | +0.22 % | -0.41 % |
+| ff_cold | -1.30 % | +1.95 % | +1.09 % | +0.67 % |
+
+| corner | simple 0.4 V | simple 0.6 V | wide-swing 0.4 V | wide-swing 0.6 V | regulated 0.4 V | regulated 0.6 V |
+|---|---|---|---|---|---|---|
+| tt | -1.91 % | +0.91 % | -0.23 % | +0.06 % | -0.01 % | +0.00 % |
+| ss_hot | -2.86 % | -0.02 % | -2.02 % | -0.01 % | -0.15 % | -0.00 % |
+| ss_cold | -2.44 % | +0.70 % | -0.20 % | +0.04 % | -0.42 % | +0.00 % |
+| ff_cold | -1.28 % | +1.94 % | -0.09 % | +0.12 % | -0.00 % | +0.00 % |
+
+- A simple NMOS copy is off its ratio by up to 2.9 % across the node's range, six times the 0.5 % that mirror_ratio allows at the diode's voltage. That is why the signal mirror holds its input unit's drain at V_X, a replica of the comparator's trip point, so that copy and input unit sit near the same voltage at the threshold.
+- The PMOS mirror, whose 4 um units have a smaller output conductance, stays within 1.1 %. The reference levels are cascoded all the same, for the kickback of review case S1.
+- The wide-swing cascode holds 0.23 % down to 0.4 V except at ss_hot, where its compliance of 0.56 V (doc/cascode.md) puts 0.4 V out of its range and it is no better than the simple mirror. The regulated cascode stays within 0.42 %, its worst at ss_cold near its 0.51 V compliance.

@@ -51,7 +51,7 @@ rings: views $(PYTHON)
 
 signoff: views
 	status=0; \
-	for config in primitives sizes; do signoff run signoff/$$config.toml || status=1; done; \
+	for config in primitives sizes cells; do signoff run signoff/$$config.toml || status=1; done; \
 	echo "== open items (signoff/pending)"; grep -v -E '^\s*(#|$$)' signoff/pending; exit $$status
 
 test: views cargo-test python-test pcell-check gradient rings signoff

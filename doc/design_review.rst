@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the flash front end had two reviews before any block of it was built. This note keeps our table of their findings and names the test or run that covers each one.
+The plan of the flash front end had two reviews before any block of it was built, and a third of its release 2 changes. This note keeps our table of their findings and names the test or run that covers each one.
 
-Today the primitives exist: the unit transistors unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), the mirrors, a differential pair and the placement of the reference array, refarray15. The comparator, the signal mirror, the input stage, the logic and every bench of the front end but the mirror bench are still to be built. The benches named below are therefore planned, and none of them has run.
+Today the primitives exist: the unit transistors unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), the mirrors, a differential pair and the placement of the reference array, refarray15. Of release 2 the current comparator and its bank, cmpbank15, are built, with the cmpdelay and cmpbank benches. The reference, the signal mirror, the input stage, the logic and the other benches of the front end are still to be built, and the benches named for them below are planned.
 
 First review
 ------------
@@ -58,7 +58,7 @@ Three reviewers worked concrete cases at the corners, one from ordinary operatio
      - After a full-scale overload comparator 15 recovers on 0.5 uA. At ss_cold its node needs 13.6 ns to reach the trip point with 50 fF, and the comparator sees at most 0.25 LSB while the front end settles.
      - major
      - The comparator's slot is budgeted at 0.25 LSB of overdrive after an overload, with the array node capacitance.
-     - cmpdelay delay_overload_ns, held by the comparator_recovery row. Not built yet. S2 below shows that the planned case runs in the other direction.
+     - cmpdelay delay_overload_ns, printed by the comparator_recovery row on the extracted currentcomp with 30 fF on its node. The row is missed at every corner, 28.66 ns at ss_hot against 6 ns, and stands on signoff/pending. At ss_cold the node reaches the trip point 15.3 ns after the release in the +15 to -0.25 uA case, against the reviewer's 13.6 ns with 50 fF, because the reset lets the node run to 0.87 V while the latch holds (doc/comparator.md, Overload recovery).
    * - R9
      - On an even grid no output with an odd unit count can have its centroid on the centre, so level 1 misses the gradient bar by a factor of 27.
      - major
@@ -86,9 +86,9 @@ A second reviewer read only the plan and reported six cases, S1 to S6, none of t
      - benches/review/kickback.sp ran at tt and ss_cold (schematic, below). A transient reflevels case on refarray15 and the 0 to 14.5 LSB conversion step are not built yet.
    * - S2
      - The planned overload case steps from -14.5 uA to +0.25 uA only. Coming from idle, node 15 sits about 0.2 V above the trip point at ss_cold and returns on 0.25 uA, which takes far longer than the 6 ns slot.
-     - not built yet
+     - confirmed, still open (and listed)
      - cmpdelay runs the overload case both ways, -14.5 uA to +0.25 uA and +15 uA to -0.25 uA, with the array node capacitance, and prints the worse as delay_overload_ns. The conversion bench adds a step from 0 to 15.5 LSB at each polarity.
-     - cmpdelay and the conversion bench. Not built yet.
+     - cmpdelay runs both directions. In signoff run signoff/cells.toml the +15 to -0.25 uA case takes 26.56 ns at ss_cold against 27.32 ns the other way, so neither direction meets the slot. The conversion step from 0 to 15.5 LSB is not built yet.
    * - S3
      - On a falling step the input unit's drain collapses below V_X, and a small new current recharges it slowly, so the copies read zero meanwhile. A step that ends at code 0 cannot see this.
      - not built yet
@@ -198,3 +198,48 @@ We modelled the 14 inner codes over 14 LSB with one code widened and the other 1
      - +0.500 in 20 %, +0.750 in 80 %
 
 The lowest report is +0.5 LSB in both cases, which passes a limit of 0.5 LSB, so the reviewer's case holds. When the other codes keep 1 LSB instead, the span is not a whole number of steps and the same widened code reports as low as +0.45 LSB. With one count added, the printed figure for the widened code never fell below its true DNL in either model. The price is that a correct build must keep its true DNL under about 0.33 LSB to pass at every phase at 6 conversions per code.
+
+Review of the release 2 changes
+-------------------------------
+
+A third reviewer read the release 2 changes of the plan and worked T1 to T4, several with short schematic runs. C1 and C2 came from our own check of release 1. The table gives each in our words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - case
+     - outcome
+     - rule
+     - covered by
+   * - T1
+     - Cascodes on the levels whose gate line hangs on a bias diode alone still pass the kick of nodes 1 to 14 on to level 15, which reads 0.34 LSB high 9 ns after the fall at ss_cold.
+     - not built yet
+     - About 4 pF of MOS capacitance from the cascode gate line to vdd and a bias branch of 2 uA or more. kick_lsb runs with the real bias branch and a row of our own holds it within 0.1 LSB.
+     - reflevels kick_lsb at every corner and the conversion step from 0 to 14.25 LSB. Not built yet.
+   * - T2
+     - Bisecting the conversion delay on the whole top costs about 212 transients and takes CI past 60 minutes on 2 cores.
+     - not built yet
+     - One transient a step on flash4_analog, reading when t1 to t15 settle, and the latch, flip-flop and decoder delay measured once on flash4.
+     - CI time at each landing. The comparator's latch delay is inside cmpdelay's figures.
+   * - T3
+     - With the kit's width and length terms at -40 C the mismatch budget reaches 3 sigma = 0.44 LSB, above the 0.42 LSB target.
+     - not built yet
+     - A reference diode of 8 units at iref = 8 uA, which gives 3 sigma = 0.418 LSB.
+     - Mismatch budget study and the mirror_spread row. Not built yet.
+   * - T4
+     - An amplifier strong enough to hold the signal mirror's input drain on a fall from 15.5 to 1.5 LSB would need about 2 mA of pull-down.
+     - not built yet
+     - A clamp at the input drain, with its leakage at ss_hot and its capacitance in the loop checked.
+     - sigcopy and the conversion step from 15.5 to 1.5 LSB. Not built yet.
+   * - C1
+     - An NMOS mirror output held 0.2 V away from its diode carries 2.7 to 3.9 % off its ratio at ss_cold and ff_cold, which a bench that holds every output at the diode's voltage cannot see.
+     - rule in place for the built parts
+     - The copies and the input unit sit together near the comparator's trip point, taken from a replica of its first inverter. The reference levels are cascoded.
+     - The mirror and cascode benches read outputs at 0.4 V and 0.6 V (doc/mirror.md). cmpdelay prints the trip point at each corner, 0.435 V to 0.515 V (doc/comparator.md). sigcopy and reflevels are not built yet.
+   * - C2
+     - LVS that compares a layout with SPICE written from the same device records cannot find a wrong size in a description.
+     - closed
+     - Each catalogue cell has a schematic written directly in SPICE under schematic/, held to the layout by LVS and to the generated netlist by a test.
+     - signoff lvs on every cell of primitives.toml and cells.toml, the faults ratio_changed and comparator_swap, and tests/python/test_schematics.py.

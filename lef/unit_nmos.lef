@@ -10,7 +10,7 @@ MACRO unit_nmos ;
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 12.58 4.33 12.74 4.59 ; 
+                RECT 12.515 4.33 12.805 4.59 ; 
         END 
     END d 
     PIN g 

@@ -10,7 +10,7 @@ MACRO unit_pmos ;
         DIRECTION INOUT ; 
         PORT 
             LAYER Metal1 ;
-                RECT 9.77 3.04 9.93 3.3 ; 
+                RECT 9.705 3.04 9.995 3.3 ; 
         END 
     END d 
     PIN g 

@@ -8,6 +8,7 @@ use crate::error::{Error, Result};
 use crate::tech::Tech;
 use crate::array::CentroidArray;
 use crate::cascode::WideSwingCascode;
+use crate::comparator::{ComparatorBank, CurrentComparator};
 use crate::diffpair::DiffPair;
 use crate::mirror::Mirror;
 use crate::regulated::RegulatedCascode;
@@ -23,6 +24,8 @@ pub enum Primitive {
     CentroidArray(CentroidArray),
     WideSwingCascode(WideSwingCascode),
     RegulatedCascode(RegulatedCascode),
+    CurrentComparator(CurrentComparator),
+    ComparatorBank(ComparatorBank),
 }
 
 impl Primitive {
@@ -34,6 +37,24 @@ impl Primitive {
             Primitive::CentroidArray(array) => array.build(name, tech),
             Primitive::WideSwingCascode(cascode) => cascode.build(name, tech),
             Primitive::RegulatedCascode(cascode) => cascode.build(name, tech),
+            Primitive::CurrentComparator(comparator) => comparator.build(name, tech),
+            Primitive::ComparatorBank(bank) => {
+                Err(Error::Invalid(format!("the bank {name} is built from its comparator {}, not alone", bank.comparator)))
+            }
+        }
+    }
+
+    /// Builds the primitive, taking a bank's comparator from the cells built before it.
+    pub fn build_with(&self, name: &str, tech: &Tech, built: &[Cell]) -> Result<Cell> {
+        match self {
+            Primitive::ComparatorBank(bank) => {
+                let comparator = built
+                    .iter()
+                    .find(|c| c.name == bank.comparator)
+                    .ok_or_else(|| Error::Invalid(format!("the comparator {} is not a built cell of the catalogue", bank.comparator)))?;
+                bank.build(name, tech, comparator)
+            }
+            _ => self.build(name, tech),
         }
     }
 }
@@ -98,13 +119,16 @@ pub fn views(cell: &Cell, tech: &Tech) -> Result<Vec<(PathBuf, Vec<u8>)>> {
     ])
 }
 
-/// Names of the cell and of every cell below it, each once.
-fn structures(cell: &Cell, found: &mut Vec<String>) {
+/// Names of the cell and of every cell below it, each once, leaving out the catalogue cells that it
+/// places unchanged, which are theirs.
+fn structures(cell: &Cell, others: &[&Cell], found: &mut Vec<String>) {
     if !found.contains(&cell.name) {
         found.push(cell.name.clone());
     }
     for instance in &cell.instances {
-        structures(&instance.cell, found);
+        if !others.iter().any(|other| **other == instance.cell) {
+            structures(&instance.cell, others, found);
+        }
     }
 }
 
@@ -114,8 +138,9 @@ fn collisions(cells: &[Cell]) -> Vec<String> {
     let mut owners: BTreeMap<String, (String, String)> = BTreeMap::new();
     let mut found = Vec::new();
     for cell in cells {
+        let others: Vec<&Cell> = cells.iter().filter(|other| other.name != cell.name).collect();
         let mut names = Vec::new();
-        structures(cell, &mut names);
+        structures(cell, &others, &mut names);
         for structure in names {
             let key = structure.to_ascii_lowercase();
             match owners.get(&key) {
@@ -135,6 +160,30 @@ fn collisions(cells: &[Cell]) -> Vec<String> {
     found
 }
 
+/// Every described cell that builds, banks after the cells they hold, and a line for each refusal.
+fn build_each(tech: &Tech, descriptions: Vec<(String, Primitive)>) -> (Vec<Cell>, Vec<String>) {
+    let mut cells = Vec::new();
+    let mut refused = Vec::new();
+    let (banks, rest): (Vec<_>, Vec<_>) = descriptions.into_iter().partition(|(_, p)| matches!(p, Primitive::ComparatorBank(_)));
+    for (name, primitive) in rest.into_iter().chain(banks) {
+        match primitive.build_with(&name, tech, &cells) {
+            Ok(cell) => cells.push(cell),
+            Err(e) => refused.push(format!("cell {name}: {e}")),
+        }
+    }
+    (cells, refused)
+}
+
+/// Every cell of a catalogue folder, built as `build` builds them, without writing views.
+pub fn cells(tech: &Tech, cells_dir: &Path) -> Result<Vec<Cell>> {
+    let (cells, refused) = build_each(tech, read(cells_dir)?);
+    if refused.is_empty() {
+        Ok(cells)
+    } else {
+        Err(Error::Refused(refused))
+    }
+}
+
 /// Builds every cell before writing any file. A refused cell, a clash of names or a failed write
 /// leaves the output folder as it was, and the error says so.
 pub fn build(tech: &Tech, cells_dir: &Path, out: &Path) -> Result<Vec<PathBuf>> {
@@ -144,14 +193,7 @@ pub fn build(tech: &Tech, cells_dir: &Path, out: &Path) -> Result<Vec<PathBuf>> 
         Error::Refused(lines)
     };
     let descriptions = read(cells_dir).map_err(|e| refuse(vec![e.to_string()]))?;
-    let mut cells = Vec::new();
-    let mut refused = Vec::new();
-    for (name, primitive) in descriptions {
-        match primitive.build(&name, tech) {
-            Ok(cell) => cells.push(cell),
-            Err(e) => refused.push(format!("cell {name}: {e}")),
-        }
-    }
+    let (cells, mut refused) = build_each(tech, descriptions);
     refused.extend(collisions(&cells));
     if !refused.is_empty() {
         return Err(refuse(refused));

@@ -63,6 +63,14 @@ impl Device {
     }
 }
 
+/// A subcircuit called from a cell's netlist, with its nets in the callee's port order.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Call {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<String>,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Instance {
     pub cell: Cell,
@@ -88,6 +96,7 @@ pub struct Cell {
     pub instances: Vec<Instance>,
     pub ports: Vec<Port>,
     pub devices: Vec<Device>,
+    pub calls: Vec<Call>,
     pub boundary: Rect,
 }
 
@@ -100,6 +109,7 @@ impl Cell {
             instances: Vec::new(),
             ports: Vec::new(),
             devices: Vec::new(),
+            calls: Vec::new(),
             boundary,
         }
     }

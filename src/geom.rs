@@ -33,6 +33,11 @@ impl Rect {
         Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
     }
 
+    /// The rectangle reflected about the x axis.
+    pub fn flipped(&self) -> Rect {
+        Rect::new(self.x0, -self.y1, self.x1, -self.y0)
+    }
+
     pub fn union(&self, other: &Rect) -> Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
@@ -85,6 +90,14 @@ impl Drawing {
                 .iter()
                 .map(|t| Label { layer: t.layer, text: t.text.clone(), x: t.x + dx, y: t.y + dy })
                 .collect(),
+        }
+    }
+
+    /// The drawing reflected about the x axis.
+    pub fn flipped(&self) -> Drawing {
+        Drawing {
+            shapes: self.shapes.iter().map(|(l, r)| (*l, r.flipped())).collect(),
+            labels: self.labels.iter().map(|t| Label { layer: t.layer, text: t.text.clone(), x: t.x, y: -t.y }).collect(),
         }
     }
 

@@ -290,6 +290,7 @@ pub(crate) fn enclose_cores(tech: &Tech, name: &str, placed: &[(&MosCore, i64, i
                 instances: Vec::new(),
                 ports: Vec::new(),
                 devices: Vec::new(),
+                calls: Vec::new(),
                 boundary: core.drawing.bbox().unwrap_or(core.diffusion),
             };
             cores.push((key, subcell));

@@ -15,7 +15,7 @@ pub struct GdsLayer {
 const LENGTH_RULES: &[&str] = &[
     "grid", "Act_a", "Act_b", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "M1_b", "M1_c1", "M1_e", "Mn_b", "Mn_e", "V1_a", "V1_b", "V1_b1", "V1_c1", "pSD_c", "pSD_c1", "pSD_d", "pSD_i",
-    "NW_c", "NW_d", "NW_e", "NW_f",
+    "NW_b", "NW_c", "NW_d", "NW_e", "NW_f",
 ];
 /// Metal enclosures on the sides without endcap, which the kit may set to zero.
 const ENCLOSURE_RULES: &[&str] = &["M1_c", "Mn_c", "V1_c"];

@@ -4,7 +4,7 @@ use crate::bounds;
 use crate::cell::{Cell, Device, Port};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
-use crate::mos::{Mos, Terminal};
+use crate::mos::{Mos, MosCore, Terminal};
 use crate::row::{self, Rules};
 use crate::tech::Tech;
 
@@ -22,8 +22,63 @@ pub struct UnitMos {
     pub ring_width: Option<f64>,
 }
 
+/// A unit without its ring: the core at the origin, its dummies, buses and gate pad.
+pub(crate) struct BareUnit {
+    pub core: MosCore,
+    pub top: Drawing,
+    pub drain: Rect,
+    pub gate: Rect,
+    pub source: Rect,
+    /// each dummy's gate and the terminal it is tied to
+    pub dummies: Vec<(Rect, Terminal)>,
+    pub dummy_l: i64,
+}
+
+impl BareUnit {
+    /// The unit reflected about the x axis, its source bus on top.
+    pub fn flipped(&self, rules: &Rules) -> BareUnit {
+        let mut core = self.core.clone();
+        core.cont_rows = core.cont_rows.iter().map(|y| -(y + rules.cont_size)).collect();
+        core.drawing = core.drawing.flipped();
+        core.diffusion = core.diffusion.flipped();
+        core.gates = core.gates.iter().map(Rect::flipped).collect();
+        for column in &mut core.columns {
+            column.metal = column.metal.flipped();
+        }
+        BareUnit {
+            core,
+            top: self.top.flipped(),
+            drain: self.drain.flipped(),
+            gate: self.gate.flipped(),
+            source: self.source.flipped(),
+            dummies: self.dummies.iter().map(|(gate, terminal)| (gate.flipped(), *terminal)).collect(),
+            dummy_l: self.dummy_l,
+        }
+    }
+
+    /// Every shape of the unit, core included.
+    pub fn drawing(&self) -> Drawing {
+        let mut all = self.top.clone();
+        all.extend(&self.core.drawing);
+        all
+    }
+}
+
 impl UnitMos {
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
+        let bare = self.bare(tech)?;
+        let BareUnit { core, top, drain, gate, source, .. } = &bare;
+        let row::Enclosed { mut cell, dx, dy, ring } = row::enclose(tech, name, core, &[0], top, self.ring_width)?;
+        let port = |name: &str, rects: &[Rect]| -> Result<Port> {
+            let shapes = rects.iter().map(|r| row::pin(tech, "Metal1", r.moved(dx, dy))).collect::<Result<Vec<_>>>()?;
+            Ok(Port { name: name.to_string(), shapes })
+        };
+        cell.ports = vec![port("d", &[*drain])?, port("g", &[*gate])?, port("s", &[*source])?, port("b", &ring.metal)?];
+        cell.devices = bare.devices(["d", "g", "s", "b"], dx, dy);
+        Ok(cell)
+    }
+
+    pub(crate) fn bare(&self, tech: &Tech) -> Result<BareUnit> {
         bounds::count("dummies", self.dummies, bounds::MAX_DUMMIES)?;
         let core = self.mos.core(tech)?;
         let rules = Rules::read(tech)?;
@@ -111,23 +166,34 @@ impl UnitMos {
             span.0 = span.0.min(pad.x0);
             span.1 = span.1.max(pad.x1);
         }
+        // a bus holds at least one Via1 landing, for the blocks that route to it
+        let least = rules.via_size + 2 * rules.via_endcap;
+        let widen = |(x0, x1): (i64, i64)| {
+            let short = (least - (x1 - x0)).max(0);
+            let left = tech.snap_up(short / 2);
+            (x0 - left, x1 + tech.snap_up(short - left))
+        };
+        let (source_x, drain_x) = (widen(source_x), widen(drain_x));
         let source_bus = Rect::new(source_x.0, source_bus_y.0, source_x.1, source_bus_y.1);
         let drain_bus = Rect::new(drain_x.0, drain_bus_y.0, drain_x.1, drain_bus_y.1);
         top.rect(metal1, source_bus);
         top.rect(metal1, drain_bus);
+        let dummies = dummies.iter().map(|d| (d.gate, d.net)).collect();
+        Ok(BareUnit { core, top, drain: drain_bus, gate: gate_pad, source: source_bus, dummies, dummy_l })
+    }
+}
 
-        // RING, PORTS AND DEVICES
-        let row::Enclosed { mut cell, dx, dy, ring } = row::enclose(tech, name, &core, &[0], &top, self.ring_width)?;
-        let port = |name: &str, rects: &[Rect]| -> Result<Port> {
-            let shapes = rects.iter().map(|r| row::pin(tech, "Metal1", r.moved(dx, dy))).collect::<Result<Vec<_>>>()?;
-            Ok(Port { name: name.to_string(), shapes })
-        };
-        cell.ports = vec![port("d", &[drain_bus])?, port("g", &[gate_pad])?, port("s", &[source_bus])?, port("b", &ring.metal)?];
-        cell.devices.push(core.device("M1", ["d", "g", "s", "b"], 1, "d", core.gates.iter().map(|g| g.moved(dx, dy)).collect()));
-        for (index, dummy) in dummies.iter().enumerate() {
-            let net = if dummy.net == Terminal::Source { "s" } else { "d" };
-            cell.devices.push(Device::dummy(&format!("MD{}", index + 1), core.kind.model(), net, core.finger_w, dummy_l, dummy.gate.moved(dx, dy)));
+impl BareUnit {
+    /// The unit's device and its shorted dummies on the nets drain, gate, source and bulk, moved by (dx, dy).
+    pub(crate) fn devices(&self, nets: [&str; 4], dx: i64, dy: i64) -> Vec<Device> {
+        let moved = |r: &Rect| r.moved(dx, dy);
+        let mut devices = vec![self.core.device("M1", nets, 1, nets[0], self.core.gates.iter().map(moved).collect())];
+        for (index, (gate, terminal)) in self.dummies.iter().enumerate() {
+            let net = if *terminal == Terminal::Source { nets[2] } else { nets[0] };
+            let mut dummy = Device::dummy(&format!("MD{}", index + 1), self.core.kind.model(), net, self.core.finger_w, self.dummy_l, moved(gate));
+            dummy.nets[3] = nets[3].to_string();
+            devices.push(dummy);
         }
-        Ok(cell)
+        devices
     }
 }

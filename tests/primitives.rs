@@ -82,8 +82,8 @@ fn core_columns_alternate_source_and_drain() {
 #[test]
 fn every_catalogue_coordinate_is_on_the_grid() {
     let tech = common::tech();
-    for (name, primitive) in catalogue::read(std::path::Path::new("cells")).unwrap() {
-        let cell = primitive.build(&name, &tech).unwrap();
+    for cell in catalogue::cells(&tech, std::path::Path::new("cells")).unwrap() {
+        let name = cell.name.clone();
         let flat = cell.flat();
         let on_grid = |r: &Rect| [r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % tech.grid == 0);
         assert!(flat.shapes.iter().all(|(_, r)| on_grid(r)), "{name}");

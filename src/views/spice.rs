@@ -16,6 +16,9 @@ pub fn write(cell: &Cell) -> String {
             device.multiplier
         ));
     }
+    for call in &cell.calls {
+        text.push_str(&format!("X{} {} {}\n", call.name, call.nets.join(" "), call.cell));
+    }
     text.push_str(".ends\n");
     text
 }

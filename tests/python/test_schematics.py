@@ -28,7 +28,7 @@ class Device:
 
     def __str__(self):
         sizes = " ".join(f"{key}={size(key, value)}" for key, value in zip(SIZES, self.sizes))
-        return f"{self.name} {' '.join(self.nets)} {self.model} {sizes}"
+        return f"{self.name} {' '.join(self.nets)} {self.model} {sizes}".rstrip()
 
 
 @dataclass
@@ -71,6 +71,11 @@ def number(text, where):
 
 def device(words, where):
     split = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    # A card without sizes calls the subcircuit named last, by position
+    if split == len(words) and words[-1] not in MODELS:
+        if len(words) < 3:
+            raise NetlistError(f"{where}: {words[0]} needs nets and a subcircuit")
+        return Device(words[0], tuple(words[1:-1]), words[-1], ())
     if len(words[1:split]) != 5:
         raise NetlistError(f"{where}: {words[0]} needs four nets and a model before its sizes")
     *nets, model = words[1:split]
@@ -229,6 +234,21 @@ def test_a_line_that_is_no_kit_device_fails(tmp_path, text):
     path = tmp_path / "cell.spice"
     path.write_text(f".subckt cell d g s b\n{text}\n.ends\n")
     with pytest.raises(NetlistError, match="cell.spice:2"):
+        read(path)
+
+
+def test_calls_match_by_position():
+    assert differences(CASES / "bank.spice", CASES / "bank.spice") == []
+    call = "xc2 n2 en_latch t2 vdd vss currentcomp"
+    swapped = "xc2 en_latch n2 t2 vdd vss currentcomp"
+    assert differences(CASES / "bank.spice", CASES / "bank_swapped.spice") == [f"{swapped} is in the schematic only", f"{call} is in the layout view only"]
+    assert differences(CASES / "bank_swapped.spice", CASES / "bank.spice") == [f"{call} is in the schematic only", f"{swapped} is in the layout view only"]
+
+
+def test_a_call_without_a_subcircuit_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell a\nXC1 a\n.ends\n")
+    with pytest.raises(NetlistError, match="cell.spice:2: xc1 needs nets and a subcircuit"):
         read(path)
 
 

@@ -1,0 +1,32 @@
+Capacitance of one comparator node from a signal copy and a level cascode
+.lib cornerMOSlv.lib mos_ss
+.param vdd=1.08 vnode=0.46
+.temp -40
+
+Vdd vdd 0 {vdd}
+
+* SIGNAL COPY
+* A unit_nmos drain at the node, its gate near the mid-scale bias
+Vcopy copy 0 dc {vnode} ac 1
+Xcopy copy copy_gate 0 0 sg13_lv_nmos w=5u l=5.6u ng=2 m=1
+Vcopy_gate copy_gate 0 0.55
+
+* LEVEL CASCODE
+* The cascode that reference15 will put on a level, assumed W 4 um and L 0.5 um in two fingers
+Vcascode cascode 0 dc {vnode} ac 1
+Xcascode cascode cascode_gate cascode_source vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+Vcascode_gate cascode_gate 0 0.3
+Vcascode_source cascode_source 0 0.75
+
+.control
+set num_threads=1
+op
+let copy_ua = -i(Vcopy)*1e6
+let cascode_ua = i(Vcascode)*1e6
+print copy_ua cascode_ua
+ac lin 1 1meg 1meg
+let copy_ff = -imag(i(Vcopy))/(2*pi*1e6)*1e15
+let cascode_ff = -imag(i(Vcascode))/(2*pi*1e6)*1e15
+print copy_ff cascode_ff
+.endc
+.end

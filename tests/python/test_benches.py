@@ -1,0 +1,151 @@
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+NGSPICE = shutil.which("ngspice")
+LINE = re.compile(r"^(\w+) = (\S+)$")
+
+# Steps of cmpdelay: (name, time of the step into iin, time of the step out of iin), in ns
+STEPS = [("half", 40, 120), ("10u", 200, 280), ("1u", 360, 440), ("100n", 520, 640), ("overload", 760, 840), ("10n", 1040, 1240)]
+
+
+def test_ngspice_is_installed():
+    assert NGSPICE, "ngspice is not on PATH, so the bench tests cannot run"
+
+
+def run(deck_path, cells, tmp_path, vdd=1.2):
+    """The bench's printed figures with the given stand-in cells, as signoff prepends them."""
+    body = deck_path.read_text().split("\n", 1)[1]
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"* bench under test\n.param vdd={vdd}\n{cells}\n{body}")
+    result = subprocess.run([NGSPICE, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    return {match[1]: float(match[2]) for match in map(LINE.match, result.stdout.splitlines()) if match}
+
+
+# CMPDELAY
+def comparator(falls, rises, supply_in=2e-6, supply_out=3e-6, trip=0.47):
+    """A stand-in currentcomp: out is a waveform with edges at the given times in ns, iin sits at
+    the trip point through 1 kohm, and vdd draws supply_in, or supply_out from 950 ns."""
+    edges = sorted([(t, 0.0) for t in falls] + [(t, 1.2) for t in rises])
+    points, level = ["0 1.2"], 1.2
+    for time, to in edges:
+        points += [f"{time}n {level}", f"{time + 0.1}n {to}"]
+        level = to
+    return f"""
+.subckt currentcomp iin en_latch out vdd vss
+Rin iin trip_source 1k
+Vtrip trip_source vss {trip}
+Vout out vss pwl({' '.join(points)})
+Isupply vdd vss pwl(0 {supply_in} 949.9n {supply_in} 950n {supply_out})
+.ends
+"""
+
+
+def decided(delays):
+    """Edges that decide each case after its step by the given (into, out of) delays in ns."""
+    falls, rises = [], []
+    for name, into, out in STEPS:
+        if name in delays:
+            falls.append(into + delays[name][0])
+            rises.append(out + delays[name][1])
+    return falls, rises
+
+
+CMPDELAY = ROOT / "benches/cmpdelay.sp"
+ALL = {name: (3.0, 5.0) for name, _, _ in STEPS}
+
+
+def test_cmpdelay_prints_the_worse_sign_in_either_order(tmp_path):
+    figures = run(CMPDELAY, comparator(*decided(ALL)), tmp_path)
+    assert figures["delay_half_ns"] == pytest.approx(5.05, abs=0.02)
+    swapped = {name: (5.0, 3.0) for name in ALL}
+    figures = run(CMPDELAY, comparator(*decided(swapped)), tmp_path)
+    for name in ("half", "10u", "1u", "100n", "overload", "10n"):
+        assert figures[f"delay_{name}_ns"] == pytest.approx(5.05, abs=0.02), name
+
+
+def test_cmpdelay_prints_a_delay_just_past_the_binding_limit(tmp_path):
+    delays = dict(ALL, half=(10.1, 2.0))
+    figures = run(CMPDELAY, comparator(*decided(delays)), tmp_path)
+    assert figures["delay_half_ns"] == pytest.approx(10.15, abs=0.02)
+
+
+def test_cmpdelay_counts_to_the_last_crossing_after_a_glitch(tmp_path):
+    falls, rises = decided(ALL)
+    # out falls at once, comes back and falls for good 7 ns after the step
+    falls = [41.0, 47.0] + falls[1:]
+    rises = [42.0] + rises
+    figures = run(CMPDELAY, comparator(falls, rises), tmp_path)
+    assert figures["delay_half_ns"] == pytest.approx(7.05, abs=0.02)
+
+
+def test_cmpdelay_prints_no_delay_for_a_case_that_never_decides(tmp_path):
+    delays = {name: value for name, value in ALL.items() if name != "10n"}
+    figures = run(CMPDELAY, comparator(*decided(delays)), tmp_path)
+    assert "delay_half_ns" in figures
+    assert "delay_10n_ns" not in figures
+
+
+def test_cmpdelay_prints_no_delay_when_only_one_sign_decides(tmp_path):
+    falls, rises = decided(ALL)
+    # out falls on the half-LSB step in and stays low when the current turns
+    figures = run(CMPDELAY, comparator(falls, rises[1:]), tmp_path)
+    assert "delay_half_ns" not in figures
+    # the 10 uA step in finds out low already, and the cases after it decide
+    assert "delay_10u_ns" not in figures
+    assert "delay_1u_ns" in figures
+
+
+def test_cmpdelay_supply_is_the_larger_state_in_either_order(tmp_path):
+    figures = run(CMPDELAY, comparator(*decided(ALL), supply_in=2e-6, supply_out=4e-6), tmp_path)
+    # the 1 uA drawn out of iin is taken off the second state
+    assert figures["supply_ua"] == pytest.approx(3.0, abs=0.01)
+    figures = run(CMPDELAY, comparator(*decided(ALL), supply_in=3.5e-6, supply_out=4e-6), tmp_path)
+    assert figures["supply_ua"] == pytest.approx(3.5, abs=0.01)
+
+
+def test_cmpdelay_prints_the_trip_point(tmp_path):
+    figures = run(CMPDELAY, comparator(*decided(ALL), trip=0.431), tmp_path)
+    assert figures["trip_v"] == pytest.approx(0.431, abs=1e-3)
+
+
+def test_cmpdelay_without_its_cell_prints_nothing(tmp_path):
+    figures = run(CMPDELAY, "", tmp_path)
+    assert not any(name.startswith(("delay_", "supply")) for name in figures)
+
+
+# CMPBANK
+def bank(wrong_early=(), wrong_late=()):
+    """A stand-in cmpbank15 whose outputs are right but for the comparators listed."""
+    lines = [".subckt cmpbank15 " + " ".join(f"n{k}" for k in range(1, 16)) + " en_latch " + " ".join(f"t{k}" for k in range(1, 16)) + " vdd vss"]
+    for k in range(1, 16):
+        # odd inputs take current in first, so their output starts low
+        first, second = (0.0, 1.2) if k % 2 else (1.2, 0.0)
+        if k in wrong_early:
+            first = 1.2 - first
+        if k in wrong_late:
+            second = 1.2 - second
+        lines.append(f"V{k} t{k} vss pwl(0 {first} 60n {first} 60.1n {second})")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+CMPBANK = ROOT / "benches/cmpbank.sp"
+
+
+def test_cmpbank_counts_no_wrong_output_on_a_right_bank(tmp_path):
+    assert run(CMPBANK, bank(), tmp_path)["wrong_outputs"] == 0
+
+
+def test_cmpbank_counts_wrong_outputs_of_either_sign_and_phase(tmp_path):
+    assert run(CMPBANK, bank(wrong_early=[1]), tmp_path)["wrong_outputs"] == 1
+    assert run(CMPBANK, bank(wrong_late=[2]), tmp_path)["wrong_outputs"] == 1
+    assert run(CMPBANK, bank(wrong_early=[2, 15], wrong_late=[1]), tmp_path)["wrong_outputs"] == 3
+
+
+def test_cmpbank_without_its_cell_prints_nothing(tmp_path):
+    assert "wrong_outputs" not in run(CMPBANK, "", tmp_path)

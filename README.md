@@ -7,7 +7,7 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 | command | what it does |
 |---|---|
 | `make` | builds the crate, writes every view of every cell in `cells/` under `build/` and of every edge size in `tests/cases/sizes/` under `build/sizes/`, and runs KLayout with the kit's PCell library to draw the kit's PCell of every core under `build/pcell/` and `build/sizes/pcell/`, with each cell rebuilt on those PCells |
-| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks, `signoff run signoff/primitives.toml` and `signoff run signoff/sizes.toml`, then prints `signoff/pending` |
+| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks, `signoff run` on `signoff/primitives.toml`, `signoff/sizes.toml` and `signoff/cells.toml`, then prints `signoff/pending` |
 
 Both commands expect `PDK_ROOT` to name the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make test` makes the Python environment of our checks in `.venv/` from the pinned `requirements.txt` when it is absent, and CI's `.ci/run` calls the same `make test`. A failed build leaves `build/` as the last good build wrote it and says so.
 
@@ -40,11 +40,13 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 | refarray15 | `CentroidArray` | 128 units of unit_pmos: diode 4, I_MIN 4, levels 1 to 15 | 11 by 13 sites, dummy ring, ntap ring in NWell |
 | cascode_wide | `WideSwingCascode` | 2 : 2 units of unit_nmos, cascodes W 20 um, L 1 um | mirror row with the bias diode, cascode row above, ptap ring |
 | cascode_regulated | `RegulatedCascode` | 2 : 2 units of unit_nmos, a cascode and a local amplifier a branch | NMOS rows in a ptap ring, PMOS loads in an ntap ring beside it |
+| currentcomp | `CurrentComparator` | 24 transistors: followers, two inverters, a reset gate and a latch | NMOS row in a ptap ring under a flipped PMOS row in an ntap ring, Metal3 tracks between |
+| cmpbank15 | `ComparatorBank` | 15 instances of currentcomp | a row of comparators joined by vdd, vss and en_latch |
 
-`signoff/sizes.toml` holds the edge sizes of `tests/cases/sizes/` to the kit's DRC and LVS, and its bench `sizes` holds each extracted edge unit to the drain current of the kit's device of its description. doc/library.md lists the sizes each primitive takes and refuses.
+`signoff/cells.toml` holds the release 2 cells to DRC, LVS, extraction and LEF, and runs the benches `cmpdelay` and `cmpbank` on their extracted netlists at every corner. `signoff/sizes.toml` holds the edge sizes of `tests/cases/sizes/` to the kit's DRC and LVS, and its bench `sizes` holds each extracted edge unit to the drain current of the kit's device of its description. doc/library.md lists the sizes each primitive takes and refuses.
 
 Each catalogue cell also has a schematic written directly in SPICE under `schematic/`, apart from the generator. signoff holds every layout to it by LVS, and a test holds the generated netlist equal to it device for device.
 
-The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`.
+The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`, the comparator and its bank in `doc/comparator.md`.
 
 See `doc/library.md` for how a primitive is drawn and `doc/design_review.rst` for the findings on the plan and what covers each.

@@ -114,6 +114,18 @@ Refused descriptions give the reason and write no view. Every refused cell is na
 
 Cascode mirrors from a mirror row and a row of isolated cascode units, described with their results in `doc/cascode.md`.
 
+## Composite cells
+
+A block of single transistors, such as the current comparator, is described as a list of slots and laid out by `composite::build`. Each `Part` is a library unit with one shorted dummy at each end, its nets given as drain, gate and source. Its bulk is the block's ground for nmos and its supply for pmos. A `Slot` holds an nmos part, a pmos part or both, one above the other.
+
+- The nmos parts stand from the left in one row in a ptap ring. The pmos parts stand above them in a row in an ntap ring, flipped about x so that their drains and gates face the nmos row.
+- Between the rows runs a channel of Metal3 tracks, one for each net that leaves its slot. The `Plan` gives their order from the bottom. We place each track as near as the pitch allows to the middle of its pins by an isotonic least-squares fit, within the band between the rows' facing pins.
+- Pins reach their tracks, or their partner in the same slot, by Metal2 columns. Columns take places earliest-deadline first and share an x where their spans keep the spacing apart. A column shorter than the Metal2 minimum area is lengthened.
+- A source on its row's rail drops to the ring, which carries the supply or the ground. Nets that the `Plan` names as through run from edge to edge, so that blocks placed side by side join them.
+- Dummy gates take the kit's shortest length, which keeps the parts short.
+
+`Rect::flipped` and `Drawing::flipped` reflect a shape or a drawing about the x axis, and `BareUnit::flipped` a unit with its buses and dummies. `Call` places one subcircuit in another's netlist by position, which the comparator bank uses.
+
 ## GuardRing
 
 A closed ring of tap diffusion of at least `Cnt_a + 2 Cnt_c` width, contacted all round at the PCell's contact spacing and strapped in Metal1. A ptap ring carries pSD over the diffusion by `pSD_c1` on both edges. An ntap ring fills its outline and inside with NWell, `NW_e` beyond the diffusion.

@@ -76,6 +76,8 @@ pub struct Instance {
     pub cell: Cell,
     pub x: i64,
     pub y: i64,
+    /// reflected about the x axis before it is moved to (x, y)
+    pub flipped: bool,
 }
 
 /// The device a core subcell draws, as the kit's PCell takes it: total width, length, fingers.
@@ -118,7 +120,9 @@ impl Cell {
     pub fn flat(&self) -> Drawing {
         let mut all = self.drawing.clone();
         for instance in &self.instances {
-            all.extend(&instance.cell.flat().moved(instance.x, instance.y));
+            let below = instance.cell.flat();
+            let below = if instance.flipped { below.flipped() } else { below };
+            all.extend(&below.moved(instance.x, instance.y));
         }
         all
     }

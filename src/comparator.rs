@@ -153,7 +153,7 @@ impl ComparatorBank {
         let metal3 = tech.layer("Metal3", "drawing")?;
         let mut drawing = Drawing::default();
         for k in 0..self.count as i64 {
-            cell.instances.push(Instance { cell: comparator.clone(), x: k * pitch, y: 0 });
+            cell.instances.push(Instance { cell: comparator.clone(), x: k * pitch, y: 0, flipped: false });
         }
 
         // SHARED TRACKS

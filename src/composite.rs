@@ -154,7 +154,7 @@ fn draw_row(tech: &Tech, name: &str, units: Vec<(usize, BareUnit, &Part)>, place
     if kind == MosKind::Pmos {
         // one implant over the row, so that no sliver of space is left between the parts' own
         let psd = tech.layer("pSD", "drawing")?;
-        let own = cores.iter().flat_map(|(core, x, _)| core.drawing.on(psd).map(move |r| r.moved(*x, 0)));
+        let own = cores.iter().flat_map(|(core, x, _)| core.placed_drawing().on(psd).map(move |r| r.moved(*x, 0)).collect::<Vec<_>>());
         let span = own.reduce(|a, b| a.union(&b)).ok_or_else(|| Error::Invalid("a pmos part without pSD".to_string()))?;
         top.rect(psd, span);
     }
@@ -443,7 +443,7 @@ fn attempt(tech: &Tech, rules: &Rules, name: &str, slots: &[Slot], plan: &Plan, 
     for (row, x, y) in [(&lower, lower_x, 0), (&upper, upper_x, upper_y)] {
         if let Some(row) = row {
             extent = extent.union(&row.cell.boundary.moved(x, y));
-            cell.instances.push(Instance { cell: row.cell.clone(), x, y });
+            cell.instances.push(Instance { cell: row.cell.clone(), x, y, flipped: false });
         }
     }
     if extent.x0 < 0 || extent.y0 < 0 {

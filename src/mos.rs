@@ -69,6 +69,8 @@ pub struct MosCore {
     pub columns: Vec<Column>,
     pub gate_to_cont: i64,
     pub cont_rows: Vec<i64>,
+    /// reflected about the x axis where it is placed, its own drawing left as the PCell draws it
+    pub flipped: bool,
 }
 
 /// Contact rows of the PCell's contactArray along one axis: the low edges, snapped down to the grid.
@@ -93,6 +95,15 @@ pub(crate) fn contact_positions(tech: &Tech, span: i64, overlap: i64, size: i64,
 }
 
 impl MosCore {
+    /// The core's shapes as placed, reflected when the core is flipped.
+    pub fn placed_drawing(&self) -> Drawing {
+        if self.flipped {
+            self.drawing.flipped()
+        } else {
+            self.drawing.clone()
+        }
+    }
+
     /// The netlist device of `multiplier` copies of this core, nets in drain, gate, source, bulk order.
     pub fn device(&self, name: &str, nets: [&str; 4], multiplier: u32, group: &str, gates: Vec<Rect>) -> Device {
         Device {
@@ -270,6 +281,7 @@ impl Mos {
             columns,
             gate_to_cont,
             cont_rows,
+            flipped: false,
         })
     }
 }

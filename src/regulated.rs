@@ -185,8 +185,8 @@ impl RegulatedCascode {
         let mut cell = Cell::new(name, boundary);
         cell.drawing = top;
         cell.drawing.rect(tech.layer("prBoundary", "boundary")?, boundary);
-        cell.instances.push(Instance { cell: n.cell.clone(), x: 0, y: 0 });
-        cell.instances.push(Instance { cell: p.cell.clone(), x: p_x, y: 0 });
+        cell.instances.push(Instance { cell: n.cell.clone(), x: 0, y: 0, flipped: false });
+        cell.instances.push(Instance { cell: p.cell.clone(), x: p_x, y: 0, flipped: false });
 
         // PORTS
         let shape = |layer: &str, r: Rect| row::pin(tech, layer, r);

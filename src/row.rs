@@ -221,7 +221,7 @@ pub(crate) fn enclose_cores(tech: &Tech, name: &str, placed: &[(&MosCore, i64, i
         if core.kind != first.kind {
             return Err(Error::Invalid("one guard ring holds cores of one kind".to_string()));
         }
-        device.extend(&core.drawing.moved(*x, *y));
+        device.extend(&core.placed_drawing().moved(*x, *y));
     }
     let mut inside = vec![
         tech.layer("Activ", "drawing")?,
@@ -296,7 +296,7 @@ pub(crate) fn enclose_cores(tech: &Tech, name: &str, placed: &[(&MosCore, i64, i
             cores.push((key, subcell));
         }
         let subcell = cores.iter().find(|(k, _)| *k == key).map(|(_, c)| c.clone()).unwrap_or_else(|| Cell::new(name, boundary));
-        cell.instances.push(Instance { cell: subcell, x: x + dx, y: y + dy });
+        cell.instances.push(Instance { cell: subcell, x: x + dx, y: y + dy, flipped: core.flipped });
     }
     Ok(Enclosed { cell, dx, dy, ring })
 }

@@ -39,7 +39,7 @@ impl BareUnit {
     pub fn flipped(&self, rules: &Rules) -> BareUnit {
         let mut core = self.core.clone();
         core.cont_rows = core.cont_rows.iter().map(|y| -(y + rules.cont_size)).collect();
-        core.drawing = core.drawing.flipped();
+        core.flipped = !core.flipped;
         core.diffusion = core.diffusion.flipped();
         core.gates = core.gates.iter().map(Rect::flipped).collect();
         for column in &mut core.columns {
@@ -59,7 +59,7 @@ impl BareUnit {
     /// Every shape of the unit, core included.
     pub fn drawing(&self) -> Drawing {
         let mut all = self.top.clone();
-        all.extend(&self.core.drawing);
+        all.extend(&self.core.placed_drawing());
         all
     }
 }

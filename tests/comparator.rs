@@ -176,3 +176,34 @@ fn a_bank_whose_comparator_is_not_in_the_catalogue_is_refused() {
     assert!(error.contains("cell bank: the comparator missing_comparator is not a built cell of the catalogue"), "{error}");
     assert!(error.contains("was changed"), "{error}");
 }
+
+#[test]
+fn the_pmos_cores_keep_the_pcell_drawing_and_are_placed_reflected() {
+    let tech = common::tech();
+    let cell = comparator(&tech);
+    let rows: Vec<_> = cell.instances.iter().collect();
+    assert_eq!(rows.len(), 2);
+    let cores = |row: &gaugecells::cell::Instance| row.cell.instances.iter().map(|i| (i.flipped, i.cell.core.unwrap().kind)).collect::<Vec<_>>();
+    assert!(cores(rows[0]).iter().all(|&(flipped, kind)| !flipped && kind == "nmos"));
+    assert!(cores(rows[1]).iter().all(|&(flipped, kind)| flipped && kind == "pmos"));
+    // a reflected core's own drawing is the one an unreflected core of that size has
+    let core = &rows[1].cell.instances[0].cell;
+    let device = core.core.unwrap();
+    let mos = Mos { kind: MosKind::Pmos, w: device.w as f64 / 1000.0, l: device.l as f64 / 1000.0, fingers: device.fingers };
+    let plain = mos.core(&tech).unwrap();
+    assert_eq!(core.drawing, plain.drawing);
+    assert!(!plain.flipped);
+}
+
+#[test]
+fn a_reflected_instance_lands_mirrored_in_the_flat_drawing() {
+    let tech = common::tech();
+    let cell = comparator(&tech);
+    let upper = &cell.instances[1];
+    let placed = upper.cell.instances.iter().find(|i| i.flipped).unwrap();
+    let expected = placed.cell.flat().flipped().moved(placed.x, placed.y);
+    let flat = upper.cell.flat();
+    for (layer, rect) in &expected.shapes {
+        assert!(flat.shapes.contains(&(*layer, *rect)), "{rect:?} is not in the flat drawing");
+    }
+}

@@ -1,4 +1,4 @@
-use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStrans, GdsStructRef, GdsTextElem, GdsUnits};
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
@@ -53,6 +53,7 @@ fn add(cell: &Cell, structs: &mut Vec<GdsStruct>) -> Result<()> {
         strukt.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: instance.cell.name.clone(),
             xy: point(instance.x, instance.y)?,
+            strans: instance.flipped.then(|| GdsStrans { reflected: true, ..Default::default() }),
             ..Default::default()
         }));
     }

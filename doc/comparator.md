@@ -104,6 +104,10 @@ We tried four cuts on the extracted netlist of an earlier candidate, with follow
 | second inverter L x 2 | -6 % | 11.3 ns |
 | nmos footer on the second inverter, off in hold | -24 % with current in, +34 % with current drawn out | 9.7 ns, and 23.9 ns at ff_cold after a glitch |
 
+On the extracted netlist of the final sizes we then drew 60 random sets of six factors (seed 1), scaling the widths of both halves of the first and second inverters by 0.8 to 1.6 and 1 to 3 and their lengths by 1 to 1.6 and 0.8 to 1.8, with the same short bench. No set reached 6 uA. The lowest supply was 6.06 uA with a half-LSB delay of 12.1 ns, and the lowest supply with a delay under 10 ns was 6.78 uA at 9.87 ns. The script was a throwaway and is not in the repository.
+
+About 2 uA of the 7.19 uA is switching. Every hold pulls amp back to the trip point, and the second inverter and the buffer toggle and return, while en_b drives the gates of the reset and latch switches. With en_latch held low the same state draws 3.85 uA, and held high 8.51 uA.
+
 ## Open
 
 - comparator_supply, 7.19 uA against 6, and every stretch row are unmet, with their reasons on signoff/pending.

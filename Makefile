@@ -5,7 +5,9 @@ CARGO ?= cargo
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 GAUGECELLS := target/release/gaugecells
-KLAYOUT_PCELLS := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=. -r checks/pcell_match.py
+# The kit's PCell library writes fixed file names in the temporary folder, so each run takes a
+# folder of its own, since signoff builds its faults side by side.
+KLAYOUT_PCELLS := mkdir -p build/tmp/$$$$ && TMPDIR=$(CURDIR)/build/tmp/$$$$ KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=. -r checks/pcell_match.py
 
 .PHONY: all views lef test cargo-test python-test pcell-check gradient rings signoff clean
 

@@ -3,7 +3,7 @@ Design review
 
 The plan of the flash front end had two reviews before any block of it was built, and a third of its release 2 changes. This note keeps our table of their findings and names the test or run that covers each one.
 
-Today the primitives exist: the unit transistors unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), the mirrors, a differential pair and the placement of the reference array, refarray15. Of release 2 the current comparator and its bank, cmpbank15, are built, with the cmpdelay and cmpbank benches. The reference, the signal mirror, the input stage, the logic and the other benches of the front end are still to be built, and the benches named for them below are planned.
+Today the primitives exist: the unit transistors unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), the mirrors, a differential pair and the placement of the reference array, refarray15. Of release 2 the current comparator and its bank, cmpbank15, and the cascoded reference, reference15, are built, with the cmpdelay, cmpbank and reflevels benches. The signal mirror, the input stage, the logic and the other benches of the front end are still to be built, and the benches named for them below are planned.
 
 First review
 ------------
@@ -81,9 +81,9 @@ A second reviewer read only the plan and reported six cases, S1 to S6, none of t
      - covered by
    * - S1
      - When nodes 1 to 14 fall on an input step, their gate-drain overlap pulls the reference gate line down, and only the 4-unit diode restores it. Every level reads high for hundreds of nanoseconds.
-     - still open (and listed)
-     - refarray15 keeps level 15 within 0.1 LSB of its DC value from 9 ns (the mirror's share) after a 0.5 V, 100 ps fall of nodes 1 to 14, at every corner. The conversion bench adds a step from 0 to 14.5 LSB at each polarity.
-     - benches/review/kickback.sp ran at tt and ss_cold (schematic, below). A transient reflevels case on refarray15 and the 0 to 14.5 LSB conversion step are not built yet.
+     - met on reference15; the conversion step is not built yet
+     - The reference keeps level 15 within 0.1 LSB of its DC value from 9 ns (the mirror's share) after a 0.5 V, 100 ps fall of nodes 1 to 14, at every corner. The conversion bench adds a step from 0 to 14.5 LSB at each polarity.
+     - The kick case of reflevels on the extracted reference15, held by the row reference_kick. In signoff run signoff/cells.toml level 15 reads at most 0.073 LSB off from 9 ns, at ss_cold, against 0.87 LSB for the uncascoded array of the schematic study below. The 0 to 14.5 LSB conversion step is not built yet.
    * - S2
      - The planned overload case steps from -14.5 uA to +0.25 uA only. Coming from idle, node 15 sits about 0.2 V above the trip point at ss_cold and returns on 0.25 uA, which takes far longer than the 6 ns slot.
      - confirmed, still open (and listed)
@@ -114,6 +114,8 @@ For S2 we chose the conversion step 0 to 15.5 LSB over the reviewer's 15.25 LSB,
 
 Reference gate line kickback (S1)
 ---------------------------------
+
+This study ran before the reference had cascodes. The kick case of reflevels on the extracted reference15 replaces it for the reference as built (doc/reference.md). We keep the study for the uncascoded array and for the arithmetic of the fixes it weighed.
 
 The deck benches/review/kickback.sp models the reference gate line at schematic level with the kit's models. A diode of 4 PMOS units (W 2 um, L 4 um) fed by 4 uA drives 124 more units, grouped by level with m multipliers, and the 4 units of I_MIN. Every drain starts at 0.6 V. At 20 ns the drains of levels 1 to 14 fall by 0.5 V in 100 ps, while level 15 and I_MIN stay at 0.6 V. Level 14's DC value is its current at the end of the 3 us run, with its drain at 0.1 V. Times count from the end of the fall, at a resolution of 2 ns.
 
@@ -215,9 +217,9 @@ A third reviewer read the release 2 changes of the plan and worked T1 to T4, sev
      - covered by
    * - T1
      - Cascodes on the levels whose gate line hangs on a bias diode alone still pass the kick of nodes 1 to 14 on to level 15, which reads 0.34 LSB high 9 ns after the fall at ss_cold.
-     - not built yet
+     - met on reference15; the conversion step is not built yet
      - About 4 pF of MOS capacitance from the cascode gate line to vdd and a bias branch of 2 uA or more. kick_lsb runs with the real bias branch and a row of our own holds it within 0.1 LSB.
-     - reflevels kick_lsb at every corner and the conversion step from 0 to 14.25 LSB. Not built yet.
+     - reflevels kick_lsb at every corner, 0.054 to 0.073 LSB with the 4.0 pF capacitor and 0.18 to 0.23 LSB with it deleted from the extracted netlist (doc/reference.md, Kick of falling nodes). The conversion step from 0 to 14.25 LSB is not built yet.
    * - T2
      - Bisecting the conversion delay on the whole top costs about 212 transients and takes CI past 60 minutes on 2 cores.
      - not built yet
@@ -225,9 +227,9 @@ A third reviewer read the release 2 changes of the plan and worked T1 to T4, sev
      - CI time at each landing. The comparator's latch delay is inside cmpdelay's figures.
    * - T3
      - With the kit's width and length terms at -40 C the mismatch budget reaches 3 sigma = 0.44 LSB, above the 0.42 LSB target.
-     - not built yet
+     - diode in place, budget not built yet
      - A reference diode of 8 units at iref = 8 uA, which gives 3 sigma = 0.418 LSB.
-     - Mismatch budget study and the mirror_spread row. Not built yet.
+     - refarray15 and reference15 carry the 8-unit diode. On reference15 the reference's share is 0.148 LSB at 3 sigma for level 15 at -40 C (reference_15_mc, doc/reference.md). The mismatch budget study and the mirror_spread row are not built yet.
    * - T4
      - An amplifier strong enough to hold the signal mirror's input drain on a fall from 15.5 to 1.5 LSB would need about 2 mA of pull-down.
      - not built yet

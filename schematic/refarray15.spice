@@ -1,6 +1,6 @@
 .subckt refarray15 iref lvl1 lvl2 lvl3 lvl4 lvl5 lvl6 lvl7 lvl8 lvl9 lvl10 lvl11 lvl12 lvl13 lvl14 lvl15 imin vdd
 * DIODE
-Xiref iref iref vdd vdd sg13_lv_pmos w=2u l=4u ng=2 m=4
+Xiref iref iref vdd vdd sg13_lv_pmos w=2u l=4u ng=2 m=8
 * LEVELS
 * Level k is k units against the 4-unit diode
 Xlvl1 lvl1 iref vdd vdd sg13_lv_pmos w=2u l=4u ng=2 m=1

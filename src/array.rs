@@ -38,6 +38,10 @@ pub struct CentroidArray {
     #[serde(default = "bulk")]
     pub bulk: String,
     pub ring_width: Option<f64>,
+    /// the gate line's own port, for a diode whose drain reaches the gate through a cascode outside
+    /// the array; the diode's drain line then stays apart from the gate line
+    #[serde(default)]
+    pub gate: Option<String>,
 }
 
 fn source() -> String {
@@ -168,7 +172,11 @@ impl CentroidArray {
             return Err(Error::Invalid(format!("an array needs exactly one diode output, not {}", diodes.len())));
         }
         let diode = self.outputs[diodes[0]].name.clone();
+        let gate = self.gate.clone().unwrap_or_else(|| diode.clone());
         let mut names_seen: Vec<&str> = self.outputs.iter().map(|o| o.name.as_str()).collect();
+        if let Some(gate) = &self.gate {
+            names_seen.push(gate);
+        }
         names_seen.push(&self.source);
         if self.bulk != self.source {
             names_seen.push(&self.bulk);
@@ -195,7 +203,7 @@ impl CentroidArray {
         let rules = Rules::read(tech)?;
         let rail_width = row::rail_width(tech, self.rail_width)?;
         let names: Vec<String> = self.outputs.iter().map(|o| o.name.clone()).collect();
-        let gate_nets = vec![diode.clone(); names.len()];
+        let gate_nets = vec![gate.clone(); names.len()];
         let ring = self.dummy_ring as usize;
         let width = self.columns as usize + 2 * ring;
 
@@ -237,7 +245,7 @@ impl CentroidArray {
         let metal2 = tech.layer("Metal2", "drawing")?;
         let metal3 = tech.layer("Metal3", "drawing")?;
         let via2 = tech.layer("Via2", "drawing")?;
-        let mut keys: Vec<Track> = vec![Track::Gate(diode.clone())];
+        let mut keys: Vec<Track> = vec![Track::Gate(gate.clone())];
         keys.extend(names.iter().map(|n| Track::Drain(n.clone())));
         let pitch = track_pitch(&rules);
         let wide = track_width(&rules);
@@ -292,7 +300,9 @@ impl CentroidArray {
             return Err(Error::Invalid("the diode must be the first output, next to the gate line".to_string()));
         }
         let join = Rect::new(line_x[0], top_y, line_x[1] + wide, top_y + wide);
-        top.rect(metal3, join);
+        if self.gate.is_none() {
+            top.rect(metal3, join);
+        }
 
         // SOURCE LINES
         let rail_x0 = rails.iter().map(|r| r.x0).min().unwrap_or(0);
@@ -315,9 +325,12 @@ impl CentroidArray {
         // RING, PORTS AND DEVICES
         let row::Enclosed { mut cell, dx, dy, ring: guard } = row::enclose_at(tech, name, &core, &offsets_xy, &top, self.ring_width)?;
         let shape = |layer: &str, r: &Rect| row::pin(tech, layer, r.moved(dx, dy));
-        let mut ports = vec![Port { name: diode.clone(), shapes: vec![shape("Metal3", &lines[1])?, shape("Metal3", &lines[0])?, shape("Metal3", &join)?] }];
+        let mut ports = match &self.gate {
+            None => vec![Port { name: diode.clone(), shapes: vec![shape("Metal3", &lines[1])?, shape("Metal3", &lines[0])?, shape("Metal3", &join)?] }],
+            Some(gate) => vec![Port { name: gate.clone(), shapes: vec![shape("Metal3", &lines[0])?] }],
+        };
         for (k, name) in names.iter().enumerate() {
-            if k != diodes[0] {
+            if k != diodes[0] || self.gate.is_some() {
                 ports.push(Port { name: name.clone(), shapes: vec![shape("Metal3", &lines[k + 1])?] });
             }
         }
@@ -334,7 +347,7 @@ impl CentroidArray {
         }
         cell.ports = ports;
         for (group, output) in self.outputs.iter().enumerate() {
-            let nets = [output.name.as_str(), diode.as_str(), self.source.as_str(), self.bulk.as_str()];
+            let nets = [output.name.as_str(), gate.as_str(), self.source.as_str(), self.bulk.as_str()];
             let gates = devices_gates[group].iter().map(|g| g.moved(dx, dy)).collect();
             cell.devices.push(core.device(&format!("M{}", output.name), nets, output.units, &output.name, gates));
         }

@@ -11,6 +11,7 @@ use crate::cascode::WideSwingCascode;
 use crate::comparator::{ComparatorBank, CurrentComparator};
 use crate::diffpair::DiffPair;
 use crate::mirror::Mirror;
+use crate::reference::CascodedReference;
 use crate::regulated::RegulatedCascode;
 use crate::unit::UnitMos;
 use crate::views;
@@ -25,6 +26,7 @@ pub enum Primitive {
     WideSwingCascode(WideSwingCascode),
     RegulatedCascode(RegulatedCascode),
     CurrentComparator(CurrentComparator),
+    CascodedReference(CascodedReference),
     ComparatorBank(ComparatorBank),
 }
 
@@ -38,6 +40,7 @@ impl Primitive {
             Primitive::WideSwingCascode(cascode) => cascode.build(name, tech),
             Primitive::RegulatedCascode(cascode) => cascode.build(name, tech),
             Primitive::CurrentComparator(comparator) => comparator.build(name, tech),
+            Primitive::CascodedReference(reference) => reference.build(name, tech),
             Primitive::ComparatorBank(bank) => {
                 Err(Error::Invalid(format!("the bank {name} is built from its comparator {}, not alone", bank.comparator)))
             }

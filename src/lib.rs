@@ -12,6 +12,7 @@ pub mod error;
 pub mod geom;
 pub mod mirror;
 pub mod mos;
+pub mod reference;
 pub mod regulated;
 pub mod ring;
 pub mod row;

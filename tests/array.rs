@@ -20,9 +20,10 @@ fn sums(columns: u32, rows: u32, sites: &[Option<usize>], groups: usize) -> Vec<
 
 #[test]
 fn every_output_of_the_reference_levels_sums_to_the_centre() {
-    let mut counts = vec![4];
+    // the diode of 8 units, levels 1 to 15, I_MIN and the cascode bias branch of reference15
+    let mut counts = vec![8];
     counts.extend(1..=15);
-    counts.push(4);
+    counts.extend([4, 2]);
     let sites = place(11, 13, &counts).unwrap();
     assert_eq!(sites.len(), 143);
     for (group, (sx, sy, n)) in sums(11, 13, &sites, counts.len()).into_iter().enumerate() {
@@ -31,7 +32,7 @@ fn every_output_of_the_reference_levels_sums_to_the_centre() {
     }
     // level 1 holds the centre site
     assert_eq!(sites[143 / 2], Some(1));
-    assert_eq!(sites.iter().filter(|s| s.is_none()).count(), 143 - 128);
+    assert_eq!(sites.iter().filter(|s| s.is_none()).count(), 143 - 134);
 }
 
 #[test]
@@ -74,4 +75,25 @@ fn an_array_needs_one_diode() {
     let cell = array.build("x", &tech).unwrap();
     let ports: Vec<&str> = cell.ports.iter().map(|p| p.name.as_str()).collect();
     assert_eq!(ports, ["a", "c", "s", "b"]);
+}
+
+#[test]
+fn a_gate_of_its_own_keeps_the_diode_line_apart() {
+    let tech = common::tech();
+    let text = "columns = 3\nrows = 3\nrail_width = 0.8\ngate = \"g\"\n[unit]\nkind = \"pmos\"\nw = 2.0\nl = 4.0\nfingers = 2\n\
+                [[outputs]]\nname = \"a\"\nunits = 1\ndiode = true\n[[outputs]]\nname = \"c\"\nunits = 2\n";
+    let array: CentroidArray = toml::from_str(text).unwrap();
+    let cell = array.build("x", &tech).unwrap();
+    let ports: Vec<&str> = cell.ports.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(ports, ["g", "a", "c", "s", "b"]);
+    // one line each, and every unit's gate on g
+    assert_eq!(cell.port("g").unwrap().shapes.len(), 1);
+    assert_eq!(cell.port("a").unwrap().shapes.len(), 1);
+    assert!(cell.devices.iter().filter(|d| !d.shorted).all(|d| d.nets[1] == "g"));
+    assert_ne!(cell.port("g").unwrap().shapes[0].rect, cell.port("a").unwrap().shapes[0].rect);
+    // a gate named as an output is refused, in either case
+    for gate in ["c", "C"] {
+        let array: CentroidArray = toml::from_str(&text.replace("gate = \"g\"", &format!("gate = \"{gate}\""))).unwrap();
+        assert!(array.build("x", &tech).unwrap_err().to_string().contains("which SPICE takes as one"), "{gate}");
+    }
 }

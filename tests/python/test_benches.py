@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import shutil
@@ -17,13 +18,26 @@ def test_ngspice_is_installed():
     assert NGSPICE, "ngspice is not on PATH, so the bench tests cannot run"
 
 
-def run(deck_path, cells, tmp_path, vdd=1.2):
+def run(deck_path, cells, tmp_path, vdd=1.2, models=""):
     """The bench's printed figures with the given stand-in cells, as signoff prepends them."""
     body = deck_path.read_text().split("\n", 1)[1]
     deck = tmp_path / "run.sp"
-    deck.write_text(f"* bench under test\n.param vdd={vdd}\n{cells}\n{body}")
+    deck.write_text(f"* bench under test\n{models}.param vdd={vdd}\n{cells}\n{body}")
     result = subprocess.run([NGSPICE, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
     return {match[1]: float(match[2]) for match in map(LINE.match, result.stdout.splitlines()) if match}
+
+
+def printed(deck_path, cells, tmp_path, models=""):
+    """Every value printed under each name, in order."""
+    body = deck_path.read_text().split("\n", 1)[1]
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"* bench under test\n{models}.param vdd=1.2\n{cells}\n{body}")
+    result = subprocess.run([NGSPICE, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    found = {}
+    for match in map(LINE.match, result.stdout.splitlines()):
+        if match:
+            found.setdefault(match[1], []).append(float(match[2]))
+    return found
 
 
 # CMPDELAY
@@ -149,3 +163,69 @@ def test_cmpbank_counts_wrong_outputs_of_either_sign_and_phase(tmp_path):
 
 def test_cmpbank_without_its_cell_prints_nothing(tmp_path):
     assert "wrong_outputs" not in run(CMPBANK, "", tmp_path)
+
+
+# REFLEVELS
+PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+REFLEVELS = ROOT / "benches/reflevels.sp"
+
+
+def kit(tmp_path):
+    """The kit's typical models and their compiled devices, which the trip-point replica needs."""
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in sorted((PDK / "osdi").glob("*.osdi"))))
+    return f".lib {PDK}/models/cornerMOSlv.lib mos_tt\n.temp 27\n"
+
+
+def reference(levels=None, leak=None, kick=0.0, tau="10n"):
+    """A stand-in reference15: level k sources k uA, or the value given, into its node. leak puts
+    a resistor from level 15's node to ground, and kick adds kick uA/V of node 14's fall to level
+    15, high-passed with the time constant tau."""
+    levels = levels or {}
+    lines = [".subckt reference15 iref " + " ".join(f"lvl{k}" for k in range(1, 16)) + " imin vdd vss"]
+    for k in range(1, 16):
+        lines.append(f"I{k} vss lvl{k} {levels.get(k, k)}u")
+    lines.append("Imin vss imin 4u")
+    lines.append("Rref iref vss 1k")
+    if leak:
+        lines.append(f"Rleak lvl15 vss {leak}")
+    lines.append(f"Cpass lvl14 pass 1p")
+    lines.append(f"Rpass pass vss {{{tau}/1p}}")
+    lines.append(f"Gkick vss lvl15 pass vss {kick}u")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def test_reflevels_prints_each_level_and_the_monte_carlo_figures(tmp_path):
+    figures = printed(REFLEVELS, reference({3: 3.3, 15: 14.9}), tmp_path, kit(tmp_path))
+    errors = figures["error_lsb"]
+    assert len(errors) == 15
+    assert errors[2] == pytest.approx(0.3, abs=1e-3)
+    assert errors[14] == pytest.approx(-0.1, abs=1e-3)
+    assert all(abs(e) < 1e-3 for k, e in enumerate(errors) if k not in (2, 14))
+    assert figures["err15_lsb"] == [pytest.approx(-0.1, abs=1e-3)]
+    assert figures["err1_lsb"] == [pytest.approx(0.0, abs=1e-3)]
+    assert 0.3 < figures["trip_v"][0] < 0.7
+
+
+def test_reflevels_compliance_is_the_larger_end_of_the_sweep(tmp_path):
+    figures = printed(REFLEVELS, reference(leak="10meg"), tmp_path, kit(tmp_path))
+    trip = figures["trip_v"][0]
+    # the leak draws v/R, so the error grows towards whichever end lies further from the trip point
+    expected = max(trip - 0.42, 0.6 - trip) / 10e6 * 1e6
+    assert figures["compliance_lsb"][0] == pytest.approx(expected, rel=0.02)
+
+
+def test_reflevels_kick_counts_from_nine_ns_after_the_fall_in_either_sense(tmp_path):
+    import math
+    for gain in (1.0, -1.0):
+        figures = printed(REFLEVELS, reference(kick=gain), tmp_path, kit(tmp_path))
+        # node 14 falls 0.5 V, and 9 ns later the high-pass holds exp(-0.9) of it
+        assert figures["kick_lsb"][0] == pytest.approx(0.5 * math.exp(-0.9), rel=0.05), gain
+    # a kick that has died away within 9 ns reads near zero
+    figures = printed(REFLEVELS, reference(kick=1.0, tau="1n"), tmp_path, kit(tmp_path))
+    assert figures["kick_lsb"][0] < 0.01
+
+
+def test_reflevels_without_its_cell_prints_nothing(tmp_path):
+    figures = printed(REFLEVELS, "", tmp_path, kit(tmp_path))
+    assert not any(name in figures for name in ("error_lsb", "kick_lsb", "compliance_lsb"))

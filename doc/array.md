@@ -24,7 +24,7 @@ The catalogue's `diffpair_nmos` has two units a side of sg13_lv_nmos W 4 um, L 1
 - Each row's Metal2 tracks run to one Metal3 line an output. The gate line carries no current and meets the diode's drain line only at the top.
 - Where the source is also the bulk, every row carries a well or substrate tie under its rail, and the rails join the guard ring.
 
-`refarray15` is the reference array of the front end: 128 units of the PMOS reference unit (diode 4, I_MIN 4, levels 1 to 15) on 11 by 13 sites, 15 spare sites, one ring of dummy units, ports iref, lvl1 to lvl15, imin and vdd. Its outline is 116.06 by 134.91 um, about three times the 4300 um2 of the plan. Each row carries a channel of up to twelve tracks, and that channel sets the row pitch.
+`refarray15` is the reference array of the front end: 132 units of the PMOS reference unit (diode 8, I_MIN 4, levels 1 to 15) on 11 by 13 sites, 11 spare sites, one ring of dummy units, ports iref, lvl1 to lvl15, imin and vdd. The diode of 8 units at iref = 8 uA follows the recomputed mismatch budget of review T3. reference15 holds the same array with two more units for its cascode bias (doc/reference.md). Its outline is 116.06 by 134.91 um, about three times the 4300 um2 of the plan. Each row carries a channel of up to twelve tracks, and that channel sets the row pitch.
 
 ## Gradient check
 
@@ -37,6 +37,6 @@ The catalogue's `diffpair_nmos` has two units a side of sg13_lv_nmos W 4 um, L 1
 | mirror_pmos | in | 10 /V | 0.00000 % |
 | diffpair_nmos | da | 10 /V | 0.00000 % |
 
-The figures are from `make gradient` at commit "Differential pair and centroid array notes, the units-in-sequence fault, and their tests". The test of two units 100 um apart along x gives -10 % at 10 /V, which is 0.1 mV/um x 100 um x 10 /V, and -7.07 % along the diagonal.
+The figures are from `make gradient` at commit "Cascoded reference with its bias and gate line capacitor, the 8-unit reference diode, the reflevels bench and the array_spacing fault", with the 8-unit diode. The test of two units 100 um apart along x gives -10 % at 10 /V, which is 0.1 mV/um x 100 um x 10 /V, and -7.07 % along the diagonal.
 
 The fault `units_in_sequence` (tests/faults/units_in_sequence.patch) places the units of the array output after output. The check then reports -7.1 % for imin along y, and signoff's faults check holds that `make gradient` fails on it.

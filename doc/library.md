@@ -126,6 +126,10 @@ A block of single transistors, such as the current comparator, is described as a
 
 `Rect::flipped` and `Drawing::flipped` reflect a shape or a drawing about the x axis, and `BareUnit::flipped` a unit with its buses and dummies. `Call` places one subcircuit in another's netlist by position, which the comparator bank uses.
 
+## CascodedReference
+
+A `CentroidArray` whose outputs each leave through a PMOS cascode, described with its results in doc/reference.md. The array takes a `gate` of its own, so that the diode's drain line stays apart from the gate line and reaches it through the diode's cascode. A cascode of an output of k units is k times the given cascode wide, split into the fewest fingers no wider than `finger_width`, each on the grid. The cascode block is a composite cell above the array, and every array line climbs to its track on Metal4.
+
 ## GuardRing
 
 A closed ring of tap diffusion of at least `Cnt_a + 2 Cnt_c` width, contacted all round at the PCell's contact spacing and strapped in Metal1. A ptap ring carries pSD over the diffusion by `pSD_c1` on both edges. An ntap ring fills its outline and inside with NWell, `NW_e` beyond the diffusion.

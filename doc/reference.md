@@ -1,0 +1,73 @@
+# Cascoded reference
+
+`reference15` is the reference of the front end. A centroid array of PMOS units mirrors iref = 8 uA into the fifteen levels and I_MIN, and every output leaves the array through a PMOS cascode. The cascodes keep the unit drains still when the comparator nodes swing, so a falling node no longer kicks the reference gate line (review case S1). Their own gate line is held by a wide-swing bias and a MOS capacitor (review case T1).
+
+- The array is the one of refarray15, 132 units of unit_pmos (W 2 um, L 4 um, 2 fingers) on 11 by 13 sites, with two more units in spare sites for the bias. The diode takes 8 units, level k takes k units and I_MIN 4. Every output, the bias pair included, has its centroid on the centre site.
+- Each output has a cascode of 2 um of width for every unit, L 1 um, in fingers of at most 8 um. The diode branch has its cascode too, and the gate line iref is taken from the top of that cascode, so all units see about the same drain voltage.
+- The two bias units feed an NMOS diode MN1, whose copy MN2 pulls the same 2 uA out of a weak PMOS diode MB from vdd. The cascode gate line sits one MB gate-source voltage below vdd, and the unit drains stand about 0.2 V to 0.3 V below vdd at every corner.
+- A PMOS capacitor MCAP, W 40 um and L 8.5 um in four fingers, holds the cascode gate line to vdd. It gives 4.0 pF at ss_cold.
+
+| port | layer | use |
+|---|---|---|
+| iref | Metal3 | input, 8 uA drawn out; the gate line of the array |
+| lvl1 .. lvl15 | Metal3 | level k, k uA into its comparator node |
+| imin | Metal3 | I_MIN, 4 uA |
+| vdd | Metal1 ring and Metal3 | supply, sources and NWell |
+| vss | Metal1 ring and Metal3 | ground of the bias mirror |
+
+The issue that asked for this cell lists no ground port. The bias current has to return to ground somewhere, and no PMOS-only bias can put the cascode gate line below the gate line of the array, where it must sit, from the ports iref, the levels and vdd alone. We therefore added vss, which carries the 2 uA of MN1 and MN2 and nothing else. The supply table of the plan budgets 4 uA for this branch, the 2 uA of the bias units and the 2 uA that MB draws.
+
+## Layout
+
+`CascodedReference` in src/reference.rs builds the array with `CentroidArray`, whose gate line is then a port of its own, and the cascode block with the composite helpers of the library (doc/library.md, Composite cells). The block stands above the array. The cascodes and MB and MCAP form its PMOS row in an ntap ring, and MN1 and MN2 its NMOS row in a ptap ring. Every array line climbs on Metal4 from its top to the Metal3 track of its net in the block, and those tracks cross the whole block, so each meets its line wherever the line stands.
+
+## Results
+
+From `signoff run signoff/cells.toml` on the extracted reference15 with wire resistance (parasitics = "rc"). The bench reflevels draws 8 uA out of iref and holds every output at the comparator's trip point, taken from a replica of its first inverter with input and output joined. It prints the error of each level against k times 1 uA.
+
+| corner | trip point (V) | level 1 (LSB) | level 15 (LSB) | worst level (LSB) | I_MIN (LSB) | compliance (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 0.478 | +0.0008 | -0.0007 | +0.0011, level 5 | +0.0002 | 0.0020 |
+| ss_hot | 0.435 | +0.0009 | -0.0015 | -0.0015, level 15 | +0.0012 | 0.0068 |
+| ss_cold | 0.464 | +0.0008 | -0.0026 | -0.0026, level 15 | -0.0001 | 0.0043 |
+| ff_cold | 0.515 | +0.0011 | +0.0011 | +0.0025, level 9 | +0.0007 | 0.0012 |
+| limit | | | | within 0.25 | | 0.01 |
+
+reference_levels holds at every corner with about a hundred times margin. The compliance is a row of our own, reference_compliance. It is level 15's largest distance from its value at the trip point while its node sweeps from 0.42 V to 0.6 V in 10 mV steps. The worst is 0.0068 LSB at ss_hot.
+
+## Monte Carlo
+
+signoff runs 40 samples of the kit's mismatch at tt, at -40 C, 27 C and 125 C. The figures are three sigma about the mean, beside the thesis's Table 3.3 (effect of process variation on I_REF), which gives 70 C and 175 C where we run 125 C.
+
+| temperature | level 1, 3 sigma (LSB) | thesis | level 15, 3 sigma (LSB) | thesis |
+|---|---|---|---|---|
+| -40 C | 0.024 | 0.037 | 0.148 | 0.272 |
+| 27 C | 0.022 | 0.029 | 0.132 | 0.217 |
+| 125 C | 0.019 | 0.026 at 70 C | 0.116 | 0.194 at 70 C |
+
+Both stretch rows, reference_1_mc and reference_15_mc, are met. The diode of 8 units and the kit's PMOS matching keep us below the thesis at every temperature.
+
+A hand estimate agrees. The kit's PMOS gives sigma(Vt) of about 2.2 mV um over the square root of the unit's 8 um2, 0.78 mV, and at gm/Id of 10 /V, the figure our gradient check takes for this array, a unit's current then scatters by 0.78 %. Level k against a diode of 8 units scatters by 0.78 % times the root of 1/k + 1/8. That is 0.0083 LSB for level 1 and 0.051 LSB for level 15, one sigma, against 0.0081 LSB and 0.049 LSB from the samples at -40 C.
+
+## Kick of falling nodes
+
+The kick case of reflevels starts nodes 1 to 14 at 0.6 V and drops them to 0.1 V in 100 ps at 20 ns, while level 15 and I_MIN stay at the trip point. kick_lsb is level 15's largest distance from its value before the fall, from 9 ns after the fall to 60 ns. A row of our own, reference_kick, holds it within 0.1 LSB.
+
+| corner | kick with MCAP (LSB) | line dip (mV) | kick without MCAP (LSB) | line dip (mV) |
+|---|---|---|---|---|
+| tt | 0.054 | 9.4 | 0.182 | 54.5 |
+| ss_hot | 0.061 | 10.6 | 0.192 | 60.3 |
+| ss_cold | 0.073 | 9.7 | 0.234 | 56.7 |
+| ff_cold | 0.055 | 8.9 | 0.191 | 53.2 |
+
+The figures with MCAP come from the signoff run. Those without it come from the same run's decks and extracted netlists with the four fingers of MCAP deleted, run by hand. Without the capacitor the error stays below the 0.34 LSB of review T1 but well above the row.
+
+The bench integrates with Gear's method. On an earlier layout of the block, with the trapezoidal rule, the current of the ideal source on level 15, which drives the extracted RC net, rang by 1.45 LSB after the fall while no node voltage moved, and Gear's method gave 0.074 LSB on the same netlist.
+
+### Hand calculation of the line dip
+
+At ss_cold a 2 um cascode of L 1 um couples 1.01 fF from drain to gate in saturation, from an AC run of one device in the kit's models. Levels 1 to 14 hold 210 um of cascode, so their fall of 0.5 V pushes 106 fF x 0.5 V onto the line, and the extracted wiring between their nodes and the line adds 11.1 fF, 58.6 fC in all. The line holds MCAP, 4.02 pF at ss_cold, 0.20 pF of extracted wiring, 0.13 pF of cascode gate-drain overlap, and the cascodes' gate-source capacitance, 2.05 pF, which the sources partly follow. The charge over 4.35 pF without the gate-source part gives 13.5 mV, and over 6.40 pF with all of it 9.2 mV. The extracted run dips by 9.7 mV, inside that range.
+
+## Area
+
+reference15 measures 122.46 um by 163.50 um, 20,022 um2. The array alone is 116.06 um by 134.91 um, 15,658 um2, and the cascode block above it 122.46 um by 27.35 um. The plan allowed about 1,500 um2 for the cascodes and the capacitor, and we use about 4,360 um2. MCAP alone takes 340 um2 of gate and about 40 um of the row, and the block's channel holds a track for each of its 38 nets. The front end's area row needs this to shrink, for instance with the capacitor beside the array, where its NWell could share the array's ring.

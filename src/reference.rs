@@ -101,7 +101,7 @@ impl CascodedReference {
         ports.push(supply.clone());
         ports.push(self.ground.clone());
 
-        // The nmos mirror pairs with the bias diode and the capacitor; the cascodes follow alone.
+        // nmos mirror under the bias diode and the capacitor, then the cascodes
         let part = Part::new;
         let mut slots = vec![
             Slot::pair(part("MN1", &self.bias_mirror, [&self.bias, &self.bias, &self.ground]), part("MB", &self.bias_diode, [line, line, &supply])),

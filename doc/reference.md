@@ -9,7 +9,7 @@
 
 | port | layer | use |
 |---|---|---|
-| iref | Metal3 | input, 8 uA drawn out; the gate line of the array |
+| iref | Metal3 | input of 8 uA drawn out, and the gate line of the array |
 | lvl1 .. lvl15 | Metal3 | level k, k uA into its comparator node |
 | imin | Metal3 | I_MIN, 4 uA |
 | vdd | Metal1 ring and Metal3 | supply, sources and NWell |

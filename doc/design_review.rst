@@ -83,7 +83,7 @@ A second reviewer read only the plan and reported six cases, S1 to S6, none of t
      - When nodes 1 to 14 fall on an input step, their gate-drain overlap pulls the reference gate line down, and only the 4-unit diode restores it. Every level reads high for hundreds of nanoseconds.
      - met on reference15; the conversion step is not built yet
      - The reference keeps level 15 within 0.1 LSB of its DC value from 9 ns (the mirror's share) after a 0.5 V, 100 ps fall of nodes 1 to 14, at every corner. The conversion bench adds a step from 0 to 14.5 LSB at each polarity.
-     - The kick case of reflevels on the extracted reference15, held by the row reference_kick. In signoff run signoff/cells.toml level 15 reads at most 0.073 LSB off from 9 ns, at ss_cold, against 0.87 LSB for the uncascoded array of the schematic study below. The 0 to 14.5 LSB conversion step is not built yet.
+     - The kick case of reflevels on the extracted reference15, held by the row reference_kick. In signoff run signoff/cells.toml level 15 reads at most 0.073 LSB off from 9 ns, at ss_cold, where the uncascoded array of the schematic study below lifted level 14 by 0.87 LSB. The 0 to 14.5 LSB conversion step is not built yet.
    * - S2
      - The planned overload case steps from -14.5 uA to +0.25 uA only. Coming from idle, node 15 sits about 0.2 V above the trip point at ss_cold and returns on 0.25 uA, which takes far longer than the 6 ns slot.
      - confirmed, still open (and listed)

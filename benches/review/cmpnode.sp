@@ -12,11 +12,11 @@ Xcopy copy copy_gate 0 0 sg13_lv_nmos w=5u l=5.6u ng=2 m=1
 Vcopy_gate copy_gate 0 0.55
 
 * LEVEL CASCODE
-* The cascode that reference15 will put on a level, assumed W 4 um and L 0.5 um in two fingers
+* The cascode of level 15 in reference15, the widest
 Vcascode cascode 0 dc {vnode} ac 1
-Xcascode cascode cascode_gate cascode_source vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+Xcascode cascode cascode_gate cascode_source vdd sg13_lv_pmos w=30u l=1u ng=4 m=1
 Vcascode_gate cascode_gate 0 0.3
-Vcascode_source cascode_source 0 0.75
+Vcascode_source cascode_source 0 0.86
 
 .control
 set num_threads=1

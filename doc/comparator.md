@@ -3,7 +3,7 @@
 `currentcomp` is the low-input-impedance current comparator of the thesis, section 3.1.1, with the latch of its Figure 3.7. The input node iin carries the difference of a signal copy and a reference level. We add a reset of the input while the latch holds, which closes the dead zone of the followers.
 
 - Complementary source followers MF1 (nmos, drain at vdd) and MF2 (pmos, drain at vss) take the input current to the rails. Their gates are driven by the first inverter MA1 and MA2, whose input is iin. Near balance both followers are off and the node integrates the difference current.
-- A second inverter MB1 and MB2 of the same length and p/n ratio as the first reads the first inverter's output amp. It switches where the first inverter switches at every corner.
+- A second inverter MB1 and MB2 of the same length and p/n ratio as the first reads the first inverter's output amp. In a schematic run of the two inverters alone, each with input and output joined, their trip points lay within 5 mV of each other at every corner.
 - A buffer MC1 and MC2 drives sense. While en_latch is low, the transmission gate MT1 and MT2 passes sense to hold, and an inverting Schmitt trigger (MS1 to MS6) and an output inverter (MQ1, MQ2) drive out.
 - While en_latch is high, MT opens and MH1 and MH2 close the loop from out back to hold, so the latch holds the last decision. In the same phase the transmission gate MG1 and MG2 joins iin to amp, which pulls the input back to the first inverter's trip point.
 - out is high while current is drawn out of iin and low while current flows in.
@@ -35,7 +35,7 @@ The first and second inverters are long so that their crowbar current at balance
 
 ## Layout
 
-The cell is one typed description in src/comparator.rs, laid out by the library's composite helpers (doc/library.md, Composite cells). Each nmos part sits in the lower row under the pmos part that shares its role. The pmos row is flipped so that both rows face the Metal3 tracks between them. The ptap and ntap rings of the rows carry vss and vdd. vdd, vss and en_latch cross the cell from edge to edge on Metal3, so that neighbours in cmpbank15 join by abutment. iin and amp lie on either side of the vss track, which keeps the amplifier's swing off the input.
+The cell is one typed description in src/comparator.rs, laid out by the library's composite helpers (doc/library.md, Composite cells). Each nmos part sits in the lower row under the pmos part that shares its role. The pmos row is flipped so that both rows face the Metal3 tracks between them. The ptap and ntap rings of the rows carry vss and vdd. vdd, vss and en_latch cross the cell from edge to edge on Metal3, so that cmpbank15 joins its comparators with one line each. iin and amp lie on either side of the vss track, which keeps the amplifier's swing off the input.
 
 The cell measures 298 um2. `cmpbank15` places fifteen of them side by side, 4,564 um2, with ports n1..n15, en_latch, t1..t15, vdd and vss. Its schematic, schematic/cmpbank15.spice, calls currentcomp by position.
 
@@ -51,7 +51,7 @@ A single long nmos reset switch (W 0.15 um, L 0.865 um) met the bench at tt but 
 
 ## Node capacitance
 
-The bench puts 30 fF on iin. The deck benches/review/cmpnode.sp measures the devices that will sit there at ss_cold with the node at 0.46 V. A unit_nmos signal copy drain gives 3.7 fF and a level cascode, assumed W 4 um and L 0.5 um in two fingers, gives 2.4 fF. The remaining 24 fF stands for the lines from the signal mirror and the reference array, which are not drawn yet. The comparator's own input wiring, 8.4 fF, is in the extracted netlist on top. Once reference15 and sigmirror15 exist, their extracted values replace the 30 fF.
+The bench puts 30 fF on iin. We sized the comparator against a level cascode assumed W 4 um and L 0.5 um, whose drain gave 2.4 fF, so that 24 fF stood for the lines between the blocks. reference15 now exists, and its widest cascode, on level 15, is W 30 um and L 1 um in four fingers. The deck benches/review/cmpnode.sp measures the devices on the node at ss_cold with the node at 0.46 V. A unit_nmos signal copy drain gives 3.7 fF and that cascode 17.5 fF, and the extracted wiring of lvl15 inside reference15 adds 3.2 fF. That is 24.4 fF of the 30 fF, which leaves about 6 fF for the line between the blocks. The comparator's own input wiring, 8.4 fF, is in its extracted netlist on top. Once sigmirror15 exists, the extracted values of both blocks replace the 30 fF.
 
 ## Results
 
@@ -110,6 +110,6 @@ About 2 uA of the 7.19 uA is switching. Every hold pulls amp back to the trip po
 
 ## Open
 
-- comparator_supply, 7.19 uA against 6, and every stretch row are unmet, with their reasons on signoff/pending.
+- comparator_supply, 7.19 uA against 6, stands on signoff/pending with its reason. Every stretch row is missed too. signoff prints those as notes and refuses a pending row under which nothing fails, so their best figures stand in the tables above.
 - The overload recovery is set by the collapse of the input during the hold. A clamp that keeps the follower's gate drive while the reset is on would shorten it, and we have not tried one.
-- The 30 fF on iin is an allowance until reference15 and sigmirror15 are extracted.
+- The 30 fF on iin is an allowance until sigmirror15 is extracted. With reference15 as built it leaves about 6 fF for the lines between the blocks.

@@ -5,7 +5,7 @@ use crate::cell::{check_name, Call, Cell, Instance, Port};
 use crate::composite::{self, Part, Plan, Slot};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
-use crate::mos::{Mos, MosKind};
+use crate::mos::{self, Mos, MosKind};
 use crate::row;
 use crate::tech::Tech;
 
@@ -62,11 +62,7 @@ impl CurrentComparator {
             (&self.logic_n, MosKind::Nmos, "logic_n"),
             (&self.logic_p, MosKind::Pmos, "logic_p"),
         ];
-        for (mos, kind, what) in kinds {
-            if mos.kind != kind {
-                return Err(Error::Invalid(format!("{what} must be {}", kind.name())));
-            }
-        }
+        mos::check_kinds(&kinds)?;
         // Every part keeps one dummy at each end, which also leaves room for its three columns.
         let part = Part::new;
         Ok(vec![

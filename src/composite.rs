@@ -313,16 +313,17 @@ fn attempt(tech: &Tech, rules: &Rules, name: &str, slots: &[Slot], plan: &Plan, 
     // whose ranges do not meet take columns of their own.
     let landing = rules.via_size + 2 * rules.via_endcap;
     let pitch = landing + rules.metal2_space;
+    let column_range = |pin: &Pin| (pin.metal.x0 + landing / 2, pin.metal.x1 - landing / 2);
     let mut groups: Vec<Vec<usize>> = Vec::new();
     for (k, pin) in pins.iter().enumerate() {
-        let range = (pin.metal.x0 + landing / 2, pin.metal.x1 - landing / 2);
+        let range = column_range(pin);
         if range.0 > range.1 {
             return Err(Error::Invalid(format!("{name}: a pin of {} is narrower than a Via1 landing", pin.net)));
         }
         let joined = groups.iter_mut().find(|g| {
             let first = &pins[g[0]];
             first.slot == pin.slot && pin.slot != usize::MAX && first.net == pin.net && {
-                let (lo, hi) = g.iter().map(|&j| (pins[j].metal.x0 + landing / 2, pins[j].metal.x1 - landing / 2)).fold(range, |a, b| (a.0.max(b.0), a.1.min(b.1)));
+                let (lo, hi) = g.iter().map(|&j| column_range(&pins[j])).fold(range, |a, b| (a.0.max(b.0), a.1.min(b.1)));
                 lo <= hi
             }
         });
@@ -333,7 +334,7 @@ fn attempt(tech: &Tech, rules: &Rules, name: &str, slots: &[Slot], plan: &Plan, 
     }
     let ranges: Vec<(i64, i64)> = groups
         .iter()
-        .map(|g| g.iter().map(|&j| (pins[j].metal.x0 + landing / 2, pins[j].metal.x1 - landing / 2)).fold((i64::MIN, i64::MAX), |a, b| (a.0.max(b.0), a.1.min(b.1))))
+        .map(|g| g.iter().map(|&j| column_range(&pins[j])).fold((i64::MIN, i64::MAX), |a, b| (a.0.max(b.0), a.1.min(b.1))))
         .collect();
 
     // TRACKS

@@ -94,6 +94,16 @@ pub(crate) fn contact_positions(tech: &Tech, span: i64, overlap: i64, size: i64,
         .collect()
 }
 
+/// Refuses the first part whose kind is not the one its role needs, naming the role.
+pub fn check_kinds(parts: &[(&Mos, MosKind, &str)]) -> Result<()> {
+    for (mos, kind, what) in parts {
+        if mos.kind != *kind {
+            return Err(Error::Invalid(format!("{what} must be {}", kind.name())));
+        }
+    }
+    Ok(())
+}
+
 impl MosCore {
     /// The core's shapes as placed, reflected when the core is flipped.
     pub fn placed_drawing(&self) -> Drawing {

@@ -5,7 +5,7 @@ use crate::cell::{check_name, Cell, Instance, Port};
 use crate::composite::{self, Part, Plan, Slot};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
-use crate::mos::{Mos, MosKind};
+use crate::mos::{self, Mos, MosKind};
 use crate::row::{self, Rules};
 use crate::tech::Tech;
 use crate::unitrow::track_width;
@@ -63,11 +63,7 @@ impl CascodedReference {
             (&self.bias_mirror, MosKind::Nmos, "bias_mirror"),
             (&self.capacitor, MosKind::Pmos, "capacitor"),
         ];
-        for (mos, kind, what) in kinds {
-            if mos.kind != kind {
-                return Err(Error::Invalid(format!("{what} must be {}", kind.name())));
-            }
-        }
+        mos::check_kinds(&kinds)?;
         let gate = self.array.gate.clone().ok_or_else(|| Error::Invalid("the array needs a gate port of its own".to_string()))?;
         let supply = self.array.source.clone();
         let line = "cascode_gate";

@@ -47,6 +47,7 @@ gradient: views $(PYTHON)
 	$(PYTHON) checks/gradient.py build/place/mirror_nmos.csv --netlist build/spice/mirror_nmos.spice --diode in --gm-id 8
 	$(PYTHON) checks/gradient.py build/place/mirror_pmos.csv --netlist build/spice/mirror_pmos.spice --diode in --gm-id 10
 	$(PYTHON) checks/gradient.py build/place/diffpair_nmos.csv --netlist build/spice/diffpair_nmos.spice --diode da --gm-id 10
+	$(PYTHON) checks/gradient.py build/place/sigmirror15.csv --netlist build/spice/sigmirror15.spice --diode iin --gm-id 8 --gate gate --outputs 'iin|cp[0-9]+'
 
 rings: views $(PYTHON)
 	$(PYTHON) checks/ring_continuity.py build/gds/*.gds build/pcell/*_pcell.gds build/sizes/gds/*.gds

@@ -50,8 +50,9 @@ def read_table(path):
     return {name: np.array(fingers) for name, fingers in groups.items()}
 
 
-def read_netlist(path):
-    """Gate rows each drain net declares, m times ng summed over its devices."""
+def read_netlist(path, gate=None):
+    """Gate rows each drain net declares, m times ng summed over its devices, or over those on
+    the given gate net alone."""
     lines = read_text(path, "netlist").splitlines()
     body = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("*")]
     if not body:
@@ -79,11 +80,25 @@ def read_netlist(path):
             if not re.fullmatch(r"[0-9]+", value) or int(value) < 1:
                 raise GradientError(f"{where} has {key}={value}, not a whole number of at least 1")
             count *= int(value)
+        if gate is not None and fields[2] != gate:
+            continue
         drain = fields[1]
         declared[drain] = declared.get(drain, 0) + count
     if not declared:
-        raise GradientError(f"netlist {path} holds no device")
+        raise GradientError(f"netlist {path} holds no device" + (f" on the gate {gate}" if gate is not None else ""))
     return declared
+
+
+def only(pattern, declared, groups):
+    """The outputs and groups whose whole names match the pattern."""
+    try:
+        wanted = re.compile(pattern)
+    except re.error as error:
+        raise GradientError(f"--outputs {pattern} is not a regular expression: {error}") from None
+    declared = {name: count for name, count in declared.items() if wanted.fullmatch(name)}
+    if not declared:
+        raise GradientError(f"--outputs {pattern} matches no output of the netlist")
+    return declared, {name: rows for name, rows in groups.items() if wanted.fullmatch(name)}
 
 
 def compare(groups, declared, table, netlist):
@@ -133,10 +148,14 @@ def main(argv):
     parser.add_argument("--slope", type=float, default=0.1, help="threshold slope in mV/um")
     parser.add_argument("--gm-id", type=float, default=10.0, help="gm/Id of the units in 1/V")
     parser.add_argument("--limit", type=float, default=0.01, help="largest ratio error in %%")
+    parser.add_argument("--gate", help="gate net of the array, where the cell holds other devices")
+    parser.add_argument("--outputs", help="regular expression of the outputs to check, where the cell holds other devices")
     args = parser.parse_args(argv)
     try:
-        declared = read_netlist(args.netlist)
+        declared = read_netlist(args.netlist, args.gate)
         groups = read_table(args.table)
+        if args.outputs is not None:
+            declared, groups = only(args.outputs, declared, groups)
         compare(groups, declared, args.table, args.netlist)
         errors = ratio_errors(groups, args.diode, args.slope, args.gm_id)
     except GradientError as error:

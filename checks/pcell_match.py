@@ -11,6 +11,7 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech
 COLUMNS = ["core", "kind", "w_um", "l_um", "fingers"]
 LARGEST_UM = 100
 FINGERS = range(1, 257)
+KINDS = ("nmos", "pmos", "cmim")
 
 
 def decimal(text):
@@ -23,8 +24,8 @@ def decimal(text):
 def size_problems(core):
     """What keeps the PCell from drawing a core at its size, checked in text before any drawing."""
     problems = []
-    if core["kind"] not in ("nmos", "pmos"):
-        problems.append(f"kind {core['kind']} is neither nmos nor pmos")
+    if core["kind"] not in KINDS:
+        problems.append(f"kind {core['kind']} is none of {', '.join(KINDS)}")
     w, l = decimal(core["w"]), decimal(core["l"])
     fingers = int(core["fingers"]) if re.fullmatch(r"[1-9][0-9]*", core["fingers"]) else None
     for what, text, value in (("w_um", core["w"], w), ("l_um", core["l"], l)):
@@ -110,7 +111,10 @@ def pcell(core):
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    device = layout.create_cell(core["kind"], "SG13_dev", {"w": core["w"] + "u", "l": core["l"] + "u", "ng": core["fingers"]})
+    parameters = {"w": core["w"] + "u", "l": core["l"] + "u"}
+    if core["kind"] != "cmim":
+        parameters["ng"] = core["fingers"]
+    device = layout.create_cell(core["kind"], "SG13_dev", parameters)
     if device is None:
         raise MatchError(f"SG13_dev has no {core['kind']}: run with KLAYOUT_PATH set to the kit's klayout folder")
     # The kit's PCell prints its own errors and hands back an empty cell, so an empty cell is a refusal.
@@ -158,7 +162,7 @@ def check(found, out):
     failed = 0
     for cell, cores in found:
         for core in cores:
-            size = f"{core['kind']} w={core['w']} l={core['l']} ng={core['fingers']}"
+            size = f"{core['kind']} w={core['w']} l={core['l']}" + ("" if core["kind"] == "cmim" else f" ng={core['fingers']}")
             try:
                 theirs = load(os.path.join(out, "pcell", f"{core['core']}.gds"), f"{core['core']}_pcell")
                 ours = load(os.path.join(out, "gds", f"{cell}.gds"), core["core"])

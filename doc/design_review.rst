@@ -3,7 +3,7 @@ Design review
 
 The plan of the flash front end had two reviews before any block of it was built, and a third of its release 2 changes. This note keeps our table of their findings and names the test or run that covers each one.
 
-Today the primitives exist: the unit transistors unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), the mirrors, a differential pair and the placement of the reference array, refarray15. Of release 2 the current comparator and its bank, cmpbank15, and the cascoded reference, reference15, are built, with the cmpdelay, cmpbank and reflevels benches. The signal mirror, the input stage, the logic and the other benches of the front end are still to be built, and the benches named for them below are planned.
+Today the primitives exist: the unit transistors unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), the mirrors, a differential pair and the placement of the reference array, refarray15. Of release 2 the current comparator and its bank, cmpbank15, the cascoded reference, reference15, and the signal mirror, sigmirror15, are built, with the cmpdelay, cmpbank, reflevels and sigcopy benches. The input stage, the logic and the other benches of the front end are still to be built, and the benches named for them below are planned.
 
 First review
 ------------
@@ -23,12 +23,12 @@ Three reviewers worked concrete cases at the corners, one from ordinary operatio
      - A passive signal diode is too slow on small currents. At ss_hot a step from 15.5 to 0.5 LSB takes 26 ns to settle to 0.25 LSB with 50 fF on the node, and leaving I_OUT = 0 for level 1 takes about 50 ns. A smaller diode breaks the mismatch budget instead.
      - critical
      - The signal mirror is active. The input unit is the size of a copy, and an amplifier that holds its drain at V_X drives the shared gate line.
-     - Conversion bench with the steps 15.5 to 0.5 LSB and 0 to 1.5 LSB, and the sigcopy step response. Not built yet.
+     - sigcopy on the extracted sigmirror15 in signoff run signoff/cells.toml. From 15.5 to 0.5 LSB copy 15 settles to 0.25 LSB in 33.8 ns to 122.7 ns over the corners, 75.6 ns at ss_hot against the passive diode's 26 ns with 50 fF that the finding gave. The active mirror holds its overshoot to at most 5.4 % at every corner but does not settle faster, and our row of 9 ns stays open (doc/sigmirror.md). The conversion bench is not built yet.
    * - R2
      - The buffer in front of the copy gates has no input range at ss_cold. The gate line spans 0.30 V to 0.69 V, which neither an NMOS nor a PMOS input pair can follow, and the class-AB buffer of Figure 3.14 needs 1.07 V between its gates.
      - critical
      - The amplifier's inputs sit at the fixed V_X, so no input has to follow the gate line.
-     - sigcopy DC sweep from 0 to 16 uA at every corner. Not built yet.
+     - sigcopy on the extracted sigmirror15 reads copy 15 at 0.5, 1 and 16 LSB and every copy at 16 LSB, with the amplifier's inputs at iin and vx. The largest error is 0.033 LSB, at ff_cold (doc/sigmirror.md). The bench steps the input rather than sweeping it.
    * - R3
      - CI cannot end within 60 minutes on 2 cores. The time table was in 8-core minutes, and flash4 alone needed about 330 CPU minutes for its DC sweeps and ramp on the extracted top.
      - critical
@@ -48,7 +48,7 @@ Three reviewers worked concrete cases at the corners, one from ordinary operatio
      - The buffer cannot slew the gate line within its share of the conversion time, because 0.35 V on the line's 3.5 pF at 150 uA takes 8.2 ns.
      - major
      - The amplifier is sized for the 3.7 pF line with about 300 uA of slewing current and about 180 uA quiescent, and the supply table was redone.
-     - Conversion row, supply row at ff_cold. Not built yet.
+     - The supply part holds, since sigcopy reads 97 uA at ff_cold for the whole cell against the 180 uA that our row signal_supply allows. The slewing part does not. The tail current is 25 uA to 63 uA over the corners, and a hand estimate of C x dV / I for the 4.0 pF line agrees with the extracted run within a quarter on falling steps (doc/sigmirror.md, Slewing). The conversion row is not built yet.
    * - R7
      - The supply table counted the level currents twice and left out the first inverter of each comparator, which stays near its trip point after deciding.
      - major
@@ -91,9 +91,9 @@ A second reviewer read only the plan and reported six cases, S1 to S6, none of t
      - cmpdelay runs both directions. In signoff run signoff/cells.toml the +15 to -0.25 uA case takes 26.56 ns at ss_cold against 27.32 ns the other way, so neither direction meets the slot. The conversion step from 0 to 15.5 LSB is not built yet.
    * - S3
      - On a falling step the input unit's drain collapses below V_X, and a small new current recharges it slowly, so the copies read zero meanwhile. A step that ends at code 0 cannot see this.
-     - not built yet
+     - confirmed, met in sigcopy; conversion step not built yet
      - sigmirror15 keeps its input drain near V_X on a falling step, by a clamp or by design. The conversion bench adds a step from 15.5 to 1.5 LSB at each polarity that must end at code 1, and the sigcopy step response includes it.
-     - Conversion bench and sigcopy. Not built yet.
+     - sigcopy on the extracted sigmirror15. A clamp from vdd holds iin above 0.21 V to 0.39 V over the corners on the fall from 15.5 to 0.5 LSB, and copy 15 ends within 0.25 LSB of 1.5 LSB after 27.8 ns to 143.8 ns, the slowest at ss_hot, with at most 5.4 % undershoot. The conversion step is not built yet.
    * - S4
      - No row holds the absolute transitions. INL to IEEE 1241 removes offset and gain, so an input stage that subtracts 4.8 uA instead of 4 uA passes every row.
      - not built yet
@@ -232,14 +232,14 @@ A third reviewer read the release 2 changes of the plan and worked T1 to T4, sev
      - refarray15 and reference15 carry the 8-unit diode. On reference15 the reference's share is 0.148 LSB at 3 sigma for level 15 at -40 C (reference_15_mc, doc/reference.md). The mismatch budget study and the mirror_spread row are not built yet.
    * - T4
      - An amplifier strong enough to hold the signal mirror's input drain on a fall from 15.5 to 1.5 LSB would need about 2 mA of pull-down.
-     - not built yet
+     - met in sigcopy; conversion step not built yet
      - A clamp at the input drain, with its leakage at ss_hot and its capacitance in the loop checked.
-     - sigcopy and the conversion step from 15.5 to 1.5 LSB. Not built yet.
+     - sigmirror15 has a clamp on each side of iin. Our row signal_clamp_leak holds the copy error at 0.5 LSB within 0.02 LSB, and it reads 0.0075 LSB at ss_hot and 0.017 LSB at ff_cold. The clamps are two small devices on iin. The extracted input node holds 88 fF in all, 41 fF of it to the gate line from the array's wiring (doc/sigmirror.md, Layout). The conversion step is not built yet.
    * - C1
      - An NMOS mirror output held 0.2 V away from its diode carries 2.7 to 3.9 % off its ratio at ss_cold and ff_cold, which a bench that holds every output at the diode's voltage cannot see.
      - rule in place for the built parts
      - The copies and the input unit sit together near the comparator's trip point, taken from a replica of its first inverter. The reference levels are cascoded.
-     - The mirror and cascode benches read outputs at 0.4 V and 0.6 V (doc/mirror.md). cmpdelay prints the trip point at each corner, 0.435 V to 0.515 V (doc/comparator.md). sigcopy and reflevels are not built yet.
+     - The mirror and cascode benches read outputs at 0.4 V and 0.6 V (doc/mirror.md). cmpdelay prints the trip point at each corner, 0.435 V to 0.515 V (doc/comparator.md). reflevels holds every level at the trip point (doc/reference.md), and sigcopy every copy, with the input drain held at the trip point of the mirror's own replica. The copies then read within 0.033 LSB of the input at 16 LSB at every corner (doc/sigmirror.md).
    * - C2
      - LVS that compares a layout with SPICE written from the same device records cannot find a wrong size in a description.
      - closed

@@ -73,8 +73,11 @@ pub fn place(columns: u32, rows: u32, counts: &[u32]) -> Result<Vec<Option<usize
     if total > columns * rows {
         return Err(Error::Invalid(format!("{total} units do not fit {columns} x {rows} sites")));
     }
-    let (half_x, half_y) = (columns as i64 / 2, rows as i64 / 2);
-    let inside = |s: Site| s.0.abs() <= half_x && s.1.abs() <= half_y;
+    // Sites count in half pitches from the centre, so that an even grid, whose centre falls
+    // between sites, keeps whole coordinates.
+    let (span_x, span_y) = (columns as i64 - 1, rows as i64 - 1);
+    let axis = |span: i64| (-span..=span).step_by(2);
+    let inside = |s: Site| s.0.abs() <= span_x && s.1.abs() <= span_y && (s.0 + span_x) % 2 == 0 && (s.1 + span_y) % 2 == 0;
     let mut owner: BTreeMap<Site, usize> = BTreeMap::new();
     let mut remaining: Vec<u32> = counts.to_vec();
 
@@ -93,8 +96,8 @@ pub fn place(columns: u32, rows: u32, counts: &[u32]) -> Result<Vec<Option<usize
 
     // ZERO-SUM TRIPLES
     let mut near: Vec<Site> = Vec::new();
-    for y in -half_y..=half_y {
-        for x in -half_x..=half_x {
+    for y in axis(span_y) {
+        for x in axis(span_x) {
             if (x, y) != (0, 0) {
                 near.push((x, y));
             }
@@ -157,8 +160,8 @@ pub fn place(columns: u32, rows: u32, counts: &[u32]) -> Result<Vec<Option<usize
     }
 
     let mut sites = Vec::new();
-    for y in -half_y..=half_y {
-        for x in -half_x..=half_x {
+    for y in axis(span_y) {
+        for x in axis(span_x) {
             sites.push(owner.get(&(x, y)).copied());
         }
     }

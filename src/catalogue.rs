@@ -13,6 +13,7 @@ use crate::diffpair::DiffPair;
 use crate::mirror::Mirror;
 use crate::reference::CascodedReference;
 use crate::regulated::RegulatedCascode;
+use crate::signal_mirror::SignalMirror;
 use crate::unit::UnitMos;
 use crate::views;
 
@@ -28,6 +29,7 @@ pub enum Primitive {
     CurrentComparator(CurrentComparator),
     CascodedReference(CascodedReference),
     ComparatorBank(ComparatorBank),
+    SignalMirror(SignalMirror),
 }
 
 impl Primitive {
@@ -41,6 +43,7 @@ impl Primitive {
             Primitive::RegulatedCascode(cascode) => cascode.build(name, tech),
             Primitive::CurrentComparator(comparator) => comparator.build(name, tech),
             Primitive::CascodedReference(reference) => reference.build(name, tech),
+            Primitive::SignalMirror(mirror) => mirror.build(name, tech),
             Primitive::ComparatorBank(bank) => {
                 Err(Error::Invalid(format!("the bank {name} is built from its comparator {}, not alone", bank.comparator)))
             }
@@ -112,6 +115,8 @@ pub fn views(cell: &Cell, tech: &Tech) -> Result<Vec<(PathBuf, Vec<u8>)>> {
         ("Metal2".to_string(), tech.routing_layer("Metal2")?),
         ("Metal3".to_string(), tech.routing_layer("Metal3")?),
         ("Metal4".to_string(), tech.routing_layer("Metal4")?),
+        ("Metal5".to_string(), tech.routing_layer("Metal5")?),
+        ("TopMetal1".to_string(), tech.routing_layer("TopMetal1")?),
     ];
     Ok(vec![
         (PathBuf::from(format!("gds/{name}.gds")), views::gds::write(cell)?),

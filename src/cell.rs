@@ -29,11 +29,19 @@ pub struct Port {
     pub shapes: Vec<PinShape>,
 }
 
+/// A transistor with four terminals, or a MIM capacitor with two.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum DeviceKind {
+    Mos,
+    Mim,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Device {
     pub name: String,
     pub model: String,
-    /// drain, gate, source, bulk
+    pub kind: DeviceKind,
+    /// drain, gate, source, bulk, or a MIM's top and bottom plate and two empty names
     pub nets: [String; 4],
     pub w: i64,
     pub l: i64,
@@ -51,6 +59,7 @@ impl Device {
         Device {
             name: name.to_string(),
             model: model.to_string(),
+            kind: DeviceKind::Mos,
             nets: [net, net, net, "b"].map(String::from),
             w,
             l,

@@ -1,7 +1,7 @@
 use serde::{Deserialize, Serialize};
 
 use crate::bounds;
-use crate::cell::Device;
+use crate::cell::{Device, DeviceKind};
 use crate::error::{Error, Result};
 use crate::geom::{Drawing, Rect};
 use crate::tech::Tech;
@@ -119,6 +119,7 @@ impl MosCore {
         Device {
             name: name.to_string(),
             model: self.kind.model().to_string(),
+            kind: DeviceKind::Mos,
             nets: nets.map(String::from),
             w: self.finger_w * self.fingers as i64,
             l: self.l,

@@ -1,4 +1,4 @@
-use gaugecells::cell::{Cell, Device, PinShape, Port};
+use gaugecells::cell::{Cell, Device, DeviceKind, PinShape, Port};
 use gaugecells::geom::Rect;
 use gaugecells::tech::GdsLayer;
 use gaugecells::views;
@@ -23,6 +23,7 @@ fn device(name: &str, model: &str, nets: [&str; 4], w: i64, l: i64, fingers: u32
     Device {
         name: name.to_string(),
         model: model.to_string(),
+        kind: DeviceKind::Mos,
         nets: nets.map(String::from),
         w,
         l,

@@ -28,7 +28,7 @@ fn layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-/// Pins on their labelled metal, and every other shape of the port layers as obstruction.
+/// Pins on their labelled metal, and every other shape of the given metal layers as obstruction.
 pub fn write(cell: &Cell, metal: &[(String, GdsLayer)]) -> Result<String> {
     let flat = cell.flat();
     let mut lef_macro = LefMacro::new(cell.name.clone());

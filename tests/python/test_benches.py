@@ -229,3 +229,116 @@ def test_reflevels_kick_counts_from_nine_ns_after_the_fall_in_either_sense(tmp_p
 def test_reflevels_without_its_cell_prints_nothing(tmp_path):
     figures = printed(REFLEVELS, "", tmp_path, kit(tmp_path))
     assert not any(name in figures for name in ("error_lsb", "kick_lsb", "compliance_lsb"))
+
+
+# SIGCOPY
+SIGCOPY = ROOT / "benches/sigcopy.sp"
+
+
+def signal_mirror(gains=None, offsets=None, tau=None, kick=None, kick_from="0", ring=0.0, supply_half=2.0, supply_full=2.0):
+    """A stand-in sigmirror15: copy k sinks gain times the input, through a first-order lag of the
+    time constant tau if given, plus an offset in uA. kick adds a tenth of the input's step,
+    high-passed with 5 ns, to copy 15 from the time kick_from, beyond its final value on "rise"
+    or on "fall" steps only. ring adds a sine of that many uA to copy 15. vdd draws supply_half
+    uA at an input of 0.5 uA and supply_full uA at 16 uA, along a line."""
+    gains, offsets = gains or {}, offsets or {}
+    ports = " ".join(f"cp{k}" for k in range(1, 16))
+    # follow carries the input at 1 V per uA
+    lines = [
+        f".subckt sigmirror15 iin {ports} vx vss vdd",
+        "Vin iin vss 0.5",
+        "Fin vss follow Vin 1",
+        "Rfollow follow vss 1meg",
+        "Vvx vx vss 0.45",
+    ]
+    if tau:
+        lines.append(f"Cfollow follow vss {{{tau}/1meg}}")
+    for k in range(1, 16):
+        lines.append(f"G{k} cp{k} vss follow vss {gains.get(k, 1.0)}u")
+        lines.append(f"I{k} cp{k} vss {offsets.get(k, 0.0)}u")
+    if kick:
+        side = "max(v(kick), 0)" if kick == "rise" else "min(v(kick), 0)"
+        # the high-pass hangs on a buffer, so that its capacitor does not slow follow
+        lines += ["Ebuffer buffer vss follow vss 1", "Ckick buffer kick 1p", "Rkick kick vss 5k", f"Bkick cp15 vss I = 0.1u*{side}*(time >= {kick_from})"]
+    if ring:
+        lines.append(f"Iring cp15 vss sin(0 {ring}u 20meg)")
+    slope = (supply_full - supply_half) / 15.5
+    lines.append(f"Isupply vdd vss {supply_half - 0.5 * slope}u")
+    lines.append(f"Gsupply vdd vss follow vss {slope}u")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def test_sigcopy_prints_each_copy_and_the_monte_carlo_figures(tmp_path):
+    figures = printed(SIGCOPY, signal_mirror(offsets={3: 0.3, 15: -0.2}), tmp_path, kit(tmp_path))
+    errors = figures["copy_error_lsb"]
+    assert len(errors) == 15
+    assert errors[2] == pytest.approx(0.3, abs=1e-3)
+    assert errors[14] == pytest.approx(-0.2, abs=1e-3)
+    assert all(abs(e) < 1e-3 for k, e in enumerate(errors) if k not in (2, 14))
+    for name in ("err_half_lsb", "err1_lsb", "err16_lsb"):
+        assert figures[name] == [pytest.approx(-0.2, abs=1e-3)], name
+    assert 0.3 < figures["trip_v"][0] < 0.7
+    figures = printed(SIGCOPY, signal_mirror(offsets={15: 0.2}), tmp_path, kit(tmp_path))
+    for name in ("err_half_lsb", "err1_lsb", "err16_lsb"):
+        assert figures[name] == [pytest.approx(0.2, abs=1e-3)], name
+
+
+def test_sigcopy_shows_a_gain_error_just_past_the_limit(tmp_path):
+    # 2.2 % of 16 uA is 0.352 LSB, past the 0.347 LSB of signal_16_mc
+    figures = printed(SIGCOPY, signal_mirror(gains={15: 1.022}), tmp_path, kit(tmp_path))
+    assert figures["err16_lsb"] == [pytest.approx(0.352, abs=1e-3)]
+    assert figures["err1_lsb"] == [pytest.approx(0.022, abs=1e-3)]
+    assert figures["err_half_lsb"] == [pytest.approx(0.011, abs=1e-3)]
+    assert figures["copy_error_lsb"][14] == pytest.approx(0.352, abs=1e-3)
+
+
+def test_sigcopy_overshoot_is_read_in_the_direction_of_each_step(tmp_path):
+    # the high-pass peaks at 0.99 of the step after the 0.1 ns edge, and the kick takes a tenth of it
+    figures = printed(SIGCOPY, signal_mirror(kick="rise"), tmp_path, kit(tmp_path))
+    rise, fall_half, fall_one = figures["overshoot_pct"]
+    assert rise == pytest.approx(9.9, abs=0.1)
+    assert abs(fall_half) < 0.05 and abs(fall_one) < 0.05
+    figures = printed(SIGCOPY, signal_mirror(kick="fall"), tmp_path, kit(tmp_path))
+    rise, fall_half, fall_one = figures["overshoot_pct"]
+    assert abs(rise) < 0.05
+    assert fall_half == pytest.approx(9.9, abs=0.1)
+    assert fall_one == pytest.approx(9.9, abs=0.1)
+
+
+def test_sigcopy_takes_the_worse_of_both_rising_steps(tmp_path):
+    # the kick starts after the first rise, so only the second one overshoots
+    figures = printed(SIGCOPY, signal_mirror(kick="rise", kick_from="300n"), tmp_path, kit(tmp_path))
+    assert figures["overshoot_pct"][0] == pytest.approx(9.9, abs=0.1)
+
+
+def test_sigcopy_settling_of_a_first_order_copy(tmp_path):
+    import math
+    figures = printed(SIGCOPY, signal_mirror(tau="5n"), tmp_path, kit(tmp_path))
+    # the band of 0.25 uA is reached after tau ln(step/0.25), and the 0.1 ns edge adds half its length;
+    # the bench's largest time step of 0.5 ns leaves about 0.07 ns of integration error
+    expected = [5 * math.log(step / 0.25) + 0.05 for step in (15, 15, 14)]
+    assert figures["settle_ns"] == [pytest.approx(value, abs=0.1) for value in expected]
+    assert all(abs(value) < 0.05 for value in figures["overshoot_pct"])
+
+
+def test_sigcopy_prints_no_settling_for_a_copy_that_never_settles(tmp_path):
+    # a copy that rings for ever, and one whose lag is too slow for the window
+    for cell in (signal_mirror(ring=0.5), signal_mirror(tau="100n")):
+        figures = printed(SIGCOPY, cell, tmp_path, kit(tmp_path))
+        assert "err16_lsb" in figures
+        assert "settle_ns" not in figures
+        assert "overshoot_pct" not in figures
+
+
+def test_sigcopy_supply_is_the_larger_state_in_either_order(tmp_path):
+    # the input's 16 uA and the trip replica stay out of the figure
+    figures = printed(SIGCOPY, signal_mirror(supply_half=2.0, supply_full=3.0), tmp_path, kit(tmp_path))
+    assert figures["supply_ua"] == [pytest.approx(3.0, abs=0.01)]
+    figures = printed(SIGCOPY, signal_mirror(supply_half=3.5, supply_full=2.0), tmp_path, kit(tmp_path))
+    assert figures["supply_ua"] == [pytest.approx(3.5, abs=0.01)]
+
+
+def test_sigcopy_without_its_cell_prints_nothing(tmp_path):
+    figures = printed(SIGCOPY, "", tmp_path, kit(tmp_path))
+    assert not any(name in figures for name in ("copy_error_lsb", "err16_lsb", "supply_ua", "overshoot_pct", "settle_ns"))

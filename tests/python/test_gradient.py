@@ -199,3 +199,37 @@ def test_the_netlist_is_required():
     result = command(CASES / "mirror_nmos.csv", "--diode", "in")
     assert result.returncode != 0
     assert "--netlist" in result.stderr
+
+
+# ARRAYS INSIDE LARGER CELLS
+
+CELL = (
+    "XMin in line s b sg13_lv_nmos w=1u l=1u ng=1 m=2\n"
+    "XMout out line s b sg13_lv_nmos w=1u l=1u ng=1 m=2\n"
+    "XMamp amp in s b sg13_lv_nmos w=4u l=1u ng=2 m=1\n"
+    "XMpad in in in b sg13_lv_nmos w=1u l=1u ng=1 m=1\n"
+)
+CELL_ROWS = ["Min,in,-1,0,1,1", "Min,in,1,0,1,1", "Mout,out,0,-1,1,1", "Mout,out,0,1,1,1", "Mamp,amp,50,0,4,1", "Mamp,amp,52,0,4,1", "Mpad,dummy,60,0,1,1"]
+
+
+def test_the_array_of_a_larger_cell_is_checked_on_its_gate_and_outputs(tmp_path):
+    # the netlist counts the shorted dummy on the input and the amplifier has a group of its own,
+    # so only the gate and the outputs together leave the array
+    spice = netlist(tmp_path, CELL)
+    path = tmp_path / "cell.csv"
+    path.write_text(HEADER + "".join(row + "\n" for row in CELL_ROWS))
+    assert run(path, spice=spice) == 2
+    assert run(path, "--gate", "line", spice=spice) == 2
+    assert run(path, "--gate", "line", "--outputs", "in|out", spice=spice) == 0
+    moved = path.with_name("moved.csv")
+    moved.write_text(HEADER + "".join(row.replace("Mout,out,0,1", "Mout,out,0,3") + "\n" for row in CELL_ROWS))
+    assert run(moved, "--gate", "line", "--outputs", "in|out", spice=spice) == 1
+
+
+def test_a_gate_or_output_filter_that_matches_nothing_or_is_garbled_fails(tmp_path):
+    spice = netlist(tmp_path, CELL)
+    path = tmp_path / "cell.csv"
+    path.write_text(HEADER + "".join(row + "\n" for row in CELL_ROWS))
+    assert run(path, "--gate", "nothing", "--outputs", "in|out", spice=spice) == 2
+    assert run(path, "--gate", "line", "--outputs", "cp[0-9]+", spice=spice) == 2
+    assert run(path, "--gate", "line", "--outputs", "(in|out", spice=spice) == 2

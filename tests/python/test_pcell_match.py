@@ -97,6 +97,13 @@ def test_every_refused_size_is_named_at_once_in_either_order(tmp_path):
         assert f"{folder}/out/cores/b.csv line 2:" in message
 
 
+def test_a_mim_core_is_a_kind_of_its_own(tmp_path):
+    source = tmp_path / "mim.csv"
+    source.write_text("core,kind,w_um,l_um,fingers\nmim_core,cmim,20,20,1\nwrong_core,mim,20,20,1\n")
+    message = refused(tmp_path, {"cell": source})
+    assert "line 3: kind mim is none of nmos, pmos, cmim" in message and "line 2" not in message, message
+
+
 @pytest.mark.parametrize(
     "source, expected",
     [
@@ -207,3 +214,13 @@ def test_a_pcell_that_draws_nothing_fails(tmp_path):
     lines = [line for line in result.stdout.splitlines() if line.startswith(("drawn", "refused"))]
     assert lines[0].startswith("refused abc SG13_dev drew nothing for bad_core"), result.stdout
     assert lines[1] == "drawn 2", result.stdout
+
+
+def test_the_build_and_the_check_pass_on_a_mim(tmp_path):
+    views = built(tmp_path, ["sigmirror15"], folders=("gds", "cores", "spice"))
+    result = klayout(tmp_path, "mode=build", "cells=descriptions", "out=views")
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = klayout(tmp_path, "mode=check", "cells=descriptions", "out=views")
+    assert result.returncode == 0, result.stdout + result.stderr
+    mims = [line for line in result.stdout.splitlines() if "_mim_" in line]
+    assert mims and all("(cmim w=" in line and line.endswith("matches the SG13_dev PCell") for line in mims), result.stdout

@@ -11,6 +11,8 @@ CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.toml"))
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SIZES = ("w", "l", "ng", "m")
+MIM = "cap_cmim"
+MIM_SIZES = ("w", "l", "m")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?")
 SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -76,6 +78,9 @@ def device(words, where):
         if len(words) < 3:
             raise NetlistError(f"{where}: {words[0]} needs nets and a subcircuit")
         return Device(words[0], tuple(words[1:-1]), words[-1], ())
+    # A MIM capacitor has two plates and no fingers
+    if words[split - 1] == MIM:
+        return mim(words, split, where)
     if len(words[1:split]) != 5:
         raise NetlistError(f"{where}: {words[0]} needs four nets and a model before its sizes")
     *nets, model = words[1:split]
@@ -92,6 +97,20 @@ def device(words, where):
     if min(sizes.values()) <= 0 or any(sizes[key] != int(sizes[key]) for key in ("ng", "m")):
         raise NetlistError(f"{where}: {words[0]} needs positive sizes and whole ng and m")
     return Device(words[0], tuple(nets), model, tuple(sizes[key] for key in SIZES))
+
+
+def mim(words, split, where):
+    if len(words[1:split]) != 3:
+        raise NetlistError(f"{where}: {words[0]} needs two plates before {MIM}")
+    sizes = {}
+    for word in words[split:]:
+        key, _, text = word.partition("=")
+        if key not in MIM_SIZES or key in sizes:
+            raise NetlistError(f"{where}: '{word}' is no size of its own")
+        sizes[key] = number(text, where)
+    if len(sizes) != len(MIM_SIZES) or min(sizes.values()) <= 0 or sizes["m"] != int(sizes["m"]):
+        raise NetlistError(f"{where}: {words[0]} needs positive w, l and a whole m")
+    return Device(words[0], tuple(words[1:3]), MIM, tuple(sizes[key] for key in MIM_SIZES))
 
 
 def read(path):

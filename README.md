@@ -43,11 +43,12 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 | currentcomp | `CurrentComparator` | 24 transistors: followers, two inverters, a reset gate and a latch | NMOS row in a ptap ring under a flipped PMOS row in an ntap ring, Metal3 tracks between |
 | cmpbank15 | `ComparatorBank` | 15 instances of currentcomp | a row of comparators joined by vdd, vss and en_latch |
 | reference15 | `CascodedReference` | the array of refarray15 with 2 bias units, a PMOS cascode on each output, the cascode bias and a 4 pF gate line capacitor | the array below a cascode block of a PMOS row in an ntap ring over an NMOS pair in a ptap ring |
+| sigmirror15 | `SignalMirror` | an input unit and 15 copies of the signal unit, each as two halves, an amplifier that holds the input drain at the trip point of a replica inverter, an input termination through a 1 pF MIM capacitor, and two clamps | 4 by 8 sites with a dummy ring, six composite blocks stacked beside it, the kit's cmim over the array |
 
 `signoff/cells.toml` holds the release 2 cells to DRC, LVS, extraction and LEF, and runs the benches `cmpdelay` and `cmpbank` on their extracted netlists at every corner. `signoff/sizes.toml` holds the edge sizes of `tests/cases/sizes/` to the kit's DRC and LVS, and its bench `sizes` holds each extracted edge unit to the drain current of the kit's device of its description. doc/library.md lists the sizes each primitive takes and refuses.
 
 Each catalogue cell also has a schematic written directly in SPICE under `schematic/`, apart from the generator. signoff holds every layout to it by LVS, and a test holds the generated netlist equal to it device for device.
 
-The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`, the comparator and its bank in `doc/comparator.md`, the cascoded reference in `doc/reference.md`.
+The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`, the comparator and its bank in `doc/comparator.md`, the cascoded reference in `doc/reference.md`, the signal mirror in `doc/sigmirror.md`.
 
 See `doc/library.md` for how a primitive is drawn and `doc/design_review.rst` for the findings on the plan and what covers each.

@@ -130,6 +130,16 @@ A block of single transistors, such as the current comparator, is described as a
 
 A `CentroidArray` whose outputs each leave through a PMOS cascode, described with its results in doc/reference.md. The array takes a `gate` of its own, so that the diode's drain line stays apart from the gate line and reaches it through the diode's cascode. A cascode of an output of k units is k times the given cascode wide, split into the fewest fingers no wider than `finger_width`, each on the grid. The cascode block is a composite cell above the array, and every array line climbs to its track on Metal4.
 
+## SignalMirror
+
+A `CentroidArray` of NMOS units with a gate line of its own, and an amplifier beside it, described with its results in doc/sigmirror.md. The array's first output is the input unit, whose drain line stays apart from the gate line. The amplifier is a list of slots as in a composite cell, each with the block it belongs to. Each block is built by `composite::build` and the blocks stack beside the array from the bottom. The nets that the array and the amplifier share leave the array lines on Metal4 runs at their tracks' heights, and a net that two blocks share joins its tracks by a Metal4 column with a Via3 on each. We refuse a part of the wrong kind for its row, a part on a copy output, names that clash, and an amplifier that leaves iin, gate, vx, vss or vdd open.
+
+Capacitors between two of the cell's nets are `Mim` capacitors over the cell. Each stands at a given place or, without one, at the first place from the left where both of its Metal4 legs reach a Metal3 track or line of their nets. Plates that overlap, a net that does not exist and both plates on one net are refused.
+
+## Mim
+
+The kit's cmim as its PCell draws it: the MIM layer w by l, the Metal5 bottom plate `Mim_c` larger all round, Vmim at the PCell's pitch centred and floored to the grid, and the TopMetal1 top plate over them. Sides under `Mim_a`, over 100 um or off the grid, an area over `Mim_g`, and sides so short that the top plate would break `TM1_a` are refused. The top plate reaches Metal4 through a TopVia1 on a Metal5 island beside the bottom plate, and the bottom plate through a Via4 on a Metal5 tab. The tech reader does not read the MIM and top metal rules, so src/mim.rs keeps the kit's values under the rules' names. `checks/pcell_match.py` XORs each MIM against the kit's cmim PCell like the MOS cores.
+
 ## GuardRing
 
 A closed ring of tap diffusion of at least `Cnt_a + 2 Cnt_c` width, contacted all round at the PCell's contact spacing and strapped in Metal1. A ptap ring carries pSD over the diffusion by `pSD_c1` on both edges. An ntap ring fills its outline and inside with NWell, `NW_e` beyond the diffusion.

@@ -1,0 +1,126 @@
+# Signal mirror
+
+`sigmirror15` copies the input current I_OUT into the fifteen comparator branches. An input unit and fifteen copies share one gate line. An amplifier holds the input unit's drain at V_X, the trip point of the comparator's first inverter, and drives the gate line, so every copy works at the drain voltage its comparator holds it at.
+
+- The array has 32 half units of the NMOS signal unit (W 2.5 um, L 5.6 um, one finger each) on a 4 by 8 grid with a ring of dummies. The input unit iin and each copy take two half units, placed point-symmetrically about the centre. `make gradient` reads 0.00000 % on every copy.
+- The replica is the comparator's first inverter (W 0.25 um and 0.305 um, L 0.95 um) at twice its width, input joined to output. Its output is vx.
+- The amplifier is an NMOS pair M1 and M2 (W 10 um, L 0.5 um) with a PMOS mirror load, M1 on iin and M2 on vx. Its output is the gate line. Its tail MT (W 25 um, L 2 um) mirrors a beta multiplier whose resistor is an NMOS in triode, so the tail current moves by 2.5 times over the corners where a tail biased from vx would move by four.
+- The input termination keeps the loop stable (next section). A PMOS diode MTD at the node term is fed by MTS, a copy of the signal on the gate line, and by a floor current from MT0. A MIM capacitor CT of 1.0 pF joins term to iin.
+- Two clamps hold iin near V_X on large steps. MCU, a PMOS from iin to vss, conducts when iin rises more than about 0.15 V above V_X. MLC, an NMOS from vdd to iin, conducts when iin falls about as far below it. Each is one hundredth or one thirtieth as wide as a replica that carries a few tens of nA from vx, which sets its threshold over the corners.
+
+| port | layer | use |
+|---|---|---|
+| iin | Metal3 | input, I_OUT flows in |
+| cp1 .. cp15 | Metal3 | copy k, I_OUT flows in at the comparator node |
+| vx | Metal3 | the replica's trip point |
+| vss | Metal1 ring and Metal3 | ground, sources of the array and the NMOS parts |
+| vdd | Metal1 ring and Metal3 | supply |
+
+## The loop
+
+The input node iin has no conductance of its own. Its capacitance integrates the difference between I_OUT and the input unit's current, and the gate line integrates the amplifier's output current. Two integrators in one loop ring, and in throwaway schematic runs the pair without a termination rang at every corner. A resistor from iin to vx would damp the loop but carry the amplifier's offset divided by its value into the copies, about 0.1 LSB for 2 mV over 20 kohm. A resistor in series with a capacitor carries no DC current, but the capacitor then stores the charge of each step and returns it over a long tail.
+
+The termination is a resistor in series with CT whose value falls as I_OUT rises. MTD's resistance is the inverse of its gm, and MTS feeds it a current of one unit's worth of I_OUT. The loop gain is gm_amp x gm_copy / (gm_MTD x C_line), and since gm_copy and gm_MTD both follow I_OUT, the crossover stays between 9 MHz and 51 MHz from 0.5 LSB to 16 LSB at every corner, where a fixed resistor would let it move with the unit's gm, by about ten times. CT blocks DC, so the amplifier alone sets the input unit's drain at V_X plus its offset, and the offset reaches the copies only through the unit's output conductance.
+
+| corner | 0.5 LSB | 2 LSB | 8 LSB | 16 LSB |
+|---|---|---|---|---|
+| tt | 16.5 MHz, 67 deg | 24.4 MHz, 56 deg | 29.6 MHz, 59 deg | 30.9 MHz, 59 deg |
+| ss_hot | 8.6 MHz, 91 deg | 13.6 MHz, 63 deg | 15.3 MHz, 62 deg | 14.7 MHz, 56 deg |
+| ss_cold | 16.2 MHz, 61 deg | 23.6 MHz, 58 deg | 29.4 MHz, 60 deg | 31.2 MHz, 60 deg |
+| ff_cold | 24.3 MHz, 66 deg | 37.8 MHz, 50 deg | 48.1 MHz, 54 deg | 51.3 MHz, 56 deg |
+
+The table gives the crossover and phase margin from benches/review/sigloop.sp, an AC run of the schematic with the gate line cut at the amplifier's output. The deck includes a copy of the schematic whose amplifier output is a port of its own, made with the commands below. It runs on the schematic because the extracted cell has no place to cut the line, and it leaves out the wiring, whose effect the step responses show.
+
+```sh
+sed -e 's/^\.subckt sigmirror15 \(.*\)$/.subckt sigloop \1 gate_amp gate/' \
+    -e 's/^XM2 gate /XM2 gate_amp /' -e 's/^XMB gate /XMB gate_amp /' \
+    ../../schematic/sigmirror15.spice > sigloop_cell.spice
+ngspice -b sigloop.sp
+```
+
+The deck is set to tt. We ran the other corners by changing its model sections, supply and temperature on the fly, as for the kickback deck in doc/design_review.rst.
+
+## Results
+
+From `signoff run signoff/cells.toml` on the extracted sigmirror15 with wire resistance (parasitics = "rc"). The bench sigcopy holds every copy output at the comparator's trip point, taken from a replica of its first inverter, and prints the error of copy 15 at 0.5, 1 and 16 LSB and of every copy at 16 LSB.
+
+| corner | trip point (V) | copy 15 at 0.5 LSB | copy 15 at 1 LSB | copy 15 at 16 LSB | all copies at 16 LSB |
+|---|---|---|---|---|---|
+| tt | 0.478 | +0.0052 | +0.0071 | +0.0064 | +0.0063 to +0.0074 |
+| ss_hot | 0.435 | +0.0075 | +0.0080 | -0.0150 | -0.0151 to -0.0143 |
+| ss_cold | 0.464 | +0.0025 | +0.0039 | -0.0022 | -0.0023 to -0.0011 |
+| ff_cold | 0.515 | +0.0173 | +0.0182 | +0.0313 | +0.0312 to +0.0325 |
+| limit | | within 0.02 | | | within 0.1 |
+
+Errors are in LSB.
+
+signal_copies and signal_clamp_leak are rows of our own. The clamps' leakage shows as the copy error at 0.5 LSB, where it is largest against the signal. At ss_hot the copy error there is 0.0075 LSB, 7.5 nA, which bounds the clamps' leakage. The errors at ff_cold are the largest. The amplifier's finite gain leaves iin 11 mV to 28 mV below V_X there in a schematic run, so the copies, at V_X, carry a little more than the input unit.
+
+## Monte Carlo
+
+signoff runs 40 samples of the kit's mismatch at tt, at -40 C, 27 C and 125 C. The figures are three sigma about the mean, beside the thesis's Table 3.2 (effect of process variation on I_SIG), which gives 70 C and 175 C where we run 125 C.
+
+| temperature | copy at 1 LSB, 3 sigma (LSB) | thesis | copy at 16 LSB, 3 sigma (LSB) | thesis |
+|---|---|---|---|---|
+| -40 C | 0.070 | 0.056 | 0.399 | 0.347 |
+| 27 C | 0.057 | 0.044 | 0.327 | 0.314 |
+| 125 C | 0.043 | 0.040 at 70 C | 0.255 | 0.299 at 70 C |
+
+The stretch rows signal_1_mc and signal_16_mc, which take the thesis's figures at -40 C, are missed at -40 C and 27 C and met at 125 C. signoff reports the mean plus three sigma, 0.075 LSB and 0.402 LSB at -40 C. The plan expected this. Its mismatch budget gives the copy 0.128 LSB at 16 LSB and -40 C, one sigma, for the input unit and the copy of 28 um2 each at gm/Id = 8.0 /V with the kit's width and length terms, which is 0.384 LSB at three sigma. The samples give 0.133 LSB, one sigma, within 4 % of it. The thesis reaches its lower figure with a copy of four times the area, which the plan traded for the reference's budget (doc/reference.md).
+
+## Steps
+
+The bench steps I_OUT from 0.5 to 15.5 LSB, back to 0.5 LSB, up again and down to 1.5 LSB, 200 ns each. overshoot_pct is copy 15's largest excursion past the value it settles to, in percent of the step, and settle_ns the time until it stays within 0.25 LSB of that value. The two rising steps print the worse of the two.
+
+| corner | overshoot, rising (%) | to 0.5 LSB (%) | to 1.5 LSB (%) | settling, rising (ns) | to 0.5 LSB (ns) | to 1.5 LSB (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0.00 | 1.35 | 2.44 | 68.3 | 39.6 | 57.4 |
+| ss_hot | 1.31 | 0.82 | 5.25 | 102.6 | 75.6 | 143.8 |
+| ss_cold | 0.70 | 3.24 | 5.39 | 69.1 | 122.7 | 85.3 |
+| ff_cold | 1.00 | 0.00 | 0.00 | 51.8 | 33.8 | 27.8 |
+| limit | at most 15 | | | at most 9 | | |
+
+signal_overshoot, the binding row, holds at every corner. signal_settle, our own row of 9 ns, is missed by a wide margin, and the reasons are below.
+
+## Slewing
+
+On a falling step the pair steers the whole tail current out of the gate line. A hand calculation takes the line as 17 units of 28 um2 at 8 fF/um2 and the 195 fF of its extracted wiring, 4.0 pF, and the tail current from an operating point of the schematic. The steepest slope of the line in the extracted run is within a quarter of the estimate, below it at three corners, because the pair is not steered fully while iin stays within the clamps.
+
+| corner | tail current (uA) | line swing (V) | hand slope (mV/ns) | steepest fall (mV/ns) | hand slewing time (ns) |
+|---|---|---|---|---|---|
+| tt | 42.7 | 0.224 to 0.526 | 10.7 | 8.6 | 28 |
+| ss_hot | 24.9 | 0.190 to 0.599 | 6.2 | 6.5 | 66 |
+| ss_cold | 30.7 | 0.303 to 0.549 | 7.7 | 6.3 | 32 |
+| ff_cold | 63.0 | 0.232 to 0.469 | 15.7 | 11.6 | 15 |
+
+The hand slope is I / C, and the hand slewing time C x dV / I over the line's whole swing. We read the slopes from the sigcopy decks of the run above, edited by hand to write the gate line out, and the tail currents from the same decks run on the schematic with a zero-volt source in series with MT. Neither edit is committed.
+
+On a rising step iin climbs to the upper clamp, the tail node follows M1's source up, and MT leaves the triode region it sits in at rest. Its current then roughly doubles, and the line rises at about twice the rate of the hand figure.
+
+## Why settling takes tens of ns
+
+- Without a DC path into iin, the charge that the input unit lacks while the line slews must later be returned by an overshoot of equal charge. Only the clamps take that charge to a rail, and a clamp that leaks less than 20 nA at ss_hot must stay off until iin has moved by 0.2 V to 0.35 V, since its current grows by e only every 48 mV there.
+- After a fall to 0.5 LSB, iin sits below V_X by that margin, and the input unit must be nearly off while I_OUT recharges the node. At 0.5 uA the node's 90 fF and CT take tens of ns.
+- The input unit's gm falls ten times from 16 LSB to 0.5 LSB. A loop fast enough at 0.5 LSB would need non-dominant poles beyond 700 MHz at 16 LSB, or an amplifier whose gain falls as I_OUT rises.
+
+We recorded three attempts at schematic level before this design, all throwaway runs that are not committed. A plain pair driving the line with a series resistor and capacitor from iin to ground rang with 40 % to 240 % overshoot. Adding class-A current paths from a capacitor at iin to the line gave phase margins below 10 degrees at 16 LSB. Class-AB boosters on the present loop raised the rising overshoot to between 10 % and 100 % without shortening the settling. The best settling we saw that also held the overshoot, with ideal bias currents that no corner keeps, was 39 ns. The row stays open on signoff/pending with its figure.
+
+## Supply
+
+| corner | supply (uA) |
+|---|---|
+| tt | 70.2 |
+| ss_hot | 48.6 |
+| ss_cold | 55.3 |
+| ff_cold | 97.0 |
+| limit | at most 180 |
+
+The figure is the cell's own vdd current, the larger of its values at 0.5 and 16 LSB. It holds the amplifier, the bias, the replica, the clamps and the copy that feeds the termination, which carries up to 16 uA at full scale. The row signal_supply holds it to the 180 uA that the supply table gives the amplifier.
+
+## Layout
+
+`SignalMirror` in src/signal_mirror.rs builds the array with `CentroidArray`, whose gate line is a port of its own and whose first output, the input unit, keeps its drain line apart from it. The amplifier's slots form six composite blocks stacked beside the array, and nets shared between blocks join on Metal4 columns. CT is the kit's cmim, drawn by `Mim` in src/mim.rs, over the array's right part, with Metal4 legs down to the tracks of iin and term.
+
+The cell measures 59.98 um by 70.685 um, 4,240 um2. The plan allowed about 3,000 um2 for the mirror.
+
+The input unit's drain line runs beside the gate line for the array's height, and the extraction gives 41 fF between iin and the gate line. That capacitance works against the loop, since it couples the line into the node that the loop senses. Moving the input unit off the first place of the array would lower it and is left for the next layout change.

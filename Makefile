@@ -52,9 +52,10 @@ gradient: views $(PYTHON)
 rings: views $(PYTHON)
 	$(PYTHON) checks/ring_continuity.py build/gds/*.gds build/pcell/*_pcell.gds build/sizes/gds/*.gds
 
-signoff: views
+signoff: views $(PYTHON)
 	status=0; \
-	for config in primitives sizes cells; do signoff run signoff/$$config.toml || status=1; done; \
+	for config in primitives sizes cells flash4; do signoff run signoff/$$config.toml || status=1; done; \
+	$(PYTHON) study/mismatch.py build/signoff || status=1; \
 	echo "== open items (signoff/pending)"; grep -v -E '^\s*(#|$$)' signoff/pending; exit $$status
 
 test: views cargo-test python-test pcell-check gradient rings signoff

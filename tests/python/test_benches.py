@@ -342,3 +342,31 @@ def test_sigcopy_supply_is_the_larger_state_in_either_order(tmp_path):
 def test_sigcopy_without_its_cell_prints_nothing(tmp_path):
     figures = printed(SIGCOPY, "", tmp_path, kit(tmp_path))
     assert not any(name in figures for name in ("copy_error_lsb", "err16_lsb", "supply_ua", "overshoot_pct", "settle_ns"))
+
+
+# MIRRORS
+MIRRORS = ROOT / "benches/mirrors.sp"
+
+
+def test_mirrors_prints_copy_15_minus_level_15_in_either_sense(tmp_path):
+    # a copy that carries 0.3 LSB too much over a level 0.1 LSB short, and the same the other way
+    cells = signal_mirror(offsets={15: 0.3}) + "\n" + reference({15: 14.9})
+    figures = printed(MIRRORS, cells, tmp_path, kit(tmp_path))
+    assert figures["copy15_lsb"] == [pytest.approx(0.3, abs=1e-3)]
+    assert figures["level15_lsb"] == [pytest.approx(-0.1, abs=1e-3)]
+    assert figures["combined_lsb"] == [pytest.approx(0.4, abs=1e-3)]
+    cells = signal_mirror(offsets={15: -0.3}) + "\n" + reference({15: 15.1})
+    figures = printed(MIRRORS, cells, tmp_path, kit(tmp_path))
+    assert figures["combined_lsb"] == [pytest.approx(-0.4, abs=1e-3)]
+
+
+def test_mirrors_reads_copy_and_level_15_alone(tmp_path):
+    # errors on other copies and levels leave the figure as it is
+    cells = signal_mirror(offsets={14: 0.5, 1: -0.5}) + "\n" + reference({14: 13.0, 1: 2.0})
+    figures = printed(MIRRORS, cells, tmp_path, kit(tmp_path))
+    assert figures["combined_lsb"] == [pytest.approx(0.0, abs=1e-3)]
+
+
+def test_mirrors_without_its_cells_prints_nothing(tmp_path):
+    assert printed(MIRRORS, reference(), tmp_path, kit(tmp_path)) == {}
+    assert printed(MIRRORS, signal_mirror(), tmp_path, kit(tmp_path)) == {}

@@ -1,0 +1,344 @@
+import itertools
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "study"))
+import mismatch  # noqa: E402
+
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+NGSPICE = shutil.which("ngspice")
+
+# Two orthogonal patterns of mean zero, so their sample sigmas are sqrt(40/39) and they do not correlate.
+ALTERNATE = np.array([1.0, -1.0] * 20)
+PAIRS = np.array([1.0, 1.0, -1.0, -1.0] * 10)
+SCALE = math.sqrt(40 / 39)
+
+# one sigma in LSB at -40, 27 and 125 C
+SIGMAS = {
+    ("sigcopy", "err1_lsb"): (0.023, 0.019, 0.015),
+    ("sigcopy", "err16_lsb"): (0.13, 0.11, 0.085),
+    ("reflevels", "err1_lsb"): (0.008, 0.007, 0.006),
+    ("reflevels", "err15_lsb"): (0.05, 0.044, 0.039),
+}
+
+
+def samples(sigma_lsb, pattern=ALTERNATE, mean=0.0):
+    return mean + sigma_lsb / SCALE * pattern
+
+
+def write_log(folder, values, extra=""):
+    """A run.log as signoff leaves it, with other figures around the ones read."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["Circuit: * run at tt, 1.2 V, -40 C", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000", "No. of Data Rows : 1", "trip_v = 0.494871"]
+    lines += [f"copy_error_lsb = {0.01 * k!r}" for k in range(3)]
+    lines += [f"{name} = {value!r}" for name, value in values.items()]
+    (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
+
+
+def write_runs(root, sigmas=None, copy=0.13, level=0.05, combined=True):
+    """Every sample of the cells benches and, when combined, of the mirrors bench at -40 C."""
+    sigmas = {**SIGMAS, **(sigmas or {})}
+    for bench in ("sigcopy", "reflevels"):
+        names = mismatch.BENCHES[bench][1]
+        for index, temperature in enumerate(mismatch.TEMPERATURES):
+            columns = {name: samples(sigmas[(bench, name)][index], ALTERNATE if name.endswith("1_lsb") else PAIRS) for name in names}
+            for sample in range(40):
+                folder = mismatch.sample_folder(root, bench, temperature, sample + 1)
+                write_log(folder, {name: float(columns[name][sample]) for name in names})
+    if combined:
+        copies, levels = samples(copy, ALTERNATE), samples(level, PAIRS)
+        for sample in range(40):
+            folder = mismatch.sample_folder(root, "mirrors", -40, sample + 1)
+            c, l = float(copies[sample]), float(levels[sample])
+            write_log(folder, {"copy15_lsb": c, "level15_lsb": l, "combined_lsb": c - l})
+    return root
+
+
+MISMATCH_LIB = """* ngspice mismatch parameters
+.param sg13g2_lv_nmos_delvto_mm  = {nmos_vt}
+.param sg13g2_lv_nmos_factuo_mm  = 0.005
+.param sg13g2_lv_nmos_dw_mm      = 4e-9
+.param sg13g2_lv_nmos_dl_mm      = 2e-9
+.param sg13g2_lv_pmos_delvto_mm  = 0.0022
+.param sg13g2_lv_pmos_factuo_mm  = 0.0033
+.param sg13g2_lv_pmos_dw_mm      = 4e-9
+.param sg13g2_lv_pmos_dl_mm      = 2e-9
+"""
+
+DEVICE = """.subckt sg13_lv_{kind} d g s b
++ w=0.35u l=0.34u ng=1 m=1 mm_ok=1
+Nsg13_lv_{kind} d g s b sg13g2_lv_{kind}_psp
+  + w='agauss(w, sg13g2_lv_{kind}_dw_mm, (mm_ok != 1 ? 0 : 1))'
+  + l='agauss(l, sg13g2_lv_{kind}_dl_mm, (mm_ok != 1 ? 0 : 1))'
+  + delvto='agauss(0, sg13g2_lv_{kind}_delvto_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'
+  + factuo='agauss(1, sg13g2_lv_{kind}_factuo_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'
+.ends
+"""
+
+CORNER = """* Typical
+.LIB mos_tt
+  .include sg13g2_moslv_mod.lib
+.ENDL mos_tt
+
+* Typical with mismatch
+.LIB mos_tt_mismatch
+  .param sg13g2_lv_nmos_vfbo   = 1.0
+  .include sg13g2_moslv_mismatch.lib
+  .include sg13g2_moslv_mod_mismatch.lib
+.ENDL mos_tt_mismatch
+"""
+
+
+def kit(tmp_path, nmos_vt="0.0039", devices=None):
+    """A small stand-in of the kit's mismatch files, under a PDK root of its own."""
+    models = mismatch.kit_folder(tmp_path / "pdk") / "models"
+    models.mkdir(parents=True)
+    (models / "cornerMOSlv.lib").write_text(CORNER)
+    (models / "sg13g2_moslv_mismatch.lib").write_text(MISMATCH_LIB.format(nmos_vt=nmos_vt))
+    text = devices if devices is not None else DEVICE.format(kind="nmos") + DEVICE.format(kind="pmos")
+    (models / "sg13g2_moslv_mod_mismatch.lib").write_text(text)
+    return tmp_path / "pdk"
+
+
+def run(root, pdk_root, *extra):
+    return mismatch.main([str(root), "--pdk-root", str(pdk_root), "--plan-gm-id", *extra])
+
+
+def command(*args):
+    return subprocess.run([sys.executable, str(ROOT / "study/mismatch.py"), *map(str, args)], capture_output=True, text=True)
+
+
+# VERDICT
+
+def test_a_combined_spread_just_past_the_limit_fails_and_just_inside_passes(tmp_path, capsys):
+    # amplitudes of 0.6 and 0.8 of the whole keep the combined sigma at the whole
+    for name, three_sigma, code in (("inside", 0.499, 0), ("outside", 0.501, 1)):
+        whole = three_sigma / 3
+        root = write_runs(tmp_path / name, copy=0.6 * whole, level=0.8 * whole)
+        assert run(root, kit(tmp_path / name)) == code
+        last = capsys.readouterr().out.strip().splitlines()[-1]
+        assert last.startswith(f"mismatch: combined 3 sigma {three_sigma:.3f} LSB at -40 C against 0.5 LSB of mirror_spread, ")
+        assert ("within it" if code == 0 else "past it") in last, last
+
+
+def test_the_verdict_names_the_design_target():
+    assert mismatch.verdict(0.418)[0] and "within the design target of 0.418 LSB" in mismatch.verdict(0.418)[1]
+    assert mismatch.verdict(0.419)[0] and "past the design target" in mismatch.verdict(0.419)[1]
+    assert not mismatch.verdict(0.5001)[0]
+
+
+# WORST TEMPERATURE AND TERM
+
+def test_the_worst_temperature_follows_the_largest_spread_in_either_order(tmp_path, capsys):
+    pdk_root = kit(tmp_path)
+    for hot, cold in ((125, -40), (-40, 125)):
+        index = {t: i for i, t in enumerate(mismatch.TEMPERATURES)}
+        copy16 = [0.1, 0.1, 0.1]
+        copy16[index[hot]] = 0.2
+        level1 = [0.01, 0.01, 0.01]
+        level1[index[cold]] = 0.02
+        root = write_runs(tmp_path / str(hot), {("sigcopy", "err16_lsb"): copy16, ("reflevels", "err1_lsb"): level1})
+        run(root, pdk_root)
+        out = capsys.readouterr().out
+        assert f"| root-sum-square at level 15 | {hot} C | " in out
+        assert f"| copy at 16 LSB | {hot} C | 0.600 |" in out
+        assert f"| level 1 | {cold} C | 0.060 |" in out
+
+
+def test_the_larger_term_follows_whichever_term_holds_more_variance(tmp_path, capsys):
+    pdk_root = kit(tmp_path)
+    for copy16, level15, larger, share in ((0.12, 0.09, "copy at 16 LSB", 64), (0.09, 0.12, "level 15", 64)):
+        root = write_runs(tmp_path / larger.replace(" ", "_"), {("sigcopy", "err16_lsb"): (copy16,) * 3, ("reflevels", "err15_lsb"): (level15,) * 3})
+        run(root, pdk_root)
+        assert f"At -40 C the {larger} is the larger term, with {share} % of the variance" in capsys.readouterr().out
+    root = write_runs(tmp_path / "equal", {("sigcopy", "err16_lsb"): (0.1,) * 3, ("reflevels", "err15_lsb"): (0.1,) * 3})
+    run(root, pdk_root)
+    assert "the copy at 16 LSB and the level 15 hold equal shares" in capsys.readouterr().out
+
+
+def test_ties_and_order_do_not_move_the_worst_temperature():
+    values = {-40: 0.3, 27: 0.5, 125: 0.5}
+    for order in itertools.permutations(values):
+        assert mismatch.worst({t: values[t] for t in order}) == ([27, 125], 0.5)
+    assert mismatch.worst({125: 0.2, -40: 0.1, 27: 0.15}) == ([125], 0.2)
+    assert mismatch.worst({-40: 0.2, 125: 0.1, 27: 0.15}) == ([-40], 0.2)
+
+
+# BROKEN RUNS
+
+def drop_line(root, bench, temperature, sample, name):
+    log = mismatch.sample_folder(root, bench, temperature, sample) / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if not line.startswith(name + " ")))
+
+
+def replace_line(root, bench, temperature, sample, name, line):
+    log = mismatch.sample_folder(root, bench, temperature, sample) / "run.log"
+    kept = [text for text in log.read_text().splitlines() if not text.startswith(name + " ")]
+    log.write_text("\n".join(kept + [line]) + "\n")
+
+
+BREAKS = {
+    "missing_bench_folder": lambda root: shutil.rmtree(root / "flash4"),
+    "missing_sample_folder": lambda root: shutil.rmtree(mismatch.sample_folder(root, "reflevels", 27, 1)),
+    "39_samples": lambda root: shutil.rmtree(mismatch.sample_folder(root, "sigcopy", 125, 40)),
+    "missing_run_log": lambda root: (mismatch.sample_folder(root, "sigcopy", -40, 3) / "run.log").unlink(),
+    "missing_line": lambda root: drop_line(root, "reflevels", 125, 12, "err15_lsb"),
+    "garbled_line": lambda root: replace_line(root, "sigcopy", 27, 5, "err1_lsb", "err1_lsb 0.01"),
+    "garbled_number": lambda root: replace_line(root, "sigcopy", -40, 7, "err16_lsb", "err16_lsb = 0.0x12"),
+    "not_finite": lambda root: replace_line(root, "reflevels", -40, 8, "err1_lsb", "err1_lsb = nan"),
+    "duplicate_line": lambda root: replace_line(root, "reflevels", 27, 9, "err15_lsb", "err15_lsb = 0.01\nerr15_lsb = 0.01"),
+    "combined_apart": lambda root: replace_line(root, "mirrors", -40, 4, "combined_lsb", "combined_lsb = 1.5"),
+}
+
+
+@pytest.mark.parametrize("name", BREAKS)
+def test_a_broken_run_exits_2_with_one_error_line(tmp_path, capsys, name):
+    root = write_runs(tmp_path / "runs")
+    pdk_root = kit(tmp_path)
+    BREAKS[name](root)
+    assert run(root, pdk_root) == 2
+    out = capsys.readouterr().out
+    assert out.count("\n") == 1 and out.startswith("mismatch: ERROR "), out
+
+
+def test_39_samples_name_the_missing_one(tmp_path, capsys):
+    root = write_runs(tmp_path / "runs")
+    shutil.rmtree(mismatch.sample_folder(root, "sigcopy", 125, 40))
+    assert run(root, kit(tmp_path)) == 2
+    assert "sigcopy at 125 C has 39 of 40 samples, no folder for sample 40" in capsys.readouterr().out
+
+
+def test_a_kit_that_applies_a_term_otherwise_fails(tmp_path, capsys):
+    root = write_runs(tmp_path / "runs")
+    changed = DEVICE.format(kind="nmos").replace("factuo='agauss(1,", "factuo='agauss(1.0,") + DEVICE.format(kind="pmos")
+    assert run(root, kit(tmp_path / "changed", devices=changed)) == 2
+    assert capsys.readouterr().out.startswith("mismatch: ERROR the kit's mos_tt_mismatch section does not apply sg13g2_lv_nmos_factuo_mm")
+    assert run(root, kit(tmp_path / "garbled", nmos_vt="3.9mV")) == 2
+    assert "sets sg13g2_lv_nmos_delvto_mm = 3.9mV, not a number" in capsys.readouterr().out
+
+
+# HAND CALCULATIONS
+
+def test_sigma_and_root_sum_square_against_a_hand_calculation():
+    assert mismatch.sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5 / 3))
+    # copy: mean 0.1, deviations 0, -0.2, 0.2, sigma 0.2; level: deviations -0.15, 0, 0.15, sigma 0.15
+    runs = {
+        "sigcopy": {t: {"err1_lsb": np.array([0.0, 0.01, 0.02]), "err16_lsb": np.array([0.1, -0.1, 0.3])} for t in mismatch.TEMPERATURES},
+        "reflevels": {t: {"err1_lsb": np.array([0.0, 0.0, 0.03]), "err15_lsb": np.array([0.0, 0.15, 0.3])} for t in mismatch.TEMPERATURES},
+    }
+    row = mismatch.spreads(runs)[-40]
+    assert row["copy at 16 LSB"] == pytest.approx(0.2)
+    assert row["level 15"] == pytest.approx(0.15)
+    assert row["copy at 1 LSB"] == pytest.approx(0.01)
+    assert row["root-sum-square at level 15"] == pytest.approx(0.25)
+    # the thesis's Equation 3.27 at -40 C
+    assert 3 * mismatch.root_sum_square(0.116, 0.091) == pytest.approx(0.442, abs=5e-4)
+
+
+def test_the_pelgrom_arithmetic_against_a_hand_calculation():
+    # 4 mV um over 4 um2 is 2 mV, at 10 /V a 2 % threshold part
+    parts = mismatch.device_mismatch(4.0, 0.0, 0.0, 0.0, 2.0, 2.0, 1, 10.0)
+    assert parts["sigma_vt_mv"] == pytest.approx(2.0)
+    assert parts["device"] == pytest.approx(2.0)
+    # four instances of W 1 um, L 2 um: 8 um2, 4 nm on 1 um is 0.4 % an instance and 0.2 % for four
+    parts = mismatch.device_mismatch(4.0, 1.0, 4.0, 2.0, 1.0, 2.0, 4, 10.0)
+    assert parts["sigma_vt_mv"] == pytest.approx(4 / math.sqrt(8))
+    assert parts["current_factor"] == pytest.approx(1 / math.sqrt(8))
+    assert parts["width"] == pytest.approx(0.2)
+    assert parts["length"] == pytest.approx(0.05)
+    assert parts["device"] == pytest.approx(math.sqrt((10 * 4 / math.sqrt(8) / 10) ** 2 + 1 / 8 + 0.04 + 0.0025))
+    # a copy is sqrt(2) devices at the level, level 8 of 8 against the diode half a unit times 8
+    assert mismatch.copy_sigma(2.0, 16) == pytest.approx(math.sqrt(2) * 0.02 * 16)
+    assert mismatch.level_sigma(2.0, 8) == pytest.approx(0.02 * 0.5 * 8)
+    assert mismatch.level_sigma(1.0, 15) == pytest.approx(0.01 * math.sqrt(1 / 15 + 1 / 8) * 15)
+
+
+def test_the_pelgrom_estimate_of_each_term_with_the_kit_of_the_files(tmp_path):
+    terms = mismatch.read_kit(mismatch.kit_folder(kit(tmp_path)))
+    estimate = mismatch.pelgrom(terms, {"copy16": 8.0, "unit": 10.0})
+    copy = math.sqrt((8.0 * 3.9e-3 / math.sqrt(28) * 100) ** 2 + (0.5 / math.sqrt(28)) ** 2 + (0.16 / math.sqrt(2)) ** 2 + (2e-3 / 5.6 * 100 / math.sqrt(2)) ** 2)
+    unit = math.sqrt((10.0 * 2.2e-3 / math.sqrt(8) * 100) ** 2 + (0.33 / math.sqrt(8)) ** 2 + (0.4 / math.sqrt(2)) ** 2 + (0.05 / math.sqrt(2)) ** 2)
+    assert estimate["copy at 16 LSB"]["sigma"] == pytest.approx(math.sqrt(2) * copy / 100 * 16)
+    assert estimate["level 15"]["sigma"] == pytest.approx(unit / 100 * math.sqrt(1 / 15 + 1 / 8) * 15)
+    assert estimate["root-sum-square at level 15"] == pytest.approx(math.hypot(estimate["copy at 16 LSB"]["sigma"], estimate["level 15"]["sigma"]))
+    assert estimate["copy at 1 LSB"] is None
+
+
+def test_the_kit_gives_its_threshold_current_factor_width_and_length_terms():
+    terms = mismatch.read_kit(mismatch.kit_folder(PDK_ROOT))
+    nmos, pmos = terms["sg13_lv_nmos"], terms["sg13_lv_pmos"]
+    assert (nmos["delvto"], nmos["factuo"], nmos["dw"], nmos["dl"]) == pytest.approx((3.9, 0.5, 4.0, 2.0))
+    assert (pmos["delvto"], pmos["factuo"], pmos["dw"], pmos["dl"]) == pytest.approx((2.2, 0.33, 4.0, 2.0))
+    assert nmos["delvto_name"] == "sg13g2_lv_nmos_delvto_mm" and nmos["dw_applied"] == "sg13g2_moslv_mod_mismatch.lib"
+
+
+def test_the_interval_of_a_40_sample_sigma_against_chi_square_tables():
+    # two degrees of freedom make an exponential, whose median is 2 ln 2
+    assert mismatch.chi_square_quantile(0.5, 2) == pytest.approx(2 * math.log(2), rel=1e-9)
+    assert mismatch.chi_square_quantile(0.05, 39) == pytest.approx(25.695, abs=1e-3)
+    assert mismatch.chi_square_quantile(0.95, 39) == pytest.approx(54.572, abs=1e-3)
+    low, high = mismatch.sigma_interval(40)
+    assert low == pytest.approx(math.sqrt(25.695 / 39), abs=1e-4)
+    assert high == pytest.approx(math.sqrt(54.572 / 39), abs=1e-4)
+
+
+def test_independent_terms_give_a_ratio_of_one_and_correlated_ones_do_not(tmp_path):
+    root = write_runs(tmp_path / "independent", copy=0.13, level=0.05)
+    runs = mismatch.read_runs(root)
+    found = mismatch.independence(runs, mismatch.spreads(runs))
+    assert found["correlation"] == pytest.approx(0.0, abs=1e-12)
+    assert found["spread"] / found["rss"] == pytest.approx(1.0)
+    assert found["own"] == pytest.approx(found["spread"])
+    # a level that follows the copy takes its share off the combined error
+    copies = samples(0.13)
+    for sample in range(40):
+        c, l = float(copies[sample]), float(copies[sample] * 0.5)
+        write_log(mismatch.sample_folder(root, "mirrors", -40, sample + 1), {"copy15_lsb": c, "level15_lsb": l, "combined_lsb": c - l})
+    found = mismatch.independence(mismatch.read_runs(root), mismatch.spreads(runs))
+    assert found["correlation"] == pytest.approx(1.0)
+    assert found["spread"] == pytest.approx(3 * 0.065)
+
+
+# COMMAND LINE
+
+def test_without_the_mirrors_bench_no_combined_leaves_out_the_test_and_the_verdict(tmp_path, capsys):
+    root = write_runs(tmp_path / "runs", combined=False)
+    pdk_root = kit(tmp_path)
+    assert run(root, pdk_root) == 2
+    assert capsys.readouterr().out.startswith("mismatch: ERROR mirrors at -40 C has 0 of 40 samples")
+    assert run(root, pdk_root, "--no-combined") == 0
+    out = capsys.readouterr().out
+    assert "## Pelgrom estimate at -40 C" in out
+    assert "Independence" not in out and "mismatch: combined" not in out
+    assert out.strip().splitlines()[-1].startswith("mismatch: the independence test and the verdict are left out")
+
+
+def test_the_command_exits_by_verdict_and_opens_its_lines_with_its_name(tmp_path):
+    root = write_runs(tmp_path / "runs")
+    pdk_root = kit(tmp_path)
+    result = command(root, "--pdk-root", pdk_root, "--plan-gm-id")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip().splitlines()[-1].split()[:2] == ["mismatch:", "combined"]
+    shutil.rmtree(mismatch.sample_folder(root, "sigcopy", 27, 40))
+    result = command(root, "--pdk-root", pdk_root, "--plan-gm-id")
+    assert result.returncode == 2
+    assert result.stdout.split()[:2] == ["mismatch:", "ERROR"]
+    assert "Traceback" not in result.stderr
+
+
+# OPERATING POINTS
+
+@pytest.mark.skipif(NGSPICE is None, reason="ngspice is not on PATH")
+def test_gm_over_id_from_the_kit_devices_in_ngspice():
+    gm_id = mismatch.gm_over_id(PDK_ROOT)
+    assert 7.0 < gm_id["copy16"] < gm_id["copy15"] < 9.0
+    assert gm_id["copy1"] > 2 * gm_id["copy16"]
+    assert 9.0 < gm_id["unit"] < 11.5

@@ -7,7 +7,7 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 | command | what it does |
 |---|---|
 | `make` | builds the crate, writes every view of every cell in `cells/` under `build/` and of every edge size in `tests/cases/sizes/` under `build/sizes/`, and runs KLayout with the kit's PCell library to draw the kit's PCell of every core under `build/pcell/` and `build/sizes/pcell/`, with each cell rebuilt on those PCells |
-| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks, `signoff run` on `signoff/primitives.toml`, `signoff/sizes.toml` and `signoff/cells.toml`, then prints `signoff/pending` |
+| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks, `signoff run` on `signoff/primitives.toml`, `signoff/sizes.toml`, `signoff/cells.toml` and `signoff/flash4.toml`, the mismatch budget study on their Monte Carlo runs, then prints `signoff/pending` |
 
 Both commands expect `PDK_ROOT` to name the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make test` makes the Python environment of our checks in `.venv/` from the pinned `requirements.txt` when it is absent, and CI's `.ci/run` calls the same `make test`. A failed build leaves `build/` as the last good build wrote it and says so.
 

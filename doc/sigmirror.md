@@ -6,7 +6,7 @@
 - The replica is the comparator's first inverter (W 0.25 um and 0.305 um, L 0.95 um) at twice its width, input joined to output. Its output is vx.
 - The amplifier is an NMOS pair M1 and M2 (W 10 um, L 0.5 um) with a PMOS mirror load, M1 on iin and M2 on vx. Its output is the gate line. Its tail MT (W 25 um, L 2 um) mirrors a beta multiplier whose resistor is an NMOS in triode, so the tail current moves by 2.5 times over the corners where a tail biased from vx would move by four.
 - The input termination keeps the loop stable (next section). A PMOS diode MTD at the node term is fed by MTS, a copy of the signal on the gate line, and by a floor current from MT0. A MIM capacitor CT of 1.0 pF joins term to iin.
-- Two clamps hold iin near V_X on large steps. MCU, a PMOS from iin to vss, conducts when iin rises more than about 0.15 V above V_X. MLC, an NMOS from vdd to iin, conducts when iin falls about as far below it. Each is one hundredth or one thirtieth as wide as a replica that carries a few tens of nA from vx, which sets its threshold over the corners.
+- Two clamps bound iin on large steps. MCU, a PMOS from iin to vss, is one thirtieth as wide as its replica, and MLC, an NMOS from vdd to iin, one hundredth. Each replica carries 13 nA to 128 nA over the corners from vx, which sets its clamp's threshold. In the extracted runs MCU holds iin below 0.83 V to 1.05 V on the rise from 0.5 to 15.5 LSB, and MLC holds it above 0.21 V to 0.39 V on the fall to 0.5 LSB.
 
 | port | layer | use |
 |---|---|---|
@@ -20,14 +20,14 @@
 
 The input node iin has no conductance of its own. Its capacitance integrates the difference between I_OUT and the input unit's current, and the gate line integrates the amplifier's output current. Two integrators in one loop ring, and in throwaway schematic runs the pair without a termination rang at every corner. A resistor from iin to vx would damp the loop but carry the amplifier's offset divided by its value into the copies, about 0.1 LSB for 2 mV over 20 kohm. A resistor in series with a capacitor carries no DC current, but the capacitor then stores the charge of each step and returns it over a long tail.
 
-The termination is a resistor in series with CT whose value falls as I_OUT rises. MTD's resistance is the inverse of its gm, and MTS feeds it a current of one unit's worth of I_OUT. The loop gain is gm_amp x gm_copy / (gm_MTD x C_line), and since gm_copy and gm_MTD both follow I_OUT, the crossover stays between 9 MHz and 51 MHz from 0.5 LSB to 16 LSB at every corner, where a fixed resistor would let it move with the unit's gm, by about ten times. CT blocks DC, so the amplifier alone sets the input unit's drain at V_X plus its offset, and the offset reaches the copies only through the unit's output conductance.
+The termination is a resistor in series with CT whose value falls as I_OUT rises. MTD's resistance is the inverse of its gm, and MTS feeds it a current of one unit's worth of I_OUT. The crossover sits near gm_amp x gm_copy / (gm_MTD x C_line), and since gm_copy and gm_MTD both follow I_OUT, it stays between 7 MHz and 41 MHz from 0.5 LSB to 16 LSB at every corner, where a fixed resistor would let it move with the unit's gm, by about ten times. CT blocks DC, so the amplifier alone sets the input unit's drain at V_X plus its offset, and the offset reaches the copies only through the unit's output conductance.
 
 | corner | 0.5 LSB | 2 LSB | 8 LSB | 16 LSB |
 |---|---|---|---|---|
-| tt | 16.5 MHz, 67 deg | 24.4 MHz, 56 deg | 29.6 MHz, 59 deg | 30.9 MHz, 59 deg |
-| ss_hot | 8.6 MHz, 91 deg | 13.6 MHz, 63 deg | 15.3 MHz, 62 deg | 14.7 MHz, 56 deg |
-| ss_cold | 16.2 MHz, 61 deg | 23.6 MHz, 58 deg | 29.4 MHz, 60 deg | 31.2 MHz, 60 deg |
-| ff_cold | 24.3 MHz, 66 deg | 37.8 MHz, 50 deg | 48.1 MHz, 54 deg | 51.3 MHz, 56 deg |
+| tt | 13.4 MHz, 71 deg | 19.7 MHz, 59 deg | 23.9 MHz, 60 deg | 25.0 MHz, 59 deg |
+| ss_hot | 6.7 MHz, 97 deg | 11.0 MHz, 64 deg | 12.5 MHz, 61 deg | 12.2 MHz, 54 deg |
+| ss_cold | 13.8 MHz, 62 deg | 20.0 MHz, 60 deg | 25.0 MHz, 61 deg | 26.7 MHz, 60 deg |
+| ff_cold | 19.2 MHz, 72 deg | 29.8 MHz, 55 deg | 38.2 MHz, 57 deg | 40.9 MHz, 58 deg |
 
 The table gives the crossover and phase margin from benches/review/sigloop.sp, an AC run of the schematic with the gate line cut at the amplifier's output. The deck includes a copy of the schematic whose amplifier output is a port of its own, made with the commands below. It runs on the schematic because the extracted cell has no place to cut the line, and it leaves out the wiring, whose effect the step responses show.
 

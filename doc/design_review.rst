@@ -48,7 +48,7 @@ Three reviewers worked concrete cases at the corners, one from ordinary operatio
      - The buffer cannot slew the gate line within its share of the conversion time, because 0.35 V on the line's 3.5 pF at 150 uA takes 8.2 ns.
      - major
      - The amplifier is sized for the 3.7 pF line with about 300 uA of slewing current and about 180 uA quiescent, and the supply table was redone.
-     - The supply part holds, since sigcopy reads 97 uA at ff_cold for the whole cell against the 180 uA that our row signal_supply allows. The slewing part does not. The tail current is 25 uA to 63 uA over the corners, and a hand estimate of C x dV / I for the 4.0 pF line agrees with the extracted run within a quarter on falling steps (doc/sigmirror.md, Slewing). The conversion row is not built yet.
+     - The supply part holds, since sigcopy reads 97 uA at ff_cold for the whole cell against the 180 uA that our row signal_supply allows. The slewing part does not. The tail current is 25 uA to 63 uA over the corners, and a hand estimate of C x dV / I for the 4.0 pF line agrees with the extracted run within 26 % on falling steps (doc/sigmirror.md, Slewing). The conversion row is not built yet.
    * - R7
      - The supply table counted the level currents twice and left out the first inverter of each comparator, which stays near its trip point after deciding.
      - major

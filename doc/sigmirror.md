@@ -84,7 +84,7 @@ signal_overshoot, the binding row, holds at every corner. signal_settle, our own
 
 ## Slewing
 
-On a falling step the pair steers the whole tail current out of the gate line. A hand calculation takes the line as 17 units of 28 um2 at 8 fF/um2 and the 195 fF of its extracted wiring, 4.0 pF, and the tail current from an operating point of the schematic. The steepest slope of the line in the extracted run is within a quarter of the estimate, below it at three corners, because the pair is not steered fully while iin stays within the clamps.
+On a falling step the pair steers the whole tail current out of the gate line. A hand calculation takes the line as 17 units of 28 um2 at 8 fF/um2 and the 195 fF of its extracted wiring, 4.0 pF, and the tail current from an operating point of the schematic. The steepest slope of the line in the extracted run is within 26 % of the estimate, below it at three corners, because the pair is not steered fully while iin stays within the clamps.
 
 | corner | tail current (uA) | line swing (V) | hand slope (mV/ns) | steepest fall (mV/ns) | hand slewing time (ns) |
 |---|---|---|---|---|---|

@@ -9,7 +9,12 @@ GAUGECELLS := target/release/gaugecells
 # folder of its own, since signoff builds its faults side by side.
 KLAYOUT_PCELLS := mkdir -p build/tmp/$$$$ && TMPDIR=$(CURDIR)/build/tmp/$$$$ KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd root=. -r checks/pcell_match.py
 
-.PHONY: all views lef test cargo-test python-test pcell-check gradient rings signoff clean
+CATALOGUE := build/catalogue.done
+VIEWS := build/views.done
+CONFIGS := primitives sizes cells flash4
+STEPS := views cargo-test python-test pcell-check gradient rings signoff
+
+.PHONY: all views catalogue lef test cargo-test python-test pcell-check gradient rings signoff clean
 
 all: views
 
@@ -21,11 +26,21 @@ $(PYTHON): requirements.txt
 $(GAUGECELLS): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	$(CARGO) build --release --locked
 
-views: $(GAUGECELLS)
+# Stamps keep each later make from rebuilding views that are up to date. The catalogue's own
+# views come apart from the rest, so that a planted fault rebuilds only what its check reads.
+catalogue: $(CATALOGUE)
+
+views: $(VIEWS)
+
+$(CATALOGUE): $(GAUGECELLS) $(wildcard cells/*.toml)
 	$(GAUGECELLS) build --cells cells --out build
+	touch $@
+
+$(VIEWS): $(CATALOGUE) $(wildcard tests/cases/sizes/*.toml) checks/pcell_match.py
 	$(GAUGECELLS) build --cells tests/cases/sizes --out build/sizes
 	$(KLAYOUT_PCELLS) -rd mode=build -rd cells=cells
 	$(KLAYOUT_PCELLS) -rd mode=build -rd cells=tests/cases/sizes -rd out=build/sizes
+	touch $@
 
 # Refresh the committed abstracts after a layout change; CI compares them with build/lef.
 lef: views
@@ -42,7 +57,7 @@ pcell-check: views
 	$(KLAYOUT_PCELLS) -rd mode=check -rd cells=tests/cases/sizes -rd out=build/sizes
 
 # Threshold slope of 0.1 mV/um along x, y and the diagonal, at each cell's gm/Id
-gradient: views $(PYTHON)
+gradient: catalogue $(PYTHON)
 	$(PYTHON) checks/gradient.py build/place/refarray15.csv --netlist build/spice/refarray15.spice --diode iref --gm-id 10
 	$(PYTHON) checks/gradient.py build/place/mirror_nmos.csv --netlist build/spice/mirror_nmos.spice --diode in --gm-id 8
 	$(PYTHON) checks/gradient.py build/place/mirror_pmos.csv --netlist build/spice/mirror_pmos.spice --diode in --gm-id 10
@@ -54,11 +69,20 @@ rings: views $(PYTHON)
 
 signoff: views $(PYTHON)
 	status=0; \
-	for config in primitives sizes cells flash4; do signoff run signoff/$$config.toml || status=1; done; \
+	for config in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run signoff/$$config.toml || status=1; \
+	  echo "time: signoff $$config $$(( $$(date +%s) - start )) s"; \
+	done; \
 	$(PYTHON) study/mismatch.py build/signoff || status=1; \
+	$(PYTHON) checks/signoff_times.py $(foreach config,$(CONFIGS),build/signoff/$(config)/report.json) || status=1; \
 	echo "== open items (signoff/pending)"; grep -v -E '^\s*(#|$$)' signoff/pending; exit $$status
 
-test: views cargo-test python-test pcell-check gradient rings signoff
+# Each step in turn, with its time, stopping at the first that fails
+test:
+	@for step in $(STEPS); do \
+	  start=$$(date +%s); $(MAKE) --no-print-directory $$step || exit 1; \
+	  echo "time: $$step $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

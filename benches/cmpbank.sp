@@ -41,7 +41,8 @@ Xbank n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
 
 .control
 set num_threads=1
-tran 50p 100n
+* Only settled logic levels are read, so the step may grow to 0.5 ns between edges.
+tran 50p 100n 0 0.5n
 let half = v(vdd)[0]/2
 let wrong = 0
 let unread = 0

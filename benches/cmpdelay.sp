@@ -5,8 +5,8 @@ Comparator delay against overdrive, with the latch released at each input step a
 * The smallest currents get longer windows, since the node integrates them.
 * The node carries 30 fF, a signal copy and a level cascode with their lines; out a flip-flop input.
 Vdd vdd 0 {vdd}
-Ven en_latch 0 pulse(0 {vdd} 15n 100p 100p 4.9n 20n)
-Iin 0 iin pwl(0 -0.5u 40n -0.5u 40.1n 0.5u
+Ven en_latch 0 dc {vdd} pulse(0 {vdd} 15n 100p 100p 4.9n 20n)
+Iin 0 iin dc 0 pwl(0 -0.5u 40n -0.5u 40.1n 0.5u
 + 120n 0.5u 120.1n -0.5u 160n -0.5u 160.1n -10u 200n -10u 200.1n 10u
 + 280n 10u 280.1n -10u 320n -10u 320.1n -1u 360n -1u 360.1n 1u
 + 440n 1u 440.1n -1u 480n -1u 480.1n -0.1u 520n -0.1u 520.1n 0.1u
@@ -18,18 +18,19 @@ Cnode iin 0 30f
 Cout out 0 5f
 Xdut iin en_latch out vdd 0 currentcomp
 
-* TRIP POINT
-* A second comparator on a supply of its own, held in reset with nothing on its input, so that
-* the reset gate joins the first inverter's input and output.
-Vtrip vdd_trip 0 {vdd}
-Xtrip trip vdd_trip trip_out vdd_trip 0 currentcomp
-
 .control
 set num_threads=1
+
+* TRIP POINT
+* The operating point takes the sources' DC values, which hold the comparator in reset with
+* nothing on its input, so that the reset gate joins the first inverter's input and output. The
+* transient starts from the waveforms' values at zero.
 op
-let trip_v = v(trip)
+let trip_v = v(iin)
 echo trip_v = $&trip_v
-tran 20p 1440n
+
+* A step of at most 50 ps keeps each delay within 0.01 ns of a run at 20 ps steps.
+tran 20p 1440n 0 50p
 let half = v(vdd)[0]/2
 
 * DELAYS

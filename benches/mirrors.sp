@@ -13,51 +13,76 @@ Xtrip_n trip trip 0 0 sg13_lv_nmos w=0.25u l=0.95u ng=1 m=1
 Xtrip_p trip trip vdd vdd sg13_lv_pmos w=0.305u l=0.95u ng=1 m=1
 
 * NODES
-* Every output goes to a node source, which moves to the trip point before anything is read.
-* Level 15 flows into its node and copy 15 out of its own.
-Vlevel1 lvl1 0 0.5
-Vlevel2 lvl2 0 0.5
-Vlevel3 lvl3 0 0.5
-Vlevel4 lvl4 0 0.5
-Vlevel5 lvl5 0 0.5
-Vlevel6 lvl6 0 0.5
-Vlevel7 lvl7 0 0.5
-Vlevel8 lvl8 0 0.5
-Vlevel9 lvl9 0 0.5
-Vlevel10 lvl10 0 0.5
-Vlevel11 lvl11 0 0.5
-Vlevel12 lvl12 0 0.5
-Vlevel13 lvl13 0 0.5
-Vlevel14 lvl14 0 0.5
-Vlevel15 lvl15 0 0.5
-Vlevel_min imin 0 0.5
-Vcopy1 cp1 0 0.5
-Vcopy2 cp2 0 0.5
-Vcopy3 cp3 0 0.5
-Vcopy4 cp4 0 0.5
-Vcopy5 cp5 0 0.5
-Vcopy6 cp6 0 0.5
-Vcopy7 cp7 0 0.5
-Vcopy8 cp8 0 0.5
-Vcopy9 cp9 0 0.5
-Vcopy10 cp10 0 0.5
-Vcopy11 cp11 0 0.5
-Vcopy12 cp12 0 0.5
-Vcopy13 cp13 0 0.5
-Vcopy14 cp14 0 0.5
-Vcopy15 cp15 0 0.5
+* Every output goes to a node source that follows the trip point, so that one operating point
+* gives both currents. Level 15 flows into its node and copy 15 out of its own.
+Elevel1 level_hold1 0 trip 0 1
+Vlevel1 lvl1 level_hold1 0
+Elevel2 level_hold2 0 trip 0 1
+Vlevel2 lvl2 level_hold2 0
+Elevel3 level_hold3 0 trip 0 1
+Vlevel3 lvl3 level_hold3 0
+Elevel4 level_hold4 0 trip 0 1
+Vlevel4 lvl4 level_hold4 0
+Elevel5 level_hold5 0 trip 0 1
+Vlevel5 lvl5 level_hold5 0
+Elevel6 level_hold6 0 trip 0 1
+Vlevel6 lvl6 level_hold6 0
+Elevel7 level_hold7 0 trip 0 1
+Vlevel7 lvl7 level_hold7 0
+Elevel8 level_hold8 0 trip 0 1
+Vlevel8 lvl8 level_hold8 0
+Elevel9 level_hold9 0 trip 0 1
+Vlevel9 lvl9 level_hold9 0
+Elevel10 level_hold10 0 trip 0 1
+Vlevel10 lvl10 level_hold10 0
+Elevel11 level_hold11 0 trip 0 1
+Vlevel11 lvl11 level_hold11 0
+Elevel12 level_hold12 0 trip 0 1
+Vlevel12 lvl12 level_hold12 0
+Elevel13 level_hold13 0 trip 0 1
+Vlevel13 lvl13 level_hold13 0
+Elevel14 level_hold14 0 trip 0 1
+Vlevel14 lvl14 level_hold14 0
+Elevel15 level_hold15 0 trip 0 1
+Vlevel15 lvl15 level_hold15 0
+Elevel_min level_hold_min 0 trip 0 1
+Vlevel_min imin level_hold_min 0
+Ecopy1 copy_hold1 0 trip 0 1
+Vcopy1 cp1 copy_hold1 0
+Ecopy2 copy_hold2 0 trip 0 1
+Vcopy2 cp2 copy_hold2 0
+Ecopy3 copy_hold3 0 trip 0 1
+Vcopy3 cp3 copy_hold3 0
+Ecopy4 copy_hold4 0 trip 0 1
+Vcopy4 cp4 copy_hold4 0
+Ecopy5 copy_hold5 0 trip 0 1
+Vcopy5 cp5 copy_hold5 0
+Ecopy6 copy_hold6 0 trip 0 1
+Vcopy6 cp6 copy_hold6 0
+Ecopy7 copy_hold7 0 trip 0 1
+Vcopy7 cp7 copy_hold7 0
+Ecopy8 copy_hold8 0 trip 0 1
+Vcopy8 cp8 copy_hold8 0
+Ecopy9 copy_hold9 0 trip 0 1
+Vcopy9 cp9 copy_hold9 0
+Ecopy10 copy_hold10 0 trip 0 1
+Vcopy10 cp10 copy_hold10 0
+Ecopy11 copy_hold11 0 trip 0 1
+Vcopy11 cp11 copy_hold11 0
+Ecopy12 copy_hold12 0 trip 0 1
+Vcopy12 cp12 copy_hold12 0
+Ecopy13 copy_hold13 0 trip 0 1
+Vcopy13 cp13 copy_hold13 0
+Ecopy14 copy_hold14 0 trip 0 1
+Vcopy14 cp14 copy_hold14 0
+Ecopy15 copy_hold15 0 trip 0 1
+Vcopy15 cp15 copy_hold15 0
 
 .control
 set num_threads=1
 op
 let trip_v = v(trip)
 echo trip_v = $&trip_v
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vlevel$k dc = $&trip_v
-  alter vcopy$k dc = $&trip_v
-end
-alter vlevel_min dc = $&trip_v
-op
 let copy15_lsb = (-i(vcopy15) - 15u)*1e6
 let level15_lsb = (i(vlevel15) - 15u)*1e6
 let combined_lsb = copy15_lsb - level15_lsb

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the flash front end had two reviews before any block of it was built, and a third of its release 2 changes. This note keeps our table of their findings and names the test or run that covers each one.
+The plan of the flash front end had two reviews before any block of it was built, a third of its release 2 changes and a fourth of its release 3 changes. This note keeps our table of their findings and names the test or run that covers each one.
 
-Today the primitives exist: the unit transistors unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), the mirrors, a differential pair and the placement of the reference array, refarray15. Of release 2 the current comparator and its bank, cmpbank15, the cascoded reference, reference15, and the signal mirror, sigmirror15, are built, with the cmpdelay, cmpbank, reflevels and sigcopy benches. The mirrors bench and the mismatch budget study are in place. The input stage, the logic and the other benches of the front end are still to be built, and the benches named for them below are planned.
+Today the primitives exist: the unit transistors unit_nmos (W 5 um, L 5.6 um) and unit_pmos (W 2 um, L 4 um), the mirrors, a differential pair and the placement of the reference array, refarray15. Of release 2 the current comparator and its bank, cmpbank15, the cascoded reference, reference15, and the signal mirror, sigmirror15, are built, with the cmpdelay, cmpbank, reflevels, refnodes and sigcopy benches. The mirrors bench and the mismatch budget study are in place. The input stage, the logic and the other benches of the front end are still to be built, and the benches named for them below are planned.
 
 First review
 ------------
@@ -245,3 +245,63 @@ A third reviewer read the release 2 changes of the plan and worked T1 to T4, sev
      - closed
      - Each catalogue cell has a schematic written directly in SPICE under schematic/, held to the layout by LVS and to the generated netlist by a test.
      - signoff lvs on every cell of primitives.toml and cells.toml, the faults ratio_changed and comparator_swap, and tests/python/test_schematics.py.
+
+Review of the release 3 changes
+-------------------------------
+
+Release 2 left both analog blocks outside their shares of the conversion time, so the plan's speed budget, the signal mirror's drive, the comparator's hold and the structure of CI changed. A fourth reviewer worked U1 to U6 by hand from the requirements and the plan. C3 to C5 came from a second simulation of the release 2 figures on the extracted cells. Where a fix is not built yet, the last column names the part on signoff/pending that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The signal mirror's input drain has no conductance but its termination, which follows I_OUT. At 0.5 LSB at ss_hot the drain pole sits near 36 MHz with 50 fF, so one closed-loop mode decays no faster than about 9 ns whatever the drive, and a loop set to 70 MHz at 16 LSB keeps about 39 degrees at 0.5 LSB.
+     - major
+     - A pedestal of two reference units in the signal and in every level keeps the input unit at 2.5 uA or more inside the range, which puts the drain pole near 180 MHz. It costs 32 units, about 3,300 um2, 30 uA and about 0.04 LSB of mismatch at 3 sigma, which the copies may buy back with area.
+     - Not built yet (part:cell:pedestal). sigcopy already steps between 0.5 and 1.5 LSB, where the slow mode shows: STEPS_LOW.
+   * - U2
+     - The amplifier's offset sets the input drain against the copies' drains. At about 2.5e-3 LSB a mV at full scale, 20 mV gives 0.05 LSB and takes 3 sigma to 0.44 LSB.
+     - minor
+     - The amplifier's offset is held to 5 mV sigma and 10 mV systematic at -40 C, and the sigcopy Monte Carlo includes it.
+     - The kit's mismatch acts on the present amplifier in every sigcopy sample, so its offset is inside signal_16_mc today. The row that holds the offset itself comes with the class-AB drive (part:cell:signal_drive).
+   * - U3
+     - The mirror's 0.25 LSB and the comparator's 0.25 LSB use the whole margin of a step that ends 0.25 LSB from a transition, and the reference kick has no share. From 0 to 14.25 LSB comparator 14 is left with -0.07 to -0.1 LSB and decides one period late.
+     - critical
+     - Every conversion case has an error budget at the decision. For 0 to 14.25 LSB it is 0.1 LSB for the mirror, 0.05 LSB for the kick and 0.1 LSB for the comparator. The kick is read over the comparator's integration window.
+     - Not built yet (part:bench:conversion_budget). refnodes reads the kick from 9 ns after the fall today, 0.054 to 0.073 LSB (doc/reference.md). The reading over the integration window comes with the pedestal (part:cell:pedestal).
+   * - U4
+     - The 9 ns share covers the input stage and the signal mirror together, but the mirror's own target was 9 ns too. At 70 MHz with 60 degrees a 15 LSB step needs up to 11.3 ns to reach 0.25 LSB before the input stage is counted.
+     - critical
+     - The share is split into 2 ns for the input stage and 7 ns for the mirror. The mirror then needs about 1 mA of peak drive and a crossover near 115 MHz with 60 degrees at ss_hot, about 2.7 mS on the gate line, which fits the 180 uA row only with the pedestal.
+     - Our row signal_settle now holds copy 15 to the mirror's 7 ns on every sigcopy step. It reads SETTLE_WORST and stands on signoff/pending until the drive is built (part:cell:signal_drive). The input stage's 2 ns is part:cell:input_stage.
+   * - U5
+     - CI on 2 cores comes to 82 minutes or more once the top checks every block again. The time goes to Magic's resistance extraction (22 minutes for reference15) and to Monte Carlo samples that rerun transients.
+     - critical
+     - Each layout is checked and extracted once. Resistance is extracted only where a one-off run shows that it moves a figure by more than a tenth of its margin. Monte Carlo runs DC only.
+     - CI_CELL
+   * - U6
+     - INL has no budget. The short ramp's one count (1/6 LSB) and the comparator's lag on a slow ramp (0.16 to 0.21 LSB at an ss corner) take 0.33 to 0.38 LSB of the 0.5 LSB row before any analog error.
+     - major
+     - An INL budget per corner with these terms, the smallest overdrive that decides before clk_ff measured in cmpdelay and held by a row of ours, and the input stage's gain and offset budgeted.
+     - Not built yet (part:bench:inl_budget, part:bench:ramp_histogram, part:cell:input_stage).
+   * - C3
+     - The four release 2 block schematics equal the generated netlists after sorting, with the generator's finger rounding, so LVS compared the generator with itself for currentcomp, cmpbank15, reference15 and sigmirror15.
+     - major
+     - Schematics are written from the design notes with the design's values, and a test shows that none is a reordering of the generated netlist.
+     - Not built yet. The second repair of release 3 rewrites the four schematics.
+   * - C4
+     - sigcopy centred its settling band on the copy's value at the end of a 200 ns window, which at ss_hot has not settled. The fall from 15.5 to 0.5 LSB left the band for the last time at 210 ns against the DC value, where the bench printed 75 ns.
+     - major
+     - settle_ns is the last exit from 0.25 LSB around the operating point at the final current, and a step still outside that band when its window ends fails the bench.
+     - The steps deck of sigcopy and its tests in tests/python/test_benches.py (a tail just past the band at the window's end fails, the last exit after a glitch, a missing or garbled waveform). SETTLE_FALL
+   * - C5
+     - A copy cannot go below zero, so the falls to 0.5 and 1.5 LSB cap overshoot at 3.3 % and 10.7 %, and the binding row signal_overshoot checked only the rises.
+     - major
+     - A fall from 15.5 to 8.5 LSB, and overshoot taken past the final value in the direction of each step.
+     - The steps deck of sigcopy and its tests (each step's direction, both senses of excursion). OVERSHOOT_FIGURES

@@ -7,6 +7,11 @@ use crate::row::{self, Rules};
 use crate::ring::TapKind;
 use crate::tech::Tech;
 
+/// A row's tap takes a contact at every tenth place of the minimum pitch. It carries only the
+/// well's leakage, and Magic's resistance extraction of an array whose taps are contacted at
+/// the minimum pitch takes tens of minutes, since every contact is a tile of the supply net.
+pub const TAP_CONTACT_STRIDE: usize = 10;
+
 /// One row of units sharing source columns. A slot holds a group, or `None` for a dummy unit,
 /// whose drains and gates are tied to the source rail.
 pub(crate) struct RowSpec<'a> {
@@ -291,7 +296,8 @@ pub(crate) fn build_row(tech: &Tech, rules: &Rules, core: &MosCore, spec: &RowSp
                 top.rect(tech.layer("pSD", "drawing")?, tap.grow(tech.rule("pSD_c1")?));
             }
             let cy = tap.y0 + cont_in_activ;
-            for x in contact_positions(tech, tap.width(), cont_in_activ, rules.cont_size, rules.cont_space) {
+            let positions = contact_positions(tech, tap.width(), cont_in_activ, rules.cont_size, rules.cont_space);
+            for x in positions.iter().step_by(TAP_CONTACT_STRIDE) {
                 top.rect(layers.cont, Rect::new(tap.x0 + x, cy, tap.x0 + x + rules.cont_size, cy + rules.cont_size));
             }
             tap_rect = Some((kind, tap));

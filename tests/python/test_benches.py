@@ -1,14 +1,21 @@
+import importlib.util
+import math
 import os
 import pathlib
 import re
 import shutil
 import subprocess
+import sys
+import tomllib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 NGSPICE = shutil.which("ngspice")
 LINE = re.compile(r"^(\w+) = (\S+)$")
+_spec = importlib.util.spec_from_file_location("sigsteps", ROOT / "benches/sigcopy.py")
+sigsteps = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(sigsteps)
 
 # Steps of cmpdelay: (name, time of the step into iin, time of the step out of iin), in ns
 STEPS = [("half", 40, 120), ("10u", 200, 280), ("1u", 360, 440), ("100n", 520, 640), ("overload", 760, 840), ("10n", 1040, 1240)]
@@ -38,6 +45,39 @@ def printed(deck_path, cells, tmp_path, models=""):
         if match:
             found.setdefault(match[1], []).append(float(match[2]))
     return found
+
+
+# SAMPLED BENCHES
+def sampled_benches():
+    """{bench: its [[bench]] entry} for every bench that a row with samples reruns."""
+    found = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        if path.name.endswith(".limits.toml"):
+            continue
+        config = tomllib.loads(path.read_text())
+        includes = config.get("include", [])
+        rows = list(config.get("spec", []))
+        for name in [includes] if isinstance(includes, str) else includes:
+            rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+        benches = {entry["name"]: entry for entry in config.get("bench", [])}
+        # A row whose bench is not written yet stands on signoff/pending.
+        for row in rows:
+            name = row["figure"].split(".")[0]
+            if row.get("samples") and name in benches:
+                found[name] = benches[name]
+    return found
+
+
+def test_every_deck_that_a_sample_reruns_is_dc_only():
+    benches = sampled_benches()
+    assert {"mirror", "reflevels", "sigcopy", "mirrors"} <= set(benches)
+    for name, entry in benches.items():
+        deck = ROOT / entry["deck"] if "deck" in entry else sigsteps.DC_DECK
+        if "command" in entry:
+            assert entry["command"] == "python3 benches/sigcopy.py", name
+        analyses = re.findall(r"(?m)^\s*(op|dc|tran|ac|noise)\b", deck.read_text())
+        assert analyses and "tran" not in analyses and "ac" not in analyses, f"{name}: {analyses}"
+        assert len(analyses) == 1, f"{name} runs {analyses} where one analysis gives every sampled figure"
 
 
 # CMPDELAY
@@ -168,6 +208,7 @@ def test_cmpbank_without_its_cell_prints_nothing(tmp_path):
 # REFLEVELS
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 REFLEVELS = ROOT / "benches/reflevels.sp"
+REFNODES = ROOT / "benches/refnodes.sp"
 
 
 def kit(tmp_path):
@@ -207,32 +248,39 @@ def test_reflevels_prints_each_level_and_the_monte_carlo_figures(tmp_path):
     assert 0.3 < figures["trip_v"][0] < 0.7
 
 
-def test_reflevels_compliance_is_the_larger_end_of_the_sweep(tmp_path):
-    figures = printed(REFLEVELS, reference(leak="10meg"), tmp_path, kit(tmp_path))
+def test_refnodes_compliance_is_the_larger_end_of_the_sweep(tmp_path):
+    figures = printed(REFNODES, reference(leak="10meg"), tmp_path, kit(tmp_path))
     trip = figures["trip_v"][0]
     # the leak draws v/R, so the error grows towards whichever end lies further from the trip point
     expected = max(trip - 0.42, 0.6 - trip) / 10e6 * 1e6
     assert figures["compliance_lsb"][0] == pytest.approx(expected, rel=0.02)
 
 
-def test_reflevels_kick_counts_from_nine_ns_after_the_fall_in_either_sense(tmp_path):
+def test_reflevels_leaves_the_node_figures_to_refnodes(tmp_path):
+    figures = printed(REFLEVELS, reference(kick=1.0, leak="10meg"), tmp_path, kit(tmp_path))
+    assert "err15_lsb" in figures
+    assert "kick_lsb" not in figures and "compliance_lsb" not in figures
+
+
+def test_refnodes_counts_from_nine_ns_after_the_fall_in_either_sense(tmp_path):
     import math
     for gain in (1.0, -1.0):
-        figures = printed(REFLEVELS, reference(kick=gain), tmp_path, kit(tmp_path))
+        figures = printed(REFNODES, reference(kick=gain), tmp_path, kit(tmp_path))
         # node 14 falls 0.5 V, and 9 ns later the high-pass holds exp(-0.9) of it
         assert figures["kick_lsb"][0] == pytest.approx(0.5 * math.exp(-0.9), rel=0.05), gain
     # a kick that has died away within 9 ns reads near zero
-    figures = printed(REFLEVELS, reference(kick=1.0, tau="1n"), tmp_path, kit(tmp_path))
+    figures = printed(REFNODES, reference(kick=1.0, tau="1n"), tmp_path, kit(tmp_path))
     assert figures["kick_lsb"][0] < 0.01
 
 
-def test_reflevels_without_its_cell_prints_nothing(tmp_path):
-    figures = printed(REFLEVELS, "", tmp_path, kit(tmp_path))
-    assert not any(name in figures for name in ("error_lsb", "kick_lsb", "compliance_lsb"))
+def test_reflevels_and_refnodes_without_their_cell_print_nothing(tmp_path):
+    for deck in (REFLEVELS, REFNODES):
+        figures = printed(deck, "", tmp_path, kit(tmp_path))
+        assert not any(name in figures for name in ("error_lsb", "kick_lsb", "compliance_lsb")), deck.name
 
 
 # SIGCOPY
-SIGCOPY = ROOT / "benches/sigcopy.sp"
+SIGCOPY = ROOT / "benches/sigcopy.py"
 
 
 def signal_mirror(gains=None, offsets=None, tau=None, kick=None, kick_from="0", ring=0.0, supply_half=2.0, supply_full=2.0):
@@ -269,8 +317,30 @@ def signal_mirror(gains=None, offsets=None, tau=None, kick=None, kick_from="0", 
     return "\n".join(lines)
 
 
+def sigcopy(cell, tmp_path, seed="", netlist=True):
+    """The printed figures and exit code of the sigcopy command, with the stand-in cell and the
+    kit's typical models given as signoff gives them."""
+    models = kit(tmp_path)
+    (tmp_path / "header.spice").write_text(f"{models}.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(cell)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / ("cells.spice" if netlist else "absent.spice")), SIGNOFF_SEED=seed)
+    result = subprocess.run([sys.executable, str(SIGCOPY)], capture_output=True, text=True, cwd=ROOT, env=environment, timeout=600)
+    found = {}
+    for match in map(LINE.match, result.stdout.splitlines()):
+        if match:
+            found.setdefault(match[1], []).append(float(match[2]))
+    return found, result.returncode
+
+
+# The steps of benches/sigsteps.sp in uA
+LEVELS = [0.5, 15.5, 14.5, 15.5, 1.5, 0.5, 1.5, 15.5, 0.5, 15.5, 8.5]
+SIZES = [abs(b - a) for a, b in zip(LEVELS, LEVELS[1:])]
+
+
 def test_sigcopy_prints_each_copy_and_the_monte_carlo_figures(tmp_path):
-    figures = printed(SIGCOPY, signal_mirror(offsets={3: 0.3, 15: -0.2}), tmp_path, kit(tmp_path))
+    figures, code = sigcopy(signal_mirror(offsets={3: 0.3, 15: -0.2}), tmp_path)
+    assert code == 0
     errors = figures["copy_error_lsb"]
     assert len(errors) == 15
     assert errors[2] == pytest.approx(0.3, abs=1e-3)
@@ -279,69 +349,214 @@ def test_sigcopy_prints_each_copy_and_the_monte_carlo_figures(tmp_path):
     for name in ("err_half_lsb", "err1_lsb", "err16_lsb"):
         assert figures[name] == [pytest.approx(-0.2, abs=1e-3)], name
     assert 0.3 < figures["trip_v"][0] < 0.7
-    figures = printed(SIGCOPY, signal_mirror(offsets={15: 0.2}), tmp_path, kit(tmp_path))
+    figures, _ = sigcopy(signal_mirror(offsets={15: 0.2}), tmp_path)
     for name in ("err_half_lsb", "err1_lsb", "err16_lsb"):
         assert figures[name] == [pytest.approx(0.2, abs=1e-3)], name
 
 
 def test_sigcopy_shows_a_gain_error_just_past_the_limit(tmp_path):
     # 2.2 % of 16 uA is 0.352 LSB, past the 0.347 LSB of signal_16_mc
-    figures = printed(SIGCOPY, signal_mirror(gains={15: 1.022}), tmp_path, kit(tmp_path))
+    figures, _ = sigcopy(signal_mirror(gains={15: 1.022}), tmp_path)
     assert figures["err16_lsb"] == [pytest.approx(0.352, abs=1e-3)]
     assert figures["err1_lsb"] == [pytest.approx(0.022, abs=1e-3)]
     assert figures["err_half_lsb"] == [pytest.approx(0.011, abs=1e-3)]
     assert figures["copy_error_lsb"][14] == pytest.approx(0.352, abs=1e-3)
 
 
-def test_sigcopy_overshoot_is_read_in_the_direction_of_each_step(tmp_path):
-    # the high-pass peaks at 0.99 of the step after the 0.1 ns edge, and the kick takes a tenth of it
-    figures = printed(SIGCOPY, signal_mirror(kick="rise"), tmp_path, kit(tmp_path))
-    rise, fall_half, fall_one = figures["overshoot_pct"]
-    assert rise == pytest.approx(9.9, abs=0.1)
-    assert abs(fall_half) < 0.05 and abs(fall_one) < 0.05
-    figures = printed(SIGCOPY, signal_mirror(kick="fall"), tmp_path, kit(tmp_path))
-    rise, fall_half, fall_one = figures["overshoot_pct"]
-    assert abs(rise) < 0.05
-    assert fall_half == pytest.approx(9.9, abs=0.1)
-    assert fall_one == pytest.approx(9.9, abs=0.1)
-
-
-def test_sigcopy_takes_the_worse_of_both_rising_steps(tmp_path):
-    # the kick starts after the first rise, so only the second one overshoots
-    figures = printed(SIGCOPY, signal_mirror(kick="rise", kick_from="300n"), tmp_path, kit(tmp_path))
-    assert figures["overshoot_pct"][0] == pytest.approx(9.9, abs=0.1)
+def test_sigcopy_runs_only_its_dc_deck_in_a_mismatch_sample(tmp_path):
+    figures, code = sigcopy(signal_mirror(tau="5n"), tmp_path, seed="10003")
+    assert code == 0
+    assert "err16_lsb" in figures and "supply_ua" in figures
+    assert "settle_ns" not in figures and "overshoot_pct" not in figures
+    assert not (tmp_path / "sigsteps_tran.txt").exists()
 
 
 def test_sigcopy_settling_of_a_first_order_copy(tmp_path):
-    import math
-    figures = printed(SIGCOPY, signal_mirror(tau="5n"), tmp_path, kit(tmp_path))
+    figures, code = sigcopy(signal_mirror(tau="5n"), tmp_path)
+    assert code == 0
     # the band of 0.25 uA is reached after tau ln(step/0.25), and the 0.1 ns edge adds half its length;
     # the bench's largest time step of 0.5 ns leaves about 0.07 ns of integration error
-    expected = [5 * math.log(step / 0.25) + 0.05 for step in (15, 15, 14)]
+    expected = [5 * math.log(size / 0.25) + 0.05 for size in SIZES]
     assert figures["settle_ns"] == [pytest.approx(value, abs=0.1) for value in expected]
     assert all(abs(value) < 0.05 for value in figures["overshoot_pct"])
 
 
-def test_sigcopy_prints_no_settling_for_a_copy_that_never_settles(tmp_path):
-    # a copy that rings for ever, and one whose lag is too slow for the window
-    for cell in (signal_mirror(ring=0.5), signal_mirror(tau="100n")):
-        figures = printed(SIGCOPY, cell, tmp_path, kit(tmp_path))
-        assert "err16_lsb" in figures
-        assert "settle_ns" not in figures
-        assert "overshoot_pct" not in figures
+def test_sigcopy_overshoot_is_read_in_the_direction_of_each_step(tmp_path):
+    # the high-pass peaks at 0.99 of the step after the 0.1 ns edge, and the kick takes a tenth of it
+    rises = [b > a for a, b in zip(LEVELS, LEVELS[1:])]
+    for side in ("rise", "fall"):
+        figures, code = sigcopy(signal_mirror(kick=side), tmp_path)
+        assert code == 0, side
+        for rising, value in zip(rises, figures["overshoot_pct"]):
+            if rising == (side == "rise"):
+                assert value == pytest.approx(9.9, abs=0.1), side
+            else:
+                assert value < 0.05, side
+
+
+def test_sigcopy_reads_the_fall_to_mid_range_and_the_single_lsb_steps(tmp_path):
+    # the kick starts with the last step, the fall from 15.5 to 8.5 uA, which a copy can overshoot
+    figures, _ = sigcopy(signal_mirror(kick="fall", kick_from="3500n"), tmp_path)
+    assert figures["overshoot_pct"][-1] == pytest.approx(9.9, abs=0.1)
+    assert all(value < 0.05 for value in figures["overshoot_pct"][:-1])
+    assert len(figures["settle_ns"]) == 10
+
+
+def test_sigcopy_fails_a_step_outside_its_band_when_its_window_ends(tmp_path):
+    # a lag of 100 ns needs 409 ns to settle 15 uA, past the 400 ns window
+    figures, code = sigcopy(signal_mirror(tau="100n"), tmp_path)
+    assert code == 1
+    assert "settle_ns" not in figures
+    # a copy that rings for ever
+    figures, code = sigcopy(signal_mirror(ring=0.5), tmp_path)
+    assert code == 1
+    assert "settle_ns" not in figures
 
 
 def test_sigcopy_supply_is_the_larger_state_in_either_order(tmp_path):
     # the input's 16 uA and the trip replica stay out of the figure
-    figures = printed(SIGCOPY, signal_mirror(supply_half=2.0, supply_full=3.0), tmp_path, kit(tmp_path))
+    figures, _ = sigcopy(signal_mirror(supply_half=2.0, supply_full=3.0), tmp_path, seed="1")
     assert figures["supply_ua"] == [pytest.approx(3.0, abs=0.01)]
-    figures = printed(SIGCOPY, signal_mirror(supply_half=3.5, supply_full=2.0), tmp_path, kit(tmp_path))
+    figures, _ = sigcopy(signal_mirror(supply_half=3.5, supply_full=2.0), tmp_path, seed="1")
     assert figures["supply_ua"] == [pytest.approx(3.5, abs=0.01)]
 
 
-def test_sigcopy_without_its_cell_prints_nothing(tmp_path):
-    figures = printed(SIGCOPY, "", tmp_path, kit(tmp_path))
-    assert not any(name in figures for name in ("copy_error_lsb", "err16_lsb", "supply_ua", "overshoot_pct", "settle_ns"))
+def test_sigcopy_without_its_cell_fails(tmp_path):
+    figures, code = sigcopy("", tmp_path)
+    assert code != 0
+    assert not any(name in figures for name in ("err16_lsb", "settle_ns", "overshoot_pct"))
+    figures, code = sigcopy(signal_mirror(), tmp_path, netlist=False)
+    assert code != 0 and not figures.get("err16_lsb")
+
+
+def test_sigcopy_without_signoff_settings_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(SIGCOPY)], capture_output=True, text=True, env=environment, timeout=60)
+    assert result.returncode == 2
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+# SIGCOPY STEPS
+def write_tables(folder, steps, dc=None, window=400.0, copy=None):
+    """The DC and transient tables of sigsteps.sp for steps of a first-order copy, (from, to, tau
+    in ns) each, sampled every 0.1 ns. copy, where given, changes the copy as a function of (time
+    in ns, step number, ns since the step, value). Currents in uA."""
+    levels = sorted({level for step in steps for level in step[:2]})
+    dc = dc if dc is not None else {level: level for level in levels}
+    rows = ["i-sweep input copy"] + [f"{level * 1e-6:.8e} {level * 1e-6:.8e} {dc[level] * 1e-6:.8e}" for level in sorted(dc)]
+    (folder / "sigsteps_dc.txt").write_text("\n".join(rows) + "\n")
+    rows, start = ["time input copy"], 20.0
+    span = start + window * len(steps)
+    samples = round(span / 0.1)
+    for n in range(samples + 1):
+        time = span * n / samples
+        number = min(max(int((time - start) // window), -1), len(steps) - 1)
+        if number < 0:
+            level, value = steps[0][0], dc[steps[0][0]]
+        else:
+            old, new, tau = steps[number]
+            since = time - (start + number * window)
+            level = new if since > 0 else old
+            value = dc[new] + (dc[old] - dc[new]) * math.exp(-since / tau) if since > 0 else dc[old]
+            if copy:
+                value = copy(time, number, since, value)
+        rows.append(f"{time * 1e-9:.10e} {level * 1e-6:.8e} {value * 1e-6:.8e}")
+    (folder / "sigsteps_tran.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_steps_settle_where_a_first_order_copy_enters_the_band(tmp_path):
+    write_tables(tmp_path, [(0.5, 15.5, 5.0), (15.5, 14.5, 2.0)])
+    first, second = sigsteps.steps(tmp_path)
+    assert first["settle_ns"] == pytest.approx(5.0 * math.log(15 / 0.25), abs=0.1)
+    assert second["settle_ns"] == pytest.approx(2.0 * math.log(1 / 0.25), abs=0.1)
+    assert (first["from_ua"], first["to_ua"], second["to_ua"]) == (0.5, 15.5, 14.5)
+
+
+def test_steps_band_is_centred_on_the_operating_point_and_not_the_window_end(tmp_path):
+    # a slow tail of 0.26 uA is left at the window's end, just past the band about the operating point
+    def tail(time, number, since, value):
+        return value + 0.26 * (since > 50)
+
+    write_tables(tmp_path, [(0.5, 15.5, 5.0)], copy=tail)
+    with pytest.raises(sigsteps.Failure, match="from its operating point"):
+        sigsteps.steps(tmp_path)
+    # 0.24 uA stays inside it, so the step settles at its first entry
+    write_tables(tmp_path, [(0.5, 15.5, 5.0)], copy=lambda time, number, since, value: value + 0.24 * (since > 50))
+    (step,) = sigsteps.steps(tmp_path)
+    assert step["settle_ns"] == pytest.approx(5.0 * math.log(15 / 0.25), abs=0.1)
+
+
+def test_steps_settle_at_the_last_exit_from_the_band(tmp_path):
+    # a glitch of 0.3 uA at 150 ns after the step takes it out of the band once more
+    def glitch(time, number, since, value):
+        return value - 0.3 * (150 <= since < 151)
+
+    write_tables(tmp_path, [(15.5, 0.5, 5.0)], copy=glitch)
+    (step,) = sigsteps.steps(tmp_path)
+    assert 150.9 < step["settle_ns"] < 151.2
+
+
+def test_steps_overshoot_only_past_the_final_value_in_the_step_direction(tmp_path):
+    # 1 uA past the final value: above it on the rise, below it on the fall
+    def beyond(time, number, since, value):
+        sense = 1 if number == 0 else -1
+        return value + sense * 1.0 * (10 <= since < 20)
+
+    write_tables(tmp_path, [(0.5, 15.5, 2.0), (15.5, 8.5, 2.0)], copy=beyond)
+    rise, fall = sigsteps.steps(tmp_path)
+    assert rise["overshoot_pct"] == pytest.approx(100 / 15, abs=0.01)
+    assert fall["overshoot_pct"] == pytest.approx(100 / 7, abs=0.01)
+
+    # the same excursions against the step direction are no overshoot
+    def against(time, number, since, value):
+        sense = -1 if number == 0 else 1
+        return value + sense * 1.0 * (10 <= since < 20)
+
+    write_tables(tmp_path, [(0.5, 15.5, 2.0), (15.5, 8.5, 2.0)], copy=against)
+    rise, fall = sigsteps.steps(tmp_path)
+    assert rise["overshoot_pct"] < 0.01 and fall["overshoot_pct"] < 0.01
+
+
+def test_steps_report_every_step_in_either_order(tmp_path):
+    # the slower step first, then last
+    for steps in ([(0.5, 15.5, 9.0), (15.5, 0.5, 3.0)], [(0.5, 15.5, 3.0), (15.5, 0.5, 9.0)]):
+        write_tables(tmp_path, steps)
+        lines = sigsteps.report(sigsteps.steps(tmp_path)).splitlines()
+        settled = [float(line.split("= ")[1]) for line in lines if line.startswith("settle_ns")]
+        assert settled == [pytest.approx(tau * math.log(15 / 0.25), abs=0.1) for _, _, tau in steps]
+
+
+def test_steps_fail_on_a_missing_or_garbled_waveform(tmp_path):
+    write_tables(tmp_path, [(0.5, 15.5, 5.0)])
+    (tmp_path / "sigsteps_tran.txt").unlink()
+    with pytest.raises(sigsteps.Failure, match="missing"):
+        sigsteps.steps(tmp_path)
+    good = tmp_path / "good"
+    good.mkdir()
+    write_tables(good, [(0.5, 15.5, 5.0)])
+    text = (good / "sigsteps_tran.txt").read_text().splitlines()
+    for name, lines, match in (
+        ("cut", text[:2], "too few"),
+        ("word", text[:50] + ["1.0e-8 5.0e-07 nonsense"] + text[50:], "not a row of numbers"),
+        ("short", text[:50] + ["1.0e-8 5.0e-07"] + text[50:], "has 2 values"),
+        ("nan", text[:50] + ["1.0e-8 5.0e-07 nan"] + text[50:], "not finite"),
+        ("header", ["time input"] + text[1:], "no column copy"),
+        ("backwards", text[:1] + text[1:][::-1], "does not rise"),
+        ("flat", [text[0]] + [line.rsplit(" ", 2)[0] + " 5.0e-07 5.0e-07" for line in text[1:]], "no step"),
+    ):
+        (tmp_path / "sigsteps_tran.txt").write_text("\n".join(lines) + "\n")
+        with pytest.raises(sigsteps.Failure, match=match):
+            sigsteps.steps(tmp_path)
+    (tmp_path / "sigsteps_tran.txt").write_text((good / "sigsteps_tran.txt").read_text())
+    (tmp_path / "sigsteps_dc.txt").write_text("i-sweep input copy\n5.0e-07 5.0e-07 5.0e-07\n1.0e-06 1.0e-06 1.0e-06\n")
+    with pytest.raises(sigsteps.Failure, match="no operating point at an input of 15.5 uA"):
+        sigsteps.steps(tmp_path)
+
+
+def test_steps_fail_where_the_copy_does_not_follow_the_input(tmp_path):
+    write_tables(tmp_path, [(0.5, 15.5, 5.0)], dc={0.5: 0.5, 15.5: 0.6})
+    with pytest.raises(sigsteps.Failure, match="moves"):
+        sigsteps.steps(tmp_path)
 
 
 # MIRRORS

@@ -75,7 +75,7 @@ The mirror, the pair, the array and the cascodes are built of rows of units by o
 - A run of neighbouring units on one gate net shares a poly strap, with its gate pads over the source columns inside the run, where no drain column rises.
 - A lone unit, or a unit of an isolated row, has its pad over its first gate where the pad and its Via1 landing fit between the gate's columns with `M1_b` to spare, which takes a gate of about 0.43 um. Otherwise the pad and landing are drawn narrow, with their `M1_c1` and `V1_c1` endcaps above and below only, at the nearest place where they clear every rising column and every other pad, and the strap runs out to the pad with `Gat_b` to the next run's strap. For a gate of the kit's minimum length that place is over the unit's source column. An isolated row whose gates are too short for that widens the space between its units until the pad fits there.
 - A Metal2 track with a single landing is lengthened towards the row's left end to the Metal2 minimum area.
-- Where the source is also the bulk, each rail carries a tap below it, and the tap runs on into the guard ring's diffusion, so that its implant joins the ring's.
+- Where the source is also the bulk, each rail carries a tap below it, and the tap runs on into the guard ring's diffusion, so that its implant joins the ring's. The tap takes a contact at every tenth place of the minimum contact pitch. It carries only the well's leakage, and contacts at the minimum pitch made Magic's resistance extraction of reference15 take 24 minutes, since each contact is a tile of the supply net that the extraction compares with every other (doc/reference.md, Extraction).
 
 ## Sizes
 

@@ -23,7 +23,7 @@ Three reviewers worked concrete cases at the corners, one from ordinary operatio
      - A passive signal diode is too slow on small currents. At ss_hot a step from 15.5 to 0.5 LSB takes 26 ns to settle to 0.25 LSB with 50 fF on the node, and leaving I_OUT = 0 for level 1 takes about 50 ns. A smaller diode breaks the mismatch budget instead.
      - critical
      - The signal mirror is active. The input unit is the size of a copy, and an amplifier that holds its drain at V_X drives the shared gate line.
-     - sigcopy on the extracted sigmirror15 in signoff run signoff/cells.toml. From 15.5 to 0.5 LSB copy 15 settles to 0.25 LSB in 33.8 ns to 122.7 ns over the corners, 75.6 ns at ss_hot against the passive diode's 26 ns with 50 fF that the finding gave. The active mirror holds its overshoot to at most 5.4 % at every corner but does not settle faster, and our row of 9 ns stays open (doc/sigmirror.md). The conversion bench is not built yet.
+     - sigcopy on the extracted sigmirror15 in signoff run signoff/cells.toml. From 15.5 to 0.5 LSB copy 15 settles to 0.25 LSB of its operating point in 39.0 ns to 202.7 ns over the corners, 202.7 ns at ss_hot against the passive diode's 26 ns with 50 fF that the finding gave. The active mirror does not settle faster, and our row of 7 ns stays open (doc/sigmirror.md, Steps). The conversion bench is not built yet.
    * - R2
      - The buffer in front of the copy gates has no input range at ss_cold. The gate line spans 0.30 V to 0.69 V, which neither an NMOS nor a PMOS input pair can follow, and the class-AB buffer of Figure 3.14 needs 1.07 V between its gates.
      - critical
@@ -83,7 +83,7 @@ A second reviewer read only the plan and reported six cases, S1 to S6, none of t
      - When nodes 1 to 14 fall on an input step, their gate-drain overlap pulls the reference gate line down, and only the 4-unit diode restores it. Every level reads high for hundreds of nanoseconds.
      - met on reference15; the conversion step is not built yet
      - The reference keeps level 15 within 0.1 LSB of its DC value from 9 ns (the mirror's share) after a 0.5 V, 100 ps fall of nodes 1 to 14, at every corner. The conversion bench adds a step from 0 to 14.5 LSB at each polarity.
-     - The kick case of reflevels on the extracted reference15, held by the row reference_kick. In signoff run signoff/cells.toml level 15 reads at most 0.073 LSB off from 9 ns, at ss_cold, where the uncascoded array of the schematic study below lifted level 14 by 0.87 LSB. The 0 to 14.5 LSB conversion step is not built yet.
+     - The kick case of refnodes on the extracted reference15, held by the row reference_kick. In signoff run signoff/cells.toml level 15 reads at most 0.073 LSB off from 9 ns, at ss_cold, where the uncascoded array of the schematic study below lifted level 14 by 0.87 LSB. The 0 to 14.5 LSB conversion step is not built yet.
    * - S2
      - The planned overload case steps from -14.5 uA to +0.25 uA only. Coming from idle, node 15 sits about 0.2 V above the trip point at ss_cold and returns on 0.25 uA, which takes far longer than the 6 ns slot.
      - confirmed, still open (and listed)
@@ -93,7 +93,7 @@ A second reviewer read only the plan and reported six cases, S1 to S6, none of t
      - On a falling step the input unit's drain collapses below V_X, and a small new current recharges it slowly, so the copies read zero meanwhile. A step that ends at code 0 cannot see this.
      - confirmed, met in sigcopy; conversion step not built yet
      - sigmirror15 keeps its input drain near V_X on a falling step, by a clamp or by design. The conversion bench adds a step from 15.5 to 1.5 LSB at each polarity that must end at code 1, and the sigcopy step response includes it.
-     - sigcopy on the extracted sigmirror15. A clamp from vdd holds iin above 0.21 V to 0.39 V over the corners on the fall from 15.5 to 0.5 LSB, and copy 15 ends within 0.25 LSB of 1.5 LSB after 27.8 ns to 143.8 ns, the slowest at ss_hot, with at most 5.4 % undershoot. The conversion step is not built yet.
+     - sigcopy on the extracted sigmirror15. A clamp from vdd holds iin above 0.21 V to 0.39 V over the corners on the fall from 15.5 to 0.5 LSB, and copy 15 ends within 0.25 LSB of its operating point at 1.5 LSB after 45.7 ns to 188.7 ns, the slowest at ss_hot, with at most 6.9 % undershoot (doc/sigmirror.md, Steps). The conversion step is not built yet.
    * - S4
      - No row holds the absolute transitions. INL to IEEE 1241 removes offset and gain, so an input stage that subtracts 4.8 uA instead of 4 uA passes every row.
      - not built yet
@@ -115,7 +115,7 @@ For S2 we chose the conversion step 0 to 15.5 LSB over the reviewer's 15.25 LSB,
 Reference gate line kickback (S1)
 ---------------------------------
 
-This study ran before the reference had cascodes. The kick case of reflevels on the extracted reference15 replaces it for the reference as built (doc/reference.md). We keep the study for the uncascoded array and for the arithmetic of the fixes it weighed.
+This study ran before the reference had cascodes. The kick case of refnodes on the extracted reference15 replaces it for the reference as built (doc/reference.md). We keep the study for the uncascoded array and for the arithmetic of the fixes it weighed.
 
 The deck benches/review/kickback.sp models the reference gate line at schematic level with the kit's models. A diode of 4 PMOS units (W 2 um, L 4 um) fed by 4 uA drives 124 more units, grouped by level with m multipliers, and the 4 units of I_MIN. Every drain starts at 0.6 V. At 20 ns the drains of levels 1 to 14 fall by 0.5 V in 100 ps, while level 15 and I_MIN stay at 0.6 V. Level 14's DC value is its current at the end of the 3 us run, with its drain at 0.1 V. Times count from the end of the fall, at a resolution of 2 ns.
 
@@ -219,7 +219,7 @@ A third reviewer read the release 2 changes of the plan and worked T1 to T4, sev
      - Cascodes on the levels whose gate line hangs on a bias diode alone still pass the kick of nodes 1 to 14 on to level 15, which reads 0.34 LSB high 9 ns after the fall at ss_cold.
      - met on reference15; the conversion step is not built yet
      - About 4 pF of MOS capacitance from the cascode gate line to vdd and a bias branch of 2 uA or more. kick_lsb runs with the real bias branch and a row of our own holds it within 0.1 LSB.
-     - reflevels kick_lsb at every corner, 0.054 to 0.073 LSB with the 4.0 pF capacitor and 0.18 to 0.23 LSB with it deleted from the extracted netlist (doc/reference.md, Kick of falling nodes). The conversion step from 0 to 14.25 LSB is not built yet.
+     - refnodes kick_lsb at every corner, 0.054 to 0.073 LSB with the 4.0 pF capacitor and 0.18 to 0.23 LSB with it deleted from the extracted netlist (doc/reference.md, Kick of falling nodes). The conversion step from 0 to 14.25 LSB is not built yet.
    * - T2
      - Bisecting the conversion delay on the whole top costs about 212 transients and takes CI past 60 minutes on 2 cores.
      - not built yet
@@ -239,7 +239,7 @@ A third reviewer read the release 2 changes of the plan and worked T1 to T4, sev
      - An NMOS mirror output held 0.2 V away from its diode carries 2.7 to 3.9 % off its ratio at ss_cold and ff_cold, which a bench that holds every output at the diode's voltage cannot see.
      - rule in place for the built parts
      - The copies and the input unit sit together near the comparator's trip point, taken from a replica of its first inverter. The reference levels are cascoded.
-     - The mirror and cascode benches read outputs at 0.4 V and 0.6 V (doc/mirror.md). cmpdelay prints the trip point at each corner, 0.435 V to 0.515 V (doc/comparator.md). reflevels holds every level at the trip point (doc/reference.md), and sigcopy every copy, with the input drain held at the trip point of the mirror's own replica. The copies then read within 0.033 LSB of the input at 16 LSB at every corner (doc/sigmirror.md).
+     - The mirrornode and cascode benches read outputs at 0.4 V and 0.6 V (doc/mirror.md). cmpdelay prints the trip point at each corner, 0.435 V to 0.515 V (doc/comparator.md). reflevels holds every level at the trip point (doc/reference.md), and sigcopy every copy, with the input drain held at the trip point of the mirror's own replica. The copies then read within 0.033 LSB of the input at 16 LSB at every corner (doc/sigmirror.md).
    * - C2
      - LVS that compares a layout with SPICE written from the same device records cannot find a wrong size in a description.
      - closed
@@ -264,7 +264,7 @@ Release 2 left both analog blocks outside their shares of the conversion time, s
      - The signal mirror's input drain has no conductance but its termination, which follows I_OUT. At 0.5 LSB at ss_hot the drain pole sits near 36 MHz with 50 fF, so one closed-loop mode decays no faster than about 9 ns whatever the drive, and a loop set to 70 MHz at 16 LSB keeps about 39 degrees at 0.5 LSB.
      - major
      - A pedestal of two reference units in the signal and in every level keeps the input unit at 2.5 uA or more inside the range, which puts the drain pole near 180 MHz. It costs 32 units, about 3,300 um2, 30 uA and about 0.04 LSB of mismatch at 3 sigma, which the copies may buy back with area.
-     - Not built yet (part:cell:pedestal). sigcopy already steps between 0.5 and 1.5 LSB, where the slow mode shows: STEPS_LOW.
+     - Not built yet (part:cell:pedestal). sigcopy already steps between 0.5 and 1.5 LSB, where the slow mode shows: At ss_hot the step from 1.5 to 0.5 LSB settles in 52.75 ns and the step back in 78.04 ns (doc/sigmirror.md, Steps).
    * - U2
      - The amplifier's offset sets the input drain against the copies' drains. At about 2.5e-3 LSB a mV at full scale, 20 mV gives 0.05 LSB and takes 3 sigma to 0.44 LSB.
      - minor
@@ -279,7 +279,7 @@ Release 2 left both analog blocks outside their shares of the conversion time, s
      - The 9 ns share covers the input stage and the signal mirror together, but the mirror's own target was 9 ns too. At 70 MHz with 60 degrees a 15 LSB step needs up to 11.3 ns to reach 0.25 LSB before the input stage is counted.
      - critical
      - The share is split into 2 ns for the input stage and 7 ns for the mirror. The mirror then needs about 1 mA of peak drive and a crossover near 115 MHz with 60 degrees at ss_hot, about 2.7 mS on the gate line, which fits the 180 uA row only with the pedestal.
-     - Our row signal_settle now holds copy 15 to the mirror's 7 ns on every sigcopy step. It reads SETTLE_WORST and stands on signoff/pending until the drive is built (part:cell:signal_drive). The input stage's 2 ns is part:cell:input_stage.
+     - Our row signal_settle now holds copy 15 to the mirror's 7 ns on every sigcopy step. It reads 202.67 ns at ss_hot, on the fall from 15.5 to 0.5 LSB, and stands on signoff/pending until the drive is built (part:cell:signal_drive). The input stage's 2 ns is part:cell:input_stage.
    * - U5
      - CI on 2 cores comes to 82 minutes or more once the top checks every block again. The time goes to Magic's resistance extraction (22 minutes for reference15) and to Monte Carlo samples that rerun transients.
      - critical
@@ -299,9 +299,9 @@ Release 2 left both analog blocks outside their shares of the conversion time, s
      - sigcopy centred its settling band on the copy's value at the end of a 200 ns window, which at ss_hot has not settled. The fall from 15.5 to 0.5 LSB left the band for the last time at 210 ns against the DC value, where the bench printed 75 ns.
      - major
      - settle_ns is the last exit from 0.25 LSB around the operating point at the final current, and a step still outside that band when its window ends fails the bench.
-     - The steps deck of sigcopy and its tests in tests/python/test_benches.py (a tail just past the band at the window's end fails, the last exit after a glitch, a missing or garbled waveform). SETTLE_FALL
+     - The steps deck of sigcopy and its tests in tests/python/test_benches.py (a tail just past the band at the window's end fails, the last exit after a glitch, a missing or garbled waveform). At ss_hot the fall to 0.5 LSB reads 202.67 ns, and a second simulation with the fall held for 2 us gives 202.78 ns (doc/sigmirror.md, Steps).
    * - C5
      - A copy cannot go below zero, so the falls to 0.5 and 1.5 LSB cap overshoot at 3.3 % and 10.7 %, and the binding row signal_overshoot checked only the rises.
      - major
      - A fall from 15.5 to 8.5 LSB, and overshoot taken past the final value in the direction of each step.
-     - The steps deck of sigcopy and its tests (each step's direction, both senses of excursion). OVERSHOOT_FIGURES
+     - The steps deck of sigcopy and its tests (each step's direction, both senses of excursion). At ss_hot the fall to 8.5 LSB overshoots by 10.33 %, and the row's worst case is now the 1-LSB fall near full scale, 12.29 %, against 15 %.

@@ -19,10 +19,12 @@ DIODE_UNITS = 8
 SHARE = 0.90
 
 # bench: (signoff configuration, figures read, temperatures)
+# bench: (configuration, figures, temperatures, log). signoff logs a deck's run in run.log and a
+# command's in command.log.
 BENCHES = {
-    "sigcopy": ("cells", ("err1_lsb", "err16_lsb"), TEMPERATURES),
-    "reflevels": ("cells", ("err1_lsb", "err15_lsb"), TEMPERATURES),
-    "mirrors": ("flash4", ("copy15_lsb", "level15_lsb", "combined_lsb"), (COLD,)),
+    "sigcopy": ("cells", ("err1_lsb", "err16_lsb"), TEMPERATURES, "command.log"),
+    "reflevels": ("cells", ("err1_lsb", "err15_lsb"), TEMPERATURES, "run.log"),
+    "mirrors": ("flash4", ("copy15_lsb", "level15_lsb", "combined_lsb"), (COLD,), "run.log"),
 }
 
 # term: (bench, figure, level in LSB)
@@ -101,6 +103,10 @@ def sample_folder(root, bench, temperature, sample):
     return pathlib.Path(root) / configuration / "spec" / bench / f"tt_temp_{temperature}_sample_{sample}"
 
 
+def log_path(root, bench, temperature, sample):
+    return sample_folder(root, bench, temperature, sample) / BENCHES[bench][3]
+
+
 def read_bench(root, bench, temperature):
     """Each figure of the bench over its samples at one temperature."""
     names = BENCHES[bench][1]
@@ -113,7 +119,7 @@ def read_bench(root, bench, temperature):
         )
     values = {name: [] for name in names}
     for folder in folders:
-        log = folder / "run.log"
+        log = folder / BENCHES[bench][3]
         try:
             text = log.read_text(encoding="utf-8", errors="replace")
         except OSError as error:
@@ -125,7 +131,7 @@ def read_bench(root, bench, temperature):
 
 def read_runs(root, combined=True):
     runs = {}
-    for bench, (_, _, temperatures) in BENCHES.items():
+    for bench, (_, _, temperatures, _) in BENCHES.items():
         if bench == "mirrors" and not combined:
             continue
         runs[bench] = {temperature: read_bench(root, bench, temperature) for temperature in temperatures}

@@ -34,13 +34,13 @@ def samples(sigma_lsb, pattern=ALTERNATE, mean=0.0):
     return mean + sigma_lsb / SCALE * pattern
 
 
-def write_log(folder, values, extra=""):
-    """A run.log as signoff leaves it, with other figures around the ones read."""
-    folder.mkdir(parents=True, exist_ok=True)
+def write_log(path, values, extra=""):
+    """A bench's log as signoff leaves it, with other figures around the ones read."""
+    path.parent.mkdir(parents=True, exist_ok=True)
     lines = ["Circuit: * run at tt, 1.2 V, -40 C", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000", "No. of Data Rows : 1", "trip_v = 0.494871"]
     lines += [f"copy_error_lsb = {0.01 * k!r}" for k in range(3)]
     lines += [f"{name} = {value!r}" for name, value in values.items()]
-    (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
+    path.write_text("\n".join(lines) + "\n" + extra)
 
 
 def write_runs(root, sigmas=None, copy=0.13, level=0.05, combined=True):
@@ -51,14 +51,12 @@ def write_runs(root, sigmas=None, copy=0.13, level=0.05, combined=True):
         for index, temperature in enumerate(mismatch.TEMPERATURES):
             columns = {name: samples(sigmas[(bench, name)][index], ALTERNATE if name.endswith("1_lsb") else PAIRS) for name in names}
             for sample in range(40):
-                folder = mismatch.sample_folder(root, bench, temperature, sample + 1)
-                write_log(folder, {name: float(columns[name][sample]) for name in names})
+                write_log(mismatch.log_path(root, bench, temperature, sample + 1), {name: float(columns[name][sample]) for name in names})
     if combined:
         copies, levels = samples(copy, ALTERNATE), samples(level, PAIRS)
         for sample in range(40):
-            folder = mismatch.sample_folder(root, "mirrors", -40, sample + 1)
             c, l = float(copies[sample]), float(levels[sample])
-            write_log(folder, {"copy15_lsb": c, "level15_lsb": l, "combined_lsb": c - l})
+            write_log(mismatch.log_path(root, "mirrors", -40, sample + 1), {"copy15_lsb": c, "level15_lsb": l, "combined_lsb": c - l})
     return root
 
 
@@ -175,12 +173,12 @@ def test_ties_and_order_do_not_move_the_worst_temperature():
 # BROKEN RUNS
 
 def drop_line(root, bench, temperature, sample, name):
-    log = mismatch.sample_folder(root, bench, temperature, sample) / "run.log"
+    log = mismatch.log_path(root, bench, temperature, sample)
     log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if not line.startswith(name + " ")))
 
 
 def replace_line(root, bench, temperature, sample, name, line):
-    log = mismatch.sample_folder(root, bench, temperature, sample) / "run.log"
+    log = mismatch.log_path(root, bench, temperature, sample)
     kept = [text for text in log.read_text().splitlines() if not text.startswith(name + " ")]
     log.write_text("\n".join(kept + [line]) + "\n")
 
@@ -189,7 +187,8 @@ BREAKS = {
     "missing_bench_folder": lambda root: shutil.rmtree(root / "flash4"),
     "missing_sample_folder": lambda root: shutil.rmtree(mismatch.sample_folder(root, "reflevels", 27, 1)),
     "39_samples": lambda root: shutil.rmtree(mismatch.sample_folder(root, "sigcopy", 125, 40)),
-    "missing_run_log": lambda root: (mismatch.sample_folder(root, "sigcopy", -40, 3) / "run.log").unlink(),
+    "missing_command_log": lambda root: mismatch.log_path(root, "sigcopy", -40, 3).unlink(),
+    "missing_run_log": lambda root: mismatch.log_path(root, "reflevels", 125, 3).unlink(),
     "missing_line": lambda root: drop_line(root, "reflevels", 125, 12, "err15_lsb"),
     "garbled_line": lambda root: replace_line(root, "sigcopy", 27, 5, "err1_lsb", "err1_lsb 0.01"),
     "garbled_number": lambda root: replace_line(root, "sigcopy", -40, 7, "err16_lsb", "err16_lsb = 0.0x12"),
@@ -301,7 +300,7 @@ def test_independent_terms_give_a_ratio_of_one_and_correlated_ones_do_not(tmp_pa
     copies = samples(0.13)
     for sample in range(40):
         c, l = float(copies[sample]), float(copies[sample] * 0.5)
-        write_log(mismatch.sample_folder(root, "mirrors", -40, sample + 1), {"copy15_lsb": c, "level15_lsb": l, "combined_lsb": c - l})
+        write_log(mismatch.log_path(root, "mirrors", -40, sample + 1), {"copy15_lsb": c, "level15_lsb": l, "combined_lsb": c - l})
     found = mismatch.independence(mismatch.read_runs(root), mismatch.spreads(runs))
     assert found["correlation"] == pytest.approx(1.0)
     assert found["spread"] == pytest.approx(3 * 0.065)
@@ -342,3 +341,12 @@ def test_gm_over_id_from_the_kit_devices_in_ngspice():
     assert 7.0 < gm_id["copy16"] < gm_id["copy15"] < 9.0
     assert gm_id["copy1"] > 2 * gm_id["copy16"]
     assert 9.0 < gm_id["unit"] < 11.5
+
+
+def test_each_bench_is_read_from_the_log_that_signoff_writes_for_it():
+    import tomllib
+
+    for bench, (configuration, _, _, log) in mismatch.BENCHES.items():
+        entries = tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text())["bench"]
+        (entry,) = [entry for entry in entries if entry["name"] == bench]
+        assert log == ("command.log" if "command" in entry else "run.log"), bench

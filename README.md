@@ -7,11 +7,11 @@ gaugecells is a Rust library of typed layout primitives for the IHP SG13G2 1.2 V
 | command | what it does |
 |---|---|
 | `make` | builds the crate, writes every view of every cell in `cells/` under `build/` and of every edge size in `tests/cases/sizes/` under `build/sizes/`, and runs KLayout with the kit's PCell library to draw the kit's PCell of every core under `build/pcell/` and `build/sizes/pcell/`, with each cell rebuilt on those PCells |
-| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks, `signoff run` on `signoff/primitives.toml`, `signoff/sizes.toml`, `signoff/cells.toml` and `signoff/flash4.toml`, the mismatch budget study on their Monte Carlo runs, then prints `signoff/pending` |
+| `make test` | runs `cargo test`, the Python tests, the XOR of our cores against the kit's PCell, the gradient and ring continuity checks, `signoff run` on `signoff/primitives.toml`, `signoff/sizes.toml`, `signoff/cells.toml` and `signoff/flash4.toml`, the mismatch budget study on their Monte Carlo runs, then prints the time of each step, signoff's time for each of its checks and `signoff/pending` |
 
 Both commands expect `PDK_ROOT` to name the folder that holds `ihp-sg13g2` (default `/opt/pdk`). `make test` makes the Python environment of our checks in `.venv/` from the pinned `requirements.txt` when it is absent, and CI's `.ci/run` calls the same `make test`. A failed build leaves `build/` as the last good build wrote it and says so.
 
-`make lef` copies the built abstracts into `lef/` after a layout change. CI compares the committed `lef/` with `build/lef/` and never copies.
+`make lef` copies the built abstracts into `lef/` after a layout change. CI compares the committed `lef/` with `build/lef/` and never copies. `make catalogue` writes the views of `cells/` alone. A planted fault whose check reads nothing else builds only that.
 
 ## Tools we need
 
@@ -27,6 +27,12 @@ Both commands expect `PDK_ROOT` to name the folder that holds `ihp-sg13g2` (defa
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, the list of what is not built or not met yet.
 
 crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we pin that pre-release in `Cargo.toml`.
+
+## Time on two cores
+
+`make test` prints the time of each step and a table of signoff's own time for each check, which includes the wait for a core. The last measurement was .ci/run on a clean clone of COMMIT with an empty HOME, pinned to two cores with `taskset -c 0,1`.
+
+TIME_TABLE
 
 ## Cells
 
@@ -45,7 +51,7 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 | reference15 | `CascodedReference` | the array of refarray15 with 2 bias units, a PMOS cascode on each output, the cascode bias and a 4 pF gate line capacitor | the array below a cascode block of a PMOS row in an ntap ring over an NMOS pair in a ptap ring |
 | sigmirror15 | `SignalMirror` | an input unit and 15 copies of the signal unit, each as two halves, an amplifier that holds the input drain at the trip point of a replica inverter, an input termination through a 1 pF MIM capacitor, and two clamps | 4 by 8 sites with a dummy ring, six composite blocks stacked beside it, the kit's cmim over the array |
 
-`signoff/cells.toml` holds the release 2 cells to DRC, LVS, extraction and LEF, and runs the benches `cmpdelay` and `cmpbank` on their extracted netlists at every corner. `signoff/sizes.toml` holds the edge sizes of `tests/cases/sizes/` to the kit's DRC and LVS, and its bench `sizes` holds each extracted edge unit to the drain current of the kit's device of its description. doc/library.md lists the sizes each primitive takes and refuses.
+`signoff/cells.toml` holds the release 2 cells to DRC, LVS, extraction and LEF, and runs the benches `cmpdelay`, `cmpbank`, `reflevels`, `refnodes` and `sigcopy` on their extracted netlists at every corner. reference15 is extracted with wire resistance and the others with capacitance only, each as a one-off run with and without it decided (doc/reference.md and doc/sigmirror.md, Extraction). The decks that the Monte Carlo samples rerun hold DC analyses only, and the transients run once a corner in decks of their own. `signoff/sizes.toml` holds the edge sizes of `tests/cases/sizes/` to the kit's DRC and LVS, and its bench `sizes` holds each extracted edge unit to the drain current of the kit's device of its description. doc/library.md lists the sizes each primitive takes and refuses.
 
 Each catalogue cell also has a schematic written directly in SPICE under `schematic/`, apart from the generator. signoff holds every layout to it by LVS, and a test holds the generated netlist equal to it device for device.
 

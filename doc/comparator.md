@@ -55,7 +55,7 @@ The bench puts 30 fF on iin. We sized the comparator against a level cascode ass
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted comparator, one run a corner. The bench cmpdelay releases the latch every 20 ns after 5 ns of hold, as the converter does, and steps the input through zero at a release. Each delay runs from the step to the last crossing of half vdd on out within the case's window, the worse of both signs.
+From `signoff run signoff/cells.toml` on the extracted comparator, one run a corner, RUN. The bench cmpdelay releases the latch every 20 ns after 5 ns of hold, as the converter does, and steps the input through zero at a release. Each delay runs from the step to the last crossing of half vdd on out within the case's window, the worse of both signs.
 
 | corner | half LSB (ns) | 10 uA (ns) | 1 uA (ns) | 0.1 uA (ns) | 0.01 uA | overload (ns) | supply (uA) | trip point (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -66,6 +66,8 @@ From `signoff run signoff/cells.toml` on the extracted comparator, one run a cor
 | limit | 10 | 1.047 | 2.298 | 5.99 | 15.847 ns | 6 | 6 | |
 
 comparator_decides holds at every corner with 0.57 ns to spare at ss_cold. The supply row of our own and every stretch row are missed, and each stands on signoff/pending with its best figure.
+
+The trip point comes from an operating point of the comparator under test, whose sources' DC values hold it in reset with nothing on its input, and the transient starts from the waveforms' values at zero. Until release 3 a second comparator held in reset gave it, which doubled the transistors of every time step. The transient's step is now at most 50 ps, where it was 20 ps. At ss_cold the two changes together moved the half-LSB delay from 9.4347 ns to 9.4415 ns and no delay by more than 0.01 ns, moved the supply from 1.505 uA to 1.500 uA and the trip point not at all, and cut the run from 245 s to 75 s on one core. The table above is from the bench as it is now.
 
 ### Against the thesis
 

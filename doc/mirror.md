@@ -68,7 +68,7 @@ All six agree within 5 %, against the 25 % asked. The width term matters for the
 
 ## At the comparator node
 
-The mirror bench holds every output at its diode's voltage, where a simple mirror copies exactly. In the front end a copy's drain sits at the comparator node instead, which moves between about 0.4 V and 0.6 V. The bench therefore also holds every output of both mirrors at 0.4 V and at 0.6 V, and the stretch rows mirror_ratio_at_0v4 and mirror_ratio_at_0v6 print the result against the 0.5 % of mirror_ratio. The cascode bench gives the same two figures for a simple mirror of two unit_nmos a side and for both cascodes, at 16 uA a unit.
+The mirror bench holds every output at its diode's voltage, where a simple mirror copies exactly. In the front end a copy's drain sits at the comparator node instead, which moves between about 0.4 V and 0.6 V. The bench mirrornode therefore holds every output of both mirrors at 0.4 V and at 0.6 V, and the stretch rows mirror_ratio_at_0v4 and mirror_ratio_at_0v6 print the result against the 0.5 % of mirror_ratio. It is a deck of its own because the 160 Monte Carlo samples of mirror_ratio_mc rerun the mirror deck, which then solves two mirrors instead of six, in about a third of the time. Both decks hold the same circuits as the one deck before them, and at tt the split moved no figure by more than 0.000001 %. The cascode bench gives the same two figures for a simple mirror of two unit_nmos a side and for both cascodes, at 16 uA a unit.
 
 From `signoff run signoff/primitives.toml` at commit "Mirror and cascode benches read the ratio error with outputs at 0.4 V and 0.6 V, and two stretch rows of our own hold the mirrors there". The mirror columns give the worst output of each mirror.
 

@@ -23,7 +23,7 @@ The issue that asked for this cell lists no ground port. The bias current has to
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted reference15 with wire resistance (parasitics = "rc"). The bench reflevels draws 8 uA out of iref and holds every output at the comparator's trip point, taken from a replica of its first inverter with input and output joined. It prints the error of each level against k times 1 uA.
+From `signoff run signoff/cells.toml` on the extracted reference15 with wire resistance (parasitics = "rc"), RUN. The bench reflevels draws 8 uA out of iref and holds every output at the comparator's trip point, taken from a replica of its first inverter with input and output joined, through a follower on each node, so that one operating point gives every level. It prints the error of each level against k times 1 uA. signoff reruns it in every Monte Carlo sample, so the compliance sweep and the kick run once a corner in the bench refnodes.
 
 | corner | trip point (V) | level 1 (LSB) | level 15 (LSB) | worst level (LSB) | I_MIN (LSB) | compliance (LSB) |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ A hand estimate agrees. The kit's PMOS gives sigma(Vt) of about 2.2 mV um over t
 
 ## Kick of falling nodes
 
-The kick case of reflevels starts nodes 1 to 14 at 0.6 V and drops them to 0.1 V in 100 ps at 20 ns, while level 15 and I_MIN stay at the trip point. kick_lsb is level 15's largest distance from its value before the fall, from 9 ns after the fall to 60 ns. A row of our own, reference_kick, holds it within 0.1 LSB.
+The kick case of refnodes starts nodes 1 to 14 at 0.6 V and drops them to 0.1 V in 100 ps at 20 ns, while level 15 and I_MIN stay at the trip point. kick_lsb is level 15's largest distance from its value before the fall, from 9 ns after the fall to 60 ns. A row of our own, reference_kick, holds it within 0.1 LSB.
 
 | corner | kick with MCAP (LSB) | line dip (mV) | kick without MCAP (LSB) | line dip (mV) |
 |---|---|---|---|---|
@@ -67,6 +67,28 @@ The bench integrates with Gear's method. On an earlier layout of the block, with
 ### Hand calculation of the line dip
 
 At ss_cold a 2 um cascode of L 1 um couples 1.01 fF from drain to gate in saturation, from an AC run of one device in the kit's models. Levels 1 to 14 hold 210 um of cascode, so their fall of 0.5 V pushes 106 fF x 0.5 V onto the line, and the extracted wiring between their nodes and the line adds 11.1 fF, 58.6 fC in all. The line holds MCAP, 4.02 pF at ss_cold, 0.20 pF of extracted wiring, 0.13 pF of cascode gate-drain overlap, and the cascodes' gate-source capacitance, 2.05 pF, which the sources partly follow. The charge over 4.35 pF without the gate-source part gives 13.5 mV, and over 6.40 pF with all of it 9.2 mV. The extracted run dips by 9.7 mV, inside that range.
+
+## Extraction
+
+The cell keeps its wire resistance (parasitics = "rc"). We ran reflevels and refnodes once at every corner on signoff's extraction of the same layout with and without it. Resistance moves the kick and the compliance by more than a tenth of their margins, and the levels by much less.
+
+| figure | corner | without resistance | with resistance | row |
+|---|---|---|---|---|
+| kick_lsb | ss_cold | 0.0685 LSB | 0.0735 LSB | at most 0.1 LSB |
+| compliance_lsb | ss_hot | 0.00634 LSB | 0.00680 LSB | at most 0.01 LSB |
+| level 15 | ss_cold | -0.0005 LSB | -0.0026 LSB | within 0.25 LSB |
+
+Magic's resistance extraction of the cell took 24 minutes when every tap under the array's source rails was contacted at the minimum pitch. Almost all of that time went to one net, vdd. Those taps put 7,277 contacts on vdd, each a tile of its own, and Magic's extresist merges the resistors of a node pair by pair, starting over after each merge. The other 37 nets together took 0.6 s, the plates of MCAP and the Metal3 and Metal4 lines among them. We measured it by timing signoff's own Magic script on variants of the flattened layout, each with one structure changed.
+
+| variant of the layout | tap contacts on vdd | extresist |
+|---|---|---|
+| as built in release 2 | 7,277 | 1,428 s |
+| vdd left out of the extraction | | 0.6 s |
+| Via1 of the source rails cut to 2 a rail | 7,277 | 331 s |
+| every second tap contact kept | 3,639 | 33 s |
+| every tenth tap contact kept | 728 | 3.1 s |
+
+A tap carries only the well's leakage, so each array row's tap now takes a contact at every tenth place of the minimum pitch (doc/library.md, Rows of units). The guard rings and the source contacts keep theirs. signoff's extraction of the cell with resistance then takes about 25 s, and the figures above come from it. refarray15 and the array of sigmirror15 changed with it. Their LEF did not.
 
 ## Area
 

@@ -70,17 +70,38 @@ The stretch rows signal_1_mc and signal_16_mc, which take the thesis's figures a
 
 ## Steps
 
-The bench steps I_OUT from 0.5 to 15.5 LSB, back to 0.5 LSB, up again and down to 1.5 LSB, 200 ns each. overshoot_pct is copy 15's largest excursion past the value it settles to, in percent of the step, and settle_ns the time until it stays within 0.25 LSB of that value. The two rising steps print the worse of the two.
+The steps run once a corner in a deck of their own, benches/sigsteps.sp, since signoff reruns the DC deck in every Monte Carlo sample. The deck first sweeps the input from 0.5 to 15.5 uA in steps of 0.5 uA, which gives copy 15's operating point at every level it steps to. It then steps the input every 400 ns through 0.5, 15.5, 14.5, 15.5, 1.5, 0.5, 1.5, 15.5, 0.5, 15.5 and 8.5 LSB, with 0.1 ns edges. benches/sigcopy.py reads both waveforms and measures each step.
 
-| corner | overshoot, rising (%) | to 0.5 LSB (%) | to 1.5 LSB (%) | settling, rising (ns) | to 0.5 LSB (ns) | to 1.5 LSB (ns) |
-|---|---|---|---|---|---|---|
-| tt | 0.00 | 1.35 | 2.44 | 68.3 | 39.6 | 57.4 |
-| ss_hot | 1.31 | 0.82 | 5.25 | 102.6 | 75.6 | 143.8 |
-| ss_cold | 0.70 | 3.24 | 5.39 | 69.1 | 122.7 | 85.3 |
-| ff_cold | 1.00 | 0.00 | 0.00 | 51.8 | 33.8 | 27.8 |
-| limit | at most 15 | | | at most 9 | | |
+- settle_ns is the time of the copy's last exit from the band of 0.25 LSB around its operating point at the final current.
+- overshoot_pct is the copy's largest excursion past that operating point in the direction of the step, in percent of the step between the two operating points. A fall to mid-range can show it, where a fall to 0.5 LSB cannot go below zero.
+- A step still outside its band when its window ends fails the bench, and so does a missing or garbled waveform.
 
-signal_overshoot, the binding row, holds at every corner. signal_settle, our own row of 9 ns, is missed by a wide margin, and the reasons are below.
+From `signoff run signoff/cells.toml` on the extracted sigmirror15, RUN. Each entry is the settling time in ns and the overshoot in percent.
+
+| step (LSB) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+STEP_ROWS
+| limit | | | | |
+
+signal_overshoot, the binding row of 15 %, holds at every corner. Its worst case is the 1-LSB fall near full scale at ss_hot, 12.29 %. signal_settle, our row of 7 ns, is missed by a wide margin, and the reasons are below.
+
+The 1-LSB steps near 15 LSB show the loop's small-signal response. A loop of second order with the 54 degrees of phase margin that the AC run gives at ss_hot and 16 LSB has a damping factor of about 0.54, by the rule of a hundredth of the margin in degrees, and overshoots by exp(-0.54 pi / sqrt(1 - 0.54^2)), about 13 %. The bench reads 12.29 % and 11.91 % for the two steps there.
+
+The bench of release 2 centred its band on the copy's value at the end of a 200 ns window, which at ss_hot had not settled, and printed 75.6 ns for the fall to 0.5 LSB (review C4). Against the operating point the same fall takes 202.67 ns. A second simulation, written apart from the bench, holds each fall for 2 us after a rise from 0.5 LSB, takes the operating points by separate op runs and reads the last exit with ngspice's meas. At ss_hot it gives 202.78 ns for the fall to 0.5 LSB and 188.98 ns for the fall to 1.5 LSB, where the bench gives 202.67 ns and 188.72 ns, and it finds the copy 0.253 LSB from its operating point 200 ns after the fall to 0.5 LSB. That deck ran once by hand and is not committed.
+
+## Extraction
+
+The cell is extracted without wire resistance (parasitics = "c"). We ran sigcopy once at every corner on signoff's extraction of the same layout with and without resistance, and no figure moved by a tenth of its margin. The table gives each figure at the corner where it is closest to its row.
+
+| figure | corner | without resistance | with resistance | row |
+|---|---|---|---|---|
+| overshoot_pct | ss_hot | 12.29 % | 12.42 % | at most 15 % |
+| err_half_lsb | ff_cold | 0.01728 LSB | 0.01726 LSB | within 0.02 LSB |
+| copy_error_lsb | ff_cold | 0.0325 LSB | 0.0325 LSB | within 0.1 LSB |
+| supply_ua | ff_cold | 98.2 uA | 97.0 uA | at most 180 uA |
+| settle_ns | ss_hot | 202.67 ns | 206.15 ns | at most 7 ns, missed |
+
+With resistance the copies at 16 LSB spread by up to 0.0039 LSB from one another, from their source rails, and copy 15 reads up to 0.0036 LSB lower. Without it every copy reads the same. The Monte Carlo rows read the same DC figures, so the same holds for them. Resistance extraction of the cell takes about 6 s, so it can come back whenever a layout or drive change needs it. The class-AB drive of release 3 has a gate line of higher bandwidth, where the line's resistance may matter, and its run repeats this comparison.
 
 ## Slewing
 

@@ -284,7 +284,7 @@ Release 2 left both analog blocks outside their shares of the conversion time, s
      - CI on 2 cores comes to 82 minutes or more once the top checks every block again. The time goes to Magic's resistance extraction (22 minutes for reference15) and to Monte Carlo samples that rerun transients.
      - critical
      - Each layout is checked and extracted once. Resistance is extracted only where a one-off run shows that it moves a figure by more than a tenth of its margin. Monte Carlo runs DC only.
-     - CI_CELL
+     - CI on a clean clone on two cores, measured at each landing (README, Time on two cores). Magic's resistance extraction of reference15 took 24 minutes because of the 7,277 tap contacts on vdd, and takes about 25 s since the array's taps are contacted at every tenth place (doc/reference.md, Extraction). A test in tests/python/test_benches.py holds every deck that a sampled row reruns to one DC analysis. sigmirror15 is extracted without resistance, as a one-off run decided (doc/sigmirror.md, Extraction). cells.toml and flash4.toml stay apart for now. Run side by side on the same machine, one configuration of both took 25.9 minutes against 21.5 minutes for the two, since reference15 keeps its resistance and the mirrors bench would then rerun the larger netlist in all 124 of its runs.
    * - U6
      - INL has no budget. The short ramp's one count (1/6 LSB) and the comparator's lag on a slow ramp (0.16 to 0.21 LSB at an ss corner) take 0.33 to 0.38 LSB of the 0.5 LSB row before any analog error.
      - major

@@ -30,9 +30,7 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 
 ## Time on two cores
 
-`make test` prints the time of each step and a table of signoff's own time for each check, which includes the wait for a core. The last measurement was .ci/run on a clean clone of COMMIT with an empty HOME, pinned to two cores with `taskset -c 0,1`.
-
-TIME_TABLE
+`make test` prints the time of each step and a table of signoff's own time for each check, which includes the wait for a core. The Monte Carlo samples rerun only DC decks, and each layout is extracted with wire resistance only where a one-off run showed that it moves a figure by more than a tenth of its margin.
 
 ## Cells
 

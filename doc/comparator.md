@@ -55,17 +55,17 @@ The bench puts 30 fF on iin. We sized the comparator against a level cascode ass
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted comparator, one run a corner, RUN. The bench cmpdelay releases the latch every 20 ns after 5 ns of hold, as the converter does, and steps the input through zero at a release. Each delay runs from the step to the last crossing of half vdd on out within the case's window, the worse of both signs.
+From `signoff run signoff/cells.toml` on the extracted comparator, one run a corner, from .ci/run on a clean clone at commit 5a20c2b. The bench cmpdelay releases the latch every 20 ns after 5 ns of hold, as the converter does, and steps the input through zero at a release. Each delay runs from the step to the last crossing of half vdd on out within the case's window, the worse of both signs.
 
 | corner | half LSB (ns) | 10 uA (ns) | 1 uA (ns) | 0.1 uA (ns) | 0.01 uA | overload (ns) | supply (uA) | trip point (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 6.56 | 5.47 | 6.40 | 9.40 | not decided | 24.55 | 3.52 | 0.478 |
-| ss_hot | 9.19 | 8.10 | 9.41 | 22.41 | not decided | 28.66 | 2.03 | 0.435 |
-| ss_cold | 9.43 | 7.34 | 9.66 | 14.21 | not decided | 27.32 | 1.51 | 0.464 |
-| ff_cold | 5.23 | 3.55 | 4.46 | 10.67 | not decided | 23.34 | 7.19 | 0.515 |
+| tt | 6.56 | 5.48 | 6.41 | 9.39 | not decided | 24.55 | 3.52 | 0.478 |
+| ss_hot | 9.20 | 8.10 | 9.41 | 22.41 | not decided | 28.66 | 2.03 | 0.435 |
+| ss_cold | 9.44 | 7.34 | 9.67 | 14.22 | not decided | 27.32 | 1.50 | 0.464 |
+| ff_cold | 5.24 | 3.55 | 4.47 | 10.69 | not decided | 23.35 | 7.19 | 0.515 |
 | limit | 10 | 1.047 | 2.298 | 5.99 | 15.847 ns | 6 | 6 | |
 
-comparator_decides holds at every corner with 0.57 ns to spare at ss_cold. The supply row of our own and every stretch row are missed, and each stands on signoff/pending with its best figure.
+comparator_decides holds at every corner with 0.56 ns to spare at ss_cold. The supply row of our own and every stretch row are missed, and each stands on signoff/pending with its best figure.
 
 The trip point comes from an operating point of the comparator under test, whose sources' DC values hold it in reset with nothing on its input, and the transient starts from the waveforms' values at zero. Until release 3 a second comparator held in reset gave it, which doubled the transistors of every time step. The transient's step is now at most 50 ps, where it was 20 ps. At ss_cold the two changes together moved the half-LSB delay from 9.4347 ns to 9.4415 ns and no delay by more than 0.01 ns, moved the supply from 1.505 uA to 1.500 uA and the trip point not at all, and cut the run from 245 s to 75 s on one core. The table above is from the bench as it is now.
 
@@ -77,10 +77,10 @@ The thesis's Table 3.1 gives the stretch bounds, 1.047 ns at 10 uA down to 15.84
 
 | corner | -14.5 to +0.25 uA (ns) | +15 to -0.25 uA (ns) |
 |---|---|---|
-| tt | 21.34 | 24.55 |
+| tt | 21.35 | 24.55 |
 | ss_hot | 28.66 | 26.57 |
-| ss_cold | 27.32 | 26.56 |
-| ff_cold | 11.75 | 23.34 |
+| ss_cold | 27.32 | 26.57 |
+| ff_cold | 11.76 | 23.35 |
 
 A full-scale current overwhelms the reset while the latch holds. With 15 uA flowing in, the first inverter cannot sink it through the reset gate, and at ss_cold iin sits at 0.87 V when the latch releases. With 14.5 uA drawn out it falls below ground. After the release the follower on the far side drains the node back towards the trip point, and then amp must slew from a rail to the second inverter's threshold on the small difference current. In the +15 to -0.25 uA case at ss_cold the node reaches the trip point 15.3 ns after the release, and out follows 11.3 ns later.
 

@@ -6,7 +6,7 @@ We take every term from signoff's Monte Carlo runs and set it beside the thesis 
 
 ## Sources
 
-- `signoff run signoff/cells.toml` runs sigcopy and reflevels on the extracted cells, 40 samples at tt at each of -40 C, 27 C and 125 C. sigcopy gives copy 15 at 1 LSB and at 16 LSB, reflevels level 1 and level 15. In a sample each runs its DC deck alone. sigmirror15 is extracted without wire resistance since release 3 (doc/sigmirror.md, Extraction), and with it no figure below moved by 0.001 LSB.
+- `signoff run signoff/cells.toml` runs sigcopy and reflevels on the extracted cells, 40 samples at tt at each of -40 C, 27 C and 125 C. sigcopy gives copy 15 at 1 LSB and at 16 LSB, reflevels level 1 and level 15. In a sample each runs its DC deck alone. sigmirror15 is extracted without wire resistance since release 3 (doc/sigmirror.md, Extraction), and with it no figure below moved by more than 0.001 LSB.
 - `signoff run signoff/flash4.toml` runs benches/mirrors.sp, 40 samples at tt and at -40 C. It holds sigmirror15 with 15 uA in and reference15 with 8 uA out, every output at the comparator's trip point, and prints copy15_lsb, level15_lsb and their difference combined_lsb. The same bench runs 40 samples at ss_cold and ff_cold for the stretch row mirror_spread_corners. The mirrors bench reads DC currents only, so flash4.toml extracts the cells without wire resistance.
 - `study/mismatch.py build/signoff` reads the run folders of both, forms the figures below and prints them as tables. It runs its two DC sweeps in ngspice directly, as the bench tests do, rather than through spicelib. `make test` runs it after the sign-off, and it fails when a sample is missing or a line does not parse. The tables here are its output from the runs named above, cut to the columns we discuss.
 
@@ -23,7 +23,7 @@ Three sigma in LSB, about the mean, with the thesis's Tables 3.2 and 3.3 beside.
 | temperature | root-sum-square at level 15, 3 sigma (LSB) | thesis, Equation 3.27 on its own sigmas |
 |---|---|---|
 | -40 C | 0.425 | 0.442 |
-| 27 C | 0.352 | 0.382 |
+| 27 C | 0.353 | 0.382 |
 | 125 C | 0.280 | 0.358 at 70 C |
 
 - -40 C is the worst temperature for every term, as in the thesis. The threshold's share grows as the overdrive shrinks in the cold.

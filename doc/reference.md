@@ -23,14 +23,14 @@ The issue that asked for this cell lists no ground port. The bias current has to
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted reference15 with wire resistance (parasitics = "rc"), RUN. The bench reflevels draws 8 uA out of iref and holds every output at the comparator's trip point, taken from a replica of its first inverter with input and output joined, through a follower on each node, so that one operating point gives every level. It prints the error of each level against k times 1 uA. signoff reruns it in every Monte Carlo sample, so the compliance sweep and the kick run once a corner in the bench refnodes.
+From `signoff run signoff/cells.toml` on the extracted reference15 with wire resistance (parasitics = "rc"), from .ci/run on a clean clone at commit 5a20c2b. The bench reflevels draws 8 uA out of iref and holds every output at the comparator's trip point, taken from a replica of its first inverter with input and output joined, through a follower on each node, so that one operating point gives every level. It prints the error of each level against k times 1 uA. signoff reruns it in every Monte Carlo sample, so the compliance sweep and the kick run once a corner in the bench refnodes. Until release 3 the deck moved the node sources to the trip point between two operating points. At tt the followers gave every level within 0.000001 LSB of that.
 
 | corner | trip point (V) | level 1 (LSB) | level 15 (LSB) | worst level (LSB) | I_MIN (LSB) | compliance (LSB) |
 |---|---|---|---|---|---|---|
 | tt | 0.478 | +0.0008 | -0.0007 | +0.0011, level 5 | +0.0002 | 0.0020 |
 | ss_hot | 0.435 | +0.0009 | -0.0015 | -0.0015, level 15 | +0.0012 | 0.0068 |
 | ss_cold | 0.464 | +0.0008 | -0.0026 | -0.0026, level 15 | -0.0001 | 0.0043 |
-| ff_cold | 0.515 | +0.0011 | +0.0011 | +0.0025, level 9 | +0.0007 | 0.0012 |
+| ff_cold | 0.515 | +0.0011 | +0.0011 | +0.0024, level 9 | +0.0008 | 0.0012 |
 | limit | | | | within 0.25 | | 0.01 |
 
 reference_levels holds at every corner with about a hundred times margin. The compliance is a row of our own, reference_compliance. It is level 15's largest distance from its value at the trip point while its node sweeps from 0.42 V to 0.6 V in 10 mV steps. The worst is 0.0068 LSB at ss_hot.

@@ -42,19 +42,21 @@ The deck is set to tt. We ran the other corners by changing its model sections, 
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted sigmirror15 with wire resistance (parasitics = "rc"). The bench sigcopy holds every copy output at the comparator's trip point, taken from a replica of its first inverter, and prints the error of copy 15 at 0.5, 1 and 16 LSB and of every copy at 16 LSB.
+From `signoff run signoff/cells.toml` on the extracted sigmirror15 without wire resistance (parasitics = "c", see Extraction), from .ci/run on a clean clone at commit 5a20c2b. The DC deck of sigcopy, benches/sigcopy.sp, holds every copy output at the comparator's trip point, taken from a replica of its first inverter through a follower on each node, and sweeps the input from 0.5 to 16 LSB. It prints the error of copy 15 at 0.5, 1 and 16 LSB and of every copy at 16 LSB. Without wire resistance every copy reads the same at 16 LSB.
 
-| corner | trip point (V) | copy 15 at 0.5 LSB | copy 15 at 1 LSB | copy 15 at 16 LSB | all copies at 16 LSB |
-|---|---|---|---|---|---|
-| tt | 0.478 | +0.0052 | +0.0071 | +0.0064 | +0.0063 to +0.0074 |
-| ss_hot | 0.435 | +0.0075 | +0.0080 | -0.0150 | -0.0151 to -0.0143 |
-| ss_cold | 0.464 | +0.0025 | +0.0039 | -0.0022 | -0.0023 to -0.0011 |
-| ff_cold | 0.515 | +0.0173 | +0.0182 | +0.0313 | +0.0312 to +0.0325 |
-| limit | | within 0.02 | | | within 0.1 |
+| corner | trip point (V) | copy 15 at 0.5 LSB | copy 15 at 1 LSB | every copy at 16 LSB |
+|---|---|---|---|---|
+| tt | 0.478 | +0.0052 | +0.0071 | +0.0073 |
+| ss_hot | 0.435 | +0.0075 | +0.0079 | -0.0140 |
+| ss_cold | 0.464 | +0.0025 | +0.0039 | -0.0013 |
+| ff_cold | 0.515 | +0.0173 | +0.0182 | +0.0325 |
+| limit | | within 0.02 | | within 0.1 |
 
 Errors are in LSB.
 
 signal_copies and signal_clamp_leak are rows of our own. The clamps' leakage shows as the copy error at 0.5 LSB, where it is largest against the signal. At ss_hot the copy error there is 0.0075 LSB, 7.5 nA, which bounds the clamps' leakage. The errors at ff_cold are the largest. The amplifier's finite gain leaves iin 11 mV to 28 mV below V_X there in a schematic run, so the copies, at V_X, carry a little more than the input unit.
+
+The deck took each figure from its own operating point until release 3. The sweep reaches the same points along one continuation, and at tt every figure agreed with the separate operating points within 0.00001 LSB.
 
 ## Monte Carlo
 
@@ -66,7 +68,7 @@ signoff runs 40 samples of the kit's mismatch at tt, at -40 C, 27 C and 125 C. T
 | 27 C | 0.057 | 0.044 | 0.327 | 0.314 |
 | 125 C | 0.043 | 0.040 at 70 C | 0.255 | 0.299 at 70 C |
 
-The stretch rows signal_1_mc and signal_16_mc, which take the thesis's figures at -40 C, are missed at -40 C and 27 C and met at 125 C. signoff reports the mean plus three sigma, 0.075 LSB and 0.402 LSB at -40 C. The plan expected this. Its mismatch budget gives the copy 0.128 LSB at 16 LSB and -40 C, one sigma, for the input unit and the copy of 28 um2 each at gm/Id = 8.0 /V with the kit's width and length terms, which is 0.384 LSB at three sigma. The samples give 0.133 LSB, one sigma, within 4 % of it. The thesis reaches its lower figure with a copy of four times the area, which the plan traded for the reference's budget (doc/reference.md).
+The stretch rows signal_1_mc and signal_16_mc, which take the thesis's figures at -40 C, are missed at -40 C and 27 C and met at 125 C. signoff reports the mean plus three sigma, 0.075 LSB and 0.404 LSB at -40 C. The plan expected this. Its mismatch budget gives the copy 0.128 LSB at 16 LSB and -40 C, one sigma, for the input unit and the copy of 28 um2 each at gm/Id = 8.0 /V with the kit's width and length terms, which is 0.384 LSB at three sigma. The samples give 0.133 LSB, one sigma, within 4 % of it. The thesis reaches its lower figure with a copy of four times the area, which the plan traded for the reference's budget (doc/reference.md).
 
 ## Steps
 
@@ -76,12 +78,21 @@ The steps run once a corner in a deck of their own, benches/sigsteps.sp, since s
 - overshoot_pct is the copy's largest excursion past that operating point in the direction of the step, in percent of the step between the two operating points. A fall to mid-range can show it, where a fall to 0.5 LSB cannot go below zero.
 - A step still outside its band when its window ends fails the bench, and so does a missing or garbled waveform.
 
-From `signoff run signoff/cells.toml` on the extracted sigmirror15, RUN. Each entry is the settling time in ns and the overshoot in percent.
+From `signoff run signoff/cells.toml` on the extracted sigmirror15, from .ci/run on a clean clone at commit 5a20c2b. Each entry is the settling time in ns and the overshoot in percent.
 
 | step (LSB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-STEP_ROWS
-| limit | | | | |
+| 0.5 to 15.5 | 67.7 / 0.00 | 94.3 / 0.87 | 68.5 / 1.05 | 51.4 / 1.72 |
+| 15.5 to 14.5 | 14.0 / 2.03 | 24.4 / 12.29 | 13.4 / 1.59 | 9.1 / 0.00 |
+| 14.5 to 15.5 | 13.7 / 1.55 | 24.0 / 11.91 | 13.0 / 0.91 | 8.9 / 0.00 |
+| 15.5 to 1.5 | 55.1 / 2.37 | 188.7 / 6.91 | 81.1 / 5.32 | 45.7 / 0.00 |
+| 1.5 to 0.5 | 26.6 / -0.02 | 52.8 / -0.90 | 25.9 / -0.01 | 17.2 / 0.00 |
+| 0.5 to 1.5 | 22.3 / -0.01 | 78.0 / -0.10 | 20.2 / -0.01 | 15.6 / 0.00 |
+| 1.5 to 15.5 | 61.5 / 0.00 | 73.1 / 0.72 | 62.8 / 0.00 | 47.0 / 0.00 |
+| 15.5 to 0.5 | 39.0 / 1.32 | 202.7 / 2.57 | 117.3 / 3.37 | 51.8 / 0.00 |
+| 0.5 to 15.5 | 67.7 / 0.00 | 96.7 / 0.94 | 68.5 / 1.05 | 51.4 / 1.72 |
+| 15.5 to 8.5 | 24.5 / 2.12 | 97.5 / 10.33 | 24.1 / 2.93 | 18.3 / 0.00 |
+| limit | at most 7 ns, at most 15 % | | | |
 
 signal_overshoot, the binding row of 15 %, holds at every corner. Its worst case is the 1-LSB fall near full scale at ss_hot, 12.29 %. signal_settle, our row of 7 ns, is missed by a wide margin, and the reasons are below.
 
@@ -130,10 +141,10 @@ We recorded three attempts at schematic level before this design, all throwaway 
 
 | corner | supply (uA) |
 |---|---|
-| tt | 70.2 |
-| ss_hot | 48.6 |
-| ss_cold | 55.3 |
-| ff_cold | 97.0 |
+| tt | 70.9 |
+| ss_hot | 48.9 |
+| ss_cold | 56.2 |
+| ff_cold | 98.2 |
 | limit | at most 180 |
 
 The figure is the cell's own vdd current, the larger of its values at 0.5 and 16 LSB. It holds the amplifier, the bias, the replica, the clamps and the copy that feeds the termination, which carries up to 16 uA at full scale. The row signal_supply holds it to the 180 uA that the supply table gives the amplifier.

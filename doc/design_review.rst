@@ -264,7 +264,7 @@ Release 2 left both analog blocks outside their shares of the conversion time, s
      - The signal mirror's input drain has no conductance but its termination, which follows I_OUT. At 0.5 LSB at ss_hot the drain pole sits near 36 MHz with 50 fF, so one closed-loop mode decays no faster than about 9 ns whatever the drive, and a loop set to 70 MHz at 16 LSB keeps about 39 degrees at 0.5 LSB.
      - major
      - A pedestal of two reference units in the signal and in every level keeps the input unit at 2.5 uA or more inside the range, which puts the drain pole near 180 MHz. It costs 32 units, about 3,300 um2, 30 uA and about 0.04 LSB of mismatch at 3 sigma, which the copies may buy back with area.
-     - Not built yet (part:cell:pedestal). sigcopy already steps between 0.5 and 1.5 LSB, where the slow mode shows: At ss_hot the step from 1.5 to 0.5 LSB settles in 52.75 ns and the step back in 78.04 ns (doc/sigmirror.md, Steps).
+     - Not built yet (part:cell:pedestal). sigcopy already steps between 0.5 and 1.5 LSB, where the slow mode shows. At ss_hot the step from 1.5 to 0.5 LSB settles in 52.75 ns and the step back in 78.04 ns (doc/sigmirror.md, Steps).
    * - U2
      - The amplifier's offset sets the input drain against the copies' drains. At about 2.5e-3 LSB a mV at full scale, 20 mV gives 0.05 LSB and takes 3 sigma to 0.44 LSB.
      - minor
@@ -284,7 +284,7 @@ Release 2 left both analog blocks outside their shares of the conversion time, s
      - CI on 2 cores comes to 82 minutes or more once the top checks every block again. The time goes to Magic's resistance extraction (22 minutes for reference15) and to Monte Carlo samples that rerun transients.
      - critical
      - Each layout is checked and extracted once. Resistance is extracted only where a one-off run shows that it moves a figure by more than a tenth of its margin. Monte Carlo runs DC only.
-     - CI on a clean clone on two cores, measured at each landing (README, Time on two cores). Magic's resistance extraction of reference15 took 24 minutes because of the 7,277 tap contacts on vdd, and takes about 25 s since the array's taps are contacted at every tenth place (doc/reference.md, Extraction). A test in tests/python/test_benches.py holds every deck that a sampled row reruns to one DC analysis. sigmirror15 is extracted without resistance, as a one-off run decided (doc/sigmirror.md, Extraction). cells.toml and flash4.toml stay apart for now. Run side by side on the same machine, one configuration of both took 25.9 minutes against 21.5 minutes for the two, since reference15 keeps its resistance and the mirrors bench would then rerun the larger netlist in all 124 of its runs.
+     - CI on a clean clone on two cores, measured at each landing (README, Time on two cores). Magic's resistance extraction of reference15 took 24 minutes because of the 7,277 tap contacts on vdd. Since the array's taps are contacted at every tenth place, the extraction check of all four blocks takes 87 s (doc/reference.md, Extraction). A test in tests/python/test_benches.py holds every deck that a sampled row reruns to one DC analysis. sigmirror15 is extracted without resistance, as a one-off run decided (doc/sigmirror.md, Extraction). cells.toml and flash4.toml stay apart for now. Run side by side on the same machine, one configuration of both took 25.9 minutes against 21.5 minutes for the two, since reference15 keeps its resistance and the mirrors bench would then rerun the larger netlist in all 124 of its runs.
    * - U6
      - INL has no budget. The short ramp's one count (1/6 LSB) and the comparator's lag on a slow ramp (0.16 to 0.21 LSB at an ss corner) take 0.33 to 0.38 LSB of the 0.5 LSB row before any analog error.
      - major

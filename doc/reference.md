@@ -88,7 +88,7 @@ Magic's resistance extraction of the cell took 24 minutes when every tap under t
 | every second tap contact kept | 3,639 | 33 s |
 | every tenth tap contact kept | 728 | 3.1 s |
 
-A tap carries only the well's leakage, so each array row's tap now takes a contact at every tenth place of the minimum pitch (doc/library.md, Rows of units). The guard rings and the source contacts keep theirs. signoff's extraction of the cell with resistance then takes about 25 s, and the figures above come from it. refarray15 and the array of sigmirror15 changed with it. Their LEF did not.
+A tap carries only the well's leakage, so each array row's tap now takes a contact at every tenth place of the minimum pitch (doc/library.md, Rows of units). The guard rings and the source contacts keep theirs. signoff's extraction check of cells.toml, reference15 with resistance and the other three blocks without, then took 87 s in CI on two cores beside DRC and LVS, and the figures above come from it. refarray15 and the array of sigmirror15 changed with it. Their LEF did not.
 
 ## Area
 

@@ -78,6 +78,10 @@ Vcopy14 cp14 copy_hold14 0
 Ecopy15 copy_hold15 0 trip 0 1
 Vcopy15 cp15 copy_hold15 0
 
+* The operating point goes straight to gmin stepping. ngspice's plain Newton steps fail on
+* these cells first, and skipping them saves about 0.5 s in each of the Monte Carlo runs.
+.option noopiter
+
 .control
 set num_threads=1
 op

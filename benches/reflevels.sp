@@ -45,6 +45,10 @@ Vnode15 lvl15 hold15 0
 Enode_min hold_min 0 trip 0 1
 Vnode_min imin hold_min 0
 
+* The operating point goes straight to gmin stepping. ngspice's plain Newton steps fail on
+* these cells first, and skipping them saves about 2 s in each of the Monte Carlo runs.
+.option noopiter
+
 .control
 set num_threads=1
 op

@@ -55,7 +55,7 @@ The bench puts 30 fF on iin. We sized the comparator against a level cascode ass
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted comparator, one run a corner, from .ci/run on a clean clone at commit 5a20c2b. The bench cmpdelay releases the latch every 20 ns after 5 ns of hold, as the converter does, and steps the input through zero at a release. Each delay runs from the step to the last crossing of half vdd on out within the case's window, the worse of both signs.
+From `signoff run signoff/cells.toml` on the extracted comparator, one run a corner, from .ci/run on a clean clone at commit 903cffa. The bench cmpdelay releases the latch every 20 ns after 5 ns of hold, as the converter does, and steps the input through zero at a release. Each delay runs from the step to the last crossing of half vdd on out within the case's window, the worse of both signs.
 
 | corner | half LSB (ns) | 10 uA (ns) | 1 uA (ns) | 0.1 uA (ns) | 0.01 uA | overload (ns) | supply (uA) | trip point (V) |
 |---|---|---|---|---|---|---|---|---|

@@ -23,7 +23,7 @@ The issue that asked for this cell lists no ground port. The bias current has to
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted reference15 with wire resistance (parasitics = "rc"), from .ci/run on a clean clone at commit 5a20c2b. The bench reflevels draws 8 uA out of iref and holds every output at the comparator's trip point, taken from a replica of its first inverter with input and output joined, through a follower on each node, so that one operating point gives every level. It prints the error of each level against k times 1 uA. signoff reruns it in every Monte Carlo sample, so the compliance sweep and the kick run once a corner in the bench refnodes. Until release 3 the deck moved the node sources to the trip point between two operating points. At tt the followers gave every level within 0.000001 LSB of that. The deck also goes straight to ngspice's gmin stepping for its operating point, which halves a run on the extraction with resistance, and at ss_cold that moved no level by 0.000001 LSB.
+From `signoff run signoff/cells.toml` on the extracted reference15 with wire resistance (parasitics = "rc"), from .ci/run on a clean clone at commit 903cffa. The bench reflevels draws 8 uA out of iref and holds every output at the comparator's trip point, taken from a replica of its first inverter with input and output joined, through a follower on each node, so that one operating point gives every level. It prints the error of each level against k times 1 uA. signoff reruns it in every Monte Carlo sample, so the compliance sweep and the kick run once a corner in the bench refnodes. Until release 3 the deck moved the node sources to the trip point between two operating points. At tt the followers gave every level within 0.000001 LSB of that. The deck also goes straight to ngspice's gmin stepping for its operating point, which halves a run on the extraction with resistance, and at ss_cold that moved no level by 0.000001 LSB.
 
 | corner | trip point (V) | level 1 (LSB) | level 15 (LSB) | worst level (LSB) | I_MIN (LSB) | compliance (LSB) |
 |---|---|---|---|---|---|---|

@@ -42,7 +42,7 @@ The deck is set to tt. We ran the other corners by changing its model sections, 
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted sigmirror15 without wire resistance (parasitics = "c", see Extraction), from .ci/run on a clean clone at commit 5a20c2b. The DC deck of sigcopy, benches/sigcopy.sp, holds every copy output at the comparator's trip point, taken from a replica of its first inverter through a follower on each node, and sweeps the input from 0.5 to 16 LSB. It prints the error of copy 15 at 0.5, 1 and 16 LSB and of every copy at 16 LSB. Without wire resistance every copy reads the same at 16 LSB.
+From `signoff run signoff/cells.toml` on the extracted sigmirror15 without wire resistance (parasitics = "c", see Extraction), from .ci/run on a clean clone at commit 903cffa. The DC deck of sigcopy, benches/sigcopy.sp, holds every copy output at the comparator's trip point, taken from a replica of its first inverter through a follower on each node, and sweeps the input from 0.5 to 16 LSB. It prints the error of copy 15 at 0.5, 1 and 16 LSB and of every copy at 16 LSB. Without wire resistance every copy reads the same at 16 LSB.
 
 | corner | trip point (V) | copy 15 at 0.5 LSB | copy 15 at 1 LSB | every copy at 16 LSB |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ The steps run once a corner in a deck of their own, benches/sigsteps.sp, since s
 - overshoot_pct is the copy's largest excursion past that operating point in the direction of the step, in percent of the step between the two operating points. A fall to mid-range can show it, where a fall to 0.5 LSB cannot go below zero.
 - A step still outside its band when its window ends fails the bench, and so does a missing or garbled waveform.
 
-From `signoff run signoff/cells.toml` on the extracted sigmirror15, from .ci/run on a clean clone at commit 5a20c2b. Each entry is the settling time in ns and the overshoot in percent.
+From `signoff run signoff/cells.toml` on the extracted sigmirror15, from .ci/run on a clean clone at commit 903cffa. Each entry is the settling time in ns and the overshoot in percent.
 
 | step (LSB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

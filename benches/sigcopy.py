@@ -49,16 +49,15 @@ def read_table(path, names):
 
 # STEPS
 def edges(time, level):
-    """(index of the last sample before each step, index of its first sample after the step)."""
+    """The index of the last sample before each step."""
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise Failure("the waveform's time does not rise from row to row")
     found, index = [], 1
     while index < len(level):
         if abs(level[index] - level[index - 1]) > LEVEL_TOLERANCE:
-            first = index
+            found.append(index - 1)
             while index + 1 < len(level) and abs(level[index + 1] - level[index]) > LEVEL_TOLERANCE:
                 index += 1
-            found.append((first - 1, index))
         index += 1
     return found
 
@@ -78,8 +77,8 @@ def measure(dc, tran):
     if not found:
         raise Failure("the input takes no step")
     results = []
-    for number, (before, after) in enumerate(found):
-        end = found[number + 1][0] if number + 1 < len(found) else len(time) - 1
+    for number, before in enumerate(found):
+        end = found[number + 1] if number + 1 < len(found) else len(time) - 1
         start, final = operating_point(dc, level[before]), operating_point(dc, level[end])
         size = final - start
         if abs(size) < BAND:

@@ -18,7 +18,6 @@ TARGET_LSB = 0.418
 DIODE_UNITS = 8
 SHARE = 0.90
 
-# bench: (signoff configuration, figures read, temperatures)
 # bench: (configuration, figures, temperatures, log). signoff logs a deck's run in run.log and a
 # command's in command.log.
 BENCHES = {
@@ -118,8 +117,8 @@ def read_bench(root, bench, temperature):
             f"no folder for sample {spans(missing)} ({folders[missing[0] - 1]})"
         )
     values = {name: [] for name in names}
-    for folder in folders:
-        log = folder / BENCHES[bench][3]
+    for sample in range(1, SAMPLES + 1):
+        log = log_path(root, bench, temperature, sample)
         try:
             text = log.read_text(encoding="utf-8", errors="replace")
         except OSError as error:

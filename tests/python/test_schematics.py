@@ -139,14 +139,34 @@ def read(path):
 
 
 # COMPARISON
+# LVS takes sizes within 1 %, where the layout rounds a finger onto the grid
+TOLERANCE = 0.01
+
+
 def same_sizes(one, other):
-    return one.model == other.model and all(math.isclose(a, b, rel_tol=1e-9) for a, b in zip(one.sizes, other.sizes))
+    return one.model == other.model and all(math.isclose(a, b, rel_tol=TOLERANCE) for a, b in zip(one.sizes, other.sizes))
+
+
+def orders(device):
+    """The device's nets, and for a MOS also with drain and source swapped."""
+    if device.model in MODELS:
+        drain, gate, source, bulk = device.nets
+        return [device.nets, (source, gate, drain, bulk)]
+    return [device.nets]
 
 
 def joined(one, other, ports, forward, backward):
     """The renaming of inner nets extended to pair these two devices, or None."""
+    for nets in orders(one):
+        found = join(nets, other.nets, ports, forward, backward)
+        if found:
+            return found
+    return None
+
+
+def join(nets, others, ports, forward, backward):
     forward, backward = dict(forward), dict(backward)
-    for a, b in zip(one.nets, other.nets):
+    for a, b in zip(nets, others):
         if a in ports or b in ports:
             if a != b:
                 return None
@@ -192,8 +212,8 @@ def differences(layout_path, schematic_path):
 
     # Unpaired devices on the same nets are one device with a changed value
     for one in schematic_only:
-        named = [renaming.get(net, net) if net not in ports else net for net in one.nets]
-        twin = next((other for other in layout_only if list(other.nets) == named), None)
+        named = [[renaming.get(net, net) if net not in ports else net for net in nets] for nets in orders(one)]
+        twin = next((other for other in layout_only if list(other.nets) in named), None)
         if twin is None:
             found.append(f"{one} is in the schematic only")
             continue
@@ -205,10 +225,54 @@ def differences(layout_path, schematic_path):
     return found
 
 
+def rounded(layout_path, schematic_path):
+    """Each paired size that the layout draws within the tolerance but not exactly."""
+    layout, schematic = read(layout_path), read(schematic_path)
+    paired, _ = pairs(schematic.devices, layout.devices, set(layout.ports) | set(schematic.ports))
+    return [
+        (one.name, key, size(key, a), size(key, b))
+        for one, other in paired
+        for key, a, b in zip(SIZES, one.sizes, other.sizes)
+        if not math.isclose(a, b, rel_tol=1e-9)
+    ]
+
+
+def shared_cards(layout_path, schematic_path):
+    """The schematic's device cards that the layout view holds word for word."""
+    layout = {str(item) for item in read(layout_path).devices}
+    return sorted(item.name for item in read(schematic_path).devices if str(item) in layout)
+
+
 # CATALOGUE
+# Sizes that the layout rounds onto the grid, as each cell's note gives them
+ROUNDED = {
+    "reference15": [("xmc10", "w", "20u", "20.01u"), ("xmc11", "w", "22u", "22.005u")],
+}
+
+# Cards where the note's device and net names leave one way to write the device
+SHARED = {
+    "currentcomp": ["xma1", "xma2", "xme1", "xme2"],
+    "sigmirror15": ["xct", "xmtd"],
+}
+
+
+def layout_view(cell):
+    return ROOT / "build/spice" / f"{cell}.spice"
+
+
+def schematic(cell):
+    return ROOT / "schematic" / f"{cell}.spice"
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_the_layout_view_matches_the_schematic(cell):
-    assert differences(ROOT / "build/spice" / f"{cell}.spice", ROOT / "schematic" / f"{cell}.spice") == []
+    assert differences(layout_view(cell), schematic(cell)) == []
+    assert rounded(layout_view(cell), schematic(cell)) == ROUNDED.get(cell, [])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_schematic_is_written_apart_from_the_layout_view(cell):
+    assert shared_cards(layout_view(cell), schematic(cell)) == SHARED.get(cell, [])
 
 
 # CASES
@@ -297,7 +361,7 @@ def test_a_changed_ratio_fails():
 @pytest.mark.parametrize(
     "line, changed, expected",
     [
-        ("XMCout", ("w=20u", "w=20.005u"), "xmcout (out g1 x1 b): w 20.005u in the schematic, 20u in the layout view"),
+        ("XMCout", ("w=20u", "w=20.205u"), "xmcout (out g1 x1 b): w 20.205u in the schematic, 20u in the layout view"),
         ("XMCout", ("l=1u", "l=1.1u"), "xmcout (out g1 x1 b): l 1.1u in the schematic, 1u in the layout view"),
         ("XMCout", ("ng=2", "ng=4"), "xmcout (out g1 x1 b): ng 4 in the schematic, 2 in the layout view"),
         ("XMAout", ("sg13_lv_nmos", "sg13_lv_pmos"), "xmaout (g1 x1 s b): model sg13_lv_pmos in the schematic, sg13_lv_nmos in the layout view"),
@@ -323,3 +387,45 @@ def test_ports_in_another_order_fail():
     assert differences(REFERENCE, case("ports_reordered")) == [
         "ports in out vbp vdd s b in the layout view, in out vbp vdd b s in the schematic"
     ]
+
+
+def test_a_size_within_the_tolerance_pairs_and_is_listed(tmp_path):
+    for drawn, listed in (("w=20.005u", "20.005u"), ("w=20.195u", "20.195u")):
+        path = tmp_path / "rounded.spice"
+        path.write_text(REFERENCE.read_text().replace("XMCout out g1 x1 b sg13_lv_nmos w=20u", f"XMCout out g1 x1 b sg13_lv_nmos {drawn}"))
+        assert differences(REFERENCE, path) == []
+        assert rounded(REFERENCE, path) == [("xmcout", "w", listed, "20u")]
+        assert rounded(path, REFERENCE) == [("xmcout", "w", "20u", listed)]
+    assert rounded(REFERENCE, REFERENCE) == []
+
+
+def test_drain_and_source_swap_but_no_other_pins(tmp_path):
+    text = REFERENCE.read_text()
+    card = next(row for row in text.splitlines() if row.startswith("XMCout "))
+    name, drain, gate, source, *rest = card.split()
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text.replace(card, " ".join([name, source, gate, drain, *rest])))
+    assert differences(REFERENCE, swapped) == []
+    assert differences(swapped, REFERENCE) == []
+    crossed = tmp_path / "crossed.spice"
+    crossed.write_text(text.replace(card, " ".join([name, gate, drain, source, *rest])))
+    assert differences(REFERENCE, crossed) != []
+
+
+def test_a_reordered_copy_shares_every_card(tmp_path):
+    lines = REFERENCE.read_text().splitlines()
+    body = sorted(line for line in lines[1:-1] if not line.startswith("*"))
+    copy = tmp_path / "copy.spice"
+    copy.write_text("\n".join([lines[0], *body, lines[-1]]) + "\n")
+    every = sorted(item.name for item in read(REFERENCE).devices)
+    assert shared_cards(REFERENCE, copy) == every
+    assert shared_cards(copy, REFERENCE) == every
+    assert shared_cards(REFERENCE, case("rewritten")) == []
+    assert shared_cards(case("rewritten"), REFERENCE) == []
+
+
+def test_shared_cards_of_a_missing_file_fail():
+    with pytest.raises(NetlistError, match="no such file"):
+        shared_cards(CASES / "absent.spice", REFERENCE)
+    with pytest.raises(NetlistError, match="no such file"):
+        rounded(REFERENCE, CASES / "absent.spice")

@@ -73,7 +73,7 @@ signoff runs a configuration's checks side by side, so its times overlap. In cel
 
 `signoff/cells.toml` holds the release 2 cells to DRC, LVS, extraction and LEF, and runs the benches `cmpdelay`, `cmpbank`, `reflevels`, `refnodes` and `sigcopy` on their extracted netlists at every corner. reference15 is extracted with wire resistance and the others with capacitance only, each as a one-off run with and without it decided (doc/reference.md and doc/sigmirror.md, Extraction). The decks that the Monte Carlo samples rerun hold DC analyses only, and the transients run once a corner in decks of their own. `signoff/sizes.toml` holds the edge sizes of `tests/cases/sizes/` to the kit's DRC and LVS, and its bench `sizes` holds each extracted edge unit to the drain current of the kit's device of its description. doc/library.md lists the sizes each primitive takes and refuses.
 
-Each catalogue cell also has a schematic written directly in SPICE under `schematic/`, apart from the generator. signoff holds every layout to it by LVS, and a test holds the generated netlist equal to it device for device.
+Each catalogue cell also has a schematic under `schematic/`, written in SPICE from its note's sizes table and apart from the generator. signoff holds every layout to it by LVS. A test holds the generated netlist equal to it device for device, with drain and source either way round and sizes within LVS's 1 %, and requires every size that the layout rounds to be the one its note names. Another test lists the few cards that a schematic shares word for word with the generated netlist, so a copy of the generator's output fails.
 
 The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`, the comparator and its bank in `doc/comparator.md`, the cascoded reference in `doc/reference.md`, the signal mirror in `doc/sigmirror.md`.
 

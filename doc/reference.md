@@ -17,6 +17,25 @@
 
 The issue that asked for this cell lists no ground port. The bias current has to return to ground somewhere, and no PMOS-only bias can put the cascode gate line below the gate line of the array, where it must sit, from the ports iref, the levels and vdd alone. We therefore added vss, which carries the 2 uA of MN1 and MN2 and nothing else. The supply table of the plan budgets 4 uA for this branch, the 2 uA of the bias units and the 2 uA that MB draws.
 
+## Sizes
+
+All devices are sg13_lv_pmos or sg13_lv_nmos. The schematic is schematic/reference15.spice, written from this table apart from the layout.
+
+| part | devices | kind | W / L (um) | fingers | multiplier |
+|---|---|---|---|---|---|
+| array unit, diode | MUREF | pmos | 2 / 4 | 2 | 8 |
+| array unit, level k | MU1 .. MU15 | pmos | 2 / 4 | 2 | k |
+| array unit, I_MIN | MUMIN | pmos | 2 / 4 | 2 | 4 |
+| array unit, bias | MUBIAS | pmos | 2 / 4 | 2 | 2 |
+| cascode, diode | MCREF | pmos | 16 / 1 | 2 | 1 |
+| cascode, level k | MC1 .. MC15 | pmos | 2k / 1 | the fewest of at most 8 um | 1 |
+| cascode, I_MIN | MCMIN | pmos | 8 / 1 | 1 | 1 |
+| bias mirror | MN1, MN2 | nmos | 1 / 2 | 1 | 1 |
+| bias diode | MB | pmos | 0.5 / 2 | 1 | 1 |
+| gate line capacitor | MCAP | pmos | 40 / 8.5 | 4 | 1 |
+
+The layout splits each cascode into equal fingers on the kit's 5 nm grid, which rounds two of them up. Level 10 is drawn as three fingers of 6.67 um, 20.01 um where the table gives 20 um (+0.05 %), and level 11 as three fingers of 7.335 um, 22.005 um where it gives 22 um (+0.023 %). LVS compares widths within 1 %, and so does the test that holds the generated netlist to the schematic, which lists these two as the only rounded devices of the cell.
+
 ## Layout
 
 `CascodedReference` in src/reference.rs builds the array with `CentroidArray`, whose gate line is then a port of its own, and the cascode block with the composite helpers of the library (doc/library.md, Composite cells). The block stands above the array. The cascodes and MB and MCAP form its PMOS row in an ntap ring, and MN1 and MN2 its NMOS row in a ptap ring. Every array line climbs on Metal4 from its top to the Metal3 track of its net in the block, and those tracks cross the whole block, so each meets its line wherever the line stands.

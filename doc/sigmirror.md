@@ -16,6 +16,32 @@
 | vss | Metal1 ring and Metal3 | ground, sources of the array and the NMOS parts |
 | vdd | Metal1 ring and Metal3 | supply |
 
+## Sizes
+
+The schematic is schematic/sigmirror15.spice, written from this table apart from the layout. The array units and the input unit are sg13_lv_nmos half units, each two of one finger.
+
+| part | devices | kind | W / L (um) | fingers |
+|---|---|---|---|---|
+| input unit | MUIN | nmos | 2.5 / 5.6, two in parallel | 1 |
+| copy k | MU1 .. MU15 | nmos | 2.5 / 5.6, two in parallel | 1 |
+| replica | MRN, MRP | nmos, pmos | 0.5 / 0.95, 0.61 / 0.95 | 1 |
+| amplifier pair | M1, M2 | nmos | 10 / 0.5 | 2 |
+| amplifier load | MP1 (diode on M1), MP2 | pmos | 4 / 0.5 | 2 |
+| amplifier tail | MT | nmos | 25 / 2 | 4 |
+| beta multiplier mirror | MBN1 (diode), MBN2 | nmos | 1 / 2, 4 / 2 | 1 |
+| beta multiplier resistor | MBR, gate at vdd | nmos | 0.15 / 3 | 1 |
+| beta multiplier load | MBP1 (diode), MBP2 | pmos | 2 / 2 | 1 |
+| start-up | MSU1 from the pmos line to vss, MSU2 pull-up, MSU3 shut-off | nmos, pmos, nmos | 0.15 / 1, 0.15 / 10, 1 / 0.5 | 1 |
+| termination diode | MTD | pmos | 2 / 0.5 | 1 |
+| termination feed | MTS on the gate line, MT0 on the bias | nmos | 5 / 5.6, 1.5 / 2 | 2, 1 |
+| termination capacitor | CT, cap_cmim | | 25.8 / 25.8 | |
+| upper clamp and its replica | MCU, MCR | pmos | 0.5 / 0.5, 15 / 0.5 | 1, 4 |
+| upper replica bias | MCI | nmos | 0.15 / 10 | 1 |
+| lower clamp and its replica | MLC, MLR | nmos | 0.15 / 0.5, 15 / 0.5 | 1, 4 |
+| lower replica bias | MLI | pmos | 0.15 / 10 | 1 |
+
+No size of the cell is rounded in the layout.
+
 ## The loop
 
 The input node iin has no conductance of its own. Its capacitance integrates the difference between I_OUT and the input unit's current, and the gate line integrates the amplifier's output current. Two integrators in one loop ring, and in throwaway schematic runs the pair without a termination rang at every corner. A resistor from iin to vx would damp the loop but carry the amplifier's offset divided by its value into the copies, about 0.1 LSB for 2 mV over 20 kohm. A resistor in series with a capacitor carries no DC current, but the capacitor then stores the charge of each step and returns it over a long tail.
@@ -32,8 +58,8 @@ The termination is a resistor in series with CT whose value falls as I_OUT rises
 The table gives the crossover and phase margin from benches/review/sigloop.sp, an AC run of the schematic with the gate line cut at the amplifier's output. The deck includes a copy of the schematic whose amplifier output is a port of its own, made with the commands below. It runs on the schematic because the extracted cell has no place to cut the line, and it leaves out the wiring, whose effect the step responses show.
 
 ```sh
-sed -e 's/^\.subckt sigmirror15 \(.*\)$/.subckt sigloop \1 gate_amp gate/' \
-    -e 's/^XM2 gate /XM2 gate_amp /' -e 's/^XMB gate /XMB gate_amp /' \
+sed -e 's/^\.subckt sigmirror15 \(.*\)$/.subckt sigloop \1 gate_amp vgate/' \
+    -e 's/^XM2 vgate /XM2 gate_amp /' -e 's/^XMP2 vgate /XMP2 gate_amp /' \
     ../../schematic/sigmirror15.spice > sigloop_cell.spice
 ngspice -b sigloop.sp
 ```

@@ -169,13 +169,12 @@ pub fn place(columns: u32, rows: u32, counts: &[u32]) -> Result<Vec<Option<usize
 }
 
 impl CentroidArray {
-    pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
-        let diodes: Vec<usize> = (0..self.outputs.len()).filter(|&g| self.outputs[g].diode).collect();
-        if diodes.len() != 1 {
-            return Err(Error::Invalid(format!("an array needs exactly one diode output, not {}", diodes.len())));
+    /// The refusals that need no drawing, which a cell holding the array makes before its own.
+    pub fn check(&self) -> Result<()> {
+        let diodes = self.outputs.iter().filter(|o| o.diode).count();
+        if diodes != 1 {
+            return Err(Error::Invalid(format!("an array needs exactly one diode output, not {diodes}")));
         }
-        let diode = self.outputs[diodes[0]].name.clone();
-        let gate = self.gate.clone().unwrap_or_else(|| diode.clone());
         let mut names_seen: Vec<&str> = self.outputs.iter().map(|o| o.name.as_str()).collect();
         if let Some(gate) = &self.gate {
             names_seen.push(gate);
@@ -200,7 +199,15 @@ impl CentroidArray {
         bounds::count("dummy_ring", self.dummy_ring, bounds::MAX_DUMMIES)?;
         bounds::units(&counts, self.unit.w)?;
         let (across, up) = (self.columns + 2 * self.dummy_ring, self.rows + 2 * self.dummy_ring);
-        bounds::units(&[across * up], self.unit.w)?;
+        bounds::units(&[across * up], self.unit.w)
+    }
+
+    pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
+        self.check()?;
+        let diodes: Vec<usize> = (0..self.outputs.len()).filter(|&g| self.outputs[g].diode).collect();
+        let diode = self.outputs[diodes[0]].name.clone();
+        let gate = self.gate.clone().unwrap_or_else(|| diode.clone());
+        let counts: Vec<u32> = self.outputs.iter().map(|o| o.units).collect();
         let sites = place(self.columns, self.rows, &counts)?;
         let core = self.unit.core(tech)?;
         let rules = Rules::read(tech)?;

@@ -12,6 +12,18 @@ pub const MAX_DUMMIES: u32 = 16;
 /// Gate width of one cell in um, over all its units.
 pub const MAX_GATE_WIDTH_UM: f64 = 20000.0;
 
+/// A value that TOML reads as nan or inf is refused, quoted as TOML writes it, where Rust would
+/// print NaN.
+pub fn number(what: &str, value: f64) -> Result<()> {
+    if value.is_nan() {
+        return Err(Error::Invalid(format!("{what} = nan is not a number")));
+    }
+    if value.is_infinite() {
+        return Err(Error::Invalid(format!("{what} = {value} is not a number")));
+    }
+    Ok(())
+}
+
 /// A length from a description, refused above the bound before anything is drawn.
 pub fn length(what: &str, um: f64) -> Result<()> {
     if um > MAX_LENGTH_UM {

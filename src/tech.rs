@@ -145,9 +145,7 @@ impl Tech {
 
     /// Micrometres from a description, to nm on the kit's grid. A refusal quotes the value as given.
     pub fn length(&self, what: &str, um: f64) -> Result<i64> {
-        if !um.is_finite() {
-            return Err(Error::Invalid(format!("{what} = {um} is not a number")));
-        }
+        crate::bounds::number(what, um)?;
         let nm = (um * 1000.0).round();
         if (nm - um * 1000.0).abs() > 1e-6 || nm as i64 % self.grid != 0 {
             return Err(Error::OffGrid { what: what.to_string(), value_um: um, grid: self.grid });

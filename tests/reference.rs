@@ -97,3 +97,164 @@ fn every_output_but_the_bias_needs_its_cascode() {
     let text = catalogue_text().replacen("bias = \"bias\"", "bias = \"spare\"", 1);
     assert!(refusal(&text).contains("spare is not an output"));
 }
+
+// BAD INPUT
+const CASES: &str = "tests/cases/input/reference";
+
+fn case_text(case: &str) -> String {
+    std::fs::read_to_string(format!("{CASES}/{case}.toml")).unwrap_or_else(|e| panic!("{case}: {e}"))
+}
+
+fn case_refusal(case: &str) -> String {
+    description(&case_text(case)).build("reference15", &common::tech()).map(|_| ()).expect_err(case).to_string()
+}
+
+fn case_builds(case: &str) {
+    if let Err(e) = description(&case_text(case)).build("reference15", &common::tech()) {
+        panic!("{case}: {e}");
+    }
+}
+
+#[test]
+fn the_cases_start_from_the_catalogue_cell() {
+    assert_eq!(description(&case_text("reference15")), description(&catalogue_text()));
+}
+
+#[test]
+fn finger_width_is_a_number_on_the_grid_within_its_bounds() {
+    assert_eq!(case_refusal("finger_width_zero"), "finger_width = 0 um is below the kit's minimum Act_a = 0.15 um");
+    assert_eq!(case_refusal("finger_width_negative"), "finger_width = -8 um is below the kit's minimum Act_a = 0.15 um");
+    assert_eq!(case_refusal("finger_width_nan"), "finger_width = nan is not a number");
+    assert_eq!(case_refusal("finger_width_inf"), "finger_width = inf is not a number");
+    assert_eq!(
+        case_refusal("finger_width_huge"),
+        "finger_width = 1000000000000000000000000000000 um is above the largest that gaugecells draws, 100 um"
+    );
+    assert_eq!(case_refusal("finger_width_tiny"), "finger_width = 0.001 um is off the 0.005 um grid");
+    assert_eq!(case_refusal("finger_width_off_grid"), "finger_width = 8.0025 um is off the 0.005 um grid");
+    // just past each bound
+    assert_eq!(case_refusal("finger_width_past_largest"), "finger_width = 100.005 um is above the largest that gaugecells draws, 100 um");
+    assert_eq!(case_refusal("finger_width_past_least"), "finger_width = 0.145 um is below the kit's minimum Act_a = 0.15 um");
+}
+
+#[test]
+fn a_missing_or_garbled_finger_width_is_not_read() {
+    let error = |case: &str| toml::from_str::<Primitive>(&case_text(case)).expect_err(case).to_string();
+    assert!(error("finger_width_missing").contains("missing field `finger_width`"), "{}", error("finger_width_missing"));
+    assert!(error("finger_width_text").contains("invalid type: string \"8.0\", expected f64"), "{}", error("finger_width_text"));
+}
+
+#[test]
+fn a_cascode_size_is_refused_by_its_own_key() {
+    let fingers = "cascode w = 1000000 um is above the largest that gaugecells draws, 136.53 um, for the 15 units of source15 in 256 fingers of finger_width = 8 um";
+    assert_eq!(case_refusal("cascode_w_huge"), fingers);
+    // the output of most units is named whether it comes before or after the next largest
+    assert_eq!(case_refusal("cascode_w_huge_widest_first"), fingers);
+    assert_eq!(case_refusal("cascode_w_off_grid"), "cascode w = 2.0025 um is off the 0.005 um grid");
+    assert_eq!(case_refusal("cascode_w_nan"), "cascode w = nan is not a number");
+    // just past each bound
+    assert_eq!(
+        case_refusal("cascode_w_past_fingers"),
+        "cascode w = 136.535 um is above the largest that gaugecells draws, 136.53 um, for the 15 units of source15 in 256 fingers of finger_width = 8 um"
+    );
+    assert_eq!(
+        case_refusal("cascode_w_past_gate_width"),
+        "cascode w = 151.52 um is above the largest that gaugecells draws, 151.515 um, for the 132 cascoded units in a gate width of 20000 um"
+    );
+    assert_eq!(case_refusal("cascode_w_past_least"), "cascode w = 0.145 um is below the kit's minimum Act_a = 0.15 um");
+    assert_eq!(case_refusal("cascode_l_past_least"), "cascode l = 0.125 um is below the kit's minimum Gat_a = 0.13 um");
+    assert_eq!(case_refusal("cascode_l_past_largest"), "cascode l = 100.005 um is above the largest that gaugecells draws, 100 um");
+}
+
+#[test]
+fn sizes_just_inside_their_bounds_build() {
+    // finger_width and the cascode w at their least, and at the largest finger width and gate width of a cell
+    case_builds("least_fingers");
+    case_builds("largest_fingers");
+    // the output of most units in the most fingers of a core
+    case_builds("most_fingers");
+    case_builds("least_cascode_l");
+    case_builds("largest_cascode_l");
+}
+
+#[test]
+fn a_cascode_finger_below_the_kit_minimum_names_both_keys() {
+    assert_eq!(
+        case_refusal("finger_width_narrows_a_cascode"),
+        "the cascode of source1 from cascode w = 2 um and finger_width = 0.15 um: finger width = 0.145 um is below the kit's minimum Act_a = 0.15 um"
+    );
+}
+
+#[test]
+fn the_cascode_takes_its_fingers_from_finger_width_alone() {
+    let refused = |fingers: u32| format!("cascode fingers = {fingers} cannot be given, since each cascode takes the fewest fingers no wider than finger_width");
+    assert_eq!(case_refusal("cascode_fingers"), refused(3));
+    assert_eq!(case_refusal("cascode_fingers_one"), refused(1));
+}
+
+#[test]
+fn two_ports_on_one_net_are_refused() {
+    assert_eq!(case_refusal("drain_twice"), "outputs drain = \"lvl3\" of source4 is the drain lvl3 of source3");
+    assert_eq!(
+        case_refusal("drain_case"),
+        "outputs drain = \"LVL3\" of source4 and the drain lvl3 of source3 differ only in case, which SPICE takes as one"
+    );
+    assert_eq!(case_refusal("drain_supply"), "outputs drain = \"vdd\" of source3 is the supply vdd");
+    assert_eq!(case_refusal("drain_ground"), "outputs drain = \"vss\" of source3 is the ground vss");
+    assert_eq!(case_refusal("ground_supply"), "ground = \"vdd\" is the supply vdd");
+    assert_eq!(case_refusal("ground_case"), "ground = \"VDD\" and the supply vdd differ only in case, which SPICE takes as one");
+}
+
+#[test]
+fn a_port_on_a_net_inside_the_cell_is_refused() {
+    assert_eq!(
+        case_refusal("drain_cascode_gate"),
+        "outputs drain = \"cascode_gate\" of source3 is the cascode gate line cascode_gate, a net inside the cell"
+    );
+    assert_eq!(case_refusal("drain_gate"), "outputs drain = \"iref\" of source3 is the array's gate iref, which only the diode's cascode takes");
+    assert_eq!(case_refusal("drain_array_output"), "outputs drain = \"source5\" of source3 is the array output source5, a net inside the cell");
+    assert_eq!(case_refusal("drain_bias"), "outputs drain = \"bias\" of source3 is the array output bias, a net inside the cell");
+    assert_eq!(
+        case_refusal("output_renamed_cascode_gate"),
+        "array outputs name = \"cascode_gate\" is the cascode gate line cascode_gate, a net inside the cell"
+    );
+    assert_eq!(case_refusal("output_renamed_level"), "outputs drain = \"lvl4\" of source4 is the array output lvl4, a net inside the cell");
+    assert_eq!(case_refusal("output_renamed_ground"), "array outputs name = \"vss\" is the ground vss");
+}
+
+#[test]
+fn the_diode_and_the_bias_keep_their_places() {
+    assert_eq!(case_refusal("one_output_two_cascodes"), "outputs source = \"source3\" has two cascodes, to lvl3 and lvl4");
+    assert_eq!(case_refusal("diode_drain_apart"), "outputs drain = \"iin\" of the diode source_ref must be the array's gate iref");
+    assert_eq!(case_refusal("diode_drain_case"), "outputs drain = \"IREF\" of the diode source_ref must be the array's gate iref");
+    assert_eq!(
+        case_refusal("bias_on_diode"),
+        "bias = \"source_ref\" is the array's diode, whose drain must reach the gate iref through its cascode"
+    );
+}
+
+#[test]
+fn the_array_and_the_bias_parts_are_refused_by_their_tables() {
+    assert_eq!(case_refusal("nmos_array"), "array unit kind = \"nmos\" must be \"pmos\", as the cascodes above the array are pmos");
+    assert_eq!(case_refusal("array_bulk_apart"), "array bulk = \"nw\" must be the array's source vdd, the supply of the cascode block");
+    assert_eq!(case_refusal("array_unit_off_grid"), "array unit w = 2.0025 um is off the 0.005 um grid");
+    assert_eq!(case_refusal("bias_diode_short"), "bias_diode l = 0.1 um is below the kit's minimum Gat_a = 0.13 um");
+}
+
+#[test]
+fn a_cascode_block_narrower_than_the_array_is_refused() {
+    assert_eq!(
+        case_refusal("narrow_block"),
+        "the cascode block, 92.1 um wide, is narrower than the array, 116.06 um wide, so the supply track does not reach over the array's source lines"
+    );
+}
+
+#[test]
+fn a_refused_case_writes_no_view() {
+    let cells = tempfile::tempdir().unwrap();
+    let out = tempfile::tempdir().unwrap();
+    std::fs::write(cells.path().join("reference15.toml"), case_text("drain_twice")).unwrap();
+    let error = gaugecells::catalogue::build(&common::tech(), cells.path(), out.path()).expect_err("refused").to_string();
+    assert!(error.starts_with("cell reference15: outputs drain = \"lvl3\" of source4 is the drain lvl3 of source3\n"), "{error}");
+    assert_eq!(std::fs::read_dir(out.path()).unwrap().count(), 0);
+}

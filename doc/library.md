@@ -94,6 +94,15 @@ Every size that the kit allows for sg13_lv_nmos and sg13_lv_pmos builds in every
 | `CentroidArray` | an odd count on a grid with an even side; two outputs of one unit; more units than sites; no free triple or pair left | no centroid on the centre |
 | `WideSwingCascode` | a mirror and cascode of different kinds, no bias unit | |
 | `RegulatedCascode` | anything but nmos mirror, cascode and amplifier with a pmos load | |
+| `CascodedReference` | a `finger_width` off the grid, narrower than `Act_a` or wider than the largest finger width | the kit's minimum and our bound |
+| `CascodedReference` | a cascode `w` off the grid or narrower than `Act_a`, a cascode `l` shorter than `Gat_a` or longer than our bound | the kit's minimum and our bound |
+| `CascodedReference` | a cascode `w` that gives an output more fingers of `finger_width` than a core takes, or the cascodes more than the gate width of a cell | our bounds, named by the cascode's `w` |
+| `CascodedReference` | a cascode finger that the kit refuses, once `w` times an output's units is split by `finger_width` | the kit's minimum, named with both keys |
+| `CascodedReference` | a `fingers` key on the cascode | the fingers follow from `finger_width` |
+| `CascodedReference` | an nmos array, an array bulk apart from its source | the cascodes are pmos on the supply |
+| `CascodedReference` | two ports on one net or on names that differ only in case, a drain on the cascode gate line or on an array output | SPICE would join the nets |
+| `CascodedReference` | a drain on the gate other than the diode's, an output with two cascodes, the diode as the bias | a level would join the gate line or lose its port |
+| `CascodedReference` | a cascode block narrower than the array | its tracks would miss the array's lines |
 
 gaugecells also sets its own upper bounds, so that a mistyped size is refused before anything is drawn rather than drawn into a file of gigabytes.
 
@@ -128,7 +137,7 @@ A block of single transistors, such as the current comparator, is described as a
 
 ## CascodedReference
 
-A `CentroidArray` whose outputs each leave through a PMOS cascode, described with its results in doc/reference.md. The array takes a `gate` of its own, so that the diode's drain line stays apart from the gate line and reaches it through the diode's cascode. A cascode of an output of k units is k times the given cascode wide, split into the fewest fingers no wider than `finger_width`, each on the grid. The cascode block is a composite cell above the array, and every array line climbs to its track on Metal4.
+A `CentroidArray` whose outputs each leave through a PMOS cascode, described with its results in doc/reference.md. The array takes a `gate` of its own, so that the diode's drain line stays apart from the gate line and reaches it through the diode's cascode. A cascode of an output of k units is k times the given cascode wide, split into the fewest fingers no wider than `finger_width`, each on the grid. The cascode takes no `fingers` of its own, since `finger_width` sets them. The cascode block is a composite cell above the array, and every array line climbs to its track on Metal4.
 
 ## SignalMirror
 

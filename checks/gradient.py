@@ -15,6 +15,24 @@ class GradientError(Exception):
     pass
 
 
+def finite(option, text, unit):
+    """An option's value as a finite number, or an error that names the option as given."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise GradientError(f"{option} {text} is not a finite number of {unit}")
+    return value
+
+
+def positive(option, text, unit):
+    value = finite(option, text, unit)
+    if value <= 0:
+        raise GradientError(f"{option} {text} is not a positive number of {unit}")
+    return value
+
+
 def read_text(path, what):
     try:
         with open(path, encoding="utf-8", newline="") as handle:
@@ -126,7 +144,13 @@ def ratio_errors(groups, diode, slope_mv_per_um, gm_id):
     for direction, (ux, uy) in DIRECTIONS.items():
         def current_per_width(fingers):
             shift_v = slope_mv_per_um * 1e-3 * (fingers[:, 0] * ux + fingers[:, 1] * uy)
-            return np.sum(fingers[:, 2] * (1.0 - gm_id * shift_v)) / np.sum(fingers[:, 2])
+            change = gm_id * shift_v
+            if not np.all(np.abs(change) < 1.0):
+                raise GradientError(
+                    f"a slope of {slope_mv_per_um:g} mV/um at gm/Id {gm_id:g} /V moves a finger's current by 100 % or more "
+                    f"along {direction}, past any use of a linear model"
+                )
+            return np.sum(fingers[:, 2] * (1.0 - change)) / np.sum(fingers[:, 2])
 
         reference = current_per_width(groups[diode])
         for name, fingers in groups.items():
@@ -145,19 +169,24 @@ def main(argv):
     parser.add_argument("table", help="build/place/CELL.csv")
     parser.add_argument("--netlist", required=True, help="build/spice/CELL.spice, which declares the outputs")
     parser.add_argument("--diode", required=True, help="group whose current the outputs copy")
-    parser.add_argument("--slope", type=float, default=0.1, help="threshold slope in mV/um")
-    parser.add_argument("--gm-id", type=float, default=10.0, help="gm/Id of the units in 1/V")
-    parser.add_argument("--limit", type=float, default=0.01, help="largest ratio error in %%")
+    parser.add_argument("--slope", default="0.1", help="threshold slope in mV/um, of either sign")
+    parser.add_argument("--gm-id", default="10", help="gm/Id of the units in 1/V")
+    parser.add_argument("--limit", default="0.01", help="largest ratio error in %%")
     parser.add_argument("--gate", help="gate net of the array, where the cell holds other devices")
     parser.add_argument("--outputs", help="regular expression of the outputs to check, where the cell holds other devices")
     args = parser.parse_args(argv)
     try:
+        slope = finite("--slope", args.slope, "mV/um")
+        if slope == 0:
+            raise GradientError(f"--slope {args.slope} applies no gradient, so every placement would pass")
+        gm_id = positive("--gm-id", args.gm_id, "1/V")
+        limit = positive("--limit", args.limit, "%")
         declared = read_netlist(args.netlist, args.gate)
         groups = read_table(args.table)
         if args.outputs is not None:
             declared, groups = only(args.outputs, declared, groups)
         compare(groups, declared, args.table, args.netlist)
-        errors = ratio_errors(groups, args.diode, args.slope, args.gm_id)
+        errors = ratio_errors(groups, args.diode, slope, gm_id)
     except GradientError as error:
         print(f"gradient: ERROR {error}")
         return 2
@@ -165,7 +194,7 @@ def main(argv):
     for (name, direction), value in sorted(errors.items()):
         print(f"{name:<12} {direction:<9} {value:>10.5f}")
     (name, direction), value = worst(errors)
-    verdict = "PASS" if abs(value) <= args.limit else "FAIL"
+    verdict = "PASS" if abs(value) <= limit else "FAIL"
     print(f"gradient: {verdict} {args.table}: worst {value:.5f} % at {name} along {direction}, limit {args.limit} %")
     return 0 if verdict == "PASS" else 1
 

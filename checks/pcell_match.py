@@ -1,17 +1,19 @@
 import csv
+import io
 import os
 import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya
-from layer_xor import MatchError, differences, layer_names, load
+from layer_xor import MatchError, differences, layer_names, load, region
 
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 COLUMNS = ["core", "kind", "w_um", "l_um", "fingers"]
 LARGEST_UM = 100
 FINGERS = range(1, 257)
 KINDS = ("nmos", "pmos", "cmim")
+ACTIV, GATPOLY, MIM = (1, 0), (5, 0), (36, 0)
 
 
 def decimal(text):
@@ -44,13 +46,17 @@ def read_cores(path):
     """The lines of one core list after its header, each with its line number."""
     try:
         with open(path, encoding="utf-8", newline="") as handle:
-            rows = list(csv.reader(handle))
+            text = handle.read()
+        rows = list(csv.reader(io.StringIO(text, newline="")))
     except UnicodeDecodeError as error:
         raise MatchError(f"{path} is not UTF-8 text: {error.reason} at byte {error.start}")
     except csv.Error as error:
         raise MatchError(f"{path} is not CSV: {error}")
     if not rows or rows[0] != COLUMNS:
         raise MatchError(f"{path} does not open with {','.join(COLUMNS)}")
+    # gaugecells ends every row with a newline, so a list without one was cut inside its last row
+    if not text.endswith("\n"):
+        raise MatchError(f"{path} line {len(rows)} ends without a newline, so the list is cut short")
     if len(rows) < 2:
         raise MatchError(f"{path} lists no core")
     return list(enumerate(rows[1:], start=2))
@@ -88,20 +94,39 @@ def catalogue(cells, out):
     return found
 
 
+def drawn_cores(layout, top):
+    """Every cell below the top without subcells of its own that draws a gate or a MIM plate."""
+    found = []
+    for index in top.called_cells():
+        cell = layout.cell(index)
+        if cell.child_cells():
+            continue
+        gate = region(layout, cell, ACTIV) & region(layout, cell, GATPOLY)
+        if not gate.is_empty() or not region(layout, cell, MIM).is_empty():
+            found.append(cell.name)
+    return sorted(found)
+
+
 def verified(cells, out):
-    """The catalogue, once each core it lists is a subcell of its cell's GDS."""
+    """The catalogue, once each core it lists is a subcell of its cell's GDS and each core of
+    the GDS is listed."""
     found = catalogue(cells, out)
     problems = []
     for cell, cores in found:
         path = os.path.join(out, "gds", f"{cell}.gds")
+        listing = f"{out}/cores/{cell}.csv"
         try:
-            layout, _ = load(path, cell)
+            layout, top = load(path, cell)
         except MatchError as error:
             problems.append(str(error))
             continue
         for core in cores:
             if layout.cell(core["core"]) is None:
-                problems.append(f"{out}/cores/{cell}.csv line {core['line']}: core {core['core']} is not in {path}")
+                problems.append(f"{listing} line {core['line']}: core {core['core']} is not in {path}")
+        listed = {core["core"] for core in cores}
+        for name in drawn_cores(layout, top):
+            if name not in listed:
+                problems.append(f"{listing} does not list the core {name} of {path}")
     if problems:
         raise MatchError("\n".join(problems))
     return found

@@ -18,12 +18,15 @@ TARGET_LSB = 0.418
 DIODE_UNITS = 8
 SHARE = 0.90
 
-# bench: (configuration, figures, temperatures, log). signoff logs a deck's run in run.log and a
-# command's in command.log.
+# bench: (configuration, figures, temperatures, log, last line). signoff logs a deck's run in
+# run.log and a command's in command.log. ngspice ends a batch run of a .control section with its
+# note, and sigcopy.py prints its own line after the DC deck of a mismatch sample, so a log that
+# ends otherwise was cut short.
+NGSPICE_END = "Note: Simulation executed from .control section"
 BENCHES = {
-    "sigcopy": ("cells", ("err1_lsb", "err16_lsb"), TEMPERATURES, "command.log"),
-    "reflevels": ("cells", ("err1_lsb", "err15_lsb"), TEMPERATURES, "run.log"),
-    "mirrors": ("flash4", ("copy15_lsb", "level15_lsb", "combined_lsb"), (COLD,), "run.log"),
+    "sigcopy": ("cells", ("err1_lsb", "err16_lsb"), TEMPERATURES, "command.log", "steps left out in a mismatch sample"),
+    "reflevels": ("cells", ("err1_lsb", "err15_lsb"), TEMPERATURES, "run.log", NGSPICE_END),
+    "mirrors": ("flash4", ("copy15_lsb", "level15_lsb", "combined_lsb"), (COLD,), "run.log", NGSPICE_END),
 }
 
 # term: (bench, figure, level in LSB)
@@ -83,7 +86,17 @@ def read_value(text, name, where):
         raise MismatchError(f"{where} has {name} = {found[0]}, not a number") from None
     if not math.isfinite(value):
         raise MismatchError(f"{where} has {name} = {found[0]}, not a finite number")
-    return value
+    return value, found[0]
+
+
+def check_whole(text, log, last):
+    if not text.strip():
+        raise MismatchError(f"{log} is empty")
+    tail = text.splitlines()[-1]
+    if tail.rstrip() != last:
+        raise MismatchError(f"{log} ends with {tail!r} where a whole log ends with the line {last!r}, so it is cut short")
+    if not text.endswith("\n"):
+        raise MismatchError(f"{log} ends without the newline of its last line, so it is cut short")
 
 
 def spans(numbers):
@@ -108,7 +121,7 @@ def log_path(root, bench, temperature, sample):
 
 def read_bench(root, bench, temperature):
     """Each figure of the bench over its samples at one temperature."""
-    names = BENCHES[bench][1]
+    names, last = BENCHES[bench][1], BENCHES[bench][4]
     folders = [sample_folder(root, bench, temperature, sample) for sample in range(1, SAMPLES + 1)]
     missing = [number for number, folder in enumerate(folders, start=1) if not folder.is_dir()]
     if missing:
@@ -117,20 +130,44 @@ def read_bench(root, bench, temperature):
             f"no folder for sample {spans(missing)} ({folders[missing[0] - 1]})"
         )
     values = {name: [] for name in names}
+    texts = {name: [] for name in names}
     for sample in range(1, SAMPLES + 1):
         log = log_path(root, bench, temperature, sample)
         try:
             text = log.read_text(encoding="utf-8", errors="replace")
         except OSError as error:
             raise MismatchError(f"cannot read {log}: {error.strerror}") from None
+        check_whole(text, log, last)
         for name in names:
-            values[name].append(read_value(text, name, log))
-    return {name: np.array(found) for name, found in values.items()}
+            value, given = read_value(text, name, log)
+            values[name].append(value)
+            texts[name].append(given)
+    found = {name: np.array(numbers) for name, numbers in values.items()}
+    for name, numbers in found.items():
+        where = f"{bench} {name} at {degrees(temperature)}"
+        if np.all(numbers == numbers[0]):
+            raise MismatchError(
+                f"{where} reads {texts[name][0]} in all {SAMPLES} samples under {folders[0].parent}, "
+                "so mismatch does not act in the run"
+            )
+        with np.errstate(over="ignore", invalid="ignore"):
+            squares = np.sum((numbers - np.mean(numbers)) ** 2)
+        if not math.isfinite(squares):
+            far = int(np.argmax(np.abs(numbers - np.median(numbers))))
+            raise MismatchError(
+                f"{log_path(root, bench, temperature, far + 1)} has {name} = {texts[name][far]}, "
+                f"so far from the other samples that the sigma of {where} overflows"
+            )
+    return found
 
 
 def read_runs(root, combined=True):
+    if not pathlib.Path(root).exists():
+        raise MismatchError(f"no run folder {root}")
+    if not pathlib.Path(root).is_dir():
+        raise MismatchError(f"the run folder {root} is not a folder")
     runs = {}
-    for bench, (_, _, temperatures, _) in BENCHES.items():
+    for bench, (_, _, temperatures, _, _) in BENCHES.items():
         if bench == "mirrors" and not combined:
             continue
         runs[bench] = {temperature: read_bench(root, bench, temperature) for temperature in temperatures}

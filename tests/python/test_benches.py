@@ -16,6 +16,8 @@ LINE = re.compile(r"^(\w+) = (\S+)$")
 _spec = importlib.util.spec_from_file_location("sigsteps", ROOT / "benches/sigcopy.py")
 sigsteps = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(sigsteps)
+sys.path.insert(0, str(ROOT / "study"))
+import mismatch  # noqa: E402
 
 # Steps of cmpdelay: (name, time of the step into iin, time of the step out of iin), in ns
 STEPS = [("half", 40, 120), ("10u", 200, 280), ("1u", 360, 440), ("100n", 520, 640), ("overload", 760, 840), ("10n", 1040, 1240)]
@@ -585,3 +587,26 @@ def test_mirrors_reads_copy_and_level_15_alone(tmp_path):
 def test_mirrors_without_its_cells_prints_nothing(tmp_path):
     assert printed(MIRRORS, reference(), tmp_path, kit(tmp_path)) == {}
     assert printed(MIRRORS, signal_mirror(), tmp_path, kit(tmp_path)) == {}
+
+
+# ENDS OF THE SAMPLE LOGS
+def test_each_sample_log_ends_with_the_line_that_the_mismatch_study_reads_as_its_end(tmp_path):
+    # signoff runs a deck under stdbuf with both streams in run.log, and a command with both in command.log
+    cells = {"reflevels": reference(), "mirrors": signal_mirror() + "\n" + reference()}
+    for bench, deck in (("reflevels", REFLEVELS), ("mirrors", MIRRORS)):
+        folder = tmp_path / bench
+        folder.mkdir()
+        body = deck.read_text().split("\n", 1)[1]
+        (folder / "run.sp").write_text(f"* {bench} sample\n{kit(folder)}.param vdd=1.2\n{cells[bench]}\n{body}")
+        done = subprocess.run(["stdbuf", "-oL", NGSPICE, "-b", "run.sp"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=folder, timeout=300)
+        assert done.returncode == 0, done.stdout
+        assert done.stdout.endswith("\n") and done.stdout.splitlines()[-1].rstrip() == mismatch.BENCHES[bench][4], done.stdout[-300:]
+    folder = tmp_path / "sigcopy"
+    folder.mkdir()
+    (folder / "header.spice").write_text(f"{kit(folder)}.param vdd=1.2\n")
+    (folder / "cells.spice").write_text(signal_mirror())
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_SEED="10003")
+    done = subprocess.run([sys.executable, str(SIGCOPY)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=ROOT, env=environment, timeout=600)
+    assert done.returncode == 0, done.stdout
+    assert done.stdout.endswith("\n") and done.stdout.splitlines()[-1] == mismatch.BENCHES["sigcopy"][4], done.stdout[-300:]

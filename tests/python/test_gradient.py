@@ -101,6 +101,72 @@ def test_the_command_line_exits_by_verdict(tmp_path):
     assert result.stdout.strip().splitlines()[-1].startswith(f"gradient: FAIL {path}: ")
 
 
+# OPTIONS
+
+@pytest.mark.parametrize(
+    "option, text, message",
+    [
+        ("--gm-id", "-8", "--gm-id -8 is not a positive number of 1/V"),
+        ("--gm-id", "0", "--gm-id 0 is not a positive number of 1/V"),
+        ("--gm-id", "nan", "--gm-id nan is not a finite number of 1/V"),
+        ("--gm-id", "inf", "--gm-id inf is not a finite number of 1/V"),
+        ("--gm-id", "ten", "--gm-id ten is not a finite number of 1/V"),
+        ("--slope", "nan", "--slope nan is not a finite number of mV/um"),
+        ("--slope", "-inf", "--slope -inf is not a finite number of mV/um"),
+        ("--slope", "0", "--slope 0 applies no gradient, so every placement would pass"),
+        ("--slope", "0.0", "--slope 0.0 applies no gradient, so every placement would pass"),
+        ("--limit", "-0.01", "--limit -0.01 is not a positive number of %"),
+        ("--limit", "0", "--limit 0 is not a positive number of %"),
+        ("--limit", "nan", "--limit nan is not a finite number of %"),
+        ("--limit", "inf", "--limit inf is not a finite number of %"),
+        ("--limit", "", "--limit  is not a finite number of %"),
+    ],
+)
+def test_an_option_that_is_not_finite_or_not_positive_fails_by_name(tmp_path, capsys, option, text, message):
+    path = table(tmp_path, ["Min,in,0,0,1,1", "Mout,out,0.05,0,1,1"])
+    assert run(path) == 0
+    capsys.readouterr()
+    assert run(path, f"{option}={text}") == 2
+    assert capsys.readouterr().out == f"gradient: ERROR {message}\n"
+
+
+def test_the_command_line_names_a_negative_gm_id_and_a_slope_of_nan():
+    for option, text, message in (("--gm-id", "-8", "is not a positive number of 1/V"), ("--slope", "nan", "is not a finite number of mV/um")):
+        result = command(CASES / "mirror_nmos.csv", "--netlist", CASES / "mirror_nmos.spice", "--diode", "in", option, text)
+        assert result.returncode == 2
+        assert result.stdout == f"gradient: ERROR {option} {text} {message}\n"
+
+
+def test_options_just_inside_their_bounds_pass(tmp_path):
+    path = table(tmp_path, ["Min,in,0,0,1,1", "Mout,out,0.05,0,1,1"])
+    assert run(path, "--gm-id", "0.001") == 0
+    assert run(path, "--slope", "-0.001") == 0
+    assert run(path, "--limit", "0.006") == 0
+    assert run(path, "--limit", "0.004") == 1
+
+
+def test_a_negative_slope_turns_the_error_over(tmp_path):
+    path = table(tmp_path, ["Min,in,0,0,1,1", "Mout,out,100,0,1,1"])
+    rising = gradient.ratio_errors(gradient.read_table(path), "in", 0.1, 10.0)
+    falling = gradient.ratio_errors(gradient.read_table(path), "in", -0.1, 10.0)
+    assert rising[("out", "x")] == pytest.approx(-10.0, abs=1e-9)
+    assert falling[("out", "x")] == pytest.approx(10.0, abs=1e-9)
+    assert run(path, "--slope", "-0.1") == 1
+
+
+@pytest.mark.parametrize("slope", ["1", "-1"])
+def test_a_current_moved_by_a_whole_share_fails_in_either_sense(tmp_path, capsys, slope):
+    # 1 mV/um over 100 um at 10 /V moves the output's current by 100 %
+    path = table(tmp_path, ["Min,in,0,0,1,1", "Mout,out,100,0,1,1"])
+    inside = slope.replace("1", "0.999")
+    assert run(path, "--slope", inside, "--limit", "100") == 0
+    capsys.readouterr()
+    assert run(path, "--slope", slope) == 2
+    assert capsys.readouterr().out == (
+        f"gradient: ERROR a slope of {slope} mV/um at gm/Id 10 /V moves a finger's current by 100 % or more along x, past any use of a linear model\n"
+    )
+
+
 # DECLARED OUTPUTS
 
 def test_a_whole_table_passes_and_the_same_table_cut_at_a_group_boundary_fails(capsys):

@@ -34,13 +34,18 @@ def samples(sigma_lsb, pattern=ALTERNATE, mean=0.0):
     return mean + sigma_lsb / SCALE * pattern
 
 
-def write_log(path, values, extra=""):
-    """A bench's log as signoff leaves it, with other figures around the ones read."""
+def write_log(path, values):
+    """A bench's log as signoff leaves it, with other figures around the ones read and the lines
+    that end it."""
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = ["Circuit: * run at tt, 1.2 V, -40 C", "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000", "No. of Data Rows : 1", "trip_v = 0.494871"]
     lines += [f"copy_error_lsb = {0.01 * k!r}" for k in range(3)]
     lines += [f"{name} = {value!r}" for name, value in values.items()]
-    path.write_text("\n".join(lines) + "\n" + extra)
+    # ngspice prints its closing note with a space at the end
+    lines.append("Note: Simulation executed from .control section ")
+    if path.name == "command.log":
+        lines.append("steps left out in a mismatch sample")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def write_runs(root, sigmas=None, copy=0.13, level=0.05, combined=True):
@@ -179,22 +184,102 @@ def drop_line(root, bench, temperature, sample, name):
 
 def replace_line(root, bench, temperature, sample, name, line):
     log = mismatch.log_path(root, bench, temperature, sample)
-    kept = [text for text in log.read_text().splitlines() if not text.startswith(name + " ")]
-    log.write_text("\n".join(kept + [line]) + "\n")
+    lines = log.read_text().splitlines()
+    at = next(number for number, text in enumerate(lines) if text.startswith(name + " "))
+    kept = [text for text in lines if not text.startswith(name + " ")]
+    log.write_text("\n".join(kept[:at] + [line] + kept[at:]) + "\n")
 
 
+def cut(root, bench, temperature, sample, name, figure, kept):
+    """The log cut inside a figure, after the first characters of its number."""
+    replace_line(root, bench, temperature, sample, name, f"{name} = {figure}")
+    log = mismatch.log_path(root, bench, temperature, sample)
+    text = log.read_text()
+    at = text.index(f"\n{name} = ") + len(name) + 4
+    log.write_text(text[: at + kept])
+
+
+def log(root, bench, temperature, sample):
+    return mismatch.log_path(root, bench, temperature, sample)
+
+
+NOTE = "'Note: Simulation executed from .control section'"
+
+# break: (what it does to the runs, the error it gives)
 BREAKS = {
-    "missing_bench_folder": lambda root: shutil.rmtree(root / "flash4"),
-    "missing_sample_folder": lambda root: shutil.rmtree(mismatch.sample_folder(root, "reflevels", 27, 1)),
-    "39_samples": lambda root: shutil.rmtree(mismatch.sample_folder(root, "sigcopy", 125, 40)),
-    "missing_command_log": lambda root: mismatch.log_path(root, "sigcopy", -40, 3).unlink(),
-    "missing_run_log": lambda root: mismatch.log_path(root, "reflevels", 125, 3).unlink(),
-    "missing_line": lambda root: drop_line(root, "reflevels", 125, 12, "err15_lsb"),
-    "garbled_line": lambda root: replace_line(root, "sigcopy", 27, 5, "err1_lsb", "err1_lsb 0.01"),
-    "garbled_number": lambda root: replace_line(root, "sigcopy", -40, 7, "err16_lsb", "err16_lsb = 0.0x12"),
-    "not_finite": lambda root: replace_line(root, "reflevels", -40, 8, "err1_lsb", "err1_lsb = nan"),
-    "duplicate_line": lambda root: replace_line(root, "reflevels", 27, 9, "err15_lsb", "err15_lsb = 0.01\nerr15_lsb = 0.01"),
-    "combined_apart": lambda root: replace_line(root, "mirrors", -40, 4, "combined_lsb", "combined_lsb = 1.5"),
+    "missing_bench_folder": (
+        lambda root: shutil.rmtree(root / "flash4"),
+        lambda root: f"mirrors at -40 C has 0 of 40 samples, no folder for sample 1 to 40 ({mismatch.sample_folder(root, 'mirrors', -40, 1)})",
+    ),
+    "missing_sample_folder": (
+        lambda root: shutil.rmtree(mismatch.sample_folder(root, "reflevels", 27, 1)),
+        lambda root: f"reflevels at 27 C has 39 of 40 samples, no folder for sample 1 ({mismatch.sample_folder(root, 'reflevels', 27, 1)})",
+    ),
+    "39_samples": (
+        lambda root: shutil.rmtree(mismatch.sample_folder(root, "sigcopy", 125, 40)),
+        lambda root: f"sigcopy at 125 C has 39 of 40 samples, no folder for sample 40 ({mismatch.sample_folder(root, 'sigcopy', 125, 40)})",
+    ),
+    "missing_command_log": (
+        lambda root: log(root, "sigcopy", -40, 3).unlink(),
+        lambda root: f"cannot read {log(root, 'sigcopy', -40, 3)}: No such file or directory",
+    ),
+    "missing_run_log": (
+        lambda root: log(root, "reflevels", 125, 3).unlink(),
+        lambda root: f"cannot read {log(root, 'reflevels', 125, 3)}: No such file or directory",
+    ),
+    "missing_line": (
+        lambda root: drop_line(root, "reflevels", 125, 12, "err15_lsb"),
+        lambda root: f"{log(root, 'reflevels', 125, 12)} has no line err15_lsb = ...",
+    ),
+    "garbled_line": (
+        lambda root: replace_line(root, "sigcopy", 27, 5, "err1_lsb", "err1_lsb 0.01"),
+        lambda root: f"{log(root, 'sigcopy', 27, 5)} has the garbled line 'err1_lsb 0.01'",
+    ),
+    "garbled_number": (
+        lambda root: replace_line(root, "sigcopy", -40, 7, "err16_lsb", "err16_lsb = 0.0x12"),
+        lambda root: f"{log(root, 'sigcopy', -40, 7)} has err16_lsb = 0.0x12, not a number",
+    ),
+    "not_finite": (
+        lambda root: replace_line(root, "reflevels", -40, 8, "err1_lsb", "err1_lsb = nan"),
+        lambda root: f"{log(root, 'reflevels', -40, 8)} has err1_lsb = nan, not a finite number",
+    ),
+    "past_a_double": (
+        lambda root: replace_line(root, "mirrors", -40, 2, "level15_lsb", "level15_lsb = 1e400"),
+        lambda root: f"{log(root, 'mirrors', -40, 2)} has level15_lsb = 1e400, not a finite number",
+    ),
+    "huge": (
+        lambda root: replace_line(root, "sigcopy", -40, 9, "err16_lsb", "err16_lsb = 1e300"),
+        lambda root: f"{log(root, 'sigcopy', -40, 9)} has err16_lsb = 1e300, so far from the other samples that the sigma of sigcopy err16_lsb at -40 C overflows",
+    ),
+    "duplicate_line": (
+        lambda root: replace_line(root, "reflevels", 27, 9, "err15_lsb", "err15_lsb = 0.01\nerr15_lsb = 0.01"),
+        lambda root: f"{log(root, 'reflevels', 27, 9)} has 2 lines err15_lsb = ...",
+    ),
+    "combined_apart": (
+        lambda root: replace_line(root, "mirrors", -40, 4, "combined_lsb", "combined_lsb = 1.5"),
+        lambda root: "mirrors sample 4 at -40 C has combined_lsb apart from copy15_lsb - level15_lsb",
+    ),
+    "cut_in_the_last_figure": (
+        lambda root: cut(root, "mirrors", -40, 7, "combined_lsb", "0.0123456", 3),
+        lambda root: f"{log(root, 'mirrors', -40, 7)} ends with 'combined_lsb = 0.0' where a whole log ends with the line {NOTE}, so it is cut short",
+    ),
+    "cut_in_a_figure_of_a_command": (
+        lambda root: cut(root, "sigcopy", 125, 12, "err16_lsb", "-0.0876543", 5),
+        lambda root: f"{log(root, 'sigcopy', 125, 12)} ends with 'err16_lsb = -0.08' where a whole log ends with the line "
+        "'steps left out in a mismatch sample', so it is cut short",
+    ),
+    "cut_in_the_last_line": (
+        lambda root: log(root, "reflevels", 27, 6).write_text(log(root, "reflevels", 27, 6).read_text()[:-10]),
+        lambda root: f"{log(root, 'reflevels', 27, 6)} ends with 'Note: Simulation executed from .control' where a whole log ends with the line {NOTE}, so it is cut short",
+    ),
+    "cut_before_the_last_newline": (
+        lambda root: log(root, "reflevels", 27, 6).write_text(log(root, "reflevels", 27, 6).read_text()[:-1]),
+        lambda root: f"{log(root, 'reflevels', 27, 6)} ends without the newline of its last line, so it is cut short",
+    ),
+    "empty_log": (
+        lambda root: log(root, "sigcopy", 27, 2).write_text(""),
+        lambda root: f"{log(root, 'sigcopy', 27, 2)} is empty",
+    ),
 }
 
 
@@ -202,10 +287,59 @@ BREAKS = {
 def test_a_broken_run_exits_2_with_one_error_line(tmp_path, capsys, name):
     root = write_runs(tmp_path / "runs")
     pdk_root = kit(tmp_path)
-    BREAKS[name](root)
+    assert run(root, pdk_root) == 0
+    capsys.readouterr()
+    damage, message = BREAKS[name]
+    damage(root)
     assert run(root, pdk_root) == 2
-    out = capsys.readouterr().out
-    assert out.count("\n") == 1 and out.startswith("mismatch: ERROR "), out
+    assert capsys.readouterr().out == f"mismatch: ERROR {message(root)}\n"
+
+
+def test_the_sample_farthest_out_is_named_in_either_order(tmp_path):
+    root = write_runs(tmp_path / "runs")
+    for far, near in ((3, 30), (30, 3)):
+        replace_line(root, "reflevels", 125, far, "err1_lsb", "err1_lsb = -1e300")
+        replace_line(root, "reflevels", 125, near, "err1_lsb", "err1_lsb = 1e250")
+        with pytest.raises(mismatch.MismatchError) as caught:
+            mismatch.read_runs(root)
+        assert str(caught.value).startswith(f"{log(root, 'reflevels', 125, far)} has err1_lsb = -1e300, so far"), caught.value
+
+
+def test_a_large_sample_that_leaves_the_sigma_finite_is_read(tmp_path):
+    root = write_runs(tmp_path / "runs")
+    replace_line(root, "sigcopy", -40, 9, "err16_lsb", "err16_lsb = 1e150")
+    assert mismatch.read_runs(root)["sigcopy"][-40]["err16_lsb"][8] == 1e150
+
+
+def test_a_figure_equal_in_every_sample_fails_and_one_sample_apart_passes(tmp_path, capsys):
+    root = write_runs(tmp_path / "runs", {("reflevels", "err1_lsb"): (0.0, 0.007, 0.006)})
+    assert run(root, kit(tmp_path)) == 2
+    folder = mismatch.sample_folder(root, "reflevels", -40, 1).parent
+    assert capsys.readouterr().out == f"mismatch: ERROR reflevels err1_lsb at -40 C reads 0.0 in all 40 samples under {folder}, so mismatch does not act in the run\n"
+    replace_line(root, "reflevels", -40, 40, "err1_lsb", "err1_lsb = 1e-06")
+    assert mismatch.read_runs(root)["reflevels"][-40]["err1_lsb"][39] == 1e-06
+
+
+def test_a_mirrors_run_equal_in_every_sample_fails(tmp_path, capsys):
+    root = write_runs(tmp_path / "runs")
+    for sample in range(1, 41):
+        write_log(mismatch.log_path(root, "mirrors", -40, sample), {"copy15_lsb": 0.0123, "level15_lsb": -0.01, "combined_lsb": 0.0223})
+    assert run(root, kit(tmp_path)) == 2
+    folder = mismatch.sample_folder(root, "mirrors", -40, 1).parent
+    assert capsys.readouterr().out == f"mismatch: ERROR mirrors copy15_lsb at -40 C reads 0.0123 in all 40 samples under {folder}, so mismatch does not act in the run\n"
+
+
+def test_a_run_folder_that_is_a_file_or_missing_fails(tmp_path, capsys):
+    pdk_root = kit(tmp_path)
+    given = tmp_path / "report.json"
+    given.write_text("{}\n")
+    assert run(given, pdk_root) == 2
+    assert capsys.readouterr().out == f"mismatch: ERROR the run folder {given} is not a folder\n"
+    assert run(tmp_path / "none", pdk_root) == 2
+    assert capsys.readouterr().out == f"mismatch: ERROR no run folder {tmp_path / 'none'}\n"
+    result = command(given, "--pdk-root", pdk_root, "--plan-gm-id")
+    assert result.returncode == 2
+    assert result.stdout == f"mismatch: ERROR the run folder {given} is not a folder\n"
 
 
 def test_39_samples_name_the_missing_one(tmp_path, capsys):
@@ -346,7 +480,23 @@ def test_gm_over_id_from_the_kit_devices_in_ngspice():
 def test_each_bench_is_read_from_the_log_that_signoff_writes_for_it():
     import tomllib
 
-    for bench, (configuration, _, _, log) in mismatch.BENCHES.items():
+    for bench, (configuration, _, _, log, _) in mismatch.BENCHES.items():
         entries = tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text())["bench"]
         (entry,) = [entry for entry in entries if entry["name"] == bench]
         assert log == ("command.log" if "command" in entry else "run.log"), bench
+
+
+def test_each_figure_takes_the_samples_and_temperatures_of_its_signoff_row():
+    import tomllib
+
+    rows = [row for path in sorted((ROOT / "signoff").glob("*.limits.toml")) for row in tomllib.loads(path.read_text()).get("spec", [])]
+    checked = 0
+    for bench, (_, figures, temperatures, _, _) in mismatch.BENCHES.items():
+        for figure in figures:
+            for row in rows:
+                if row["figure"] == f"{bench}.{figure}" and "corners" not in row:
+                    temperature = row["at"]["temp"]
+                    assert row["samples"] == mismatch.SAMPLES, row["name"]
+                    assert tuple(temperature if isinstance(temperature, list) else [temperature]) == temperatures, row["name"]
+                    checked += 1
+    assert checked == 5

@@ -9,6 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "checks"))
 import pcell_match  # noqa: E402
+import pya  # noqa: E402
 from layer_xor import MatchError  # noqa: E402
 
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -120,6 +121,12 @@ def test_garbled_core_lists_fail(tmp_path, source, expected):
         assert part in message, message
 
 
+def test_a_list_cut_inside_its_last_row_fails(tmp_path):
+    # the last row read 12 fingers before the cut, so only the missing newline shows it
+    message = refused(tmp_path, {"cell": CASES / "cut_in_last_row.csv"})
+    assert message == f"{tmp_path}/out/cores/cell.csv line 3 ends without a newline, so the list is cut short"
+
+
 def test_a_cell_without_a_core_list_fails(tmp_path):
     message = refused(tmp_path, {"first": CASES / "sizes_inside.csv", "second": None})
     assert "second" in message and "no core list" in message
@@ -130,6 +137,33 @@ def test_a_missing_or_empty_description_folder_fails(tmp_path):
         pcell_match.catalogue(str(tmp_path / "none"), str(tmp_path))
     with pytest.raises(MatchError, match="no cell description"):
         pcell_match.catalogue(str(tmp_path), str(tmp_path))
+
+
+# CORES OF THE GDS
+
+def rectangle(layout, cell, key, box):
+    cell.shapes(layout.layer(*key)).insert(pya.Box(*box))
+
+
+def test_the_cores_of_a_gds_are_its_leaf_cells_that_draw_a_gate_or_a_mim():
+    layout = pya.Layout()
+    top = layout.create_cell("top")
+    row = layout.create_cell("row")
+    cells = {name: layout.create_cell(name) for name in ("gate_core", "mim_core", "tap", "poly_only", "unused_core")}
+    rectangle(layout, cells["gate_core"], pcell_match.ACTIV, (0, 0, 1000, 500))
+    rectangle(layout, cells["gate_core"], pcell_match.GATPOLY, (400, -200, 600, 700))
+    rectangle(layout, cells["mim_core"], pcell_match.MIM, (0, 0, 5000, 5000))
+    rectangle(layout, cells["tap"], pcell_match.ACTIV, (0, 0, 1000, 500))
+    rectangle(layout, cells["poly_only"], pcell_match.GATPOLY, (0, 0, 200, 1000))
+    rectangle(layout, cells["unused_core"], pcell_match.MIM, (0, 0, 5000, 5000))
+    # dummy fingers drawn in a cell with subcells make no core of it
+    rectangle(layout, row, pcell_match.ACTIV, (0, 0, 1000, 500))
+    rectangle(layout, row, pcell_match.GATPOLY, (400, -200, 600, 700))
+    for name in ("gate_core", "tap", "poly_only"):
+        row.insert(pya.CellInstArray(cells[name].cell_index(), pya.Trans()))
+    top.insert(pya.CellInstArray(row.cell_index(), pya.Trans()))
+    top.insert(pya.CellInstArray(cells["mim_core"].cell_index(), pya.Trans()))
+    assert pcell_match.drawn_cores(layout, top) == ["gate_core", "mim_core"]
 
 
 # KLAYOUT RUNS
@@ -166,6 +200,48 @@ def test_the_check_fails_on_a_core_the_cell_lacks(tmp_path):
     result = klayout(tmp_path, "mode=check", "cells=descriptions", "out=views")
     assert result.returncode == 1
     assert "unit_nmos_core9 is not in" in result.stdout, result.stdout
+
+
+def test_the_check_fails_on_a_list_without_its_mim_row(tmp_path):
+    views = built(tmp_path, ["sigmirror15"])
+    listing = views / "cores/sigmirror15.csv"
+    rows = listing.read_text().splitlines(keepends=True)
+    assert rows[-1].startswith("sigmirror15_mim_CT,cmim,")
+    listing.write_text("".join(rows[:-1]))
+    result = klayout(tmp_path, "mode=check", "cells=descriptions", "out=views")
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [f"pcell_match: {listing} does not list the core sigmirror15_mim_CT of {views}/gds/sigmirror15.gds"]
+
+
+def test_the_check_fails_on_a_list_cut_after_a_line(tmp_path):
+    views = built(tmp_path, ["sigmirror15"])
+    listing = views / "cores/sigmirror15.csv"
+    rows = listing.read_text().splitlines(keepends=True)
+    listing.write_text("".join(rows[:-2]))
+    missing = sorted(row.split(",")[0] for row in rows[-2:])
+    result = klayout(tmp_path, "mode=check", "cells=descriptions", "out=views")
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [f"pcell_match: {listing} does not list the core {name} of {views}/gds/sigmirror15.gds" for name in missing]
+
+
+def test_the_check_fails_on_a_list_cut_inside_its_last_row(tmp_path):
+    views = built(tmp_path, ["unit_nmos"])
+    listing = views / "cores/unit_nmos.csv"
+    assert listing.read_text() == "core,kind,w_um,l_um,fingers\nunit_nmos_core,nmos,5,5.6,2\n"
+    listing.write_text("core,kind,w_um,l_um,fingers\nunit_nmos_core,nmos,5,5.6,")
+    result = klayout(tmp_path, "mode=check", "cells=descriptions", "out=views")
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [f"pcell_match: {listing} line 2 ends without a newline, so the list is cut short"]
+
+
+def test_the_build_refuses_an_unlisted_core_before_drawing_any_pcell(tmp_path):
+    views = built(tmp_path, ["sigmirror15"], folders=("gds", "cores", "spice"))
+    listing = views / "cores/sigmirror15.csv"
+    listing.write_text("".join(listing.read_text().splitlines(keepends=True)[:-1]))
+    result = klayout(tmp_path, "mode=build", "cells=descriptions", "out=views")
+    assert result.returncode == 1
+    assert "does not list the core sigmirror15_mim_CT" in result.stdout, result.stdout
+    assert not (views / "pcell").exists() or not any((views / "pcell").iterdir())
 
 
 def test_the_build_refuses_a_bad_size_before_drawing_any_pcell(tmp_path):

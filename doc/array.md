@@ -28,7 +28,7 @@ The catalogue's `diffpair_nmos` has two units a side of sg13_lv_nmos W 4 um, L 1
 
 ## Gradient check
 
-`checks/gradient.py` reads a device table (build/place/CELL.csv), applies a threshold slope of 0.1 mV/um along x, along y and along the diagonal, and turns it into current with a stated gm/Id, to first order. It reports each output's current per unit width against the diode's and fails when any lies more than 0.01 % from nominal. Dummies do not count. The cell's netlist (build/spice/CELL.spice) declares the outputs, and a table that lacks one, holds another group, or has a different number of gate rows for one (m times ng) is an error, as is a missing, unreadable or garbled table or netlist.
+`checks/gradient.py` reads a device table (build/place/CELL.csv), applies a threshold slope of 0.1 mV/um along x, along y and along the diagonal, and turns it into current with a stated gm/Id, to first order. It reports each output's current per unit width against the diode's and fails when any lies more than 0.01 % from nominal. Dummies do not count. The cell's netlist (build/spice/CELL.spice) declares the outputs, and a table that lacks one, holds another group, or has a different number of gate rows for one (m times ng) is an error, as is a missing, unreadable or garbled table or netlist. The slope may take either sign but not zero, and gm/Id and the limit must be positive. None of the three may be nan or infinite, and a slope that moves a finger's current by 100 % or more is refused, since the first-order model then means nothing.
 
 | cell | diode | gm/Id | worst error |
 |---|---|---|---|

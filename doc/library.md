@@ -25,7 +25,7 @@ The core is drawn as the SG13_dev PCell draws nmos and pmos for the same W, L an
 
 A finger narrower than a contact column (`Cnt_a + 2 Cnt_c`, 0.3 um) sits centred on the column's square of diffusion. The PCell floors half the difference to the grid, so where the difference is an odd number of 5 nm steps (0.295 um, or 0.155 um) the contact span comes out a little short of one contact, and the PCell draws the device without contacts. We refuse such a finger, before any view is written, rather than draw a core that differs from the PCell.
 
-We hold the core to the PCell in two ways. `checks/pcell_match.py` runs in KLayout with the kit's PCell library. It takes the catalogue from the descriptions (`-rd cells=cells`, or `tests/cases/sizes` for the edge sizes with `-rd out=build/sizes`), fails where a cell has no core list or a listed core is not in its GDS, and refuses a size in a core list that is not a plain decimal within the generator's bounds before it draws any PCell. It reads every core subcell of the catalogue from build/cores, draws SG13_dev nmos or pmos at that W, L and finger count under `build/pcell/`, and XORs it against our core on every drawing-purpose layer. Any difference fails and names the layer and a place. The same script also puts the PCells in place of our cores inside each cell, as the cell CELL_pcell, and signoff holds the wrappers of the two unit cells to their netlists by LVS beside the units themselves. `make` draws the PCells and wrappers, and `make test` runs the XOR.
+We hold the core to the PCell in two ways. `checks/pcell_match.py` runs in KLayout with the kit's PCell library. It takes the catalogue from the descriptions (`-rd cells=cells`, or `tests/cases/sizes` for the edge sizes with `-rd out=build/sizes`), fails where a cell has no core list, a listed core is not in its GDS, or a core of its GDS is not listed, and refuses a size in a core list that is not a plain decimal within the generator's bounds before it draws any PCell. A core of the GDS is a cell without subcells that draws a gate or a MIM plate. gaugecells ends every row of a core list with a newline, so a list without one was cut inside a row and fails. It reads every core subcell of the catalogue from build/cores, draws SG13_dev nmos or pmos at that W, L and finger count under `build/pcell/`, and XORs it against our core on every drawing-purpose layer. Any difference fails and names the layer and a place. The same script also puts the PCells in place of our cores inside each cell, as the cell CELL_pcell, and signoff holds the wrappers of the two unit cells to their netlists by LVS beside the units themselves. `make` draws the PCells and wrappers, and `make test` runs the XOR.
 
 ## UnitMos
 

@@ -17,6 +17,8 @@ LIMIT_LSB = 0.5
 TARGET_LSB = 0.418
 DIODE_UNITS = 8
 SHARE = 0.90
+# Every figure is an error in LSB, and an error past the converter's full scale is a broken bench
+FULL_SCALE_LSB = 16
 
 # bench: (configuration, figures, temperatures, log, last line). signoff logs a deck's run in
 # run.log and a command's in command.log. ngspice ends a batch run of a .control section with its
@@ -86,6 +88,8 @@ def read_value(text, name, where):
         raise MismatchError(f"{where} has {name} = {found[0]}, not a number") from None
     if not math.isfinite(value):
         raise MismatchError(f"{where} has {name} = {found[0]}, not a finite number")
+    if abs(value) > FULL_SCALE_LSB:
+        raise MismatchError(f"{where} has {name} = {found[0]}, past the full scale of {FULL_SCALE_LSB} LSB")
     return value, found[0]
 
 
@@ -149,14 +153,6 @@ def read_bench(root, bench, temperature):
             raise MismatchError(
                 f"{where} reads {texts[name][0]} in all {SAMPLES} samples under {folders[0].parent}, "
                 "so mismatch does not act in the run"
-            )
-        with np.errstate(over="ignore", invalid="ignore"):
-            squares = np.sum((numbers - np.mean(numbers)) ** 2)
-        if not math.isfinite(squares):
-            far = int(np.argmax(np.abs(numbers - np.median(numbers))))
-            raise MismatchError(
-                f"{log_path(root, bench, temperature, far + 1)} has {name} = {texts[name][far]}, "
-                f"so far from the other samples that the sigma of {where} overflows"
             )
     return found
 

@@ -249,7 +249,7 @@ BREAKS = {
     ),
     "huge": (
         lambda root: replace_line(root, "sigcopy", -40, 9, "err16_lsb", "err16_lsb = 1e300"),
-        lambda root: f"{log(root, 'sigcopy', -40, 9)} has err16_lsb = 1e300, so far from the other samples that the sigma of sigcopy err16_lsb at -40 C overflows",
+        lambda root: f"{log(root, 'sigcopy', -40, 9)} has err16_lsb = 1e300, past the full scale of 16 LSB",
     ),
     "duplicate_line": (
         lambda root: replace_line(root, "reflevels", 27, 9, "err15_lsb", "err15_lsb = 0.01\nerr15_lsb = 0.01"),
@@ -295,20 +295,13 @@ def test_a_broken_run_exits_2_with_one_error_line(tmp_path, capsys, name):
     assert capsys.readouterr().out == f"mismatch: ERROR {message(root)}\n"
 
 
-def test_the_sample_farthest_out_is_named_in_either_order(tmp_path):
+def test_a_figure_just_past_the_full_scale_fails_and_one_just_inside_is_read(tmp_path):
     root = write_runs(tmp_path / "runs")
-    for far, near in ((3, 30), (30, 3)):
-        replace_line(root, "reflevels", 125, far, "err1_lsb", "err1_lsb = -1e300")
-        replace_line(root, "reflevels", 125, near, "err1_lsb", "err1_lsb = 1e250")
-        with pytest.raises(mismatch.MismatchError) as caught:
-            mismatch.read_runs(root)
-        assert str(caught.value).startswith(f"{log(root, 'reflevels', 125, far)} has err1_lsb = -1e300, so far"), caught.value
-
-
-def test_a_large_sample_that_leaves_the_sigma_finite_is_read(tmp_path):
-    root = write_runs(tmp_path / "runs")
-    replace_line(root, "sigcopy", -40, 9, "err16_lsb", "err16_lsb = 1e150")
-    assert mismatch.read_runs(root)["sigcopy"][-40]["err16_lsb"][8] == 1e150
+    replace_line(root, "reflevels", 125, 3, "err1_lsb", "err1_lsb = -16.001")
+    with pytest.raises(mismatch.MismatchError, match=r"has err1_lsb = -16.001, past the full scale of 16 LSB"):
+        mismatch.read_runs(root)
+    replace_line(root, "reflevels", 125, 3, "err1_lsb", "err1_lsb = -15.999")
+    assert mismatch.read_runs(root)["reflevels"][125]["err1_lsb"][2] == -15.999
 
 
 def test_a_figure_equal_in_every_sample_fails_and_one_sample_apart_passes(tmp_path, capsys):

@@ -8,7 +8,7 @@ We take every term from signoff's Monte Carlo runs and set it beside the thesis 
 
 - `signoff run signoff/cells.toml` runs sigcopy and reflevels on the extracted cells, 40 samples at tt at each of -40 C, 27 C and 125 C. sigcopy gives copy 15 at 1 LSB and at 16 LSB, reflevels level 1 and level 15. In a sample each runs its DC deck alone. sigmirror15 is extracted without wire resistance since release 3 (doc/sigmirror.md, Extraction), and with it no figure below moved by more than 0.001 LSB.
 - `signoff run signoff/flash4.toml` runs benches/mirrors.sp, 40 samples at tt and at -40 C. It holds sigmirror15 with 15 uA in and reference15 with 8 uA out, every output at the comparator's trip point, and prints copy15_lsb, level15_lsb and their difference combined_lsb. The same bench runs 40 samples at ss_cold and ff_cold for the stretch row mirror_spread_corners. The mirrors bench reads DC currents only, so flash4.toml extracts the cells without wire resistance. It reads both currents at one operating point, with a follower on each node, and at tt that moved combined_lsb by less than 0.000001 LSB against the two operating points it took until release 3.
-- `study/mismatch.py build/signoff` reads the run folders of both, forms the figures below and prints them as tables. It runs its two DC sweeps in ngspice directly, as the bench tests do, rather than through spicelib. `make test` runs it after the sign-off, and it fails when a sample is missing, a log is cut short, a line does not parse, a figure is not finite or overflows its sigma, or a figure reads the same in every sample. A whole log ends with ngspice's note "Simulation executed from .control section", or for sigcopy with the line that sigcopy.py prints after the DC deck of a sample. The tables here are its output from the runs named above, cut to the columns we discuss.
+- `study/mismatch.py build/signoff` reads the run folders of both, forms the figures below and prints them as tables. It runs its two DC sweeps in ngspice directly, as the bench tests do, rather than through spicelib. `make test` runs it after the sign-off, and it fails when a sample is missing, a log is cut short, a line does not parse, a figure is not finite or lies past the full scale of 16 LSB, or a figure reads the same in every sample. A whole log ends with ngspice's note "Simulation executed from .control section", or for sigcopy with the line that sigcopy.py prints after the DC deck of a sample. The tables here are its output from the runs named above, cut to the columns we discuss.
 
 ## Terms by temperature
 

@@ -11,6 +11,9 @@ pub const MAX_SITES: u32 = 101;
 pub const MAX_DUMMIES: u32 = 16;
 /// Gate width of one cell in um, over all its units.
 pub const MAX_GATE_WIDTH_UM: f64 = 20000.0;
+/// A length rule of the kit that the crate reads, in um, and the square of it for an area rule.
+/// The kit's own are below 1 um, and the bound keeps every length in nm far from overflow.
+pub const MAX_RULE_UM: f64 = 100.0;
 
 /// A length from a description, refused above the bound before anything is drawn.
 pub fn length(what: &str, um: f64) -> Result<()> {

@@ -50,10 +50,17 @@ impl Primitive {
         }
     }
 
-    /// Builds the primitive, taking a bank's comparator from the cells built before it.
-    pub fn build_with(&self, name: &str, tech: &Tech, built: &[Cell]) -> Result<Cell> {
+    /// Builds the primitive, taking a bank's comparator from the cells built before it. `banks`
+    /// names every bank of the catalogue, which no bank may hold.
+    pub fn build_with(&self, name: &str, tech: &Tech, built: &[Cell], banks: &[String]) -> Result<Cell> {
         match self {
             Primitive::ComparatorBank(bank) => {
+                if banks.contains(&bank.comparator) {
+                    return Err(Error::Invalid(format!(
+                        "the comparator {} is a bank of comparators, not a current comparator",
+                        bank.comparator
+                    )));
+                }
                 let comparator = built
                     .iter()
                     .find(|c| c.name == bank.comparator)
@@ -173,8 +180,9 @@ fn build_each(tech: &Tech, descriptions: Vec<(String, Primitive)>) -> (Vec<Cell>
     let mut cells = Vec::new();
     let mut refused = Vec::new();
     let (banks, rest): (Vec<_>, Vec<_>) = descriptions.into_iter().partition(|(_, p)| matches!(p, Primitive::ComparatorBank(_)));
+    let bank_names: Vec<String> = banks.iter().map(|(name, _)| name.clone()).collect();
     for (name, primitive) in rest.into_iter().chain(banks) {
-        match primitive.build_with(&name, tech, &cells) {
+        match primitive.build_with(&name, tech, &cells, &bank_names) {
             Ok(cell) => cells.push(cell),
             Err(e) => refused.push(format!("cell {name}: {e}")),
         }

@@ -40,9 +40,9 @@ pub struct CurrentComparator {
 pub const PORTS: [&str; 5] = ["iin", "en_latch", "out", "vdd", "vss"];
 
 impl CurrentComparator {
-    /// Every transistor with its drain, gate and source, each nmos part with the pmos part above it.
-    pub fn slots(&self) -> Result<Vec<Slot>> {
-        let kinds = [
+    /// Every part of the description with the kind its role needs and its key.
+    fn parts(&self) -> [(&Mos, MosKind, &'static str); 18] {
+        [
             (&self.follower_n, MosKind::Nmos, "follower_n"),
             (&self.follower_p, MosKind::Pmos, "follower_p"),
             (&self.amplifier_n, MosKind::Nmos, "amplifier_n"),
@@ -61,8 +61,12 @@ impl CurrentComparator {
             (&self.trigger_feedback_p, MosKind::Pmos, "trigger_feedback_p"),
             (&self.logic_n, MosKind::Nmos, "logic_n"),
             (&self.logic_p, MosKind::Pmos, "logic_p"),
-        ];
-        mos::check_kinds(&kinds)?;
+        ]
+    }
+
+    /// Every transistor with its drain, gate and source, each nmos part with the pmos part above it.
+    pub fn slots(&self) -> Result<Vec<Slot>> {
+        mos::check_kinds(&self.parts())?;
         // Every part keeps one dummy at each end, which also leaves room for its three columns.
         let part = Part::new;
         Ok(vec![
@@ -94,6 +98,10 @@ impl CurrentComparator {
 
     pub fn build(&self, name: &str, tech: &Tech) -> Result<Cell> {
         let slots = self.slots()?;
+        // The rows check these sizes again, but only here does a refusal name the part.
+        for (mos, _, part) in self.parts() {
+            mos.resolve(tech).map_err(|e| e.of_part(part))?;
+        }
         // The input and the amplifier's output lie apart with the ground track between them, so
         // that the amplifier's swing does not couple back into the input.
         let order = ["en_latch", "hold", "en_b", "sense", "out", "decide", "lower", "upper", "vdd", "iin", "vss", "amp", "second"];
@@ -125,7 +133,7 @@ impl ComparatorBank {
     pub fn build(&self, name: &str, tech: &Tech, comparator: &Cell) -> Result<Cell> {
         check_name("comparator", &self.comparator)?;
         if self.count == 0 {
-            return Err(Error::Invalid("a bank needs at least one comparator".to_string()));
+            return Err(Error::Invalid("count = 0: a bank needs at least one comparator".to_string()));
         }
         bounds::count("count", self.count, 64)?;
         let names: Vec<&str> = comparator.ports.iter().map(|p| p.name.as_str()).collect();

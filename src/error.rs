@@ -8,7 +8,7 @@ pub enum Error {
     Read(PathBuf, String),
     Parse(PathBuf, String),
     MissingRule(String),
-    BadRule { name: String, value: String, why: &'static str },
+    BadRule { name: String, value: String, why: String },
     MissingLayer(String),
     NotRoutingLayer(String),
     OffGrid { what: String, value_um: f64, grid: i64 },
@@ -44,6 +44,23 @@ impl fmt::Display for Error {
             }
             Error::Invalid(why) => write!(f, "{why}"),
             Error::Write(path, why) => write!(f, "cannot write {}: {why}", path.display()),
+        }
+    }
+}
+
+impl Error {
+    /// The same refusal with the part of a description that it belongs to named first.
+    pub fn of_part(self, part: &str) -> Error {
+        match self {
+            Error::OffGrid { what, value_um, grid } => Error::OffGrid { what: format!("{part} {what}"), value_um, grid },
+            Error::AboveMaximum { what, value, unit, maximum } => {
+                Error::AboveMaximum { what: format!("{part} {what}"), value, unit, maximum }
+            }
+            Error::BelowMinimum { what, value_um, rule, minimum_um } => {
+                Error::BelowMinimum { what: format!("{part} {what}"), value_um, rule, minimum_um }
+            }
+            Error::Invalid(why) => Error::Invalid(format!("{part} {why}")),
+            other => other,
         }
     }
 }

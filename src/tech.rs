@@ -1,6 +1,10 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use serde::Deserialize;
+use serde_json::value::RawValue;
+
+use crate::bounds;
 use crate::error::{Error, Result};
 
 pub const KIT: &str = "ihp-sg13g2";
@@ -68,6 +72,10 @@ impl Tech {
     pub fn from_env(kit: &str) -> Result<Tech> {
         let root = std::env::var_os("PDK_ROOT")
             .ok_or_else(|| Error::Invalid("PDK_ROOT is not set".to_string()))?;
+        // An empty PDK_ROOT would join to a path relative to the working folder.
+        if root.is_empty() {
+            return Err(Error::Invalid("PDK_ROOT is set but empty".to_string()));
+        }
         Tech::load(&KitFiles::under(Path::new(&root), kit)?)
     }
 
@@ -96,7 +104,8 @@ impl Tech {
         }
         for (name, value) in &tech.rules {
             if LENGTH_RULES.contains(&name.as_str()) && value % grid != 0 {
-                return Err(Error::BadRule { name: name.clone(), value: um_text(*value), why: "is off the kit's own grid" });
+                let value = table[name].get().trim().to_string();
+                return Err(Error::BadRule { name: name.clone(), value, why: "is off the kit's own grid".to_string() });
             }
         }
         Ok(tech)
@@ -164,33 +173,41 @@ impl Tech {
     }
 }
 
-fn um_text(nm: i64) -> String {
-    format!("{}", nm as f64 / 1000.0)
-}
+type RuleTable = BTreeMap<String, Box<RawValue>>;
 
-/// A rule of the table in whole nm (`scale` 1e3) or nm2 (1e6), positive, or not negative where `zero` allows it.
-fn rule_value(table: &BTreeMap<String, serde_json::Value>, name: &str, scale: f64, zero: bool) -> Result<i64> {
-    let value = table.get(name).ok_or_else(|| Error::MissingRule(name.to_string()))?;
-    let bad = |why| Error::BadRule { name: name.to_string(), value: value.to_string(), why };
-    let um = value.as_f64().ok_or_else(|| bad("is not a number"))?;
+/// A rule of the table in whole nm (`scale` 1e3) or nm2 (1e6), positive, or not negative where
+/// `zero` allows it. A refusal quotes the value as the file writes it.
+fn rule_value(table: &RuleTable, name: &str, scale: f64, zero: bool) -> Result<i64> {
+    let text = table.get(name).ok_or_else(|| Error::MissingRule(name.to_string()))?.get().trim();
+    let bad = |why: String| Error::BadRule { name: name.to_string(), value: text.to_string(), why };
+    // A number past the range of f64 parses as infinite, which the bound below refuses.
+    let um: f64 = text.parse().map_err(|_| bad("is not a number".to_string()))?;
     if um < 0.0 || (um == 0.0 && !zero) {
-        return Err(bad(if zero { "is negative" } else { "is not a positive number" }));
+        return Err(bad(if zero { "is negative" } else { "is not a positive number" }.to_string()));
+    }
+    let area = scale > 1e3;
+    let (largest, unit, kind) = if area {
+        (bounds::MAX_RULE_UM * bounds::MAX_RULE_UM, "um2", "an area")
+    } else {
+        (bounds::MAX_RULE_UM, "um", "a length")
+    };
+    if um > largest {
+        return Err(bad(format!("is above {largest} {unit}, too large for {kind} of the kit")));
     }
     let scaled = (um * scale).round();
     if (scaled - um * scale).abs() > 1e-3 {
-        return Err(bad(if scale > 1e3 { "is not a whole number of nm2" } else { "is not a whole number of nm" }));
+        return Err(bad(if area { "is not a whole number of nm2" } else { "is not a whole number of nm" }.to_string()));
     }
     Ok(scaled as i64)
 }
 
-fn parse_rules(path: &Path, text: &str) -> Result<BTreeMap<String, serde_json::Value>> {
-    let json: serde_json::Value =
-        serde_json::from_str(text).map_err(|e| Error::Parse(path.to_path_buf(), e.to_string()))?;
-    let table = json
-        .get("drc_rules")
-        .and_then(|v| v.as_object())
-        .ok_or_else(|| Error::Parse(path.to_path_buf(), "no drc_rules table".to_string()))?;
-    Ok(table.iter().map(|(name, value)| (name.clone(), value.clone())).collect())
+fn parse_rules(path: &Path, text: &str) -> Result<RuleTable> {
+    #[derive(Deserialize)]
+    struct RuleFile {
+        drc_rules: Option<RuleTable>,
+    }
+    let file: RuleFile = serde_json::from_str(text).map_err(|e| Error::Parse(path.to_path_buf(), e.to_string()))?;
+    file.drc_rules.ok_or_else(|| Error::Parse(path.to_path_buf(), "no drc_rules table".to_string()))
 }
 
 fn tag<'a>(block: &'a str, name: &str) -> Option<&'a str> {
@@ -201,7 +218,98 @@ fn tag<'a>(block: &'a str, name: &str) -> Option<&'a str> {
     Some(block[start..end].trim())
 }
 
+/// Line of a byte offset, from 1.
+fn line_at(text: &str, offset: usize) -> usize {
+    text[..offset].matches('\n').count() + 1
+}
+
+/// Refuses an XML text whose elements do not nest and close under one root, or that has text
+/// outside the root. A file cut short ends inside a tag or with an element open.
+fn check_whole_xml(text: &str) -> std::result::Result<(), String> {
+    let text = text.strip_prefix('\u{feff}').unwrap_or(text);
+    if text.trim().is_empty() {
+        return Err("the file is empty".to_string());
+    }
+    let mut open: Vec<(&str, usize)> = Vec::new();
+    let mut root_closed = false;
+    let mut at = 0;
+    let (mut line, mut counted) = (1, 0);
+    loop {
+        let start = at + text[at..].find('<').unwrap_or(text.len() - at);
+        if open.is_empty() && !text[at..start].trim().is_empty() {
+            let line = line_at(text, at + text[at..].find(|c: char| !c.is_whitespace()).unwrap_or(0));
+            return Err(format!("line {line} has text outside the root element, so the file is not whole XML"));
+        }
+        if start == text.len() {
+            break;
+        }
+        line += text[counted..start].matches('\n').count();
+        counted = start;
+        let rest = &text[start..];
+        let (what, end) = if rest.starts_with("<!--") {
+            ("a comment", rest.find("-->").map(|k| k + 3))
+        } else if rest.starts_with("<![CDATA[") {
+            ("a CDATA section", rest.find("]]>").map(|k| k + 3))
+        } else if rest.starts_with("<?") {
+            ("a declaration", rest.find("?>").map(|k| k + 2))
+        } else {
+            // a '>' inside a quoted attribute value does not end the tag
+            let mut quote = None;
+            let end = rest.char_indices().skip(1).find_map(|(k, c)| match (quote, c) {
+                (None, '"' | '\'') => {
+                    quote = Some(c);
+                    None
+                }
+                (Some(q), _) if c == q => {
+                    quote = None;
+                    None
+                }
+                (None, '>') => Some(k + 1),
+                _ => None,
+            });
+            ("a tag", end)
+        };
+        let Some(end) = end else {
+            return Err(format!("the file ends inside {what} on line {line}, so it is cut"));
+        };
+        let tag = &rest[..end];
+        at = start + end;
+        if tag.starts_with("<!") || tag.starts_with("<?") {
+            continue;
+        }
+        let closing = tag.starts_with("</");
+        let body = tag.trim_start_matches("</").trim_start_matches('<').trim_end_matches('>');
+        let name = body.split(|c: char| c.is_whitespace() || c == '/').next().unwrap_or("");
+        if name.is_empty() {
+            return Err(format!("line {line} has a tag without a name, so the file is not whole XML"));
+        }
+        if closing {
+            match open.pop() {
+                Some((inner, _)) if inner == name => root_closed = open.is_empty(),
+                Some((inner, opened)) => {
+                    return Err(format!("line {line} closes </{name}> inside <{inner}> of line {opened}, so the file is not whole XML"))
+                }
+                None => return Err(format!("line {line} closes </{name}>, which is not open, so the file is not whole XML")),
+            }
+        } else if root_closed && open.is_empty() {
+            return Err(format!("line {line} opens <{name}> after the root element has closed, so the file is not whole XML"));
+        } else if tag.ends_with("/>") {
+            root_closed = open.is_empty();
+        } else {
+            open.push((name, line));
+        }
+    }
+    if let Some((inner, opened)) = open.last() {
+        return Err(format!("the file ends inside <{inner}> of line {opened}, so it is cut"));
+    }
+    if !root_closed {
+        return Err("the file has no root element".to_string());
+    }
+    Ok(())
+}
+
 fn parse_layer_properties(path: &Path, text: &str) -> Result<BTreeMap<String, GdsLayer>> {
+    check_whole_xml(text).map_err(|why| Error::Parse(path.to_path_buf(), why))?;
     if !text.contains("<layer-properties>") {
         return Err(Error::Parse(path.to_path_buf(), "no <layer-properties> element".to_string()));
     }

@@ -83,6 +83,38 @@ fn a_description_with_a_part_it_does_not_have_is_refused() {
     assert!(error.contains("feedback"), "{error}");
 }
 
+/// The catalogue's comparator with `key = value` in the table of `part`.
+fn with_part(part: &str, key: &str, value: &str) -> String {
+    let text = catalogue_text();
+    let start = text.find(&format!("[{part}]\n")).unwrap_or_else(|| panic!("no part {part}"));
+    let end = text[start..].find("\n\n").map_or(text.len(), |k| start + k);
+    let mut table: Vec<String> = text[start..end].lines().filter(|l| !l.starts_with(&format!("{key} ="))).map(String::from).collect();
+    table.push(format!("{key} = {value}"));
+    format!("{}{}{}", &text[..start], table.join("\n"), &text[end..])
+}
+
+fn sized(part: &str, key: &str, value: &str) -> Result<(), String> {
+    description(&with_part(part, key, value)).build("currentcomp", &common::tech()).map(|_| ()).map_err(|e| e.to_string())
+}
+
+#[test]
+fn a_size_refusal_names_the_part() {
+    let text = std::fs::read_to_string("tests/cases/input/comparator_narrow.toml").unwrap();
+    let error = description(&text).build("currentcomp", &common::tech()).unwrap_err().to_string();
+    assert_eq!(error, "amplifier_n finger width = 0.1 um is below the kit's minimum Act_a = 0.15 um");
+    // just past each bound, and just inside it
+    assert_eq!(sized("amplifier_n", "w", "0.145").unwrap_err(), "amplifier_n finger width = 0.145 um is below the kit's minimum Act_a = 0.15 um");
+    assert_eq!(sized("amplifier_n", "w", "0.15"), Ok(()));
+    assert_eq!(sized("amplifier_p", "l", "0.125").unwrap_err(), "amplifier_p l = 0.125 um is below the kit's minimum Gat_a = 0.13 um");
+    assert_eq!(sized("amplifier_p", "l", "0.13"), Ok(()));
+    assert_eq!(sized("logic_p", "l", "100.005").unwrap_err(), "logic_p l = 100.005 um is above the largest that gaugecells draws, 100 um");
+    assert_eq!(sized("logic_p", "l", "100.0"), Ok(()));
+    assert_eq!(sized("buffer_n", "fingers", "257").unwrap_err(), "buffer_n fingers = 257 is above the largest that gaugecells draws, 256");
+    assert_eq!(sized("buffer_n", "fingers", "0").unwrap_err(), "buffer_n fingers = 0: a device needs at least one finger");
+    assert_eq!(sized("second_p", "w", "0.1925").unwrap_err(), "second_p w = 0.1925 um is off the 0.005 um grid");
+    assert_eq!(sized("follower_n", "w", "2.865").unwrap_err(), "follower_n finger width w / 2 = 1.4325 um is off the 0.005 um grid");
+}
+
 // COMPOSITE
 fn small() -> Mos {
     Mos { kind: MosKind::Nmos, w: 0.3, l: 0.13, fingers: 1 }
@@ -153,9 +185,29 @@ fn the_bank_numbers_its_ports_and_calls_from_the_left() {
 fn a_bank_of_none_or_too_many_is_refused() {
     let tech = common::tech();
     let one = comparator(&tech);
-    for count in [0, 65] {
-        assert!(ComparatorBank { comparator: "currentcomp".to_string(), count }.build("bank", &tech, &one).is_err(), "{count}");
-    }
+    let bank = |count: u32| ComparatorBank { comparator: "currentcomp".to_string(), count }.build("bank", &tech, &one).map(|_| ()).map_err(|e| e.to_string());
+    assert_eq!(bank(0).unwrap_err(), "count = 0: a bank needs at least one comparator");
+    assert_eq!(bank(1), Ok(()));
+    assert_eq!(bank(65).unwrap_err(), "count = 65 is above the largest that gaugecells draws, 64");
+    assert_eq!(bank(64), Ok(()));
+}
+
+#[test]
+fn a_bank_whose_comparator_is_a_bank_is_refused() {
+    let out = tempfile::tempdir().unwrap();
+    let error = catalogue::build(&common::tech(), std::path::Path::new("tests/cases/input/bank_of_banks"), out.path()).unwrap_err().to_string();
+    // a_bank comes before cmpbank15 and z_bank after it
+    let lines: Vec<&str> = error.lines().collect();
+    assert_eq!(
+        lines,
+        [
+            "cell a_bank: the comparator cmpbank15 is a bank of comparators, not a current comparator",
+            "cell self_bank: the comparator self_bank is a bank of comparators, not a current comparator",
+            "cell z_bank: the comparator cmpbank15 is a bank of comparators, not a current comparator",
+            &format!("nothing under {} was changed", out.path().display()),
+        ]
+    );
+    assert_eq!(std::fs::read_dir(out.path()).unwrap().count(), 0);
 }
 
 #[test]

@@ -158,15 +158,20 @@ fn a_failed_write_leaves_an_earlier_build_as_it_was() {
 }
 
 // KIT RULES
-/// The kit's rule table with the entries of an override in tests/cases/rules.
+/// The kit's rule file with the entries of an override in tests/cases/rules, each put in place of
+/// the kit's value as the override writes it.
 fn kit_with_rules(dir: &Path, case: &str) -> gaugecells::Result<Tech> {
-    let kit = std::fs::read_to_string(common::kit_files().rules).unwrap();
-    let mut json: serde_json::Value = serde_json::from_str(&kit).unwrap();
-    let changes: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(format!("tests/cases/rules/{case}.json")).unwrap()).unwrap();
-    for (name, value) in changes.as_object().unwrap() {
-        json["drc_rules"][name] = value.clone();
+    let mut kit = std::fs::read_to_string(common::kit_files().rules).unwrap();
+    let text = std::fs::read_to_string(format!("tests/cases/rules/{case}.json")).unwrap();
+    let changes: BTreeMap<String, Box<serde_json::value::RawValue>> = serde_json::from_str(&text).unwrap();
+    let table = kit.find("\"drc_rules\"").expect("no drc_rules table in the kit");
+    for (name, value) in &changes {
+        let key = format!("\"{name}\":");
+        let start = table + kit[table..].find(&key).unwrap_or_else(|| panic!("no rule {name} in the kit")) + key.len();
+        let end = start + kit[start..].find([',', '\n', '}']).unwrap();
+        kit.replace_range(start..end, &format!(" {}", value.get()));
     }
-    Tech::load(&common::kit_with(dir, "rules.json", &json.to_string()))
+    Tech::load(&common::kit_with(dir, "rules.json", &kit))
 }
 
 #[test]
@@ -181,4 +186,26 @@ fn a_rule_that_is_not_a_positive_number_is_named_before_any_cell() {
     assert_eq!(error("cnt_a_off_grid"), "rule Cnt_a = 0.162 in the kit's rule file is off the kit's own grid");
     // an enclosure may be zero, as the kit's own M1_c is
     assert!(kit_with_rules(dir.path(), "m1_c_zero").is_ok());
+}
+
+#[test]
+fn a_rule_too_large_for_the_kit_is_quoted_as_given() {
+    let dir = tempfile::tempdir().unwrap();
+    let error = |case: &str| kit_with_rules(dir.path(), case).expect_err(case).to_string();
+    assert_eq!(error("gat_b_huge"), "rule Gat_b = 1e300 in the kit's rule file is above 100 um, too large for a length of the kit");
+    assert_eq!(error("gat_b_exponent"), "rule Gat_b = 1E+300 in the kit's rule file is above 100 um, too large for a length of the kit");
+    assert_eq!(error("gat_b_past_float"), "rule Gat_b = 1e400 in the kit's rule file is above 100 um, too large for a length of the kit");
+    // just past each bound, and just inside it
+    assert_eq!(error("gat_b_above"), "rule Gat_b = 100.005 in the kit's rule file is above 100 um, too large for a length of the kit");
+    assert!(kit_with_rules(dir.path(), "gat_b_largest").is_ok());
+    assert_eq!(error("m1_d_above"), "rule M1_d = 10000.000001 in the kit's rule file is above 10000 um2, too large for an area of the kit");
+    assert!(kit_with_rules(dir.path(), "m1_d_largest").is_ok());
+}
+
+#[test]
+fn a_rule_is_quoted_as_the_file_writes_it() {
+    let dir = tempfile::tempdir().unwrap();
+    let error = |case: &str| kit_with_rules(dir.path(), case).expect_err(case).to_string();
+    assert_eq!(error("cnt_a_off_grid_padded"), "rule Cnt_a = 0.1620 in the kit's rule file is off the kit's own grid");
+    assert_eq!(error("cnt_a_null"), "rule Cnt_a = null in the kit's rule file is not a number");
 }

@@ -1,0 +1,3 @@
+primitive = "comparator_bank"
+comparator = "self_bank"
+count = 2

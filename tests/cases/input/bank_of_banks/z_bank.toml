@@ -1,0 +1,3 @@
+primitive = "comparator_bank"
+comparator = "cmpbank15"
+count = 2

@@ -19,6 +19,8 @@ Sizes are in um as the kit's PCell takes them, and `w` is the total over all fin
 
 The crate holds rule names only. Values come from the kit's KLayout rule file `sg13g2_tech_default.json`, layer numbers from `sg13g2.lyp`, and the routing layers from `sg13g2.map`, which must agree with the layer properties. Every rule and layer that the crate uses is read and checked when the kit is loaded, before any cell. A missing file, rule or layer stops the build with its name, and so does a rule that is not a positive number of whole nm on the kit's grid. Only the metal enclosures of contacts and vias on their sides without endcap (`M1_c`, `V1_c`, `Mn_c`) may be zero. Coordinates are integer nm.
 
+We refuse a rule above the bound in the table under Sizes as too large for the kit, and quote every refused rule as the file writes it. The layer properties must be whole XML. A file cut short is named as cut, with the line where it ends, rather than as a file that lacks a layer. An empty `PDK_ROOT` is refused as empty, where it would otherwise name a kit relative to the working folder.
+
 ## Mos
 
 The core is drawn as the SG13_dev PCell draws nmos and pmos for the same W, L and fingers: one contact column per source and drain, contacts spread over the width and floored to the grid as the PCell does, Activ, GatPoly, Cont and Metal1, pSD and NWell for pmos, and the PCell's markers (HeatTrans over each gate, the TEXT label, and the Substrate mark of a pmos). Its origin is the lower left of the diffusion, as in the PCell. Pin shapes of the PCell are not drawn, since the ports of our cells are on their buses.
@@ -105,6 +107,7 @@ gaugecells also sets its own upper bounds, so that a mistyped size is refused be
 | gate width of a cell, over all its units | 20000 um |
 | sites along either side of an array | 101 |
 | dummy fingers at a row's end, rings of dummy units around an array | 16 |
+| length rule of the kit that gaugecells reads, area rule as its square | 100 um |
 
 Every cell, port and net name is a letter followed by letters, digits and underscores, so that no name reads as ground or splits in a view. Two port names of an array that differ only in case are refused, because SPICE takes them as one, and so are two cells whose GDS structures would differ only in case. A cell may not end in `_pcell`, which the PCell wrappers take.
 
@@ -123,6 +126,8 @@ A block of single transistors, such as the current comparator, is described as a
 - Pins reach their tracks, or their partner in the same slot, by Metal2 columns. Columns take places earliest-deadline first and share an x where their spans keep the spacing apart. A column shorter than the Metal2 minimum area is lengthened.
 - A source on its row's rail drops to the ring, which carries the supply or the ground. Nets that the `Plan` names as through run from edge to edge, so that blocks placed side by side join them.
 - Dummy gates take the kit's shortest length, which keeps the parts short.
+
+The comparator checks the size of every part before it lays out a row, so that a refused size names the part as the description keys it, as in `amplifier_n finger width = 0.1 um`. A bank holds a comparator of the catalogue by name, and we refuse a bank that names another bank or itself.
 
 `Rect::flipped` and `Drawing::flipped` reflect a shape or a drawing about the x axis, and `BareUnit::flipped` a unit with its buses and dummies. `Call` places one subcircuit in another's netlist by position, which the comparator bank uses.
 

@@ -15,6 +15,17 @@ pub const MAX_GATE_WIDTH_UM: f64 = 20000.0;
 /// The kit's own are below 1 um, and the bound keeps every length in nm far from overflow.
 pub const MAX_RULE_UM: f64 = 100.0;
 
+/// A value from a description as its writer would read it. Rust prints every digit of a large
+/// float, so 1e30 would read as a number of 31 digits.
+pub fn quote(value: f64) -> String {
+    let size = value.abs();
+    if size >= 1e16 || (size > 0.0 && size < 1e-6) {
+        format!("{value:e}")
+    } else {
+        format!("{value}")
+    }
+}
+
 /// A value that TOML reads as nan or inf is refused, quoted as TOML writes it, where Rust would
 /// print NaN.
 pub fn number(what: &str, value: f64) -> Result<()> {

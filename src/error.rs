@@ -1,6 +1,8 @@
 use std::fmt;
 use std::path::PathBuf;
 
+use crate::bounds::quote;
+
 #[derive(Debug)]
 pub enum Error {
     UnknownKit(String),
@@ -32,15 +34,15 @@ impl fmt::Display for Error {
             Error::MissingLayer(name) => write!(f, "layer {name} is not defined by the kit"),
             Error::NotRoutingLayer(name) => write!(f, "layer {name} is not a routing layer in the kit's map"),
             Error::OffGrid { what, value_um, grid } => {
-                write!(f, "{what} = {value_um} um is off the {} um grid", *grid as f64 / 1000.0)
+                write!(f, "{what} = {} um is off the {} um grid", quote(*value_um), *grid as f64 / 1000.0)
             }
             Error::AboveMaximum { what, value, unit, maximum } => {
-                write!(f, "{what} = {value}{unit} is above the largest that gaugecells draws, {maximum}{unit}")
+                write!(f, "{what} = {}{unit} is above the largest that gaugecells draws, {maximum}{unit}", quote(*value))
             }
             Error::NotAFolder(path) => write!(f, "{} is not a folder", path.display()),
             Error::Refused(lines) => write!(f, "{}", lines.join("\n")),
             Error::BelowMinimum { what, value_um, rule, minimum_um } => {
-                write!(f, "{what} = {value_um} um is below the kit's minimum {rule} = {minimum_um} um")
+                write!(f, "{what} = {} um is below the kit's minimum {rule} = {minimum_um} um", quote(*value_um))
             }
             Error::Invalid(why) => write!(f, "{why}"),
             Error::Write(path, why) => write!(f, "cannot write {}: {why}", path.display()),

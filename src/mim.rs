@@ -82,10 +82,11 @@ impl Mim {
     /// The sides in nm, refused off the grid, below the kit's minimum, where the top plate would
     /// be narrower than TopMetal1 may be, and above the kit's area per device.
     pub fn resolve(&self, tech: &Tech) -> Result<(i64, i64)> {
+        bounds::length("MIM w", self.w)?;
+        bounds::length("MIM l", self.l)?;
         let w = tech.length("MIM w", self.w)?;
         let l = tech.length("MIM l", self.l)?;
         for (what, um, nm) in [("MIM w", self.w, w), ("MIM l", self.l, l)] {
-            bounds::length(what, um)?;
             if nm < MIM_A {
                 return Err(Error::BelowMinimum {
                     what: what.to_string(),

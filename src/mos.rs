@@ -138,10 +138,10 @@ impl Mos {
             return Err(Error::Invalid("fingers = 0: a device needs at least one finger".to_string()));
         }
         bounds::count("fingers", self.fingers, bounds::MAX_FINGERS)?;
-        let w = tech.length("w", self.w)?;
-        let l = tech.length("l", self.l)?;
         bounds::length("finger width", self.w / self.fingers as f64)?;
         bounds::length("l", self.l)?;
+        let w = tech.length("w", self.w)?;
+        let l = tech.length("l", self.l)?;
         if w % (self.fingers as i64 * tech.grid) != 0 {
             return Err(Error::OffGrid {
                 what: format!("finger width w / {}", self.fingers),

@@ -81,17 +81,6 @@ fn at_least(tech: &Tech, what: &str, um: f64, rule: &str) -> Result<i64> {
     Ok(nm)
 }
 
-/// A refusal of a part's size, with the table it was given in before the key.
-fn in_table(table: &str, error: Error) -> Error {
-    match error {
-        Error::OffGrid { what, value_um, grid } => Error::OffGrid { what: format!("{table} {what}"), value_um, grid },
-        Error::AboveMaximum { what, value, unit, maximum } => Error::AboveMaximum { what: format!("{table} {what}"), value, unit, maximum },
-        Error::BelowMinimum { what, value_um, rule, minimum_um } => Error::BelowMinimum { what: format!("{table} {what}"), value_um, rule, minimum_um },
-        Error::Invalid(why) => Error::Invalid(format!("{table} {why}")),
-        other => other,
-    }
-}
-
 /// Who gave a net of the cell its name.
 #[derive(Clone, Copy, PartialEq)]
 enum Owner {
@@ -148,7 +137,7 @@ impl CascodedReference {
             )));
         }
         for (table, part) in [("array unit", &self.array.unit), ("bias_diode", &self.bias_diode), ("bias_mirror", &self.bias_mirror), ("capacitor", &self.capacitor)] {
-            part.resolve(tech).map_err(|e| in_table(table, e))?;
+            part.resolve(tech).map_err(|e| e.of_part(table))?;
         }
 
         // OUTPUTS
@@ -235,11 +224,11 @@ impl CascodedReference {
             let maximum = tech.snap_down(bounds::MAX_FINGERS as i64 * widest / largest as i64);
             return Err(Error::Invalid(format!(
                 "cascode w = {} um is above the largest that gaugecells draws, {} um, for the {largest} units of {} in {} fingers of finger_width = {} um",
-                self.cascode.w,
+                bounds::quote(self.cascode.w),
                 maximum as f64 / 1000.0,
                 output.source,
                 bounds::MAX_FINGERS,
-                self.finger_width
+                bounds::quote(self.finger_width)
             )));
         }
         let gate_width = bounds::MAX_GATE_WIDTH_UM * 1000.0;
@@ -247,7 +236,7 @@ impl CascodedReference {
             let maximum = tech.snap_down(gate_width as i64 / total as i64);
             return Err(Error::Invalid(format!(
                 "cascode w = {} um is above the largest that gaugecells draws, {} um, for the {total} cascoded units in a gate width of {} um",
-                self.cascode.w,
+                bounds::quote(self.cascode.w),
                 maximum as f64 / 1000.0,
                 bounds::MAX_GATE_WIDTH_UM
             )));
@@ -265,7 +254,9 @@ impl CascodedReference {
             mos.resolve(tech).map_err(|e| {
                 Error::Invalid(format!(
                     "the cascode of {} from cascode w = {} um and finger_width = {} um: {e}",
-                    output.source, self.cascode.w, self.finger_width
+                    output.source,
+                    bounds::quote(self.cascode.w),
+                    bounds::quote(self.finger_width)
                 ))
             })?;
             cascodes.push(mos);

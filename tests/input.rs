@@ -100,6 +100,17 @@ fn an_off_grid_size_is_quoted_as_given() {
     assert_eq!(refusal("tests/cases/input/width_as_given.toml"), "w = 2.0025 um is off the 0.005 um grid");
 }
 
+#[test]
+fn a_huge_size_is_refused_as_too_large_and_quoted_with_its_exponent() {
+    assert_eq!(refusal("tests/cases/input/width_huge.toml"), "finger width = 1e30 um is above the largest that gaugecells draws, 100 um");
+    assert_eq!(gaugecells::bounds::quote(1e30), "1e30");
+    assert_eq!(gaugecells::bounds::quote(-1e16), "-1e16");
+    assert_eq!(gaugecells::bounds::quote(9999999999999998.0), "9999999999999998");
+    assert_eq!(gaugecells::bounds::quote(1e-7), "1e-7");
+    assert_eq!(gaugecells::bounds::quote(0.000001), "0.000001");
+    assert_eq!(gaugecells::bounds::quote(0.0), "0");
+}
+
 // SEVERAL REFUSALS
 #[test]
 fn every_refused_cell_is_named() {

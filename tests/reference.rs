@@ -128,7 +128,7 @@ fn finger_width_is_a_number_on_the_grid_within_its_bounds() {
     assert_eq!(case_refusal("finger_width_inf"), "finger_width = inf is not a number");
     assert_eq!(
         case_refusal("finger_width_huge"),
-        "finger_width = 1000000000000000000000000000000 um is above the largest that gaugecells draws, 100 um"
+        "finger_width = 1e30 um is above the largest that gaugecells draws, 100 um"
     );
     assert_eq!(case_refusal("finger_width_tiny"), "finger_width = 0.001 um is off the 0.005 um grid");
     assert_eq!(case_refusal("finger_width_off_grid"), "finger_width = 8.0025 um is off the 0.005 um grid");

@@ -181,10 +181,20 @@ fn build_each(tech: &Tech, descriptions: Vec<(String, Primitive)>) -> (Vec<Cell>
     let mut refused = Vec::new();
     let (banks, rest): (Vec<_>, Vec<_>) = descriptions.into_iter().partition(|(_, p)| matches!(p, Primitive::ComparatorBank(_)));
     let bank_names: Vec<String> = banks.iter().map(|(name, _)| name.clone()).collect();
+    let mut refused_names = Vec::new();
     for (name, primitive) in rest.into_iter().chain(banks) {
+        if let Primitive::ComparatorBank(bank) = &primitive {
+            if refused_names.contains(&bank.comparator) {
+                refused.push(format!("cell {name}: its comparator {} is refused above", bank.comparator));
+                continue;
+            }
+        }
         match primitive.build_with(&name, tech, &cells, &bank_names) {
             Ok(cell) => cells.push(cell),
-            Err(e) => refused.push(format!("cell {name}: {e}")),
+            Err(e) => {
+                refused.push(format!("cell {name}: {e}"));
+                refused_names.push(name);
+            }
         }
     }
     (cells, refused)

@@ -110,7 +110,7 @@ impl SignalMirror {
     }
 
     /// The amplifier's slots, each part checked against the array it serves.
-    pub fn slots(&self) -> Result<Vec<Slot>> {
+    pub fn slots(&self, tech: &Tech) -> Result<Vec<Slot>> {
         let shared = self.shared()?;
         let mut slots = Vec::new();
         let mut names: Vec<&str> = Vec::new();
@@ -122,6 +122,7 @@ impl SignalMirror {
                 let mos = Mos { kind: part.kind, w: part.w, l: part.l, fingers: part.fingers };
                 let what = format!("the {row} part {}", part.name);
                 mos::check_kinds(&[(&mos, kind, what.as_str())])?;
+                mos.resolve(tech).map_err(|e| e.of_part(&what))?;
                 // SPICE does not tell the case of a name, and each array device is M before its output's name
                 let taken = names.iter().any(|n| n.eq_ignore_ascii_case(&part.name))
                     || self.array.outputs.iter().any(|o| format!("M{}", o.name).eq_ignore_ascii_case(&part.name));
@@ -226,7 +227,7 @@ impl SignalMirror {
         check_name("cell", name)?;
         let shared = self.shared()?;
         let ports = self.check_ports(&shared)?;
-        let slots = self.slots()?;
+        let slots = self.slots(tech)?;
         let groups = self.blocks(&slots)?;
         let mims = self.capacitors(tech, &shared, &slots)?;
         let array = self.array.build(&format!("{name}_array"), tech)?;

@@ -211,6 +211,17 @@ fn a_bank_whose_comparator_is_a_bank_is_refused() {
 }
 
 #[test]
+fn a_bank_whose_comparator_is_refused_says_so() {
+    let out = tempfile::tempdir().unwrap();
+    let cells = std::path::Path::new("tests/cases/input/bank_of_refused");
+    let error = catalogue::build(&common::tech(), cells, out.path()).unwrap_err().to_string();
+    let lines: Vec<&str> = error.lines().collect();
+    assert_eq!(lines.len(), 3, "{error}");
+    assert!(lines[0].starts_with("cell currentcomp: amplifier_n "), "{error}");
+    assert_eq!(lines[1], "cell cmpbank15: its comparator currentcomp is refused above");
+}
+
+#[test]
 fn a_bank_of_a_cell_that_is_no_comparator_is_refused() {
     let tech = common::tech();
     let text = std::fs::read_to_string("cells/unit_nmos.toml").unwrap();

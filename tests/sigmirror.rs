@@ -113,6 +113,12 @@ fn a_part_of_the_wrong_kind_is_refused() {
 }
 
 #[test]
+fn a_part_size_refusal_names_the_part() {
+    let text = std::fs::read_to_string("tests/cases/input/sigmirror/part_narrow.toml").unwrap();
+    assert_eq!(refusal(&text), "the lower part MS3 finger width = 0.1 um is below the kit's minimum Act_a = 0.15 um");
+}
+
+#[test]
 fn an_array_without_a_gate_of_its_own_is_refused() {
     let text = catalogue_text().replacen("gate = \"gate\"\n", "", 1);
     assert!(refusal(&text).contains("gate port of its own"));

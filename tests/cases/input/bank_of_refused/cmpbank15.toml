@@ -1,0 +1,3 @@
+primitive = "comparator_bank"
+comparator = "currentcomp"
+count = 15

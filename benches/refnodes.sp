@@ -78,8 +78,9 @@ let before = i(vnode15)[0]
 let after = time ge 29.1n
 let kick_lsb = vecmax(abs(i(vnode15) - before)*after)*1e6
 echo kick_lsb = $&kick_lsb
-meas tran line_start find v(xref.cascode_gate) at=19n
-meas tran line_low min v(xref.cascode_gate) from=20.2n to=60n
+* signoff names the extracted nets after the schematic, so the cascode gate line is vcas
+meas tran line_start find v(xref.vcas) at=19n
+meas tran line_low min v(xref.vcas) from=20.2n to=60n
 let line_dip_mv = (line_start - line_low)*1e3
 echo line_dip_mv = $&line_dip_mv
 .endc

@@ -120,7 +120,7 @@ gaugecells also sets its own upper bounds, so that a mistyped size is refused be
 
 Every cell, port and net name is a letter followed by letters, digits and underscores, so that no name reads as ground or splits in a view. Two port names of an array that differ only in case are refused, because SPICE takes them as one, and so are two cells whose GDS structures would differ only in case. A cell may not end in `_pcell`, which the PCell wrappers take.
 
-Refused descriptions give the reason and write no view. Every refused cell is named. The views of a run are written to a staging folder inside the output folder and moved into place only when all are written, and a refusal or a failed write leaves the output folder as it was, which the error says. `tests/cases/refused/` holds the narrow finger, and cargo test holds its message.
+Refused descriptions give the reason and write no view. A size past a bound is refused as too large before its grid is checked, and a value of 1e16 or more, or under 1e-6, is quoted with its exponent, as 1e30. Every refused cell is named. The views of a run are written to a staging folder inside the output folder and moved into place only when all are written, and a refusal or a failed write leaves the output folder as it was, which the error says. `tests/cases/refused/` holds the narrow finger, and cargo test holds its message.
 
 ## WideSwingCascode and RegulatedCascode
 
@@ -136,7 +136,7 @@ A block of single transistors, such as the current comparator, is described as a
 - A source on its row's rail drops to the ring, which carries the supply or the ground. Nets that the `Plan` names as through run from edge to edge, so that blocks placed side by side join them.
 - Dummy gates take the kit's shortest length, which keeps the parts short.
 
-The comparator checks the size of every part before it lays out a row, so that a refused size names the part as the description keys it, as in `amplifier_n finger width = 0.1 um`. A bank holds a comparator of the catalogue by name, and we refuse a bank that names another bank or itself.
+The comparator checks the size of every part before it lays out a row, so that a refused size names the part as the description keys it, as in `amplifier_n finger width = 0.1 um`. A bank holds a comparator of the catalogue by name, and we refuse a bank that names another bank or itself. A bank whose comparator is refused says so on the line after the comparator's own refusal.
 
 `Rect::flipped` and `Drawing::flipped` reflect a shape or a drawing about the x axis, and `BareUnit::flipped` a unit with its buses and dummies. `Call` places one subcircuit in another's netlist by position, which the comparator bank uses.
 
@@ -146,7 +146,7 @@ A `CentroidArray` whose outputs each leave through a PMOS cascode, described wit
 
 ## SignalMirror
 
-A `CentroidArray` of NMOS units with a gate line of its own, and an amplifier beside it, described with its results in doc/sigmirror.md. The array's first output is the input unit, whose drain line stays apart from the gate line. The amplifier is a list of slots as in a composite cell, each with the block it belongs to. Each block is built by `composite::build` and the blocks stack beside the array from the bottom. The nets that the array and the amplifier share leave the array lines on Metal4 runs at their tracks' heights, and a net that two blocks share joins its tracks by a Metal4 column with a Via3 on each. We refuse a part of the wrong kind for its row, a part on a copy output, names that clash, and an amplifier that leaves iin, gate, vx, vss or vdd open.
+A `CentroidArray` of NMOS units with a gate line of its own, and an amplifier beside it, described with its results in doc/sigmirror.md. The array's first output is the input unit, whose drain line stays apart from the gate line. The amplifier is a list of slots as in a composite cell, each with the block it belongs to. Each block is built by `composite::build` and the blocks stack beside the array from the bottom. The nets that the array and the amplifier share leave the array lines on Metal4 runs at their tracks' heights, and a net that two blocks share joins its tracks by a Metal4 column with a Via3 on each. We refuse a part of the wrong kind for its row, a size of a part named with the part, a part on a copy output, names that clash, and an amplifier that leaves iin, gate, vx, vss or vdd open.
 
 Capacitors between two of the cell's nets are `Mim` capacitors over the cell. Each stands at a given place or, without one, at the first place from the left where both of its Metal4 legs reach a Metal3 track or line of their nets. Plates that overlap, a net that does not exist and both plates on one net are refused.
 

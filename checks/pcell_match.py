@@ -13,7 +13,7 @@ COLUMNS = ["core", "kind", "w_um", "l_um", "fingers"]
 LARGEST_UM = 100
 FINGERS = range(1, 257)
 KINDS = ("nmos", "pmos", "cmim")
-ACTIV, GATPOLY, MIM = (1, 0), (5, 0), (36, 0)
+CORE_LAYERS = ("Activ.drawing", "GatPoly.drawing", "MIM.drawing")
 
 
 def decimal(text):
@@ -94,15 +94,25 @@ def catalogue(cells, out):
     return found
 
 
-def drawn_cores(layout, top):
+def core_layers(names):
+    """The kit's layer and datatype of the active area, the gate poly and the MIM plate."""
+    numbers = {name: key for key, name in names.items()}
+    missing = [name for name in CORE_LAYERS if name not in numbers]
+    if missing:
+        raise MatchError(f"layer properties {LYP} define no {', '.join(missing)}")
+    return tuple(numbers[name] for name in CORE_LAYERS)
+
+
+def drawn_cores(layout, top, layers):
     """Every cell below the top without subcells of its own that draws a gate or a MIM plate."""
+    activ, gatpoly, mim = layers
     found = []
     for index in top.called_cells():
         cell = layout.cell(index)
         if cell.child_cells():
             continue
-        gate = region(layout, cell, ACTIV) & region(layout, cell, GATPOLY)
-        if not gate.is_empty() or not region(layout, cell, MIM).is_empty():
+        gate = region(layout, cell, activ) & region(layout, cell, gatpoly)
+        if not gate.is_empty() or not region(layout, cell, mim).is_empty():
             found.append(cell.name)
     return sorted(found)
 
@@ -111,6 +121,7 @@ def verified(cells, out):
     """The catalogue, once each core it lists is a subcell of its cell's GDS and each core of
     the GDS is listed."""
     found = catalogue(cells, out)
+    layers = core_layers(layer_names(LYP))
     problems = []
     for cell, cores in found:
         path = os.path.join(out, "gds", f"{cell}.gds")
@@ -124,7 +135,7 @@ def verified(cells, out):
             if layout.cell(core["core"]) is None:
                 problems.append(f"{listing} line {core['line']}: core {core['core']} is not in {path}")
         listed = {core["core"] for core in cores}
-        for name in drawn_cores(layout, top):
+        for name in drawn_cores(layout, top, layers):
             if name not in listed:
                 problems.append(f"{listing} does not list the core {name} of {path}")
     if problems:

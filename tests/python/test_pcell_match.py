@@ -8,6 +8,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "checks"))
+import layer_xor  # noqa: E402
 import pcell_match  # noqa: E402
 import pya  # noqa: E402
 from layer_xor import MatchError  # noqa: E402
@@ -150,20 +151,27 @@ def test_the_cores_of_a_gds_are_its_leaf_cells_that_draw_a_gate_or_a_mim():
     top = layout.create_cell("top")
     row = layout.create_cell("row")
     cells = {name: layout.create_cell(name) for name in ("gate_core", "mim_core", "tap", "poly_only", "unused_core")}
-    rectangle(layout, cells["gate_core"], pcell_match.ACTIV, (0, 0, 1000, 500))
-    rectangle(layout, cells["gate_core"], pcell_match.GATPOLY, (400, -200, 600, 700))
-    rectangle(layout, cells["mim_core"], pcell_match.MIM, (0, 0, 5000, 5000))
-    rectangle(layout, cells["tap"], pcell_match.ACTIV, (0, 0, 1000, 500))
-    rectangle(layout, cells["poly_only"], pcell_match.GATPOLY, (0, 0, 200, 1000))
-    rectangle(layout, cells["unused_core"], pcell_match.MIM, (0, 0, 5000, 5000))
+    layers = pcell_match.core_layers(layer_xor.layer_names(PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    activ, gatpoly, mim = layers
+    rectangle(layout, cells["gate_core"], activ, (0, 0, 1000, 500))
+    rectangle(layout, cells["gate_core"], gatpoly, (400, -200, 600, 700))
+    rectangle(layout, cells["mim_core"], mim, (0, 0, 5000, 5000))
+    rectangle(layout, cells["tap"], activ, (0, 0, 1000, 500))
+    rectangle(layout, cells["poly_only"], gatpoly, (0, 0, 200, 1000))
+    rectangle(layout, cells["unused_core"], mim, (0, 0, 5000, 5000))
     # dummy fingers drawn in a cell with subcells make no core of it
-    rectangle(layout, row, pcell_match.ACTIV, (0, 0, 1000, 500))
-    rectangle(layout, row, pcell_match.GATPOLY, (400, -200, 600, 700))
+    rectangle(layout, row, activ, (0, 0, 1000, 500))
+    rectangle(layout, row, gatpoly, (400, -200, 600, 700))
     for name in ("gate_core", "tap", "poly_only"):
         row.insert(pya.CellInstArray(cells[name].cell_index(), pya.Trans()))
     top.insert(pya.CellInstArray(row.cell_index(), pya.Trans()))
     top.insert(pya.CellInstArray(cells["mim_core"].cell_index(), pya.Trans()))
-    assert pcell_match.drawn_cores(layout, top) == ["gate_core", "mim_core"]
+    assert pcell_match.drawn_cores(layout, top, layers) == ["gate_core", "mim_core"]
+
+
+def test_a_kit_without_a_core_layer_fails():
+    with pytest.raises(MatchError, match="define no GatPoly.drawing"):
+        pcell_match.core_layers({(1, 0): "Activ.drawing", (36, 0): "MIM.drawing"})
 
 
 # KLAYOUT RUNS

@@ -43,8 +43,9 @@ def read_text(path, what):
         raise GradientError(f"{what} {path} is not UTF-8 text: {error.reason} at byte {error.start}")
 
 
-def read_table(path):
-    """Gate fingers by group, as (x, y, w) arrays in um; dummies are left out."""
+def read_table(path, leave_out=frozenset()):
+    """Gate fingers by group, as (x, y, w) arrays in um; dummies and the devices named in
+    leave_out, in lower case, are left out."""
     try:
         rows = list(csv.reader(io.StringIO(read_text(path, "table"), newline="")))
     except csv.Error as error:
@@ -61,16 +62,15 @@ def read_table(path):
             raise GradientError(f"{path} line {number} has a field that is not a number")
         if not all(math.isfinite(v) for v in (x, y, w, l)) or w <= 0 or l <= 0:
             raise GradientError(f"{path} line {number} has a size that is not positive")
-        if row[1] != "dummy":
+        if row[1] != "dummy" and row[0].lower() not in leave_out:
             groups.setdefault(row[1], []).append((x, y, w))
     if not groups:
         raise GradientError(f"{path} holds no device")
     return {name: np.array(fingers) for name, fingers in groups.items()}
 
 
-def read_netlist(path, gate=None):
-    """Gate rows each drain net declares, m times ng summed over its devices, or over those on
-    the given gate net alone."""
+def read_devices(path):
+    """Each device of the netlist as (name without its X, drain, gate, m times ng)."""
     lines = read_text(path, "netlist").splitlines()
     body = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("*")]
     if not body:
@@ -80,7 +80,7 @@ def read_netlist(path, gate=None):
         raise GradientError(f"netlist {path} line {first[0]} does not open a .subckt")
     if last[1][0].lower() != ".ends":
         raise GradientError(f"netlist {path} line {last[0]} does not close the .subckt with .ends")
-    declared = {}
+    devices = []
     for number, fields in body[1:-1]:
         where = f"netlist {path} line {number}"
         if not fields[0].upper().startswith("X") or len(fields) < 6:
@@ -98,13 +98,26 @@ def read_netlist(path, gate=None):
             if not re.fullmatch(r"[0-9]+", value) or int(value) < 1:
                 raise GradientError(f"{where} has {key}={value}, not a whole number of at least 1")
             count *= int(value)
-        if gate is not None and fields[2] != gate:
-            continue
-        drain = fields[1]
-        declared[drain] = declared.get(drain, 0) + count
+        devices.append((fields[0][1:], fields[1], fields[2], count))
+    return devices
+
+
+def read_netlist(path, gate=None):
+    """Gate rows each drain net declares, m times ng summed over its devices, or over those on
+    the given gate net alone."""
+    declared = {}
+    for _, drain, on, count in read_devices(path):
+        if gate is None or on == gate:
+            declared[drain] = declared.get(drain, 0) + count
     if not declared:
         raise GradientError(f"netlist {path} holds no device" + (f" on the gate {gate}" if gate is not None else ""))
     return declared
+
+
+def off_gate(path, gate, declared):
+    """Devices on another gate whose drain is an output of the array, such as a bias mirror's
+    diode on the bias output, by name in lower case."""
+    return frozenset(name.lower() for name, drain, on, _ in read_devices(path) if on != gate and drain in declared)
 
 
 def only(pattern, declared, groups):
@@ -182,7 +195,8 @@ def main(argv):
         gm_id = positive("--gm-id", args.gm_id, "1/V")
         limit = positive("--limit", args.limit, "%")
         declared = read_netlist(args.netlist, args.gate)
-        groups = read_table(args.table)
+        leave_out = off_gate(args.netlist, args.gate, declared) if args.gate is not None else frozenset()
+        groups = read_table(args.table, leave_out)
         if args.outputs is not None:
             declared, groups = only(args.outputs, declared, groups)
         compare(groups, declared, args.table, args.netlist)

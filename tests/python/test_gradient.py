@@ -292,6 +292,36 @@ def test_the_array_of_a_larger_cell_is_checked_on_its_gate_and_outputs(tmp_path)
     assert run(moved, "--gate", "line", "--outputs", "in|out", spice=spice) == 1
 
 
+BIASED = (
+    "XMin in line s b sg13_lv_nmos w=1u l=1u ng=1 m=2\n"
+    "XMbias bias line s b sg13_lv_nmos w=1u l=1u ng=1 m=2\n"
+    "XMN1 bias bias s b sg13_lv_nmos w=1u l=2u ng=1 m=1\n"
+)
+BIASED_ROWS = ["Min,in,-1,0,1,1", "Min,in,1,0,1,1", "Mbias,bias,0,-1,1,1", "Mbias,bias,0,1,1,1", "MN1,bias,50,0,1,2"]
+
+
+@pytest.mark.parametrize("order", [BIASED, "".join(reversed(BIASED.splitlines(keepends=True)))], ids=["mirror_last", "mirror_first"])
+def test_a_device_off_the_gate_on_an_output_is_left_out(tmp_path, order):
+    # the bias mirror's diode shares the drain net of the array's bias units
+    spice = netlist(tmp_path, order)
+    path = tmp_path / "cell.csv"
+    path.write_text(HEADER + "".join(row + "\n" for row in BIASED_ROWS))
+    # without the gate the diode counts as a unit of the bias output, 50 um off the centre
+    assert run(path, spice=spice) == 1
+    assert run(path, "--gate", "line", spice=spice) == 0
+    assert gradient.off_gate(spice, "line", gradient.read_netlist(spice, "line")) == {"mn1"}
+    moved = path.with_name("moved.csv")
+    moved.write_text(HEADER + "".join(row.replace("Mbias,bias,0,1", "Mbias,bias,0,3") + "\n" for row in BIASED_ROWS))
+    assert run(moved, "--gate", "line", spice=spice) == 1
+
+
+def test_a_row_the_netlist_does_not_hold_still_counts(tmp_path):
+    spice = netlist(tmp_path, BIASED)
+    path = tmp_path / "cell.csv"
+    path.write_text(HEADER + "".join(row + "\n" for row in BIASED_ROWS + ["Mstray,bias,60,0,1,1"]))
+    assert run(path, "--gate", "line", spice=spice) == 2
+
+
 def test_a_gate_or_output_filter_that_matches_nothing_or_is_garbled_fails(tmp_path):
     spice = netlist(tmp_path, CELL)
     path = tmp_path / "cell.csv"

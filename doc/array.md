@@ -24,19 +24,24 @@ The catalogue's `diffpair_nmos` has two units a side of sg13_lv_nmos W 4 um, L 1
 - Each row's Metal2 tracks run to one Metal3 line an output. The gate line carries no current and meets the diode's drain line only at the top.
 - Where the source is also the bulk, every row carries a well or substrate tie under its rail, and the rails join the guard ring.
 
-`refarray15` is the reference array of the front end: 132 units of the PMOS reference unit (diode 8, I_MIN 4, levels 1 to 15) on 11 by 13 sites, 11 spare sites, one ring of dummy units, ports iref, lvl1 to lvl15, imin and vdd. The diode of 8 units at iref = 8 uA follows the recomputed mismatch budget of review T3. reference15 holds the same array with two more units for its cascode bias (doc/reference.md). Its outline is 116.06 by 134.91 um, about three times the 4300 um2 of the plan. Each row carries a channel of up to twelve tracks, and that channel sets the row pitch.
+`refarray15` is the reference array of the front end: 164 units of the PMOS reference unit on 13 by 13 sites, 5 spare sites, one ring of dummy units, ports iref, lvl1 to lvl15, imin, iped and vdd. The diode takes 8 units, level k takes k + 2 units, I_MIN 4 and the pedestal I_P 2, so that every level carries the two units of I_P on top of its own. The diode of 8 units at iref = 8 uA follows the recomputed mismatch budget of review T3.
+
+- Level 1, of 3 units, is the odd output of fewest units and takes the centre site. The seven other odd levels take zero-sum triples, and the triple of level 15 leaves its mirror image spare.
+- reference15 holds the same array with two more units for its cascode bias (doc/reference.md). Its 166 units do not fit the 143 sites of 11 by 13, so the grid is 13 by 13, and the array fills it but for the three sites of that image. refarray15 leaves the outermost pair spare as well.
+- The outline is 133.58 by 151.43 um, 20,228 um2, from the GDS boundary of this branch's build, about 4.7 times the 4300 um2 of the plan. Each row carries a channel of up to thirteen tracks, and that channel sets the row pitch.
 
 ## Gradient check
 
-`checks/gradient.py` reads a device table (build/place/CELL.csv), applies a threshold slope of 0.1 mV/um along x, along y and along the diagonal, and turns it into current with a stated gm/Id, to first order. It reports each output's current per unit width against the diode's and fails when any lies more than 0.01 % from nominal. Dummies do not count. The cell's netlist (build/spice/CELL.spice) declares the outputs, and a table that lacks one, holds another group, or has a different number of gate rows for one (m times ng) is an error, as is a missing, unreadable or garbled table or netlist. The slope may take either sign but not zero, and gm/Id and the limit must be positive. None of the three may be nan or infinite, and a slope that moves a finger's current by 100 % or more is refused, since the first-order model then means nothing.
+`checks/gradient.py` reads a device table (build/place/CELL.csv), applies a threshold slope of 0.1 mV/um along x, along y and along the diagonal, and turns it into current with a stated gm/Id, to first order. It reports each output's current per unit width against the diode's and fails when any lies more than 0.01 % from nominal. Dummies do not count. The cell's netlist (build/spice/CELL.spice) declares the outputs, and a table that lacks one, holds another group, or has a different number of gate rows for one (m times ng) is an error, as is a missing, unreadable or garbled table or netlist. In a larger cell `--gate` and `--outputs` pick the array. The netlist's devices on the gate declare the outputs, and a device on another gate whose drain is an output, such as the bias mirror's diode MN1 on the bias output of reference15, is left out of the table. The slope may take either sign but not zero, and gm/Id and the limit must be positive. None of the three may be nan or infinite, and a slope that moves a finger's current by 100 % or more is refused, since the first-order model then means nothing.
 
 | cell | diode | gm/Id | worst error |
 |---|---|---|---|
 | refarray15 | iref | 10 /V | 0.00000 % |
+| reference15, array units | source_ref | 10 /V | 0.00000 % |
 | mirror_nmos | in | 8 /V | 0.00000 % |
 | mirror_pmos | in | 10 /V | 0.00000 % |
 | diffpair_nmos | da | 10 /V | 0.00000 % |
 
-The figures are from `make gradient` at commit "Cascoded reference with its bias and gate line capacitor, the 8-unit reference diode, the reflevels bench and the array_spacing fault", with the 8-unit diode. The test of two units 100 um apart along x gives -10 % at 10 /V, which is 0.1 mV/um x 100 um x 10 /V, and -7.07 % along the diagonal.
+The figures of refarray15 and reference15 are from `make gradient` on the build of this branch, with the pedestal of release 3, and the others from `make gradient` at commit "Cascoded reference with its bias and gate line capacitor, the 8-unit reference diode, the reflevels bench and the array_spacing fault". The test of two units 100 um apart along x gives -10 % at 10 /V, which is 0.1 mV/um x 100 um x 10 /V, and -7.07 % along the diagonal.
 
-The fault `units_in_sequence` (tests/faults/units_in_sequence.patch) places the units of the array output after output. The check then reports -7.1 % for imin along y, and signoff's faults check holds that `make gradient` fails on it.
+The fault `units_in_sequence` (tests/faults/units_in_sequence.patch) places the units of the array output after output. On the 13 by 13 array the check then reports -6.5 % for iped along the diagonal, and signoff's faults check holds that `make gradient` fails on it.

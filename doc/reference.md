@@ -1,17 +1,19 @@
 # Cascoded reference
 
-`reference15` is the reference of the front end. A centroid array of PMOS units mirrors iref = 8 uA into the fifteen levels and I_MIN, and every output leaves the array through a PMOS cascode. The cascodes keep the unit drains still when the comparator nodes swing, so a falling node no longer kicks the reference gate line (review case S1). Their own gate line is held by a wide-swing bias and a MOS capacitor (review case T1).
+`reference15` is the reference of the front end. A centroid array of PMOS units mirrors iref = 8 uA into the fifteen levels, I_MIN and the pedestal I_P, and every output leaves the array through a PMOS cascode. The cascodes keep the unit drains still when the comparator nodes swing, so a falling node no longer kicks the reference gate line (review case S1). Their own gate line is held by a wide-swing bias and a MOS capacitor (review case T1).
 
-- The array is the one of refarray15, 132 units of unit_pmos (W 2 um, L 4 um, 2 fingers) on 11 by 13 sites, with two more units in spare sites for the bias. The diode takes 8 units, level k takes k units and I_MIN 4. Every output, the bias pair included, has its centroid on the centre site.
-- Each output has a cascode of 2 um of width for every unit, L 1 um, in fingers of at most 8 um. The diode branch has its cascode too, and the gate line iref is taken from the top of that cascode, so all units see about the same drain voltage.
+- The array is the one of refarray15, 164 units of unit_pmos (W 2 um, L 4 um, 2 fingers) on 13 by 13 sites, with two more units in spare sites for the bias. The diode takes 8 units, level k takes k + 2 units, I_MIN 4 and I_P 2. Every output, the bias pair included, has its centroid on the centre site.
+- The pedestal I_P of two units rides on the signal and on every level, so that the signal mirror's input unit never runs below 2.5 uA. The output iped carries it to the signal mirror's input node, and level k carries k + 2 uA to its comparator.
+- Each output has a cascode of 2 um of width for every unit, L 1 um, in fingers of at most 8 um, so level 15 has 34 um for its 17 uA. The diode branch has its cascode too, and the gate line iref is taken from the top of that cascode, so all units see about the same drain voltage.
 - The two bias units feed an NMOS diode MN1, whose copy MN2 pulls the same 2 uA out of a weak PMOS diode MB from vdd. The cascode gate line sits one MB gate-source voltage below vdd, and the unit drains stand about 0.2 V to 0.3 V below vdd at every corner.
-- A PMOS capacitor MCAP, W 40 um and L 8.5 um in four fingers, holds the cascode gate line to vdd. It gives 4.0 pF at ss_cold.
+- A PMOS capacitor MCAP, W 60 um and L 8.5 um in six fingers, holds the cascode gate line to vdd. It gives 6.0 pF at ss_cold. The cascodes of levels 1 to 14 grew from 210 um to 266 um with the pedestal and couple that much more charge into the line when their nodes fall. On the schematic at ss_cold the kick of refnodes rose by 35 % with the 40 um capacitor of release 2, and 60 um brings it back to 2.5 % above release 2.
 
 | port | layer | use |
 |---|---|---|
 | iref | Metal3 | input of 8 uA drawn out, and the gate line of the array |
-| lvl1 .. lvl15 | Metal3 | level k, k uA into its comparator node |
+| lvl1 .. lvl15 | Metal3 | level k, k + 2 uA into its comparator node |
 | imin | Metal3 | I_MIN, 4 uA |
+| iped | Metal3 | the pedestal I_P, 2 uA into the signal mirror's input node |
 | vdd | Metal1 ring and Metal3 | supply, sources and NWell |
 | vss | Metal1 ring and Metal3 | ground of the bias mirror |
 
@@ -24,21 +26,23 @@ All devices are sg13_lv_pmos or sg13_lv_nmos. The schematic is schematic/referen
 | part | devices | kind | W / L (um) | fingers | multiplier |
 |---|---|---|---|---|---|
 | array unit, diode | MUREF | pmos | 2 / 4 | 2 | 8 |
-| array unit, level k | MU1 .. MU15 | pmos | 2 / 4 | 2 | k |
+| array unit, level k | MU1 .. MU15 | pmos | 2 / 4 | 2 | k + 2 |
 | array unit, I_MIN | MUMIN | pmos | 2 / 4 | 2 | 4 |
+| array unit, pedestal | MUPED | pmos | 2 / 4 | 2 | 2 |
 | array unit, bias | MUBIAS | pmos | 2 / 4 | 2 | 2 |
 | cascode, diode | MCREF | pmos | 16 / 1 | 2 | 1 |
-| cascode, level k | MC1 .. MC15 | pmos | 2k / 1 | the fewest of at most 8 um | 1 |
+| cascode, level k | MC1 .. MC15 | pmos | 2k + 4 / 1 | the fewest of at most 8 um | 1 |
 | cascode, I_MIN | MCMIN | pmos | 8 / 1 | 1 | 1 |
+| cascode, pedestal | MCPED | pmos | 4 / 1 | 1 | 1 |
 | bias mirror | MN1, MN2 | nmos | 1 / 2 | 1 | 1 |
 | bias diode | MB | pmos | 0.5 / 2 | 1 | 1 |
-| gate line capacitor | MCAP | pmos | 40 / 8.5 | 4 | 1 |
+| gate line capacitor | MCAP | pmos | 60 / 8.5 | 6 | 1 |
 
-The layout splits each cascode into equal fingers on the kit's 5 nm grid, which rounds two of them up. Level 10 is drawn as three fingers of 6.67 um, 20.01 um where the table gives 20 um (+0.05 %), and level 11 as three fingers of 7.335 um, 22.005 um where it gives 22 um (+0.023 %). LVS compares widths within 1 %, and so does the test that holds the generated netlist to the schematic, which lists these two as the only rounded devices of the cell.
+The layout splits each cascode into equal fingers on the kit's 5 nm grid, which rounds two of them up. Level 8 is drawn as three fingers of 6.67 um, 20.01 um where the table gives 20 um (+0.05 %), and level 9 as three fingers of 7.335 um, 22.005 um where it gives 22 um (+0.023 %). LVS compares widths within 1 %, and so does the test that holds the generated netlist to the schematic, which lists these two as the only rounded devices of the cell.
 
 ## Layout
 
-`CascodedReference` in src/reference.rs builds the array with `CentroidArray`, whose gate line is then a port of its own, and the cascode block with the composite helpers of the library (doc/library.md, Composite cells). The block stands above the array. The cascodes and MB and MCAP form its PMOS row in an ntap ring, and MN1 and MN2 its NMOS row in a ptap ring. Every array line climbs on Metal4 from its top to the Metal3 track of its net in the block, and those tracks cross the whole block, so each meets its line wherever the line stands.
+`CascodedReference` in src/reference.rs builds the array with `CentroidArray`, whose gate line is then a port of its own, and the cascode block with the composite helpers of the library (doc/library.md, Composite cells). The block stands above the array. The cascodes and MB and MCAP form its PMOS row in an ntap ring, and MN1 and MN2 its NMOS row in a ptap ring. Every array line climbs on Metal4 from its top to the Metal3 track of its net in the block, and those tracks cross the whole block, so each meets its line wherever the line stands. The block is wider than the array, so every track reaches over its line.
 
 ## Results
 
@@ -111,4 +115,4 @@ A tap carries only the well's leakage, so each array row's tap now takes a conta
 
 ## Area
 
-reference15 measures 122.46 um by 163.50 um, 20,022 um2. The array alone is 116.06 um by 134.91 um, 15,658 um2, and the cascode block above it 122.46 um by 27.35 um. The plan allowed about 1,500 um2 for the cascodes and the capacitor, and we use about 4,360 um2. MCAP alone takes 340 um2 of gate and about 40 um of the row, and the block's channel holds a track for each of its 38 nets. The front end's area row needs this to shrink, for instance with the capacitor beside the array, where its NWell could share the array's ring.
+reference15 measures 152.79 um by 180.61 um, 27,595 um2, from the GDS boundary of this branch's build. The array alone is 133.58 um by 151.43 um, 20,228 um2, and the cascode block above it 152.79 um by 27.94 um. The plan allowed about 1,500 um2 for the cascodes and the capacitor, and we use about 7,370 um2. MCAP alone takes 510 um2 of gate and about 54 um of the row, and the block's channel holds a track for each of its 40 nets. The front end's area row needs this to shrink, for instance with the capacitor beside the array, where its NWell could share the array's ring.

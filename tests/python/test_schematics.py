@@ -246,7 +246,7 @@ def shared_cards(layout_path, schematic_path):
 # CATALOGUE
 # Sizes that the layout rounds onto the grid, as each cell's note gives them
 ROUNDED = {
-    "reference15": [("xmc10", "w", "20u", "20.01u"), ("xmc11", "w", "22u", "22.005u")],
+    "reference15": [("xmc8", "w", "20u", "20.01u"), ("xmc9", "w", "22u", "22.005u")],
 }
 
 # Cards where the note's device and net names leave one way to write the device

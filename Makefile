@@ -59,6 +59,7 @@ pcell-check: views
 # Threshold slope of 0.1 mV/um along x, y and the diagonal, at each cell's gm/Id
 gradient: catalogue $(PYTHON)
 	$(PYTHON) checks/gradient.py build/place/refarray15.csv --netlist build/spice/refarray15.spice --diode iref --gm-id 10
+	$(PYTHON) checks/gradient.py build/place/reference15.csv --netlist build/spice/reference15.spice --diode source_ref --gm-id 10 --gate iref --outputs 'source_ref|source[0-9]+|source_min|source_ped|bias'
 	$(PYTHON) checks/gradient.py build/place/mirror_nmos.csv --netlist build/spice/mirror_nmos.spice --diode in --gm-id 8
 	$(PYTHON) checks/gradient.py build/place/mirror_pmos.csv --netlist build/spice/mirror_pmos.spice --diode in --gm-id 10
 	$(PYTHON) checks/gradient.py build/place/diffpair_nmos.csv --netlist build/spice/diffpair_nmos.spice --diode da --gm-id 10

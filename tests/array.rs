@@ -20,19 +20,25 @@ fn sums(columns: u32, rows: u32, sites: &[Option<usize>], groups: usize) -> Vec<
 
 #[test]
 fn every_output_of_the_reference_levels_sums_to_the_centre() {
-    // the diode of 8 units, levels 1 to 15, I_MIN and the cascode bias branch of reference15
+    // the diode of 8 units, levels 1 to 15 of k + 2 units, I_MIN, the pedestal and the cascode bias branch of reference15
     let mut counts = vec![8];
-    counts.extend(1..=15);
-    counts.extend([4, 2]);
-    let sites = place(11, 13, &counts).unwrap();
-    assert_eq!(sites.len(), 143);
-    for (group, (sx, sy, n)) in sums(11, 13, &sites, counts.len()).into_iter().enumerate() {
+    counts.extend(3..=17);
+    counts.extend([4, 2, 2]);
+    let sites = place(13, 13, &counts).unwrap();
+    assert_eq!(sites.len(), 169);
+    for (group, (sx, sy, n)) in sums(13, 13, &sites, counts.len()).into_iter().enumerate() {
         assert_eq!(n, counts[group], "group {group}");
         assert_eq!((sx, sy), (0, 0), "group {group} is off centre");
     }
-    // level 1 holds the centre site
-    assert_eq!(sites[143 / 2], Some(1));
-    assert_eq!(sites.iter().filter(|s| s.is_none()).count(), 143 - 134);
+    // level 1 holds the centre site, and the mirror image of level 15's triple is spare
+    assert_eq!(sites[169 / 2], Some(1));
+    let spare: Vec<usize> = (0..169).filter(|&i| sites[i].is_none()).collect();
+    assert_eq!(spare.len(), 169 - 166);
+    let (x, y) = spare.iter().fold((0, 0), |(x, y), &i| (x + i as i64 % 13 - 6, y + i as i64 / 13 - 6));
+    assert_eq!((x, y), (0, 0));
+    // the 166 units do not fit the 143 sites of 11 x 13
+    let error = place(11, 13, &counts).expect_err("must be refused").to_string();
+    assert_eq!(error, "166 units do not fit 11 x 13 sites");
 }
 
 #[test]

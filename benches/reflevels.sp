@@ -1,9 +1,10 @@
 Reference levels at the comparator's trip point
 
-* iref sinks 8 uA, so one unit, the LSB, carries 1 uA.
+* iref sinks 8 uA, so one unit, the LSB, carries 1 uA. Level k carries k units and the pedestal
+* of two more, which iped carries alone.
 Vdd vdd 0 {vdd}
 Iref iref 0 8u
-Xref iref lvl1 lvl2 lvl3 lvl4 lvl5 lvl6 lvl7 lvl8 lvl9 lvl10 lvl11 lvl12 lvl13 lvl14 lvl15 imin vdd 0 reference15
+Xref iref lvl1 lvl2 lvl3 lvl4 lvl5 lvl6 lvl7 lvl8 lvl9 lvl10 lvl11 lvl12 lvl13 lvl14 lvl15 imin iped vdd 0 reference15
 
 * TRIP POINT
 * A replica of the comparator's first inverter with its input and output joined.
@@ -44,6 +45,8 @@ Enode15 hold15 0 trip 0 1
 Vnode15 lvl15 hold15 0
 Enode_min hold_min 0 trip 0 1
 Vnode_min imin hold_min 0
+Enode_pedestal hold_pedestal 0 trip 0 1
+Vnode_pedestal iped hold_pedestal 0
 
 * The operating point goes straight to gmin stepping. ngspice's plain Newton steps fail on
 * these cells first, and skipping them saves about 2 s in each of the Monte Carlo runs.
@@ -55,14 +58,16 @@ op
 let trip_v = v(trip)
 echo trip_v = $&trip_v
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let error = (i(vnode$k) - $k*1u)*1e6
+  let error = (i(vnode$k) - ($k + 2)*1u)*1e6
   echo error_lsb = $&error
 end
-let err1_lsb = (i(vnode1) - 1u)*1e6
-let err15_lsb = (i(vnode15) - 15u)*1e6
+let err1_lsb = (i(vnode1) - 3u)*1e6
+let err15_lsb = (i(vnode15) - 17u)*1e6
 let imin_lsb = (i(vnode_min) - 4u)*1e6
+let pedestal_lsb = (i(vnode_pedestal) - 2u)*1e6
 echo err1_lsb = $&err1_lsb
 echo err15_lsb = $&err15_lsb
 echo imin_lsb = $&imin_lsb
+echo pedestal_lsb = $&pedestal_lsb
 .endc
 .end

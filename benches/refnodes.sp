@@ -1,10 +1,10 @@
 Reference level 15 against its node voltage, held and stepped
 
-* iref sinks 8 uA, so one unit, the LSB, carries 1 uA.
+* iref sinks 8 uA, so one unit, the LSB, carries 1 uA, and level 15 carries 17 uA with the pedestal.
 * Each output feeds a node source, and a fall source in series lets nodes 1 to 14 drop by 0.5 V.
 Vdd vdd 0 {vdd}
 Iref iref 0 8u
-Xref iref lvl1 lvl2 lvl3 lvl4 lvl5 lvl6 lvl7 lvl8 lvl9 lvl10 lvl11 lvl12 lvl13 lvl14 lvl15 imin vdd 0 reference15
+Xref iref lvl1 lvl2 lvl3 lvl4 lvl5 lvl6 lvl7 lvl8 lvl9 lvl10 lvl11 lvl12 lvl13 lvl14 lvl15 imin iped vdd 0 reference15
 
 * TRIP POINT
 * A replica of the comparator's first inverter with its input and output joined.
@@ -42,6 +42,7 @@ Vnode13 node13 0 0.5
 Vnode14 node14 0 0.5
 Vnode15 lvl15 0 0.5
 Vnode_min imin 0 0.5
+Vnode_pedestal iped 0 0.5
 
 .control
 set num_threads=1
@@ -54,6 +55,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vnode$k dc = $&trip_v
 end
 alter vnode_min dc = $&trip_v
+alter vnode_pedestal dc = $&trip_v
 op
 let level15 = i(vnode15)
 set level15 = $&level15
@@ -65,7 +67,8 @@ let compliance_lsb = vecmax(abs(i(vnode15) - $level15))*1e6
 echo compliance_lsb = $&compliance_lsb
 
 * KICK
-* Nodes 1 to 14 start at 0.6 V and fall to 0.1 V at 20 ns, level 15 stays at the trip point.
+* Nodes 1 to 14 start at 0.6 V and fall to 0.1 V at 20 ns. Level 15, I_MIN and the pedestal stay
+* at the trip point.
 * Its DC value is the first point of the run, and the error counts from 9 ns after the fall.
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   alter vnode$k dc = 0.6
@@ -78,6 +81,13 @@ let before = i(vnode15)[0]
 let after = time ge 29.1n
 let kick_lsb = vecmax(abs(i(vnode15) - before)*after)*1e6
 echo kick_lsb = $&kick_lsb
+* The fall comes with a release of the latch, and the next hold starts 15 ns later. The node
+* integrates the difference current in between, so the signed mean of the error counts there.
+* meas avg read a stand-in's pulse 3 % high where meas integ read it exactly, so the mean comes
+* from the charge.
+meas tran level15_charge integ i(vnode15) from=20n to=35n
+let kick_window_lsb = (level15_charge/15n - before)*1e6
+echo kick_window_lsb = $&kick_window_lsb
 * signoff names the extracted nets after the schematic, so the cascode gate line is vcas
 meas tran line_start find v(xref.vcas) at=19n
 meas tran line_low min v(xref.vcas) from=20.2n to=60n

@@ -12,6 +12,8 @@ TRAN_TABLE = "sigsteps_tran.txt"
 
 # One LSB is 1 uA, and a copy has settled within a quarter of it.
 BAND = 0.25e-6
+# The decks add the pedestal to I_OUT at the input source, and the report names I_OUT alone.
+PEDESTAL = 2e-6
 # Input levels closer than this are the same level.
 LEVEL_TOLERANCE = 1e-9
 
@@ -62,12 +64,17 @@ def edges(time, level):
     return found
 
 
+def signal(current):
+    """I_OUT in uA of an input current in A."""
+    return round((current - PEDESTAL) * 1e6, 6)
+
+
 def operating_point(table, current):
     """The copy at the operating point of the given input current."""
     for value, copy in zip(table["input"], table["copy"]):
         if abs(value - current) <= LEVEL_TOLERANCE:
             return copy
-    raise Failure(f"no operating point at an input of {current * 1e6:g} uA")
+    raise Failure(f"no operating point at I_OUT of {signal(current):g} uA")
 
 
 def measure(dc, tran):
@@ -82,10 +89,10 @@ def measure(dc, tran):
         start, final = operating_point(dc, level[before]), operating_point(dc, level[end])
         size = final - start
         if abs(size) < BAND:
-            raise Failure(f"the copy moves {size * 1e6:.3g} uA between the operating points at {level[before] * 1e6:g} uA and {level[end] * 1e6:g} uA")
+            raise Failure(f"the copy moves {size * 1e6:.3g} uA between the operating points at {signal(level[before]):g} uA and {signal(level[end]):g} uA")
         error = [value - final for value in copy[before:end + 1]]
         if abs(error[-1]) > BAND:
-            raise Failure(f"the step from {level[before] * 1e6:g} uA to {level[end] * 1e6:g} uA at {time[before] * 1e9:g} ns is "
+            raise Failure(f"the step from {signal(level[before]):g} uA to {signal(level[end]):g} uA at {time[before] * 1e9:g} ns is "
                           f"{error[-1] * 1e6:.3g} uA from its operating point when its window ends at {time[end] * 1e9:g} ns")
         outside = [offset for offset, value in enumerate(error) if abs(value) > BAND]
         settled = time[before]
@@ -96,7 +103,7 @@ def measure(dc, tran):
             settled = time[before + last] + share * (time[before + last + 1] - time[before + last])
         past = max(error) if size > 0 else -min(error)
         results.append({
-            "from_ua": level[before] * 1e6, "to_ua": level[end] * 1e6, "at_ns": time[before] * 1e9,
+            "from_ua": signal(level[before]), "to_ua": signal(level[end]), "at_ns": time[before] * 1e9,
             "settle_ns": (settled - time[before]) * 1e9, "overshoot_pct": past / abs(size) * 100,
         })
     return results

@@ -1,10 +1,10 @@
 Signal copies at the comparator's trip point and the amplifier's supply
 
-* iin takes the input current from vdd, and one LSB is 1 uA.
+* iin takes the input current from vdd, I_OUT and the pedestal of 2 uA, and one LSB is 1 uA.
 * The cell takes vdd through Vsupply, so that its current leaves out the input source and the trip replica.
 Vdd vdd 0 {vdd}
 Vsupply vdd vdd_cell 0
-Iin vdd iin dc 0.5u
+Iin vdd iin dc 2.5u
 Xdut iin cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15 vx 0 vdd_cell sigmirror15
 
 * TRIP POINT
@@ -50,20 +50,23 @@ Vcopy15 cp15 hold15 0
 set num_threads=1
 
 * DC COPIES
-* Points 0, 1 and 31 of the sweep are the inputs of 0.5, 1 and 16 uA. At half an LSB the input
-* clamp's leakage shows.
-dc iin 0.5u 16u 0.5u
+* Each copy carries I_OUT and the pedestal, and the comparator weighs it against the level that
+* carries the same pedestal. Points 0, 1, 29 and 31 of the sweep are I_OUT of 0.5, 1, 15 and 16 uA.
+* At half an LSB the input clamp's leakage shows.
+dc iin 2.5u 18u 0.5u
 let trip_v = v(trip)[0]
 echo trip_v = $&trip_v
-let err_half_lsb = (-i(vcopy15)[0] - 0.5u)*1e6
+let err_half_lsb = (-i(vcopy15)[0] - 2.5u)*1e6
 echo err_half_lsb = $&err_half_lsb
-let err1_lsb = (-i(vcopy15)[1] - 1u)*1e6
+let err1_lsb = (-i(vcopy15)[1] - 3u)*1e6
 echo err1_lsb = $&err1_lsb
+let err15_lsb = (-i(vcopy15)[29] - 17u)*1e6
+echo err15_lsb = $&err15_lsb
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let error = (-i(vcopy$k)[31] - 16u)*1e6
+  let error = (-i(vcopy$k)[31] - 18u)*1e6
   echo copy_error_lsb = $&error
 end
-let err16_lsb = (-i(vcopy15)[31] - 16u)*1e6
+let err16_lsb = (-i(vcopy15)[31] - 18u)*1e6
 echo err16_lsb = $&err16_lsb
 
 * SUPPLY

@@ -1,16 +1,16 @@
 Steps of the signal copies about the comparator's trip point
 
-* iin takes the input current from vdd through Vsense, and one LSB is 1 uA.
-* The input steps every 400 ns from 20 ns, through 0.5, 15.5, 14.5, 15.5, 1.5, 0.5, 1.5, 15.5, 0.5,
-* 15.5 and 8.5 uA, which gives the full steps both ways, the falls to 1.5 and 8.5 uA and steps of
-* one LSB near either end.
+* iin takes the input current from vdd through Vsense, I_OUT and the pedestal of 2 uA, and one LSB
+* is 1 uA. I_OUT steps every 400 ns from 20 ns, through 0.5, 15.5, 14.5, 15.5, 1.5, 0.5, 1.5, 15.5,
+* 0.5, 15.5 and 8.5 uA, which gives the full steps both ways, the falls to 1.5 and 8.5 uA and steps
+* of one LSB near either end.
 Vdd vdd 0 {vdd}
-Iin vdd iin_source dc 0.5u pwl(0 0.5u 20n 0.5u 20.1n 15.5u 420n 15.5u
-+ 420.1n 14.5u 820n 14.5u 820.1n 15.5u 1220n 15.5u
-+ 1220.1n 1.5u 1620n 1.5u 1620.1n 0.5u 2020n 0.5u
-+ 2020.1n 1.5u 2420n 1.5u 2420.1n 15.5u 2820n 15.5u
-+ 2820.1n 0.5u 3220n 0.5u 3220.1n 15.5u 3620n 15.5u
-+ 3620.1n 8.5u)
+Iin vdd iin_source dc 2.5u pwl(0 2.5u 20n 2.5u 20.1n 17.5u 420n 17.5u
++ 420.1n 16.5u 820n 16.5u 820.1n 17.5u 1220n 17.5u
++ 1220.1n 3.5u 1620n 3.5u 1620.1n 2.5u 2020n 2.5u
++ 2020.1n 3.5u 2420n 3.5u 2420.1n 17.5u 2820n 17.5u
++ 2820.1n 2.5u 3220n 2.5u 3220.1n 17.5u 3620n 17.5u
++ 3620.1n 10.5u)
 Vsense iin_source iin 0
 Xdut iin cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15 vx 0 vdd sigmirror15
 
@@ -50,8 +50,9 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * OPERATING POINTS
-* Every level of the steps lies on this sweep, which gives the value each step settles to.
-dc iin 0.5u 15.5u 0.5u
+* Every level of the steps lies on this sweep, I_OUT from 0.5 to 15.5 uA with the pedestal, which
+* gives the value each step settles to.
+dc iin 2.5u 17.5u 0.5u
 let input = i(vsense)
 let copy = -i(vcopy15)
 wrdata sigsteps_dc.txt input copy

@@ -1,10 +1,12 @@
 Signal copy 15 against reference level 15 in one sample, both at the comparator's trip point
 
-* iref sinks 8 uA, so a reference unit and the LSB carry 1 uA, and iin takes 15 uA from vdd.
+* iref sinks 8 uA, so a reference unit and the LSB carry 1 uA. iin takes I_OUT of 15 uA from vdd
+* and the reference's pedestal through Vped, so copy 15 and level 15 both carry the pedestal.
 Vdd vdd 0 {vdd}
 Iref iref 0 8u
-Xref iref lvl1 lvl2 lvl3 lvl4 lvl5 lvl6 lvl7 lvl8 lvl9 lvl10 lvl11 lvl12 lvl13 lvl14 lvl15 imin vdd 0 reference15
+Xref iref lvl1 lvl2 lvl3 lvl4 lvl5 lvl6 lvl7 lvl8 lvl9 lvl10 lvl11 lvl12 lvl13 lvl14 lvl15 imin iped vdd 0 reference15
 Iin vdd iin 15u
+Vped iped iin 0
 Xmirror iin cp1 cp2 cp3 cp4 cp5 cp6 cp7 cp8 cp9 cp10 cp11 cp12 cp13 cp14 cp15 vx 0 vdd sigmirror15
 
 * TRIP POINT
@@ -87,11 +89,15 @@ set num_threads=1
 op
 let trip_v = v(trip)
 echo trip_v = $&trip_v
-let copy15_lsb = (-i(vcopy15) - 15u)*1e6
-let level15_lsb = (i(vlevel15) - 15u)*1e6
-let combined_lsb = copy15_lsb - level15_lsb
+* The copy's own error counts against what its input carries, and the combined error is the
+* threshold's at level 15, copy against level.
+let copy15_lsb = (-i(vcopy15) - 15u - i(vped))*1e6
+let level15_lsb = (i(vlevel15) - 17u)*1e6
+let pedestal_lsb = (i(vped) - 2u)*1e6
+let combined_lsb = (-i(vcopy15) - i(vlevel15))*1e6
 echo copy15_lsb = $&copy15_lsb
 echo level15_lsb = $&level15_lsb
+echo pedestal_lsb = $&pedestal_lsb
 echo combined_lsb = $&combined_lsb
 .endc
 .end

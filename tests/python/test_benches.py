@@ -219,35 +219,70 @@ def kit(tmp_path):
     return f".lib {PDK}/models/cornerMOSlv.lib mos_tt\n.temp 27\n"
 
 
-def reference(levels=None, leak=None, kick=0.0, tau="10n"):
-    """A stand-in reference15: level k sources k uA, or the value given, into its node. leak puts
-    a resistor from level 15's node to ground, and kick adds kick uA/V of node 14's fall to level
-    15, high-passed with the time constant tau."""
+def reference(levels=None, leak=None, kick=0.0, tau="10n", pedestal=2.0, pulse=None, iped=True):
+    """A stand-in reference15: level k sources k + 2 uA, or the value given, into its node, and iped
+    sources the pedestal in uA. leak puts a resistor from level 15's node to ground, and kick adds
+    kick uA/V of node 14's fall to level 15, high-passed with the time constant tau. pulse adds
+    (uA, from ns, to ns) to level 15 with 0.1 ns edges. Without iped the cell has the ports of
+    release 2."""
     levels = levels or {}
-    lines = [".subckt reference15 iref " + " ".join(f"lvl{k}" for k in range(1, 16)) + " imin vdd vss"]
+    ports = " ".join(f"lvl{k}" for k in range(1, 16)) + (" imin iped" if iped else " imin")
+    lines = [f".subckt reference15 iref {ports} vdd vss"]
     for k in range(1, 16):
-        lines.append(f"I{k} vss lvl{k} {levels.get(k, k)}u")
+        lines.append(f"I{k} vss lvl{k} {levels.get(k, k + 2)}u")
     lines.append("Imin vss imin 4u")
+    if iped:
+        lines.append(f"Ipedestal vss iped {pedestal}u")
     lines.append("Rref iref vss 1k")
     if leak:
         lines.append(f"Rleak lvl15 vss {leak}")
     lines.append(f"Cpass lvl14 pass 1p")
     lines.append(f"Rpass pass vss {{{tau}/1p}}")
     lines.append(f"Gkick vss lvl15 pass vss {kick}u")
+    if pulse:
+        size, start, stop = pulse
+        lines.append(f"Ipulse vss lvl15 pwl(0 0 {start}n 0 {start + 0.1}n {size}u {stop}n {size}u {stop + 0.1}n 0)")
     lines.append(".ends")
     return "\n".join(lines)
 
 
 def test_reflevels_prints_each_level_and_the_monte_carlo_figures(tmp_path):
-    figures = printed(REFLEVELS, reference({3: 3.3, 15: 14.9}), tmp_path, kit(tmp_path))
+    # level 3 just past the 0.25 LSB of reference_levels, level 15 short
+    figures = printed(REFLEVELS, reference({3: 5.26, 15: 16.9}), tmp_path, kit(tmp_path))
     errors = figures["error_lsb"]
     assert len(errors) == 15
-    assert errors[2] == pytest.approx(0.3, abs=1e-3)
+    assert errors[2] == pytest.approx(0.26, abs=1e-3)
     assert errors[14] == pytest.approx(-0.1, abs=1e-3)
     assert all(abs(e) < 1e-3 for k, e in enumerate(errors) if k not in (2, 14))
     assert figures["err15_lsb"] == [pytest.approx(-0.1, abs=1e-3)]
     assert figures["err1_lsb"] == [pytest.approx(0.0, abs=1e-3)]
+    assert figures["imin_lsb"] == [pytest.approx(0.0, abs=1e-3)]
+    assert figures["pedestal_lsb"] == [pytest.approx(0.0, abs=1e-3)]
     assert 0.3 < figures["trip_v"][0] < 0.7
+    # the other sense, level 1 short and level 15 long
+    figures = printed(REFLEVELS, reference({1: 2.8, 15: 17.2}), tmp_path, kit(tmp_path))
+    assert figures["err1_lsb"] == [pytest.approx(-0.2, abs=1e-3)]
+    assert figures["err15_lsb"] == [pytest.approx(0.2, abs=1e-3)]
+    assert figures["error_lsb"][0] == pytest.approx(-0.2, abs=1e-3)
+    assert figures["error_lsb"][14] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_reflevels_reads_each_level_against_its_pedestal(tmp_path):
+    # levels of k units alone are each two units short
+    figures = printed(REFLEVELS, reference({k: k for k in range(1, 16)}), tmp_path, kit(tmp_path))
+    assert figures["error_lsb"] == [pytest.approx(-2.0, abs=1e-3)] * 15
+    assert figures["err1_lsb"] == [pytest.approx(-2.0, abs=1e-3)]
+    assert figures["err15_lsb"] == [pytest.approx(-2.0, abs=1e-3)]
+    assert figures["pedestal_lsb"] == [pytest.approx(0.0, abs=1e-3)]
+
+
+def test_reflevels_reads_the_pedestal_in_either_sense(tmp_path):
+    for pedestal, expected in ((2.3, 0.3), (1.8, -0.2)):
+        figures = printed(REFLEVELS, reference(pedestal=pedestal), tmp_path, kit(tmp_path))
+        assert figures["pedestal_lsb"] == [pytest.approx(expected, abs=1e-3)], pedestal
+        # the pedestal's own output leaves the levels as they are
+        assert all(abs(e) < 1e-3 for e in figures["error_lsb"]), pedestal
+        assert figures["imin_lsb"] == [pytest.approx(0.0, abs=1e-3)], pedestal
 
 
 def test_refnodes_compliance_is_the_larger_end_of_the_sweep(tmp_path):
@@ -261,11 +296,10 @@ def test_refnodes_compliance_is_the_larger_end_of_the_sweep(tmp_path):
 def test_reflevels_leaves_the_node_figures_to_refnodes(tmp_path):
     figures = printed(REFLEVELS, reference(kick=1.0, leak="10meg"), tmp_path, kit(tmp_path))
     assert "err15_lsb" in figures
-    assert "kick_lsb" not in figures and "compliance_lsb" not in figures
+    assert not {"kick_lsb", "kick_window_lsb", "compliance_lsb"} & set(figures)
 
 
 def test_refnodes_counts_from_nine_ns_after_the_fall_in_either_sense(tmp_path):
-    import math
     for gain in (1.0, -1.0):
         figures = printed(REFNODES, reference(kick=gain), tmp_path, kit(tmp_path))
         # node 14 falls 0.5 V, and 9 ns later the high-pass holds exp(-0.9) of it
@@ -275,10 +309,44 @@ def test_refnodes_counts_from_nine_ns_after_the_fall_in_either_sense(tmp_path):
     assert figures["kick_lsb"][0] < 0.01
 
 
+def test_refnodes_window_mean_of_an_exponential_kick_by_hand(tmp_path):
+    # Node 14 falls 0.5 V at 20 ns, so a gain of 1 uA/V takes 0.5 uA off level 15, decaying with tau.
+    # Its mean over the window from 20 ns to 35 ns is -0.5 uA x tau / 15 ns x (1 - exp(-15 ns / tau)),
+    # -0.2590 LSB for tau = 10 ns and -0.1584 LSB for 5 ns. The 0.1 ns fall and Gear's method at steps
+    # of up to 0.5 ns move the bench's figure by a few tenths of a percent.
+    for tau in (10.0, 5.0):
+        mean = -0.5 * tau / 15 * (1 - math.exp(-15 / tau))
+        for gain in (1.0, -1.0):
+            figures = printed(REFNODES, reference(kick=gain, tau=f"{tau}n"), tmp_path, kit(tmp_path))
+            assert figures["kick_window_lsb"] == [pytest.approx(gain * mean, rel=0.01)], (tau, gain)
+
+
+# (uA, from ns, to ns) of a pulse on level 15, and its mean over the window from 20 to 35 ns
+WINDOW_PULSES = [
+    ((0.3, 24.0, 29.0), 0.3 * 5 / 15),
+    ((-0.3, 24.0, 29.0), -0.3 * 5 / 15),
+    ((0.3, 5.0, 19.8), 0.0),
+    ((-0.3, 5.0, 19.8), 0.0),
+    ((0.3, 35.1, 50.0), 0.0),
+    ((-0.3, 35.1, 50.0), 0.0),
+    # across the release, 5 ns and half the 0.1 ns edge inside
+    ((0.3, 10.0, 25.0), 0.3 * 5.05 / 15),
+    # across the next hold, 4.9 ns and half the edge inside
+    ((-0.3, 30.0, 45.0), -0.3 * 4.95 / 15),
+]
+
+
+@pytest.mark.parametrize("pulse, expected", WINDOW_PULSES)
+def test_refnodes_window_counts_only_the_kick_from_the_release_to_the_hold(tmp_path, pulse, expected):
+    figures = printed(REFNODES, reference(pulse=pulse), tmp_path, kit(tmp_path))
+    assert figures["kick_window_lsb"] == [pytest.approx(expected, abs=2e-4)]
+
+
 def test_reflevels_and_refnodes_without_their_cell_print_nothing(tmp_path):
     for deck in (REFLEVELS, REFNODES):
-        figures = printed(deck, "", tmp_path, kit(tmp_path))
-        assert not any(name in figures for name in ("error_lsb", "kick_lsb", "compliance_lsb")), deck.name
+        for cell in ("", reference(iped=False)):
+            figures = printed(deck, cell, tmp_path, kit(tmp_path))
+            assert not {"error_lsb", "pedestal_lsb", "kick_lsb", "kick_window_lsb", "compliance_lsb"} & set(figures), deck.name
 
 
 # SIGCOPY
@@ -290,7 +358,8 @@ def signal_mirror(gains=None, offsets=None, tau=None, kick=None, kick_from="0", 
     time constant tau if given, plus an offset in uA. kick adds a tenth of the input's step,
     high-passed with 5 ns, to copy 15 from the time kick_from, beyond its final value on "rise"
     or on "fall" steps only. ring adds a sine of that many uA to copy 15. vdd draws supply_half
-    uA at an input of 0.5 uA and supply_full uA at 16 uA, along a line."""
+    uA at I_OUT of 0.5 uA and supply_full uA at 16 uA, along a line of the input, which carries the
+    pedestal of 2 uA on top."""
     gains, offsets = gains or {}, offsets or {}
     ports = " ".join(f"cp{k}" for k in range(1, 16))
     # follow carries the input at 1 V per uA
@@ -313,15 +382,15 @@ def signal_mirror(gains=None, offsets=None, tau=None, kick=None, kick_from="0", 
     if ring:
         lines.append(f"Iring cp15 vss sin(0 {ring}u 20meg)")
     slope = (supply_full - supply_half) / 15.5
-    lines.append(f"Isupply vdd vss {supply_half - 0.5 * slope}u")
+    lines.append(f"Isupply vdd vss {supply_half - 2.5 * slope}u")
     lines.append(f"Gsupply vdd vss follow vss {slope}u")
     lines.append(".ends")
     return "\n".join(lines)
 
 
-def sigcopy(cell, tmp_path, seed="", netlist=True):
-    """The printed figures and exit code of the sigcopy command, with the stand-in cell and the
-    kit's typical models given as signoff gives them."""
+def sigcopy(cell, tmp_path, seed="", netlist=True, output=False):
+    """The printed figures and exit code of the sigcopy command, and its output if asked, with the
+    stand-in cell and the kit's typical models given as signoff gives them."""
     models = kit(tmp_path)
     (tmp_path / "header.spice").write_text(f"{models}.param vdd=1.2\n")
     (tmp_path / "cells.spice").write_text(cell)
@@ -332,10 +401,10 @@ def sigcopy(cell, tmp_path, seed="", netlist=True):
     for match in map(LINE.match, result.stdout.splitlines()):
         if match:
             found.setdefault(match[1], []).append(float(match[2]))
-    return found, result.returncode
+    return (found, result.returncode, result.stdout) if output else (found, result.returncode)
 
 
-# The steps of benches/sigsteps.sp in uA
+# The steps of I_OUT in benches/sigsteps.sp in uA
 LEVELS = [0.5, 15.5, 14.5, 15.5, 1.5, 0.5, 1.5, 15.5, 0.5, 15.5, 8.5]
 SIZES = [abs(b - a) for a, b in zip(LEVELS, LEVELS[1:])]
 
@@ -348,21 +417,36 @@ def test_sigcopy_prints_each_copy_and_the_monte_carlo_figures(tmp_path):
     assert errors[2] == pytest.approx(0.3, abs=1e-3)
     assert errors[14] == pytest.approx(-0.2, abs=1e-3)
     assert all(abs(e) < 1e-3 for k, e in enumerate(errors) if k not in (2, 14))
-    for name in ("err_half_lsb", "err1_lsb", "err16_lsb"):
+    for name in ("err_half_lsb", "err1_lsb", "err15_lsb", "err16_lsb"):
         assert figures[name] == [pytest.approx(-0.2, abs=1e-3)], name
     assert 0.3 < figures["trip_v"][0] < 0.7
     figures, _ = sigcopy(signal_mirror(offsets={15: 0.2}), tmp_path)
-    for name in ("err_half_lsb", "err1_lsb", "err16_lsb"):
+    for name in ("err_half_lsb", "err1_lsb", "err15_lsb", "err16_lsb"):
         assert figures[name] == [pytest.approx(0.2, abs=1e-3)], name
 
 
+def test_sigcopy_reads_each_copy_against_i_out_and_the_pedestal(tmp_path):
+    # copies of I_OUT alone are each the pedestal short
+    figures, code = sigcopy(signal_mirror(offsets={k: -2.0 for k in range(1, 16)}), tmp_path, seed="1")
+    assert code == 0
+    assert figures["copy_error_lsb"] == [pytest.approx(-2.0, abs=1e-3)] * 15
+    for name in ("err_half_lsb", "err1_lsb", "err15_lsb", "err16_lsb"):
+        assert figures[name] == [pytest.approx(-2.0, abs=1e-3)], name
+
+
 def test_sigcopy_shows_a_gain_error_just_past_the_limit(tmp_path):
-    # 2.2 % of 16 uA is 0.352 LSB, past the 0.347 LSB of signal_16_mc
-    figures, _ = sigcopy(signal_mirror(gains={15: 1.022}), tmp_path)
-    assert figures["err16_lsb"] == [pytest.approx(0.352, abs=1e-3)]
-    assert figures["err1_lsb"] == [pytest.approx(0.022, abs=1e-3)]
-    assert figures["err_half_lsb"] == [pytest.approx(0.011, abs=1e-3)]
-    assert figures["copy_error_lsb"][14] == pytest.approx(0.352, abs=1e-3)
+    # copy 15 carries 18 uA at 16 LSB, and 1.96 % of it is 0.3528 LSB, past the 0.347 LSB of
+    # signal_16_mc. The same gain reads 17, 3 and 2.5 times 1.96 % at 15, 1 and 0.5 LSB.
+    figures, _ = sigcopy(signal_mirror(gains={15: 1.0196}), tmp_path, seed="1")
+    assert figures["err16_lsb"] == [pytest.approx(0.3528, abs=1e-4)]
+    assert figures["err15_lsb"] == [pytest.approx(0.3332, abs=1e-4)]
+    assert figures["err1_lsb"] == [pytest.approx(0.0588, abs=1e-4)]
+    assert figures["err_half_lsb"] == [pytest.approx(0.049, abs=1e-4)]
+    assert figures["copy_error_lsb"][14] == pytest.approx(0.3528, abs=1e-4)
+    # the other sense
+    figures, _ = sigcopy(signal_mirror(gains={15: 0.9804}), tmp_path, seed="1")
+    assert figures["err16_lsb"] == [pytest.approx(-0.3528, abs=1e-4)]
+    assert figures["err15_lsb"] == [pytest.approx(-0.3332, abs=1e-4)]
 
 
 def test_sigcopy_runs_only_its_dc_deck_in_a_mismatch_sample(tmp_path):
@@ -381,6 +465,20 @@ def test_sigcopy_settling_of_a_first_order_copy(tmp_path):
     expected = [5 * math.log(size / 0.25) + 0.05 for size in SIZES]
     assert figures["settle_ns"] == [pytest.approx(value, abs=0.1) for value in expected]
     assert all(abs(value) < 0.05 for value in figures["overshoot_pct"])
+
+
+def test_sigcopy_steps_carry_the_pedestal_and_are_named_by_i_out(tmp_path):
+    figures, code, output = sigcopy(signal_mirror(tau="5n"), tmp_path, output=True)
+    assert code == 0
+    # the input halfway through each level, the first before the steps start at 20 ns
+    table = sigsteps.read_table(tmp_path / "sigsteps_tran.txt", ["time", "input"])
+    middles = [10e-9] + [(220 + 400 * n) * 1e-9 for n in range(10)]
+    found = [table["input"][min(range(len(table["time"])), key=lambda row: abs(table["time"][row] - t))] for t in middles]
+    assert [round(value * 1e6, 3) for value in found] == [level + 2.0 for level in LEVELS]
+    dc = sigsteps.read_table(tmp_path / "sigsteps_dc.txt", ["input"])
+    assert [round(value * 1e6, 3) for value in dc["input"]] == [2.5 + 0.5 * n for n in range(31)]
+    named = re.findall(r"(?m)^step from (\S+) uA to (\S+) uA at ", output)
+    assert [(float(a), float(b)) for a, b in named] == list(zip(LEVELS, LEVELS[1:]))
 
 
 def test_sigcopy_overshoot_is_read_in_the_direction_of_each_step(tmp_path):
@@ -416,7 +514,7 @@ def test_sigcopy_fails_a_step_outside_its_band_when_its_window_ends(tmp_path):
 
 
 def test_sigcopy_supply_is_the_larger_state_in_either_order(tmp_path):
-    # the input's 16 uA and the trip replica stay out of the figure
+    # the input's 18 uA and the trip replica stay out of the figure
     figures, _ = sigcopy(signal_mirror(supply_half=2.0, supply_full=3.0), tmp_path, seed="1")
     assert figures["supply_ua"] == [pytest.approx(3.0, abs=0.01)]
     figures, _ = sigcopy(signal_mirror(supply_half=3.5, supply_full=2.0), tmp_path, seed="1")
@@ -439,13 +537,18 @@ def test_sigcopy_without_signoff_settings_fails(tmp_path):
 
 
 # SIGCOPY STEPS
+PEDESTAL = sigsteps.PEDESTAL * 1e6
+
+
 def write_tables(folder, steps, dc=None, window=400.0, copy=None):
-    """The DC and transient tables of sigsteps.sp for steps of a first-order copy, (from, to, tau
-    in ns) each, sampled every 0.1 ns. copy, where given, changes the copy as a function of (time
-    in ns, step number, ns since the step, value). Currents in uA."""
+    """The DC and transient tables of sigsteps.sp for steps of I_OUT with a first-order copy, (from,
+    to, tau in ns) each, sampled every 0.1 ns. copy, where given, changes the copy as a function of
+    (time in ns, step number, ns since the step, value). Currents in uA, and the tables add the
+    pedestal to the input and the copy."""
     levels = sorted({level for step in steps for level in step[:2]})
     dc = dc if dc is not None else {level: level for level in levels}
-    rows = ["i-sweep input copy"] + [f"{level * 1e-6:.8e} {level * 1e-6:.8e} {dc[level] * 1e-6:.8e}" for level in sorted(dc)]
+    rows = ["i-sweep input copy"] + [f"{input * 1e-6:.8e} {input * 1e-6:.8e} {(dc[level] + PEDESTAL) * 1e-6:.8e}"
+                                     for level in sorted(dc) for input in [level + PEDESTAL]]
     (folder / "sigsteps_dc.txt").write_text("\n".join(rows) + "\n")
     rows, start = ["time input copy"], 20.0
     span = start + window * len(steps)
@@ -462,7 +565,7 @@ def write_tables(folder, steps, dc=None, window=400.0, copy=None):
             value = dc[new] + (dc[old] - dc[new]) * math.exp(-since / tau) if since > 0 else dc[old]
             if copy:
                 value = copy(time, number, since, value)
-        rows.append(f"{time * 1e-9:.10e} {level * 1e-6:.8e} {value * 1e-6:.8e}")
+        rows.append(f"{time * 1e-9:.10e} {(level + PEDESTAL) * 1e-6:.8e} {(value + PEDESTAL) * 1e-6:.8e}")
     (folder / "sigsteps_tran.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -480,7 +583,7 @@ def test_steps_band_is_centred_on_the_operating_point_and_not_the_window_end(tmp
         return value + 0.26 * (since > 50)
 
     write_tables(tmp_path, [(0.5, 15.5, 5.0)], copy=tail)
-    with pytest.raises(sigsteps.Failure, match="from its operating point"):
+    with pytest.raises(sigsteps.Failure, match=r"the step from 0\.5 uA to 15\.5 uA at 20 ns is 0\.26 uA from its operating point"):
         sigsteps.steps(tmp_path)
     # 0.24 uA stays inside it, so the step settles at its first entry
     write_tables(tmp_path, [(0.5, 15.5, 5.0)], copy=lambda time, number, since, value: value + 0.24 * (since > 50))
@@ -526,6 +629,9 @@ def test_steps_report_every_step_in_either_order(tmp_path):
         lines = sigsteps.report(sigsteps.steps(tmp_path)).splitlines()
         settled = [float(line.split("= ")[1]) for line in lines if line.startswith("settle_ns")]
         assert settled == [pytest.approx(tau * math.log(15 / 0.25), abs=0.1) for _, _, tau in steps]
+        # each step named by I_OUT, the pedestal taken off
+        assert lines[0].startswith("step from 0.5 uA to 15.5 uA at 20 ns settles in ")
+        assert lines[1].startswith("step from 15.5 uA to 0.5 uA at 420 ns settles in ")
 
 
 def test_steps_fail_on_a_missing_or_garbled_waveform(tmp_path):
@@ -550,14 +656,15 @@ def test_steps_fail_on_a_missing_or_garbled_waveform(tmp_path):
         with pytest.raises(sigsteps.Failure, match=match):
             sigsteps.steps(tmp_path)
     (tmp_path / "sigsteps_tran.txt").write_text((good / "sigsteps_tran.txt").read_text())
-    (tmp_path / "sigsteps_dc.txt").write_text("i-sweep input copy\n5.0e-07 5.0e-07 5.0e-07\n1.0e-06 1.0e-06 1.0e-06\n")
-    with pytest.raises(sigsteps.Failure, match="no operating point at an input of 15.5 uA"):
+    # operating points at I_OUT of 0.5 and 1 uA, with the pedestal
+    (tmp_path / "sigsteps_dc.txt").write_text("i-sweep input copy\n2.5e-06 2.5e-06 2.5e-06\n3.0e-06 3.0e-06 3.0e-06\n")
+    with pytest.raises(sigsteps.Failure, match=r"no operating point at I_OUT of 15\.5 uA"):
         sigsteps.steps(tmp_path)
 
 
 def test_steps_fail_where_the_copy_does_not_follow_the_input(tmp_path):
     write_tables(tmp_path, [(0.5, 15.5, 5.0)], dc={0.5: 0.5, 15.5: 0.6})
-    with pytest.raises(sigsteps.Failure, match="moves"):
+    with pytest.raises(sigsteps.Failure, match=r"moves 0\.1 uA between the operating points at 0\.5 uA and 15\.5 uA"):
         sigsteps.steps(tmp_path)
 
 
@@ -567,19 +674,48 @@ MIRRORS = ROOT / "benches/mirrors.sp"
 
 def test_mirrors_prints_copy_15_minus_level_15_in_either_sense(tmp_path):
     # a copy that carries 0.3 LSB too much over a level 0.1 LSB short, and the same the other way
-    cells = signal_mirror(offsets={15: 0.3}) + "\n" + reference({15: 14.9})
+    cells = signal_mirror(offsets={15: 0.3}) + "\n" + reference({15: 16.9})
     figures = printed(MIRRORS, cells, tmp_path, kit(tmp_path))
     assert figures["copy15_lsb"] == [pytest.approx(0.3, abs=1e-3)]
     assert figures["level15_lsb"] == [pytest.approx(-0.1, abs=1e-3)]
+    assert figures["pedestal_lsb"] == [pytest.approx(0.0, abs=1e-3)]
     assert figures["combined_lsb"] == [pytest.approx(0.4, abs=1e-3)]
-    cells = signal_mirror(offsets={15: -0.3}) + "\n" + reference({15: 15.1})
+    assert 0.3 < figures["trip_v"][0] < 0.7
+    cells = signal_mirror(offsets={15: -0.3}) + "\n" + reference({15: 17.1})
     figures = printed(MIRRORS, cells, tmp_path, kit(tmp_path))
+    assert figures["copy15_lsb"] == [pytest.approx(-0.3, abs=1e-3)]
+    assert figures["level15_lsb"] == [pytest.approx(0.1, abs=1e-3)]
     assert figures["combined_lsb"] == [pytest.approx(-0.4, abs=1e-3)]
+
+
+def test_mirrors_shows_a_pedestal_error_in_the_threshold_in_either_sense(tmp_path):
+    # an exact copy of I_OUT and a pedestal 0.3 LSB long carries it into copy 15 and the threshold
+    for pedestal, error in ((2.3, 0.3), (1.8, -0.2)):
+        figures = printed(MIRRORS, signal_mirror() + "\n" + reference(pedestal=pedestal), tmp_path, kit(tmp_path))
+        assert figures["pedestal_lsb"] == [pytest.approx(error, abs=1e-3)], pedestal
+        assert figures["copy15_lsb"] == [pytest.approx(0.0, abs=1e-3)], pedestal
+        assert figures["level15_lsb"] == [pytest.approx(0.0, abs=1e-3)], pedestal
+        assert figures["combined_lsb"] == [pytest.approx(error, abs=1e-3)], pedestal
+
+
+def test_mirrors_combined_is_copy_plus_pedestal_minus_level(tmp_path):
+    # a copy error of 0.1 LSB and a pedestal 0.05 LSB long over a level 0.2 LSB long
+    cells = signal_mirror(offsets={15: 0.1}) + "\n" + reference({15: 17.2}, pedestal=2.05)
+    figures = printed(MIRRORS, cells, tmp_path, kit(tmp_path))
+    assert figures["copy15_lsb"] == [pytest.approx(0.1, abs=1e-3)]
+    assert figures["pedestal_lsb"] == [pytest.approx(0.05, abs=1e-3)]
+    assert figures["level15_lsb"] == [pytest.approx(0.2, abs=1e-3)]
+    assert figures["combined_lsb"] == [pytest.approx(-0.05, abs=1e-3)]
+    # a mirror gain error scales with the 17 uA that copy 15 carries, pedestal included
+    cells = signal_mirror(gains={15: 1.02}) + "\n" + reference()
+    figures = printed(MIRRORS, cells, tmp_path, kit(tmp_path))
+    assert figures["copy15_lsb"] == [pytest.approx(0.34, abs=1e-3)]
+    assert figures["combined_lsb"] == [pytest.approx(0.34, abs=1e-3)]
 
 
 def test_mirrors_reads_copy_and_level_15_alone(tmp_path):
     # errors on other copies and levels leave the figure as it is
-    cells = signal_mirror(offsets={14: 0.5, 1: -0.5}) + "\n" + reference({14: 13.0, 1: 2.0})
+    cells = signal_mirror(offsets={14: 0.5, 1: -0.5}) + "\n" + reference({14: 15.0, 1: 4.0})
     figures = printed(MIRRORS, cells, tmp_path, kit(tmp_path))
     assert figures["combined_lsb"] == [pytest.approx(0.0, abs=1e-3)]
 
@@ -587,6 +723,8 @@ def test_mirrors_reads_copy_and_level_15_alone(tmp_path):
 def test_mirrors_without_its_cells_prints_nothing(tmp_path):
     assert printed(MIRRORS, reference(), tmp_path, kit(tmp_path)) == {}
     assert printed(MIRRORS, signal_mirror(), tmp_path, kit(tmp_path)) == {}
+    # a reference without iped
+    assert printed(MIRRORS, signal_mirror() + "\n" + reference(iped=False), tmp_path, kit(tmp_path)) == {}
 
 
 # ENDS OF THE SAMPLE LOGS

@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 import numpy as np
 
@@ -14,8 +15,8 @@ TEMPERATURES = (-40, 27, 125)
 COLD = -40
 SAMPLES = 40
 LIMIT_LSB = 0.5
-TARGET_LSB = 0.418
-DIODE_UNITS = 8
+# mirror_spread's limit over the upper 90 % bound of a 40-sample sigma, 0.5 / 1.18
+TARGET_LSB = 0.42
 SHARE = 0.90
 # Every figure is an error in LSB, and an error past the converter's full scale is a broken bench
 FULL_SCALE_LSB = 16
@@ -26,19 +27,23 @@ FULL_SCALE_LSB = 16
 # ends otherwise was cut short.
 NGSPICE_END = "Note: Simulation executed from .control section"
 BENCHES = {
-    "sigcopy": ("cells", ("err1_lsb", "err16_lsb"), TEMPERATURES, "command.log", "steps left out in a mismatch sample"),
-    "reflevels": ("cells", ("err1_lsb", "err15_lsb"), TEMPERATURES, "run.log", NGSPICE_END),
-    "mirrors": ("flash4", ("copy15_lsb", "level15_lsb", "combined_lsb"), (COLD,), "run.log", NGSPICE_END),
+    "sigcopy": ("cells", ("err1_lsb", "err15_lsb", "err16_lsb"), TEMPERATURES, "command.log", "steps left out in a mismatch sample"),
+    "reflevels": ("cells", ("err1_lsb", "err15_lsb", "pedestal_lsb"), TEMPERATURES, "run.log", NGSPICE_END),
+    "mirrors": ("flash4", ("copy15_lsb", "level15_lsb", "pedestal_lsb", "combined_lsb"), (COLD,), "run.log", NGSPICE_END),
 }
 
-# term: (bench, figure, level in LSB)
+# term: (bench, figures with their signs, side, I_OUT in LSB). One LSB and one reference unit are 1 uA.
 TERMS = {
-    "copy at 1 LSB": ("sigcopy", "err1_lsb", 1),
-    "copy at 16 LSB": ("sigcopy", "err16_lsb", 16),
-    "level 1": ("reflevels", "err1_lsb", 1),
-    "level 15": ("reflevels", "err15_lsb", 15),
+    "copy at 1 LSB": ("sigcopy", (("err1_lsb", 1),), "copy", 1),
+    "copy at 15 LSB + pedestal": ("sigcopy", (("err15_lsb", 1),), "copy", 15),
+    "copy at 16 LSB": ("sigcopy", (("err16_lsb", 1),), "copy", 16),
+    "level 1": ("reflevels", (("err1_lsb", 1),), "level", 1),
+    "level 15": ("reflevels", (("err15_lsb", 1),), "level", 15),
+    "pedestal": ("reflevels", (("pedestal_lsb", 1),), "pedestal", 0),
+    "level 15 - pedestal": ("reflevels", (("err15_lsb", 1), ("pedestal_lsb", -1)), "level less pedestal", 15),
 }
-SIGNAL, REFERENCE = "copy at 16 LSB", "level 15"
+SIGNAL, REFERENCE = "copy at 15 LSB + pedestal", "level 15 - pedestal"
+THESIS_SIGNAL, THESIS_REFERENCE = "copy at 16 LSB", "level 15"
 RSS = "root-sum-square at level 15"
 
 # Thesis Tables 3.2 and 3.3 as (sigma, 3 sigma) in LSB, and the thesis temperature beside each of ours
@@ -50,14 +55,12 @@ THESIS = {
     "level 15": {-40: (0.091, 0.272), 27: (0.072, 0.217), 70: (0.065, 0.194)},
 }
 
-# The extracted netlists hold each half copy and each unit finger as an instance of its own.
-COPY = {"model": "sg13_lv_nmos", "width_um": 2.5, "length_um": 5.6, "instances": 2}
-UNIT = {"model": "sg13_lv_pmos", "width_um": 1.0, "length_um": 4.0, "instances": 2}
-
-# point: (device, drain current in uA)
-POINTS = {"copy1": (COPY, 1.0), "copy15": (COPY, 15.0), "copy16": (COPY, 16.0), "unit": (UNIT, 1.0)}
-PLAN_GM_ID = {"copy15": 8.0, "unit": 10.1}
-TERM_POINT = {"copy at 1 LSB": "copy1", "copy at 16 LSB": "copy16", "level 1": "unit", "level 15": "unit"}
+# point: (side, I_OUT in LSB) where gm/Id is read
+POINTS = {"copy1": ("copy", 1), "copy15": ("copy", 15), "copy16": ("copy", 16), "unit": ("unit", None)}
+TERM_POINT = {"copy at 1 LSB": "copy1", "copy at 15 LSB + pedestal": "copy15", "copy at 16 LSB": "copy16"}
+# The plan gives gm/Id for the copy at 15 uA, before the pedestal, and none at 1 LSB.
+PLAN_GM_ID = {"copy15": 8.0, "copy16": 8.0, "unit": 10.1}
+PLAN_COPY_UA = 15
 
 
 class MismatchError(Exception):
@@ -170,10 +173,13 @@ def read_runs(root, combined=True):
     if combined:
         mirrors = runs["mirrors"][COLD]
         # The bench echoes six digits, so the difference is held to a tenth of a thousandth.
-        difference = mirrors["combined_lsb"] - (mirrors["copy15_lsb"] - mirrors["level15_lsb"])
+        difference = mirrors["combined_lsb"] - (mirrors["copy15_lsb"] + mirrors["pedestal_lsb"] - mirrors["level15_lsb"])
         wrong = np.flatnonzero(np.abs(difference) > 1e-4)
         if wrong.size:
-            raise MismatchError(f"mirrors sample {wrong[0] + 1} at {degrees(COLD)} has combined_lsb apart from copy15_lsb - level15_lsb")
+            raise MismatchError(
+                f"mirrors sample {wrong[0] + 1} at {degrees(COLD)} has combined_lsb apart from "
+                f"copy15_lsb + pedestal_lsb - level15_lsb by {difference[wrong[0]]:+.6f} LSB"
+            )
     return runs
 
 
@@ -191,11 +197,17 @@ def root_sum_square(*sigmas):
     return math.sqrt(sum(s * s for s in sigmas))
 
 
+def term_samples(runs, term, temperature):
+    """A term in each sample, formed from its figures of that sample."""
+    bench, figures, _, _ = TERMS[term]
+    return sum(sign * runs[bench][temperature][figure] for figure, sign in figures)
+
+
 def spreads(runs):
     """One sigma of each term and of the root-sum-square at each temperature."""
     table = {}
     for temperature in TEMPERATURES:
-        row = {term: sigma(runs[bench][temperature][figure]) for term, (bench, figure, _) in TERMS.items()}
+        row = {term: sigma(term_samples(runs, term, temperature)) for term in TERMS}
         row[RSS] = root_sum_square(row[SIGNAL], row[REFERENCE])
         table[temperature] = row
     return table
@@ -236,6 +248,139 @@ def sigma_interval(samples, share=SHARE):
     dof = samples - 1
     tail = (1 - share) / 2
     return math.sqrt(chi_square_quantile(tail, dof) / dof), math.sqrt(chi_square_quantile(1 - tail, dof) / dof)
+
+
+# DESIGN
+
+def read_toml(path):
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise MismatchError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MismatchError(f"{path} is not UTF-8 text") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise MismatchError(f"{path} does not parse as TOML: {error}") from None
+
+
+def entry(table, keys, path):
+    value = table
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise MismatchError(f"{path} has no {'.'.join(keys[: depth + 1])}")
+        value = value[key]
+    return value
+
+
+def positive(value, what, path, whole=False):
+    if whole:
+        good = isinstance(value, int) and not isinstance(value, bool) and value > 0
+    else:
+        good = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+    if not good:
+        raise MismatchError(f"{path} gives {what} = {value!r}, not a positive {'whole number' if whole else 'number'}")
+    return value
+
+
+def unit_device(cell, path, kind):
+    """The array unit as the gm/Id deck draws it."""
+    given = entry(cell, ("array", "unit", "kind"), path)
+    if given != kind:
+        raise MismatchError(f"{path} gives array.unit.kind = {given!r}, where the study takes {kind}")
+    found = {"model": f"sg13_lv_{kind}"}
+    for key, name, whole in (("w", "unit_width_um", False), ("l", "length_um", False), ("fingers", "fingers", True)):
+        found[name] = positive(entry(cell, ("array", "unit", key), path), f"array.unit.{key}", path, whole)
+    return found
+
+
+def device(unit, units):
+    """That many units in parallel. The extracted netlists hold each finger as an instance of its own."""
+    return dict(unit, units=units, width_um=unit["unit_width_um"] / unit["fingers"], instances=units * unit["fingers"])
+
+
+def array_outputs(cell, path):
+    outputs = entry(cell, ("array", "outputs"), path)
+    if not isinstance(outputs, list) or not all(isinstance(output, dict) for output in outputs):
+        raise MismatchError(f"{path} gives array.outputs, not a list of tables")
+    found = {}
+    for output in outputs:
+        name = output.get("name")
+        if not isinstance(name, str):
+            raise MismatchError(f"{path} has an array output without a name")
+        if name in found:
+            raise MismatchError(f"{path} has two array outputs {name}")
+        found[name] = output
+    return found
+
+
+def output_units(outputs, name, path):
+    if name not in outputs:
+        raise MismatchError(f"{path} has no array output {name}")
+    if "units" not in outputs[name]:
+        raise MismatchError(f"{path} has no units for the array output {name}")
+    return positive(outputs[name]["units"], f"units of the array output {name}", path, whole=True)
+
+
+def diode_output(outputs, path):
+    diodes = [name for name, output in outputs.items() if output.get("diode") is True]
+    if len(diodes) != 1:
+        raise MismatchError(f"{path} has {len(diodes)} array outputs with diode = true, where the study takes one")
+    return diodes[0]
+
+
+def source_of(cell, drain, path):
+    """The array output behind a cascoded output of the cell."""
+    outputs = entry(cell, ("outputs",), path)
+    if not isinstance(outputs, list) or not all(isinstance(output, dict) for output in outputs):
+        raise MismatchError(f"{path} gives outputs, not a list of tables")
+    sources = [output.get("source") for output in outputs if output.get("drain") == drain]
+    if len(sources) != 1 or not isinstance(sources[0], str):
+        raise MismatchError(f"{path} has {len(sources)} outputs with drain {drain} and a source, where the study takes one")
+    return sources[0]
+
+
+def read_design(cells):
+    """The copy, the reference unit and the unit counts of the comparison at level 15."""
+    cells = pathlib.Path(cells)
+    path = cells / "sigmirror15.toml"
+    cell = read_toml(path)
+    unit = unit_device(cell, path, "nmos")
+    outputs = array_outputs(cell, path)
+    given = diode_output(outputs, path)
+    copy, input_units = output_units(outputs, "cp15", path), output_units(outputs, given, path)
+    if copy != input_units:
+        raise MismatchError(f"{path} gives cp15 {copy} units and {given} {input_units}, where the estimate takes a copy of the input's size")
+    design = {"signal_file": path, "copy": device(unit, copy)}
+    path = cells / "reference15.toml"
+    cell = read_toml(path)
+    outputs = array_outputs(cell, path)
+    pedestal = output_units(outputs, source_of(cell, "iped", path), path)
+    levels = {level: output_units(outputs, source_of(cell, f"lvl{level}", path), path) for level in (1, 15)}
+    for level, count in levels.items():
+        if count != level + pedestal:
+            raise MismatchError(f"{path} gives lvl{level} {count} units, where level {level} and the pedestal of {pedestal} take {level + pedestal}")
+    design.update(
+        reference_file=path,
+        unit=device(unit_device(cell, path, "pmos"), 1),
+        diode=output_units(outputs, diode_output(outputs, path), path),
+        levels=levels,
+        pedestal=pedestal,
+    )
+    return design
+
+
+def gate_area(device):
+    return device["unit_width_um"] * device["length_um"] * device["units"]
+
+
+def fingers(device):
+    return "one finger" if device["fingers"] == 1 else f"{device['fingers']} fingers"
+
+
+def shape(device):
+    return f"{device['model']} {device['instances']} x W {device['width_um']:g} um, L {device['length_um']:g} um"
 
 
 # KIT MISMATCH MODEL
@@ -303,10 +448,10 @@ GM_ID_DECK = """* gm/Id of the signal copy and the reference unit
 Vdd vdd 0 1.2
 Vcopy_drain copy_drain 0 0.5
 Vcopy_gate copy_gate 0 0.5
-XMcopy copy_drain copy_gate 0 0 sg13_lv_nmos w=2.5u l=5.6u ng=1 m=2
+XMcopy copy_drain copy_gate 0 0 {copy[model]} w={copy[unit_width_um]:g}u l={copy[length_um]:g}u ng={copy[fingers]} m={copy[units]}
 Vunit_drain unit_drain 0 0.95
 Vunit_gate unit_gate 0 0.7
-XMunit unit_drain unit_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=2 m=1
+XMunit unit_drain unit_gate vdd vdd {unit[model]} w={unit[unit_width_um]:g}u l={unit[length_um]:g}u ng={unit[fingers]} m=1
 .control
 dc Vcopy_gate 0.2 0.9 1m
 wrdata copy.txt -i(Vcopy_drain)
@@ -315,6 +460,12 @@ wrdata unit.txt i(Vunit_drain)
 .endc
 .end
 """
+
+
+def point_current(design, point):
+    """Drain current in uA of a gm/Id point. A copy carries I_OUT and the pedestal, a unit 1 uA."""
+    side, level = POINTS[point]
+    return level + design["pedestal"] if side == "copy" else 1
 
 
 def gm_over_id_at(gate_v, drain_a, current_a):
@@ -327,7 +478,7 @@ def gm_over_id_at(gate_v, drain_a, current_a):
     return float(np.interp(math.log(current_a), np.log(drain_a), slope))
 
 
-def gm_over_id(pdk_root, temperature=COLD):
+def gm_over_id(pdk_root, design, temperature=COLD):
     """gm/Id of each point from DC sweeps of the kit's typical devices."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -336,7 +487,8 @@ def gm_over_id(pdk_root, temperature=COLD):
     with tempfile.TemporaryDirectory(prefix="mismatch_") as folder:
         folder = pathlib.Path(folder)
         # The drains sit at the trip point for the copy and 0.25 V below vdd for the unit under its cascode.
-        (folder / "gm_id.sp").write_text(GM_ID_DECK.format(models=kit / "models", temperature=temperature))
+        deck = GM_ID_DECK.format(models=kit / "models", temperature=temperature, copy=design["copy"], unit=design["unit"])
+        (folder / "gm_id.sp").write_text(deck)
         try:
             shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
         except OSError as error:
@@ -354,9 +506,9 @@ def gm_over_id(pdk_root, temperature=COLD):
                 last = (result.stderr.strip().splitlines() or ["no message"])[-1]
                 raise MismatchError(f"ngspice wrote no {name} sweep (exit {result.returncode}): {last}") from None
     found = {}
-    for point, (device, current_ua) in POINTS.items():
-        sweep = sweeps["copy" if device is COPY else "unit"]
-        found[point] = gm_over_id_at(sweep[:, 0], sweep[:, 1], current_ua * 1e-6)
+    for point, (side, _) in POINTS.items():
+        sweep = sweeps[side]
+        found[point] = gm_over_id_at(sweep[:, 0], sweep[:, 1], point_current(design, point) * 1e-6)
     return found
 
 
@@ -378,29 +530,41 @@ def device_mismatch(a_vt_mv_um, a_beta_pct_um, dw_nm, dl_nm, width_um, length_um
     return parts
 
 
-def copy_sigma(device_pct, level_lsb):
-    """A copy against the input unit, each one device."""
-    return math.sqrt(2) * device_pct / 100 * level_lsb
+def level_variance(units, less, diode_units):
+    """Unit variances of n units less p units, both mirrored from the diode of D units."""
+    return units + less + (units - less) ** 2 / diode_units
 
 
-def level_sigma(unit_pct, level, diode_units=DIODE_UNITS):
-    """Level k of k units against the diode."""
-    return unit_pct / 100 * math.sqrt(1 / level + 1 / diode_units) * level
+def term_units(term, design):
+    """Units of a reference term and of the pedestal taken off it."""
+    side, level = TERMS[term][2], TERMS[term][3]
+    if side == "pedestal":
+        return design["pedestal"], 0
+    return design["levels"][level], design["pedestal"] if side == "level less pedestal" else 0
 
 
-def pelgrom(kit_terms, gm_id):
+def term_factor(term, design):
+    """The term's sigma in LSB over one device's sigma(dI/I)."""
+    side, level = TERMS[term][2], TERMS[term][3]
+    if side == "copy":
+        return math.sqrt(2) * (level + design["pedestal"])
+    return math.sqrt(level_variance(*term_units(term, design), design["diode"]))
+
+
+def pelgrom(kit_terms, gm_id, design):
     """One sigma of each term in LSB with its device parts, or None where no gm/Id is given."""
     estimate = {}
-    for term, (bench, _, level) in TERMS.items():
-        device = COPY if bench == "sigcopy" else UNIT
-        point = TERM_POINT[term]
+    for term, (_, _, side, _) in TERMS.items():
+        device = design["copy"] if side == "copy" else design["unit"]
+        point = TERM_POINT.get(term, "unit")
         if gm_id.get(point) is None:
             estimate[term] = None
             continue
         model = kit_terms[device["model"]]
         parts = device_mismatch(model["delvto"], model["factuo"], model["dw"], model["dl"], device["width_um"], device["length_um"], device["instances"], gm_id[point])
         parts["gm_id"] = gm_id[point]
-        parts["sigma"] = copy_sigma(parts["device"], level) if device is COPY else level_sigma(parts["device"], level)
+        parts["factor"] = term_factor(term, design)
+        parts["sigma"] = parts["device"] / 100 * parts["factor"]
         estimate[term] = parts
     estimate[RSS] = root_sum_square(estimate[SIGNAL]["sigma"], estimate[REFERENCE]["sigma"])
     return estimate
@@ -418,15 +582,23 @@ def fixed(value, digits):
     return "-" if value is None else f"{value:.{digits}f}"
 
 
-def monte_carlo_tables(table):
+def thesis_root_sum_square(temperature):
+    thesis = THESIS_AT[temperature]
+    return root_sum_square(THESIS[THESIS_SIGNAL][thesis][0], THESIS[THESIS_REFERENCE][thesis][0])
+
+
+def monte_carlo_tables(table, design):
+    pedestal, levels = design["pedestal"], design["levels"]
     lines = [
         f"Figures in LSB at tt, sigma about the mean of {SAMPLES} samples with n - 1. "
         "The thesis gives 70 C and 175 C where we run 125 C, so its 70 C stands beside our 125 C.",
         "",
     ]
-    for title, terms, source in (
-        ("Signal copy", ("copy at 1 LSB", "copy at 16 LSB"), "Table 3.2"),
-        ("Reference", ("level 1", "level 15"), "Table 3.3"),
+    for title, terms, source, currents in (
+        ("Signal copy", ("copy at 1 LSB", "copy at 16 LSB"), "Table 3.2",
+         f"Our copies carry I_OUT and the pedestal, {1 + pedestal} uA and {16 + pedestal} uA, where the thesis's carry 1 uA and 16 uA."),
+        ("Reference", ("level 1", "level 15"), "Table 3.3",
+         f"Our levels take the pedestal too, {levels[1]} units and {levels[15]} units, where the thesis's take 1 and 15."),
     ):
         header = ["temperature", "thesis at"]
         for term in terms:
@@ -439,17 +611,31 @@ def monte_carlo_tables(table):
                 ours = table[temperature][term]
                 row += [fixed(ours, 4), fixed(3 * ours, 3), fixed(THESIS[term][thesis][0], 3), fixed(THESIS[term][thesis][1], 3)]
             rows.append(row)
-        lines += [f"## {title}", "", f"Beside the thesis's {source}.", ""]
+        lines += [f"## {title}", "", f"Beside the thesis's {source}. {currents}", ""]
         lines += markdown(header, rows)
+    terms = (SIGNAL, "pedestal", REFERENCE)
+    header = ["temperature"]
+    for term in terms:
+        header += [f"{term}, sigma", "3 sigma"]
+    header += ["root-sum-square, 3 sigma", "thesis at", "thesis Equation 3.27, 3 sigma"]
     rows = []
     for temperature in TEMPERATURES:
-        thesis = THESIS_AT[temperature]
-        thesis_rss = 3 * root_sum_square(THESIS[SIGNAL][thesis][0], THESIS[REFERENCE][thesis][0])
         row = table[temperature]
-        rows.append([degrees(temperature), fixed(3 * row[SIGNAL], 3), fixed(3 * row[REFERENCE], 3), fixed(3 * row[RSS], 3), degrees(thesis), fixed(thesis_rss, 3)])
-    lines += ["## Root-sum-square at level 15", "", "3 x sqrt(sigma(copy at 16 LSB)^2 + sigma(level 15)^2), the thesis's Equation 3.27 with the signal at 16 LSB and the reference at 15 LSB. The thesis column applies it to the thesis's own sigmas.", ""]
-    lines += markdown(["temperature", "copy at 16 LSB, 3 sigma", "level 15, 3 sigma", "root-sum-square, 3 sigma", "thesis at", "thesis root-sum-square"], rows)
-    return lines
+        rows.append([degrees(temperature)] + [text for term in terms for text in (fixed(row[term], 4), fixed(3 * row[term], 3))]
+                    + [fixed(3 * row[RSS], 3), degrees(THESIS_AT[temperature]), fixed(3 * thesis_root_sum_square(temperature), 3)])
+    lines += [
+        "## Root-sum-square at level 15",
+        "",
+        f"Comparator 15 sets copy 15 at I_OUT = 15 LSB and the pedestal, {15 + pedestal} uA, against level 15 of {levels[15]} units. "
+        f"The {SIGNAL} is sigcopy's err15_lsb, the copy against {15 + pedestal} uA. "
+        f"The pedestal is reflevels' pedestal_lsb, iped against {pedestal} uA. "
+        f"The {REFERENCE} is reflevels' err15_lsb - pedestal_lsb of each sample, since the pedestal that reaches the copy through the mirror's input takes its own error off level 15's. "
+        f"Our root-sum-square is 3 x sqrt(sigma({SIGNAL})^2 + sigma({REFERENCE})^2). "
+        f"The thesis column is its Equation 3.27 on its own sigmas, 3 x sqrt(sigma({THESIS_SIGNAL})^2 + sigma({THESIS_REFERENCE})^2), "
+        "with the copy at 16 uA, the level at 15 uA and no pedestal.",
+        "",
+    ]
+    return lines + markdown(header, rows)
 
 
 def worst_tables(table):
@@ -470,7 +656,7 @@ def worst_tables(table):
     return lines + [sentence, ""]
 
 
-def pelgrom_tables(kit_terms, gm_id, estimate, table, computed):
+def pelgrom_tables(kit_terms, gm_id, estimate, table, computed, design):
     lines = ["## Pelgrom estimate at -40 C", ""]
     rows = []
     for model, terms in kit_terms.items():
@@ -478,63 +664,76 @@ def pelgrom_tables(kit_terms, gm_id, estimate, table, computed):
     keys = ("delvto", "factuo", "dw", "dl")
     sets = sorted({terms[key + "_file"] for terms in kit_terms.values() for key in keys})
     applies = sorted({terms[key + "_applied"] for terms in kit_terms.values() for key in keys})
+    copy, unit = design["copy"], design["unit"]
     lines += [
         f"The mos_tt_mismatch section of the kit's cornerMOSlv.lib includes {' and '.join(sets)}, which sets the terms below, "
         f"and {' and '.join(applies)}, which applies them. "
         "Each instance draws delvto and factuo with a sigma of the term over the root of its gate area in um2, "
         "and its w and l with a fixed sigma of dw_mm and dl_mm. "
-        "The extracted netlists hold each half copy and each unit finger as an instance of its own, so each carries its own width and length error.",
+        "The extracted netlists hold each finger of each unit as an instance of its own, so each carries its own width and length error.",
         "",
     ]
     lines += markdown(["device", "threshold (mV um)", "current factor (% um)", "width (nm)", "length (nm)"], rows)
     rows = []
-    for point, (device, current_ua) in POINTS.items():
-        shape = f"{device['model']} {device['instances']} x W {device['width_um']:g} um, L {device['length_um']:g} um"
-        rows.append([shape, f"{current_ua:g}", fixed(gm_id.get(point) if computed else None, 2), fixed(PLAN_GM_ID.get(point), 1)])
+    for point, (side, _) in POINTS.items():
+        rows.append([shape(design[side]), f"{point_current(design, point):g}", fixed(gm_id.get(point) if computed else None, 2), fixed(PLAN_GM_ID.get(point), 1)])
     if computed:
         source = "from DC sweeps of the kit's typical devices in ngspice at -40 C, with the copy's drain at 0.5 V and the unit's 0.25 V below vdd"
     else:
-        source = "from the plan, its copy figure at 15 uA for the copy at 16 LSB and none for the copy at 1 LSB"
-    lines += [f"We take gm/Id {source}.", ""]
+        source = "from the plan"
+    lines += [
+        f"The copy is {copy['units']} units of {copy['model']} W {copy['unit_width_um']:g} um, L {copy['length_um']:g} um, {fingers(copy)} each, "
+        f"from {design['signal_file']}, and the reference unit {unit['model']} W {unit['unit_width_um']:g} um, L {unit['length_um']:g} um, "
+        f"{fingers(unit)}, from {design['reference_file']}. We take gm/Id {source}. "
+        f"The plan gives its copy figure at {PLAN_COPY_UA} uA, before the pedestal, and we set it beside the copy at "
+        f"{15 + design['pedestal']} uA and {16 + design['pedestal']} uA. It gives none for the copy at {1 + design['pedestal']} uA.",
+        "",
+    ]
     lines += markdown(["device", "current (uA)", "ngspice (1/V)", "plan (1/V)"], rows)
     rows = []
     for term in TERMS:
         parts = estimate[term]
-        device = COPY if TERMS[term][0] == "sigcopy" else UNIT
+        device = copy if TERMS[term][2] == "copy" else unit
         ours = table[COLD][term]
+        factor = fixed(term_factor(term, design), 3)
         if parts is None:
-            rows.append([term, device["model"]] + ["-"] * 9 + [fixed(3 * ours, 3)])
+            rows.append([term, device["model"]] + ["-"] * 7 + [factor, "-", "-", fixed(3 * ours, 3)])
             continue
         rows.append([term, device["model"], fixed(parts["gm_id"], 2), fixed(parts["sigma_vt_mv"], 3)]
                     + [fixed(parts[key], 3) for key in ("threshold", "current_factor", "width", "length", "device")]
-                    + [fixed(parts["sigma"], 4), fixed(3 * parts["sigma"], 3), fixed(3 * ours, 3)])
-    rows.append([RSS, "", "", "", "", "", "", "", "", fixed(estimate[RSS], 4), fixed(3 * estimate[RSS], 3), fixed(3 * table[COLD][RSS], 3)])
+                    + [factor, fixed(parts["sigma"], 4), fixed(3 * parts["sigma"], 3), fixed(3 * ours, 3)])
+    rows.append([RSS] + [""] * 9 + [fixed(estimate[RSS], 4), fixed(3 * estimate[RSS], 3), fixed(3 * table[COLD][RSS], 3)])
+    pedestal, diode, levels = design["pedestal"], design["diode"], design["levels"]
     lines += [
         "sigma(dI/I) of one device is the root-sum-square of gm/Id x sigma_Vt, the current factor, the width and the length parts. "
-        "A copy against the input unit is sqrt(2) times one device of 28 um2, times the level. "
-        f"Level k against the diode of {DIODE_UNITS} units is one unit of 8 um2 times sqrt(1/k + 1/{DIODE_UNITS}) x k.",
+        f"A copy against the input is sqrt(2) x one device of {gate_area(copy):g} um2 x its current in uA, I_OUT + {pedestal}. "
+        f"A level of n units less the pedestal of p units, both mirrored from the diode of D = {diode} units, is one unit of {gate_area(unit):g} um2 "
+        "x sqrt(n + p + (n - p)^2 / D). A level alone is one unit x sqrt(n + n^2 / D), and the pedestal alone the same with p. "
+        f"Level 1 takes n = {levels[1]}, level 15 n = {levels[15]} and the pedestal p = {pedestal}. "
+        "The factor is the term's sigma over one device's sigma(dI/I).",
         "",
     ]
     header = ["term", "device", "gm/Id (1/V)", "sigma_Vt (mV)", "threshold (%)", "current factor (%)", "width (%)", "length (%)",
-              "one device (%)", "sigma (LSB)", "3 sigma (LSB)", "Monte Carlo 3 sigma (LSB)"]
+              "one device (%)", "factor", "sigma (LSB)", "3 sigma (LSB)", "Monte Carlo 3 sigma (LSB)"]
     return lines + markdown(header, rows)
 
 
 def independence(runs, table):
     mirrors = runs["mirrors"][COLD]
     combined = mirrors["combined_lsb"]
-    copy, level = mirrors["copy15_lsb"], mirrors["level15_lsb"]
-    own = 3 * root_sum_square(sigma(copy), sigma(level))
+    copy, reference = mirrors["copy15_lsb"], mirrors["level15_lsb"] - mirrors["pedestal_lsb"]
+    own = 3 * root_sum_square(sigma(copy), sigma(reference))
     rss = 3 * table[COLD][RSS]
     spread = 3 * sigma(combined)
-    if sigma(copy) > 0 and sigma(level) > 0:
-        correlation = float(np.corrcoef(copy, level)[0, 1])
+    if sigma(copy) > 0 and sigma(reference) > 0:
+        correlation = float(np.corrcoef(copy, reference)[0, 1])
     else:
         correlation = None
     low, high = sigma_interval(SAMPLES)
     return {
         "mean": float(np.mean(combined)),
         "spread": spread,
+        "pedestal": 3 * sigma(mirrors["pedestal_lsb"]),
         "rss": rss,
         "own": own,
         "correlation": correlation,
@@ -550,8 +749,9 @@ def independence_table(found):
         ["combined_lsb, mean - 3 sigma to mean + 3 sigma (LSB)", f"{found['mean'] - found['spread']:.3f} to {found['mean'] + found['spread']:.3f}"],
         ["root-sum-square at -40 C, 3 sigma (LSB)", fixed(found["rss"], 3)],
         ["ratio of combined_lsb to the root-sum-square", fixed(found["spread"] / found["rss"], 3)],
-        ["root-sum-square of the mirrors samples' own copy15_lsb and level15_lsb, 3 sigma (LSB)", fixed(found["own"], 3)],
-        ["correlation of copy15_lsb and level15_lsb", fixed(found["correlation"], 3)],
+        ["pedestal_lsb, 3 sigma (LSB)", fixed(found["pedestal"], 3)],
+        ["root-sum-square of the mirrors samples' own copy15_lsb and level15_lsb - pedestal_lsb, 3 sigma (LSB)", fixed(found["own"], 3)],
+        ["correlation of copy15_lsb and level15_lsb - pedestal_lsb", fixed(found["correlation"], 3)],
         [f"{SHARE * 100:.0f} % interval of a {SAMPLES}-sample sigma over the true sigma", f"{found['low']:.3f} to {found['high']:.3f}"],
         ["the same about the root-sum-square, 3 sigma (LSB)", f"{found['low'] * found['rss']:.3f} to {found['high'] * found['rss']:.3f}"],
     ]
@@ -562,12 +762,18 @@ def independence_table(found):
         f"The interval comes from the chi-square distribution with {SAMPLES - 1} degrees of freedom. "
         f"The combined 3 sigma lies {'inside' if inside else 'outside'} it, so the root-sum-square of the cells runs "
         f"{'predicts' if inside else 'does not predict'} the combined error within the scatter of {SAMPLES} samples. "
-        "The mirrors bench reads the copy at 15 LSB where the root-sum-square takes it at 16 LSB, as the thesis does, so independent terms put the ratio a little below one. "
+        "The mirrors bench feeds the measured pedestal into the mirror's input beside 15 uA, so copy15_lsb is the copy against what it is fed, "
+        "and combined_lsb is copy15_lsb + pedestal_lsb - level15_lsb, the two terms of the root-sum-square in one sample. "
+        "Independent terms put the ratio at one. "
         "The mirrors samples' own root-sum-square differs from the combined 3 sigma only through the correlation of the two terms. "
         "signoff's mirror_spread row reads the mean minus and plus 3 sigma against -0.5 and 0.5 LSB.",
         "",
     ]
     return lines
+
+
+def target_line(rss):
+    return f"mismatch: root-sum-square 3 sigma {rss:.3f} LSB at -40 C, {'within' if rss <= TARGET_LSB else 'past'} the design target of {TARGET_LSB} LSB"
 
 
 def verdict(spread):
@@ -582,6 +788,7 @@ def verdict(spread):
 def main(argv):
     parser = argparse.ArgumentParser(prog="mismatch.py")
     parser.add_argument("root", nargs="?", default="build/signoff", help="signoff's run folder")
+    parser.add_argument("--cells", default="cells", help="folder that holds sigmirror15.toml and reference15.toml")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"), help="folder that holds ihp-sg13g2")
     parser.add_argument("--plan-gm-id", action="store_true", help="take the plan's gm/Id rather than sweeping the devices in ngspice")
     parser.add_argument("--no-combined", action="store_true", help="leave out the mirrors bench, the independence test and the verdict")
@@ -590,21 +797,24 @@ def main(argv):
     try:
         runs = read_runs(args.root, combined)
         table = spreads(runs)
+        design = read_design(args.cells)
         kit_terms = read_kit(kit_folder(args.pdk_root))
-        # the plan's copy figure is at 15 uA, and it gives none at 1 uA
-        gm_id = {"copy16": PLAN_GM_ID["copy15"], "unit": PLAN_GM_ID["unit"]} if args.plan_gm_id else gm_over_id(args.pdk_root)
-        estimate = pelgrom(kit_terms, gm_id)
+        gm_id = dict(PLAN_GM_ID) if args.plan_gm_id else gm_over_id(args.pdk_root, design)
+        estimate = pelgrom(kit_terms, gm_id, design)
         found = independence(runs, table) if combined else None
     except MismatchError as error:
         print(f"mismatch: ERROR {error}")
         return 2
-    lines = monte_carlo_tables(table) + worst_tables(table) + pelgrom_tables(kit_terms, gm_id, estimate, table, not args.plan_gm_id)
+    lines = monte_carlo_tables(table, design) + worst_tables(table) + pelgrom_tables(kit_terms, gm_id, estimate, table, not args.plan_gm_id, design)
+    target = target_line(3 * table[COLD][RSS])
     if not combined:
         print("\n".join(lines))
+        print(target)
         print("mismatch: the independence test and the verdict are left out, since --no-combined reads no mirrors bench")
         return 0
     within, line = verdict(found["spread"])
     print("\n".join(lines + independence_table(found)))
+    print(target)
     print(line)
     return 0 if within else 1
 

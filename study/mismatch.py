@@ -15,7 +15,7 @@ TEMPERATURES = (-40, 27, 125)
 COLD = -40
 SAMPLES = 40
 LIMIT_LSB = 0.5
-# mirror_spread's limit over the upper 90 % bound of a 40-sample sigma, 0.5 / 1.18
+# the plan's target, mirror_spread's 0.5 LSB over the upper 90 % bound of a 40-sample sigma, 1.18
 TARGET_LSB = 0.42
 SHARE = 0.90
 # Every figure is an error in LSB, and an error past the converter's full scale is a broken bench

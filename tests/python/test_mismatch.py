@@ -526,8 +526,8 @@ def test_the_study_prints_the_sizes_and_counts_it_reads(tmp_path, capsys):
     assert "both mirrored from the diode of D = 8 units, is one unit of 8 um2 x sqrt(n + p + (n - p)^2 / D)" in out
     assert "Level 1 takes n = 3, level 15 n = 17 and the pedestal p = 2." in out
     assert "| sg13_lv_nmos 2 x W 3 um, L 5.6 um | 17 | - | 8.0 |" in out
-    assert f"| level 15 - pedestal | sg13_lv_pmos | 10.10 |" in out
-    assert f"| copy at 15 LSB + pedestal | sg13_lv_nmos | 8.00 |" in out and f"{math.sqrt(2) * 17:.3f}" in out
+    assert "| level 15 - pedestal | sg13_lv_pmos | 10.10 |" in out
+    assert "| copy at 15 LSB + pedestal | sg13_lv_nmos | 8.00 |" in out and f"{math.sqrt(2) * 17:.3f}" in out
     assert "Our copies carry I_OUT and the pedestal, 3 uA and 18 uA, where the thesis's carry 1 uA and 16 uA." in out
 
 

@@ -153,7 +153,7 @@ fn a_missing_or_garbled_finger_width_is_not_read() {
 
 #[test]
 fn a_cascode_size_is_refused_by_its_own_key() {
-    let fingers = "cascode w = 1000000 um is above the largest that gaugecells draws, 136.53 um, for the 15 units of source15 in 256 fingers of finger_width = 8 um";
+    let fingers = "cascode w = 1000000 um is above the largest that gaugecells draws, 120.47 um, for the 17 units of source15 in 256 fingers of finger_width = 8 um";
     assert_eq!(case_refusal("cascode_w_huge"), fingers);
     // the output of most units is named whether it comes before or after the next largest
     assert_eq!(case_refusal("cascode_w_huge_widest_first"), fingers);
@@ -162,11 +162,11 @@ fn a_cascode_size_is_refused_by_its_own_key() {
     // just past each bound
     assert_eq!(
         case_refusal("cascode_w_past_fingers"),
-        "cascode w = 136.535 um is above the largest that gaugecells draws, 136.53 um, for the 15 units of source15 in 256 fingers of finger_width = 8 um"
+        "cascode w = 120.475 um is above the largest that gaugecells draws, 120.47 um, for the 17 units of source15 in 256 fingers of finger_width = 8 um"
     );
     assert_eq!(
         case_refusal("cascode_w_past_gate_width"),
-        "cascode w = 151.52 um is above the largest that gaugecells draws, 151.515 um, for the 132 cascoded units in a gate width of 20000 um"
+        "cascode w = 121.955 um is above the largest that gaugecells draws, 121.95 um, for the 164 cascoded units in a gate width of 20000 um"
     );
     assert_eq!(case_refusal("cascode_w_past_least"), "cascode w = 0.145 um is below the kit's minimum Act_a = 0.15 um");
     assert_eq!(case_refusal("cascode_l_past_least"), "cascode l = 0.125 um is below the kit's minimum Gat_a = 0.13 um");
@@ -186,9 +186,11 @@ fn sizes_just_inside_their_bounds_build() {
 
 #[test]
 fn a_cascode_finger_below_the_kit_minimum_names_both_keys() {
+    // At cascode w = 2 um the fingers of every output of two units or more round up to 0.15 um, so
+    // the case halves w and source_ped takes the 2 um that split into 14 fingers of 0.145 um.
     assert_eq!(
         case_refusal("finger_width_narrows_a_cascode"),
-        "the cascode of source1 from cascode w = 2 um and finger_width = 0.15 um: finger width = 0.145 um is below the kit's minimum Act_a = 0.15 um"
+        "the cascode of source_ped from cascode w = 1 um and finger_width = 0.15 um: finger width = 0.145 um is below the kit's minimum Act_a = 0.15 um"
     );
 }
 
@@ -252,7 +254,7 @@ fn the_array_and_the_bias_parts_are_refused_by_their_tables() {
 fn a_cascode_block_narrower_than_the_array_is_refused() {
     assert_eq!(
         case_refusal("narrow_block"),
-        "the cascode block, 92.1 um wide, is narrower than the array, 116.06 um wide, so the supply track does not reach over the array's source lines"
+        "the cascode block, 112.77 um wide, is narrower than the array, 133.58 um wide, so the supply track does not reach over the array's source lines"
     );
 }
 

@@ -119,10 +119,7 @@ fn case_builds(case: &str) {
     }
 }
 
-// Listed miss. The cases are the release 2 cell, 11 by 13 sites without the pedestal, and each
-// still gives its message. Moving them onto the new cell would change several of those messages.
 #[test]
-#[ignore = "the refusal cases start from the release 2 cell, not the catalogue's cell with the pedestal"]
 fn the_cases_start_from_the_catalogue_cell() {
     assert_eq!(description(&case_text("reference15")), description(&catalogue_text()));
 }

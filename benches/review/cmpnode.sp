@@ -6,15 +6,15 @@ Capacitance of one comparator node from a signal copy and a level cascode
 Vdd vdd 0 {vdd}
 
 * SIGNAL COPY
-* A unit_nmos drain at the node, its gate near the mid-scale bias
+* A signal copy of two half units at the node, its gate near the mid-scale bias
 Vcopy copy 0 dc {vnode} ac 1
-Xcopy copy copy_gate 0 0 sg13_lv_nmos w=5u l=5.6u ng=2 m=1
+Xcopy copy copy_gate 0 0 sg13_lv_nmos w=2.6u l=6.5u ng=1 m=2
 Vcopy_gate copy_gate 0 0.55
 
 * LEVEL CASCODE
 * The cascode of level 15 in reference15, the widest
 Vcascode cascode 0 dc {vnode} ac 1
-Xcascode cascode cascode_gate cascode_source vdd sg13_lv_pmos w=30u l=1u ng=4 m=1
+Xcascode cascode cascode_gate cascode_source vdd sg13_lv_pmos w=34u l=1u ng=5 m=1
 Vcascode_gate cascode_gate 0 0.3
 Vcascode_source cascode_source 0 0.86
 

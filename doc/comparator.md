@@ -51,7 +51,7 @@ A single long nmos reset switch (W 0.15 um, L 0.865 um) met the bench at tt but 
 
 ## Node capacitance
 
-The bench puts 30 fF on iin. We sized the comparator against a level cascode assumed W 4 um and L 0.5 um, whose drain gave 2.4 fF, so that 24 fF stood for the lines between the blocks. reference15 now exists, and its widest cascode, on level 15, is W 30 um and L 1 um in four fingers. The deck benches/review/cmpnode.sp measures the devices on the node at ss_cold with the node at 0.46 V. A unit_nmos signal copy drain gives 3.7 fF and that cascode 17.5 fF, and the extracted wiring of lvl15 inside reference15 adds 3.2 fF. That is 24.4 fF of the 30 fF, which leaves about 6 fF for the line between the blocks. The comparator's own input wiring, 8.4 fF, is in its extracted netlist on top. Once sigmirror15 exists, the extracted values of both blocks replace the 30 fF.
+The bench puts 30 fF on iin. We sized the comparator against a level cascode assumed W 4 um and L 0.5 um, whose drain gave 2.4 fF, so that 24 fF stood for the lines between the blocks. With the pedestal of release 3 the widest cascode, on level 15, is W 34 um and L 1 um in five fingers, and a signal copy is two half units of W 2.6 um and L 6.5 um, each with a drain of its own. The deck benches/review/cmpnode.sp measures the devices on the node at ss_cold with the node at 0.46 V. The copy's drains give 5.2 fF and the cascode 20.7 fF, where release 2's copy and cascode of W 30 um gave 3.7 fF and 17.5 fF. With the 3.2 fF of extracted wiring on lvl15 inside release 2's reference15 that is 29.1 fF of the 30 fF, which leaves almost nothing for the line between the blocks. The comparator's own input wiring, 8.4 fF, is in its extracted netlist on top. The comparator that holds its node through an overload (part:cell:comparator_hold) is to be sized against the extracted blocks rather than the 30 fF.
 
 ## Results
 

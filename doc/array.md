@@ -28,7 +28,7 @@ The catalogue's `diffpair_nmos` has two units a side of sg13_lv_nmos W 4 um, L 1
 
 - Level 1, of 3 units, is the odd output of fewest units and takes the centre site. The seven other odd levels take zero-sum triples, and the triple of level 15 leaves its mirror image spare.
 - reference15 holds the same array with two more units for its cascode bias (doc/reference.md). Its 166 units do not fit the 143 sites of 11 by 13, so the grid is 13 by 13, and the array fills it but for the three sites of that image. refarray15 leaves the outermost pair spare as well.
-- The outline is 133.58 by 151.43 um, 20,228 um2, from the GDS boundary of this branch's build, about 4.7 times the 4300 um2 of the plan. Each row carries a channel of up to thirteen tracks, and that channel sets the row pitch.
+- The outline is 133.58 by 151.43 um, 20,228 um2, in the build at commit fb81429, about 4.7 times the 4300 um2 of the plan. Each row carries a channel of up to thirteen tracks, and that channel sets the row pitch.
 
 ## Gradient check
 
@@ -42,6 +42,6 @@ The catalogue's `diffpair_nmos` has two units a side of sg13_lv_nmos W 4 um, L 1
 | mirror_pmos | in | 10 /V | 0.00000 % |
 | diffpair_nmos | da | 10 /V | 0.00000 % |
 
-The figures of refarray15 and reference15 are from `make gradient` on the build of this branch, with the pedestal of release 3, and the others from `make gradient` at commit "Cascoded reference with its bias and gate line capacitor, the 8-unit reference diode, the reflevels bench and the array_spacing fault". The test of two units 100 um apart along x gives -10 % at 10 /V, which is 0.1 mV/um x 100 um x 10 /V, and -7.07 % along the diagonal.
+The figures of refarray15 and reference15 are from `make gradient` at commit fb81429, with the pedestal of release 3, and the others from `make gradient` at commit "Cascoded reference with its bias and gate line capacitor, the 8-unit reference diode, the reflevels bench and the array_spacing fault". The test of two units 100 um apart along x gives -10 % at 10 /V, which is 0.1 mV/um x 100 um x 10 /V, and -7.07 % along the diagonal.
 
 The fault `units_in_sequence` (tests/faults/units_in_sequence.patch) places the units of the array output after output. On the 13 by 13 array the check then reports -6.5 % for iped along the diagonal, and signoff's faults check holds that `make gradient` fails on it.

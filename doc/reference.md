@@ -3,7 +3,7 @@
 `reference15` is the reference of the front end. A centroid array of PMOS units mirrors iref = 8 uA into the fifteen levels, I_MIN and the pedestal I_P, and every output leaves the array through a PMOS cascode. The cascodes keep the unit drains still when the comparator nodes swing, so a falling node no longer kicks the reference gate line (review case S1). Their own gate line is held by a wide-swing bias and a MOS capacitor (review case T1).
 
 - The array is the one of refarray15, 164 units of unit_pmos (W 2 um, L 4 um, 2 fingers) on 13 by 13 sites, with two more units in spare sites for the bias. The diode takes 8 units, level k takes k + 2 units, I_MIN 4 and I_P 2. Every output, the bias pair included, has its centroid on the centre site.
-- The pedestal I_P of two units rides on the signal and on every level, so that the signal mirror's input unit never runs below 2.5 uA. The output iped carries it to the signal mirror's input node, and level k carries k + 2 uA to its comparator.
+- The pedestal I_P of two units rides on the signal and on every level, so that the signal mirror's input unit never runs below 2.5 uA. The output iped carries it to the signal mirror's input node, and level k carries k + 2 uA to its comparator. It adds 32 uA to the supply at every input, 2 uA in each of the 15 comparator branches and the 2 uA of iped through the signal mirror's input unit, where the plan gives about 30 uA.
 - Each output has a cascode of 2 um of width for every unit, L 1 um, in fingers of at most 8 um, so level 15 has 34 um for its 17 uA. The diode branch has its cascode too, and the gate line iref is taken from the top of that cascode, so all units see about the same drain voltage.
 - The two bias units feed an NMOS diode MN1, whose copy MN2 pulls the same 2 uA out of a weak PMOS diode MB from vdd. The cascode gate line sits one MB gate-source voltage below vdd, and the unit drains stand about 0.2 V to 0.3 V below vdd at every corner.
 - A PMOS capacitor MCAP, W 60 um and L 8.5 um in six fingers, holds the cascode gate line to vdd. It gives 6.0 pF at ss_cold. The cascodes of levels 1 to 14 grew from 210 um to 266 um with the pedestal and couple that much more charge into the line when their nodes fall. On the schematic at ss_cold the kick of refnodes rose by 35 % with the 40 um capacitor of release 2, and 60 um brings it back to 2.5 % above release 2.
@@ -46,54 +46,55 @@ The layout splits each cascode into equal fingers on the kit's 5 nm grid, which 
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted reference15 with wire resistance (parasitics = "rc"), from .ci/run on a clean clone at commit 903cffa. The bench reflevels draws 8 uA out of iref and holds every output at the comparator's trip point, taken from a replica of its first inverter with input and output joined, through a follower on each node, so that one operating point gives every level. It prints the error of each level against k times 1 uA. signoff reruns it in every Monte Carlo sample, so the compliance sweep and the kick run once a corner in the bench refnodes. Until release 3 the deck moved the node sources to the trip point between two operating points. At tt the followers gave every level within 0.000001 LSB of that. The deck also goes straight to ngspice's gmin stepping for its operating point, which halves a run on the extraction with resistance, and at ss_cold that moved no level by 0.000001 LSB.
+From `signoff run signoff/cells.toml` on the extracted reference15 with wire resistance (parasitics = "rc"), run in the working tree at commit fb81429. The bench reflevels draws 8 uA out of iref and holds every output at the comparator's trip point, taken from a replica of its first inverter with input and output joined, through a follower on each node, so that one operating point gives every level. It prints the error of level k against (k + 2) x 1 uA, of I_MIN against 4 uA and of iped against 2 uA. signoff reruns it in every Monte Carlo sample, so the compliance sweep and the kick run once a corner in the bench refnodes. The deck goes straight to ngspice's gmin stepping for its operating point, which halves a run on the extraction with resistance.
 
-| corner | trip point (V) | level 1 (LSB) | level 15 (LSB) | worst level (LSB) | I_MIN (LSB) | compliance (LSB) |
-|---|---|---|---|---|---|---|
-| tt | 0.478 | +0.0008 | -0.0007 | +0.0011, level 5 | +0.0002 | 0.0020 |
-| ss_hot | 0.435 | +0.0009 | -0.0015 | -0.0015, level 15 | +0.0012 | 0.0068 |
-| ss_cold | 0.464 | +0.0008 | -0.0026 | -0.0026, level 15 | -0.0001 | 0.0043 |
-| ff_cold | 0.515 | +0.0011 | +0.0011 | +0.0024, level 9 | +0.0008 | 0.0012 |
-| limit | | | | within 0.25 | | 0.01 |
+| corner | trip point (V) | level 1 (LSB) | level 15 (LSB) | worst level (LSB) | I_MIN (LSB) | I_P (LSB) | compliance (LSB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.478 | +0.0003 | -0.0017 | -0.0022, level 14 | +0.0000 | +0.0006 | 0.0023 |
+| ss_hot | 0.435 | +0.0011 | -0.0020 | -0.0027, level 14 | +0.0011 | +0.0011 | 0.0080 |
+| ss_cold | 0.464 | +0.0003 | -0.0036 | -0.0040, level 14 | -0.0002 | +0.0006 | 0.0049 |
+| ff_cold | 0.515 | +0.0008 | +0.0003 | +0.0018, level 7 | +0.0006 | +0.0010 | 0.0014 |
+| limit | | | | within 0.25 | | | 0.01 |
 
-reference_levels holds at every corner with about a hundred times margin. The compliance is a row of our own, reference_compliance. It is level 15's largest distance from its value at the trip point while its node sweeps from 0.42 V to 0.6 V in 10 mV steps. The worst is 0.0068 LSB at ss_hot.
+reference_levels holds at every corner with about sixty times margin. The compliance is a row of our own, reference_compliance. It is level 15's largest distance from its value at the trip point while its node sweeps from 0.42 V to 0.6 V in 10 mV steps. The worst is 0.0080 LSB at ss_hot, where release 2 read 0.0068 LSB with level 15 at 15 uA.
 
 ## Monte Carlo
 
-signoff runs 40 samples of the kit's mismatch at tt, at -40 C, 27 C and 125 C. The figures are three sigma about the mean, beside the thesis's Table 3.3 (effect of process variation on I_REF), which gives 70 C and 175 C where we run 125 C.
+signoff runs 40 samples of the kit's mismatch at tt, at -40 C, 27 C and 125 C. The figures are three sigma about the mean, beside the thesis's Table 3.3 (effect of process variation on I_REF), which gives 70 C and 175 C where we run 125 C. Level 1 carries 3 units and level 15 carries 17. The comparator at level k weighs the level against a copy that carries the pedestal, so its threshold moves by the level less I_P, which the last column gives for level 15.
 
-| temperature | level 1, 3 sigma (LSB) | thesis | level 15, 3 sigma (LSB) | thesis |
-|---|---|---|---|---|
-| -40 C | 0.024 | 0.037 | 0.148 | 0.272 |
-| 27 C | 0.022 | 0.029 | 0.132 | 0.217 |
-| 125 C | 0.019 | 0.026 at 70 C | 0.116 | 0.194 at 70 C |
+| temperature | level 1, 3 sigma (LSB) | thesis | level 15, 3 sigma (LSB) | thesis | I_P, 3 sigma (LSB) | level 15 less I_P, 3 sigma (LSB) |
+|---|---|---|---|---|---|---|
+| -40 C | 0.051 | 0.037 | 0.192 | 0.272 | 0.043 | 0.182 |
+| 27 C | 0.046 | 0.029 | 0.170 | 0.217 | 0.037 | 0.161 |
+| 125 C | 0.039 | 0.026 at 70 C | 0.146 | 0.194 at 70 C | 0.032 | 0.138 |
 
-Both stretch rows, reference_1_mc and reference_15_mc, are met. The diode of 8 units and the kit's PMOS matching keep us below the thesis at every temperature.
+reference_15_mc, a stretch row, is met at every temperature. reference_1_mc, a stretch row that takes the thesis's 0.037 LSB at -40 C, was met in release 2 with 0.024 LSB and is now missed at every temperature. signoff reads the mean plus three sigma, 0.054 LSB at -40 C. The pedestal is the cause. Level 1 now takes 3 units where the thesis's level 1 takes one, and its spread grows with the root of its units. With the diode of 8 units level 1 scatters by one unit times the root of 3 + 9/8, and even an unbounded diode leaves the root of 3, 0.044 LSB at three sigma. Meeting 0.037 LSB would take units of about twice the gate area over the whole array of 166 units, so the row stays missed with this design and the figure above.
 
-A hand estimate agrees. The kit's PMOS gives sigma(Vt) of about 2.2 mV um over the square root of the unit's 8 um2, 0.78 mV, and at gm/Id of 10 /V, the figure our gradient check takes for this array, a unit's current then scatters by 0.78 %. Level k against a diode of 8 units scatters by 0.78 % times the root of 1/k + 1/8. That is 0.0083 LSB for level 1 and 0.051 LSB for level 15, one sigma, against 0.0081 LSB and 0.049 LSB from the samples at -40 C.
+A hand estimate agrees. The kit's PMOS gives sigma(Vt) of about 2.2 mV um over the square root of the unit's 8 um2, 0.78 mV, and at gm/Id of 10 /V, the figure our gradient check takes for this array, a unit's current then scatters by 0.78 %. The study of doc/mismatch.md adds the current factor and the width and length terms and reads 0.849 %. Level k of n = k + 2 units against the diode of 8 scatters by one unit times the root of n + n^2 / 8. That is 0.0172 LSB for level 1 and 0.0619 LSB for level 15, one sigma, against 0.0171 LSB and 0.0641 LSB from the samples at -40 C.
 
 ## Kick of falling nodes
 
-The kick case of refnodes starts nodes 1 to 14 at 0.6 V and drops them to 0.1 V in 100 ps at 20 ns, while level 15 and I_MIN stay at the trip point. kick_lsb is level 15's largest distance from its value before the fall, from 9 ns after the fall to 60 ns. A row of our own, reference_kick, holds it within 0.1 LSB.
+The kick case of refnodes starts nodes 1 to 14 at 0.6 V and drops them to 0.1 V in 100 ps at 20 ns, while level 15, I_MIN and I_P stay at the trip point. kick_lsb is level 15's largest distance from its value before the fall, from 9 ns after the fall to 60 ns. A row of our own, reference_kick, holds it within 0.1 LSB. kick_window_lsb is the signed mean of the same error over the comparator's integration window. The conversion starts at a release of the latch, and the next hold follows 15 ns later (doc/comparator.md), so the window runs from the fall to 15 ns after it. The node integrates the difference current, so this mean is what moves a decision. The error budget at the decision gives the kick 0.07 LSB on the steps that end half an LSB from a transition and 0.05 LSB on the step to 14.25 LSB.
 
-| corner | kick with MCAP (LSB) | line dip (mV) | kick without MCAP (LSB) | line dip (mV) |
-|---|---|---|---|---|
-| tt | 0.054 | 9.4 | 0.182 | 54.5 |
-| ss_hot | 0.061 | 10.6 | 0.192 | 60.3 |
-| ss_cold | 0.073 | 9.7 | 0.234 | 56.7 |
-| ff_cold | 0.055 | 8.9 | 0.191 | 53.2 |
+| corner | kick_lsb (LSB) | kick_window_lsb (LSB) | line dip (mV) |
+|---|---|---|---|
+| tt | 0.059 | 0.024 | 9.7 |
+| ss_hot | 0.069 | 0.012 | 11.4 |
+| ss_cold | 0.081 | 0.039 | 10.2 |
+| ff_cold | 0.060 | 0.029 | 9.3 |
+| limit | at most 0.1 | | |
 
-The figures with MCAP come from the signoff run. Those without it come from the same run's decks and extracted netlists with the four fingers of MCAP deleted, run by hand. Without the capacitor the error stays below the 0.34 LSB of review T1 but well above the row.
+Release 2 read 0.073 LSB at ss_cold with MCAP of 40 um. The cascodes of levels 1 to 14 grew from 210 um to 266 um with the pedestal, and level 15 carries 17 uA, so with that capacitor the schematic's kick rose by 35 %. MCAP of 60 um brought the schematic back to 2.5 % above release 2, and the extracted cell reads 11 % above it. Without MCAP release 2's extracted cell read 0.234 LSB at ss_cold.
 
 The bench integrates with Gear's method. On an earlier layout of the block, with the trapezoidal rule, the current of the ideal source on level 15, which drives the extracted RC net, rang by 1.45 LSB after the fall while no node voltage moved, and Gear's method gave 0.074 LSB on the same netlist.
 
 ### Hand calculation of the line dip
 
-At ss_cold a 2 um cascode of L 1 um couples 1.01 fF from drain to gate in saturation, from an AC run of one device in the kit's models. Levels 1 to 14 hold 210 um of cascode, so their fall of 0.5 V pushes 106 fF x 0.5 V onto the line, and the extracted wiring between their nodes and the line adds 11.1 fF, 58.6 fC in all. The line holds MCAP, 4.02 pF at ss_cold, 0.20 pF of extracted wiring, 0.13 pF of cascode gate-drain overlap, and the cascodes' gate-source capacitance, 2.05 pF, which the sources partly follow. The charge over 4.35 pF without the gate-source part gives 13.5 mV, and over 6.40 pF with all of it 9.2 mV. The extracted run dips by 9.7 mV, inside that range.
+At ss_cold a 2 um cascode of L 1 um couples 1.01 fF from drain to gate in saturation, from an AC run of one device in the kit's models. Levels 1 to 14 hold 266 um of cascode, so their fall of 0.5 V pushes 134 fF x 0.5 V onto the line. We take the 11.1 fF of wiring between their nodes and the line from release 2's extraction, 73 fC in all. The line holds MCAP, 6.02 pF at ss_cold, about 0.2 pF of wiring, 0.16 pF of cascode gate-drain overlap, and the cascodes' gate-source capacitance, 2.55 pF for 328 um, which the sources partly follow. The charge over 6.38 pF without the gate-source part gives 11.4 mV, and over 8.93 pF with all of it 8.1 mV. The extracted run dips by 10.2 mV, inside that range.
 
 ## Extraction
 
-The cell keeps its wire resistance (parasitics = "rc"). We ran reflevels and refnodes once at every corner on signoff's extraction of the same layout with and without it. Resistance moves the kick and the compliance by more than a tenth of their margins, and the levels by much less.
+The cell keeps its wire resistance (parasitics = "rc"). We ran reflevels and refnodes once at every corner on signoff's extraction of release 2's layout with and without it, and the pedestal has not changed the decision. Resistance moves the kick and the compliance by more than a tenth of their margins, and the levels by much less.
 
 | figure | corner | without resistance | with resistance | row |
 |---|---|---|---|---|
@@ -115,4 +116,12 @@ A tap carries only the well's leakage, so each array row's tap now takes a conta
 
 ## Area
 
-reference15 measures 152.79 um by 180.61 um, 27,595 um2, from the GDS boundary of this branch's build. The array alone is 133.58 um by 151.43 um, 20,228 um2, and the cascode block above it 152.79 um by 27.94 um. The plan allowed about 1,500 um2 for the cascodes and the capacitor, and we use about 7,370 um2. MCAP alone takes 510 um2 of gate and about 54 um of the row, and the block's channel holds a track for each of its 40 nets. The front end's area row needs this to shrink, for instance with the capacitor beside the array, where its NWell could share the array's ring.
+reference15 measures 152.79 um by 180.61 um, 27,595 um2, in the build at commit fb81429. The array alone is 133.58 um by 151.43 um, 20,228 um2, and the cascode block above it 152.79 um by 27.94 um.
+
+| part | release 2 (um2) | with the pedestal (um2) | plan for the pedestal (um2) |
+|---|---|---|---|
+| array | 15,658 | 20,228 | |
+| whole cell | 20,022 | 27,595 | |
+| growth of the cell | | 7,573 | about 3,300 |
+
+The array grew by 4,570 um2 for its 32 more units, since the 13 by 13 grid adds two columns and every row's channel one more track. The cascode block grew from 122.46 um to 152.79 um in width with the wider cascodes and MCAP, and it is now 19.21 um wider than the array, which leaves a strip of about 2,900 um2 beside the array empty. MCAP alone takes 510 um2 of gate and about 54 um of the row, and the block's channel holds a track for each of its 40 nets. The front end's area row needs this to shrink, for instance with the capacitor beside the array in that strip, where its NWell could share the array's ring.

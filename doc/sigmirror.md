@@ -1,17 +1,28 @@
 # Signal mirror
 
-`sigmirror15` copies the input current I_OUT into the fifteen comparator branches. An input unit and fifteen copies share one gate line. An amplifier holds the input unit's drain at V_X, the trip point of the comparator's first inverter, and drives the gate line, so every copy works at the drain voltage its comparator holds it at.
+`sigmirror15` copies its input current into the fifteen comparator branches. An input unit and fifteen copies share one gate line. An amplifier holds the input unit's drain at V_X, the trip point of the comparator's first inverter, and drives the gate line, so every copy works at the drain voltage its comparator holds it at.
 
-- The array has 32 half units of the NMOS signal unit (W 2.5 um, L 5.6 um, one finger each) on a 4 by 8 grid with a ring of dummies. The input unit iin and each copy take two half units, placed point-symmetrically about the centre. `make gradient` reads 0.00000 % on every copy.
+- iin takes the signal I_OUT and the pedestal I_P of two reference units, 2 uA, which reference15's output iped feeds into the node. The input unit and every copy carry I_OUT + I_P, 2.5 uA to 18 uA as I_OUT runs from 0.5 to 16 LSB, and the comparison at level 15 is at 17 uA.
+- The array has 32 half units of the NMOS signal unit (W 2.2 um, L 7.6 um, one finger each) on a 4 by 8 grid with a ring of dummies. The input unit iin and each copy take two half units, placed point-symmetrically about the centre. `make gradient` reads 0.00000 % on every copy.
+- A copy is 33.4 um2 of gate, about 1.2 times the 28 um2 of release 2, since the comparison at 17 uA raises the copy's mismatch. We spent the area on length rather than width. A wider unit at the same length moves towards weak inversion, where gm/Id rises, and barely helps. A longer unit lowers gm/Id and matches better per area. The table gives copy 15's error at 17 uA from a Monte Carlo run of the schematic with an idealised loop, at tt and -40 C, with each half unit an instance of its own as in the extraction.
+
+| half unit W / L (um) | area of a copy (um2) | samples | copy at 17 uA, 3 sigma (LSB) |
+|---|---|---|---|
+| 2.5 / 5.6, release 2 | 28 | 200 | 0.412 |
+| 3.0 / 5.6 | 33.6 | 200 | 0.406 |
+| 2.5 / 6.7 | 33.5 | 100 | 0.373 |
+| 2.2 / 7.6, this release | 33.4 | 100 | 0.337 |
+
+- The longer unit needs more gate voltage. At ss_hot the gate line's top, at 18 uA, rises from 0.63 V to 0.75 V, and its swing over the steps from 2.5 to 17.5 uA is 0.375 V. The copy's gm/Id at 18 uA falls from 4.2 to 3.3 /V.
 - The replica is the comparator's first inverter (W 0.25 um and 0.305 um, L 0.95 um) at twice its width, input joined to output. Its output is vx.
 - The amplifier is an NMOS pair M1 and M2 (W 10 um, L 0.5 um) with a PMOS mirror load, M1 on iin and M2 on vx. Its output is the gate line. Its tail MT (W 25 um, L 2 um) mirrors a beta multiplier whose resistor is an NMOS in triode, so the tail current moves by 2.5 times over the corners where a tail biased from vx would move by four.
-- The input termination keeps the loop stable (next section). A PMOS diode MTD at the node term is fed by MTS, a copy of the signal on the gate line, and by a floor current from MT0. A MIM capacitor CT of 1.0 pF joins term to iin.
-- Two clamps bound iin on large steps. MCU, a PMOS from iin to vss, is one thirtieth as wide as its replica, and MLC, an NMOS from vdd to iin, one hundredth. Each replica carries 13 nA to 128 nA over the corners from vx, which sets its clamp's threshold. In the extracted runs MCU holds iin below 0.83 V to 1.05 V on the rise from 0.5 to 15.5 LSB, and MLC holds it above 0.21 V to 0.39 V on the fall to 0.5 LSB.
+- The input termination keeps the loop stable (next section). A PMOS diode MTD at the node term is fed by MTS, one copy's worth of I_OUT + I_P from the gate line, and by a floor current from MT0. A MIM capacitor CT of 1.0 pF joins term to iin.
+- Two clamps bound iin on large steps. MCU, a PMOS from iin to vss, is one thirtieth as wide as its replica, and MLC, an NMOS from vdd to iin, one hundredth. Each replica carries 13 nA to 128 nA over the corners from vx, which sets its clamp's threshold. In the extracted runs of release 2 MCU held iin below 0.83 V to 1.05 V on the rise from 0.5 to 15.5 LSB, and MLC held it above 0.21 V to 0.39 V on the fall to 0.5 LSB.
 
 | port | layer | use |
 |---|---|---|
-| iin | Metal3 | input, I_OUT flows in |
-| cp1 .. cp15 | Metal3 | copy k, I_OUT flows in at the comparator node |
+| iin | Metal3 | input, I_OUT + I_P flows in |
+| cp1 .. cp15 | Metal3 | copy k, I_OUT + I_P flows in at the comparator node |
 | vx | Metal3 | the replica's trip point |
 | vss | Metal1 ring and Metal3 | ground, sources of the array and the NMOS parts |
 | vdd | Metal1 ring and Metal3 | supply |
@@ -22,8 +33,8 @@ The schematic is schematic/sigmirror15.spice, written from this table apart from
 
 | part | devices | kind | W / L (um) | fingers |
 |---|---|---|---|---|
-| input unit | MUIN | nmos | 2.5 / 5.6, two in parallel | 1 |
-| copy k | MU1 .. MU15 | nmos | 2.5 / 5.6, two in parallel | 1 |
+| input unit | MUIN | nmos | 2.2 / 7.6, two in parallel | 1 |
+| copy k | MU1 .. MU15 | nmos | 2.2 / 7.6, two in parallel | 1 |
 | replica | MRN, MRP | nmos, pmos | 0.5 / 0.95, 0.61 / 0.95 | 1 |
 | amplifier pair | M1, M2 | nmos | 10 / 0.5 | 2 |
 | amplifier load | MP1 (diode on M1), MP2 | pmos | 4 / 0.5 | 2 |
@@ -33,7 +44,7 @@ The schematic is schematic/sigmirror15.spice, written from this table apart from
 | beta multiplier load | MBP1 (diode), MBP2 | pmos | 2 / 2 | 1 |
 | start-up | MSU1 from the pmos line to vss, MSU2 pull-up, MSU3 shut-off | nmos, pmos, nmos | 0.15 / 1, 0.15 / 10, 1 / 0.5 | 1 |
 | termination diode | MTD | pmos | 2 / 0.5 | 1 |
-| termination feed | MTS on the gate line, MT0 on the bias | nmos | 5 / 5.6, 1.5 / 2 | 2, 1 |
+| termination feed | MTS on the gate line, MT0 on the bias | nmos | 4.4 / 7.6, 1.5 / 2 | 2, 1 |
 | termination capacitor | CT, cap_cmim | | 25.8 / 25.8 | |
 | upper clamp and its replica | MCU, MCR | pmos | 0.5 / 0.5, 15 / 0.5 | 1, 4 |
 | upper replica bias | MCI | nmos | 0.15 / 10 | 1 |
@@ -179,6 +190,6 @@ The figure is the cell's own vdd current, the larger of its values at 0.5 and 16
 
 `SignalMirror` in src/signal_mirror.rs builds the array with `CentroidArray`, whose gate line is a port of its own and whose first output, the input unit, keeps its drain line apart from it. The amplifier's slots form six composite blocks stacked beside the array, and nets shared between blocks join on Metal4 columns. CT is the kit's cmim, drawn by `Mim` in src/mim.rs, over the array's right part, with Metal4 legs down to the tracks of iin and term.
 
-The cell measures 59.98 um by 70.685 um, 4,240 um2. The plan allowed about 3,000 um2 for the mirror.
+The cell measures 75.36 um by 67.685 um, 5,101 um2, by the GDS boundary of the build of branch i22-sig at commit 63f3bdd. Release 2 measured 59.98 um by 70.685 um, 4,240 um2. The longer units widen the array to 51.83 um, and CT still stands over its right part. The plan allowed about 3,000 um2 for the mirror.
 
-The input unit's drain line runs beside the gate line for the array's height, and the extraction gives 41 fF between iin and the gate line. That capacitance works against the loop, since it couples the line into the node that the loop senses. Moving the input unit off the first place of the array would lower it and is left for the next layout change.
+The input unit's drain line runs beside the gate line for the array's height, and the extraction of release 2 gave 41 fF between iin and the gate line. That capacitance works against the loop, since it couples the line into the node that the loop senses. Moving the input unit off the first place of the array would lower it and is left for the next layout change.

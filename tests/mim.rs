@@ -84,8 +84,8 @@ fn two_capacitors_of_one_name_are_refused() {
 
 #[test]
 fn plates_that_overlap_are_refused() {
-    let first = capacitor("CA", "iin", "vss") + "at = [45.0, 20.0]\n";
-    let second = capacitor("CB", "iin", "vss") + "at = [50.0, 25.0]\n";
+    let first = capacitor("CA", "iin", "vss") + "at = [57.0, 20.0]\n";
+    let second = capacitor("CB", "iin", "vss") + "at = [62.0, 25.0]\n";
     assert!(mirror(&with_capacitors(&first)).is_ok());
     let error = mirror(&with_capacitors(&format!("{first}\n{second}"))).unwrap_err().to_string();
     assert_eq!(error, "the capacitors CA and CB overlap or stand closer than 1.64 um");

@@ -12,8 +12,8 @@ gate = "gate"
 
 [array.unit]
 kind = "nmos"
-w = 2.5
-l = 5.6
+w = 2.2
+l = 7.6
 fingers = 1
 
 [[array.outputs]]
@@ -128,7 +128,7 @@ lower = { name = "MT0", kind = "nmos", w = 1.5, l = 2.0, drain = "term", gate = 
 block = 5
 
 [[slots]]
-lower = { name = "MTS", kind = "nmos", w = 5.0, l = 5.6, fingers = 2, drain = "term", gate = "gate", source = "vss" }
+lower = { name = "MTS", kind = "nmos", w = 4.4, l = 7.6, fingers = 2, drain = "term", gate = "gate", source = "vss" }
 upper = { name = "MCU", kind = "pmos", w = 0.5, l = 0.5, drain = "vss", gate = "upper_gate", source = "iin" }
 block = 5
 

@@ -6,7 +6,7 @@ Loop gain of the signal mirror with its gate line cut at the amplifier's output
 .include sigloop_cell.spice
 
 Vdd vdd 0 {vdd}
-Iin vdd iin 0.5u
+Iin vdd iin 2.5u
 
 * TRIP POINT
 Xtrip_n trip trip 0 0 sg13_lv_nmos w=0.25u l=0.95u ng=1 m=1
@@ -22,18 +22,20 @@ Lbreak gate_amp gate 1e6
 Cinject gate inject 1
 Vinject inject 0 dc 0 ac 1
 Vload load 0 0.45
-Xload load gate_amp 0 0 sg13_lv_nmos w=5u l=5.6u ng=2 m=17
+Xload load gate_amp 0 0 sg13_lv_nmos w=4.4u l=7.6u ng=2 m=17
 
 .control
 set num_threads=1
-foreach current 0.5u 2u 8u 16u
-  alter iin dc = $current
+* The input carries I_OUT and the pedestal of 2 uA from reference15's iped.
+foreach signal 0.5u 2u 8u 16u
+  let current = $signal + 2u
+  alter iin dc = $&current
   ac dec 20 1e4 1e10
   let gain = mag(-v(gate_amp)/v(gate))
   let phase = 180 + 180/pi*cph(-v(gate_amp)/v(gate))
   meas ac crossover_hz when gain=1 fall=1
   meas ac margin_deg find phase when gain=1 fall=1
-  echo iin = $current crossover_hz = $&crossover_hz margin_deg = $&margin_deg
+  echo signal = $signal iin = $&current crossover_hz = $&crossover_hz margin_deg = $&margin_deg
 end
 .endc
 .end

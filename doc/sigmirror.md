@@ -55,18 +55,18 @@ No size of the cell is rounded in the layout.
 
 ## The loop
 
-The input node iin has no conductance of its own. Its capacitance integrates the difference between I_OUT and the input unit's current, and the gate line integrates the amplifier's output current. Two integrators in one loop ring, and in throwaway schematic runs the pair without a termination rang at every corner. A resistor from iin to vx would damp the loop but carry the amplifier's offset divided by its value into the copies, about 0.1 LSB for 2 mV over 20 kohm. A resistor in series with a capacitor carries no DC current, but the capacitor then stores the charge of each step and returns it over a long tail.
+The input node iin has no conductance of its own. Its capacitance integrates the difference between I_OUT + I_P and the input unit's current, and the gate line integrates the amplifier's output current. Two integrators in one loop ring, and in throwaway schematic runs the pair without a termination rang at every corner. A resistor from iin to vx would damp the loop but carry the amplifier's offset divided by its value into the copies, about 0.1 LSB for 2 mV over 20 kohm. A resistor in series with a capacitor carries no DC current, but the capacitor then stores the charge of each step and returns it over a long tail.
 
-The termination is a resistor in series with CT whose value falls as I_OUT rises. MTD's resistance is the inverse of its gm, and MTS feeds it a current of one unit's worth of I_OUT. The crossover sits near gm_amp x gm_copy / (gm_MTD x C_line), and since gm_copy and gm_MTD both follow I_OUT, it stays between 7 MHz and 41 MHz from 0.5 LSB to 16 LSB at every corner, where a fixed resistor would let it move with the unit's gm, by about ten times. CT blocks DC, so the amplifier alone sets the input unit's drain at V_X plus its offset, and the offset reaches the copies only through the unit's output conductance.
+The termination is a resistor in series with CT whose value falls as I_OUT rises. MTD's resistance is the inverse of its gm, and MTS feeds it one copy's worth of I_OUT + I_P. The crossover sits near gm_amp x gm_copy / (gm_MTD x C_line), and since gm_copy and gm_MTD both follow the current, it stays between 7 MHz and 29 MHz for I_OUT from 0.5 LSB to 16 LSB at every corner, where a fixed resistor would let it move with the unit's gm. CT blocks DC, so the amplifier alone sets the input unit's drain at V_X plus its offset, and the offset reaches the copies only through the unit's output conductance.
 
-| corner | 0.5 LSB | 2 LSB | 8 LSB | 16 LSB |
+| corner | I_OUT 0.5 LSB | 2 LSB | 8 LSB | 16 LSB |
 |---|---|---|---|---|
-| tt | 13.4 MHz, 71 deg | 19.7 MHz, 59 deg | 23.9 MHz, 60 deg | 25.0 MHz, 59 deg |
-| ss_hot | 6.7 MHz, 97 deg | 11.0 MHz, 64 deg | 12.5 MHz, 61 deg | 12.2 MHz, 54 deg |
-| ss_cold | 13.8 MHz, 62 deg | 20.0 MHz, 60 deg | 25.0 MHz, 61 deg | 26.7 MHz, 60 deg |
-| ff_cold | 19.2 MHz, 72 deg | 29.8 MHz, 55 deg | 38.2 MHz, 57 deg | 40.9 MHz, 58 deg |
+| tt | 14.2 MHz, 56 deg | 15.4 MHz, 56 deg | 17.2 MHz, 55 deg | 17.7 MHz, 53 deg |
+| ss_hot | 7.9 MHz, 59 deg | 8.4 MHz, 58 deg | 8.9 MHz, 53 deg | 7.3 MHz, 41 deg |
+| ss_cold | 14.7 MHz, 57 deg | 16.1 MHz, 58 deg | 18.2 MHz, 57 deg | 19.1 MHz, 54 deg |
+| ff_cold | 21.7 MHz, 53 deg | 24.0 MHz, 53 deg | 27.4 MHz, 54 deg | 28.9 MHz, 54 deg |
 
-The table gives the crossover and phase margin from benches/review/sigloop.sp, an AC run of the schematic with the gate line cut at the amplifier's output. The deck includes a copy of the schematic whose amplifier output is a port of its own, made with the commands below. It runs on the schematic because the extracted cell has no place to cut the line, and it leaves out the wiring, whose effect the step responses show.
+The table gives the crossover and phase margin from benches/review/sigloop.sp, an AC run of the schematic with the pedestal and the gate line cut at the amplifier's output. The input carries I_OUT + 2 uA, and the amplifier drives the gates of 17 copies of the unit pair, the line's 16 and MTS. The deck includes a copy of the schematic whose amplifier output is a port of its own, made with the commands below. It runs on the schematic because the extracted cell has no place to cut the line, and it leaves out the wiring, whose effect the step responses show.
 
 ```sh
 sed -e 's/^\.subckt sigmirror15 \(.*\)$/.subckt sigloop \1 gate_amp vgate/' \
@@ -76,6 +76,8 @@ ngspice -b sigloop.sp
 ```
 
 The deck is set to tt. We ran the other corners by changing its model sections, supply and temperature on the fly, as for the kickback deck in doc/design_review.rst.
+
+The margin is lowest at ss_hot and 16 LSB, 41 degrees, where release 2 had 54 degrees without the pedestal. With release 2's units and the pedestal the deck gives 50 degrees there, so the pedestal and the longer units each take part of the loss.
 
 ## Results
 

@@ -3,20 +3,25 @@
 `sigmirror15` copies its input current into the fifteen comparator branches. An input unit and fifteen copies share one gate line. An amplifier holds the input unit's drain at V_X, the trip point of the comparator's first inverter, and drives the gate line, so every copy works at the drain voltage its comparator holds it at.
 
 - iin takes the signal I_OUT and the pedestal I_P of two reference units, 2 uA, which reference15's output iped feeds into the node. The input unit and every copy carry I_OUT + I_P, 2.5 uA to 18 uA as I_OUT runs from 0.5 to 16 LSB, and the comparison at level 15 is at 17 uA.
-- The array has 32 half units of the NMOS signal unit (W 2.2 um, L 7.6 um, one finger each) on a 4 by 8 grid with a ring of dummies. The input unit iin and each copy take two half units, placed point-symmetrically about the centre. `make gradient` reads 0.00000 % on every copy.
-- A copy is 33.4 um2 of gate, about 1.2 times the 28 um2 of release 2, since the comparison at 17 uA raises the copy's mismatch. We spent the area on length rather than width. A wider unit at the same length moves towards weak inversion, where gm/Id rises, and barely helps. A longer unit lowers gm/Id and matches better per area. The table gives copy 15's error at 17 uA from a Monte Carlo run of the schematic with an idealised loop, at tt and -40 C, with each half unit an instance of its own as in the extraction.
+- The array has 32 half units of the NMOS signal unit (W 2.6 um, L 6.5 um, one finger each) on a 4 by 8 grid with a ring of dummies. The input unit iin and each copy take two half units, placed point-symmetrically about the centre. `make gradient` reads 0.00000 % on every copy.
+- A copy is 33.8 um2 of gate, about 1.2 times the 28 um2 of release 2, since the comparison at 17 uA raises the copy's mismatch. We spent the area on length rather than width. A wider unit at the same length moves towards weak inversion, where gm/Id rises, and barely helps. A longer unit lowers gm/Id and matches better per area. The table gives copy 15's error at 17 uA from a Monte Carlo run of the schematic with an idealised loop, at tt and -40 C, with each half unit an instance of its own as in the extraction.
 
 | half unit W / L (um) | area of a copy (um2) | samples | copy at 17 uA, 3 sigma (LSB) |
 |---|---|---|---|
 | 2.5 / 5.6, release 2 | 28 | 200 | 0.412 |
 | 3.0 / 5.6 | 33.6 | 200 | 0.406 |
+| 2.8 / 6.0 | 33.6 | 200 | 0.384 |
 | 2.5 / 6.7 | 33.5 | 100 | 0.373 |
-| 2.2 / 7.6, this release | 33.4 | 100 | 0.337 |
+| 2.6 / 6.5, this release | 33.8 | 200 | 0.359 |
+| 2.8 / 6.7 | 37.5 | 200 | 0.348 |
+| 2.2 / 7.6 | 33.4 | 100 | 0.337 |
 
-- The longer unit needs more gate voltage. At ss_hot the gate line's top, at 18 uA, rises from 0.63 V to 0.75 V, and its swing over the steps from 2.5 to 17.5 uA is 0.375 V. The copy's gm/Id at 18 uA falls from 4.2 to 3.3 /V.
+- With the reference's level 15 the copy of this release gives 0.397 LSB at three sigma, root-sum-square, against the plan's 0.42 LSB. W 2.8 um and L 6.7 um gains 0.011 LSB for 1.34 times release 2's area, which we did not spend.
+- We did not take W 2.2 um and L 7.6 um, which matches best, for want of headroom. At ss_hot and 18 uA its gate line rises to 0.75 V and its copies leave saturation at V_X of 0.435 V. A copy then moves by 10.4 nA per mV of drain voltage, and the amplifier's offset moved every copy by 0.127 LSB in a schematic run.
+- The unit of this release needs more gate voltage than release 2's. At ss_hot the gate line's top, at 18 uA, rises from 0.63 V to 0.66 V, and its swing over the steps from 2.5 to 17.5 uA is 0.323 V. The copy's gm/Id at 18 uA falls from 4.2 to 3.9 /V. The copy stays in saturation at V_X there, 17 mV above V_DSAT, and moves by 4.8 nA per mV of drain voltage, where release 2's moves by 4.0.
 - The replica is the comparator's first inverter (W 0.25 um and 0.305 um, L 0.95 um) at twice its width, input joined to output. Its output is vx.
-- The amplifier is an NMOS pair M1 and M2 (W 10 um, L 0.5 um) with a PMOS mirror load, M1 on iin and M2 on vx. Its output is the gate line. Its tail MT (W 25 um, L 2 um) mirrors a beta multiplier whose resistor is an NMOS in triode, so the tail current moves by 2.5 times over the corners where a tail biased from vx would move by four.
-- The input termination keeps the loop stable (next section). A PMOS diode MTD at the node term is fed by MTS, one copy's worth of I_OUT + I_P from the gate line, and by a floor current from MT0. A MIM capacitor CT of 1.0 pF joins term to iin.
+- The amplifier is an NMOS pair M1 and M2 (W 10 um, L 0.75 um) with a PMOS mirror load MP1 and MP2 (W 4 um, L 1 um), M1 on iin and M2 on vx. Its output is the gate line. Its tail MT (W 25 um, L 2 um) mirrors a beta multiplier whose resistor is an NMOS in triode, so the tail current moves by 2.5 times over the corners where a tail biased from vx would move by four.
+- The input termination keeps the loop stable (next section). A PMOS diode MTD at the node term is fed by MTS, one copy's worth of I_OUT + I_P from the gate line, and by a floor current from MT0. A MIM capacitor CT of 1.84 pF, 35 um square, joins term to iin.
 - Two clamps bound iin on large steps. MCU, a PMOS from iin to vss, is one thirtieth as wide as its replica, and MLC, an NMOS from vdd to iin, one hundredth. Each replica carries 13 nA to 128 nA over the corners from vx, which sets its clamp's threshold. In the extracted runs of release 2 MCU held iin below 0.83 V to 1.05 V on the rise from 0.5 to 15.5 LSB, and MLC held it above 0.21 V to 0.39 V on the fall to 0.5 LSB.
 
 | port | layer | use |
@@ -33,38 +38,38 @@ The schematic is schematic/sigmirror15.spice, written from this table apart from
 
 | part | devices | kind | W / L (um) | fingers |
 |---|---|---|---|---|
-| input unit | MUIN | nmos | 2.2 / 7.6, two in parallel | 1 |
-| copy k | MU1 .. MU15 | nmos | 2.2 / 7.6, two in parallel | 1 |
+| input unit | MUIN | nmos | 2.6 / 6.5, two in parallel | 1 |
+| copy k | MU1 .. MU15 | nmos | 2.6 / 6.5, two in parallel | 1 |
 | replica | MRN, MRP | nmos, pmos | 0.5 / 0.95, 0.61 / 0.95 | 1 |
-| amplifier pair | M1, M2 | nmos | 10 / 0.5 | 2 |
-| amplifier load | MP1 (diode on M1), MP2 | pmos | 4 / 0.5 | 2 |
+| amplifier pair | M1, M2 | nmos | 10 / 0.75 | 4 |
+| amplifier load | MP1 (diode on M1), MP2 | pmos | 4 / 1 | 2 |
 | amplifier tail | MT | nmos | 25 / 2 | 4 |
 | beta multiplier mirror | MBN1 (diode), MBN2 | nmos | 1 / 2, 4 / 2 | 1 |
 | beta multiplier resistor | MBR, gate at vdd | nmos | 0.15 / 3 | 1 |
 | beta multiplier load | MBP1 (diode), MBP2 | pmos | 2 / 2 | 1 |
 | start-up | MSU1 from the pmos line to vss, MSU2 pull-up, MSU3 shut-off | nmos, pmos, nmos | 0.15 / 1, 0.15 / 10, 1 / 0.5 | 1 |
 | termination diode | MTD | pmos | 2 / 0.5 | 1 |
-| termination feed | MTS on the gate line, MT0 on the bias | nmos | 4.4 / 7.6, 1.5 / 2 | 2, 1 |
-| termination capacitor | CT, cap_cmim | | 25.8 / 25.8 | |
+| termination feed | MTS on the gate line, MT0 on the bias | nmos | 5.2 / 6.5, 1.5 / 2 | 2, 1 |
+| termination capacitor | CT, cap_cmim | | 35 / 35 | |
 | upper clamp and its replica | MCU, MCR | pmos | 0.5 / 0.5, 15 / 0.5 | 1, 4 |
 | upper replica bias | MCI | nmos | 0.15 / 10 | 1 |
 | lower clamp and its replica | MLC, MLR | nmos | 0.15 / 0.5, 15 / 0.5 | 1, 4 |
 | lower replica bias | MLI | pmos | 0.15 / 10 | 1 |
 
-No size of the cell is rounded in the layout.
+No size of the cell is rounded in the layout. The pair takes four fingers because in two the amplifier's block leaves no room for a Metal2 column at every pin.
 
 ## The loop
 
 The input node iin has no conductance of its own. Its capacitance integrates the difference between I_OUT + I_P and the input unit's current, and the gate line integrates the amplifier's output current. Two integrators in one loop ring, and in throwaway schematic runs the pair without a termination rang at every corner. A resistor from iin to vx would damp the loop but carry the amplifier's offset divided by its value into the copies, about 0.1 LSB for 2 mV over 20 kohm. A resistor in series with a capacitor carries no DC current, but the capacitor then stores the charge of each step and returns it over a long tail.
 
-The termination is a resistor in series with CT whose value falls as I_OUT rises. MTD's resistance is the inverse of its gm, and MTS feeds it one copy's worth of I_OUT + I_P. The crossover sits near gm_amp x gm_copy / (gm_MTD x C_line), and since gm_copy and gm_MTD both follow the current, it stays between 7 MHz and 29 MHz for I_OUT from 0.5 LSB to 16 LSB at every corner, where a fixed resistor would let it move with the unit's gm. CT blocks DC, so the amplifier alone sets the input unit's drain at V_X plus its offset, and the offset reaches the copies only through the unit's output conductance.
+The termination is a resistor in series with CT whose value falls as I_OUT rises. MTD's resistance is the inverse of its gm, and MTS feeds it one copy's worth of I_OUT + I_P. The crossover sits near gm_amp x gm_copy / (gm_MTD x C_line), and since gm_copy and gm_MTD both follow the current, it stays between 7 MHz and 28 MHz for I_OUT from 0.5 LSB to 16 LSB at every corner, where a fixed resistor would let it move with the unit's gm. CT blocks DC, so the amplifier alone sets the input unit's drain at V_X plus its offset, and the offset reaches the copies only through the unit's output conductance.
 
 | corner | I_OUT 0.5 LSB | 2 LSB | 8 LSB | 16 LSB |
 |---|---|---|---|---|
-| tt | 14.2 MHz, 56 deg | 15.4 MHz, 56 deg | 17.2 MHz, 55 deg | 17.7 MHz, 53 deg |
-| ss_hot | 7.9 MHz, 59 deg | 8.4 MHz, 58 deg | 8.9 MHz, 53 deg | 7.3 MHz, 41 deg |
-| ss_cold | 14.7 MHz, 57 deg | 16.1 MHz, 58 deg | 18.2 MHz, 57 deg | 19.1 MHz, 54 deg |
-| ff_cold | 21.7 MHz, 53 deg | 24.0 MHz, 53 deg | 27.4 MHz, 54 deg | 28.9 MHz, 54 deg |
+| tt | 13.8 MHz, 63 deg | 14.9 MHz, 63 deg | 16.3 MHz, 63 deg | 16.9 MHz, 62 deg |
+| ss_hot | 7.6 MHz, 67 deg | 7.9 MHz, 66 deg | 8.3 MHz, 63 deg | 7.2 MHz, 53 deg |
+| ss_cold | 14.2 MHz, 63 deg | 15.5 MHz, 64 deg | 17.3 MHz, 64 deg | 18.0 MHz, 62 deg |
+| ff_cold | 21.2 MHz, 59 deg | 23.4 MHz, 59 deg | 26.7 MHz, 61 deg | 28.0 MHz, 61 deg |
 
 The table gives the crossover and phase margin from benches/review/sigloop.sp, an AC run of the schematic with the pedestal and the gate line cut at the amplifier's output. The input carries I_OUT + 2 uA, and the amplifier drives the gates of 17 copies of the unit pair, the line's 16 and MTS. The deck includes a copy of the schematic whose amplifier output is a port of its own, made with the commands below. It runs on the schematic because the extracted cell has no place to cut the line, and it leaves out the wiring, whose effect the step responses show.
 
@@ -77,7 +82,28 @@ ngspice -b sigloop.sp
 
 The deck is set to tt. We ran the other corners by changing its model sections, supply and temperature on the fly, as for the kickback deck in doc/design_review.rst.
 
-The margin is lowest at ss_hot and 16 LSB, 41 degrees, where release 2 had 54 degrees without the pedestal. With release 2's units and the pedestal the deck gives 50 degrees there, so the pedestal and the longer units each take part of the loss.
+The margin is lowest at ss_hot and 16 LSB, 53 degrees, where release 2 had 54 degrees without the pedestal.
+
+### Amplifier and termination with the pedestal
+
+Release 2's amplifier and termination no longer hold the rows with the pedestal. At ff_cold and I_OUT 0.5 LSB the pair leaves iin 21 mV below V_X, since M2's drain sits on the gate line at 0.31 V, just above its V_DSAT, while M1's sits on the mirror node at 0.71 V. The copies, at V_X, then carry 0.0208 LSB more than the input unit, past signal_clamp_leak. The extracted release 2 units with the pedestal gave 0.0223 LSB there and 16.56 % of overshoot at ss_hot.
+
+- Longer loads raise the mirror's V_SG, bring the mirror node down towards the gate line and cut the error at 0.5 LSB. At ss_hot and 16 LSB the gate line stands at 0.66 V, so MP2 nears triode and iin rises above V_X, which moves the copies at 16 LSB the other way.
+- A longer pair cuts both errors. It also adds gate capacitance at iin and costs phase margin.
+- A larger CT moves the termination's zero down, which adds phase margin and takes the overshoot down. A weaker feed, MTS of half a copy's worth, did the same but slowed the fall to 0.5 LSB at ss_hot, so MTS stays one copy's worth.
+
+The table gives the schematic runs with the pedestal and this release's units over the four corners, each figure at its worst corner. The DC figures come from benches/sigcopy.sp, the overshoot and settling from benches/sigsteps.sp read by benches/sigcopy.py, and the margin from benches/review/sigloop.sp. We aimed at 0.06 LSB for the copies, 0.015 LSB at 0.5 LSB and 11 % of overshoot, which leaves room for what extraction added in release 2.
+
+| amplifier and termination | every copy at 16 LSB (LSB) | copy 15 at 0.5 LSB (LSB) | overshoot | least margin | fall to 0.5 LSB at ss_hot |
+|---|---|---|---|---|---|
+| as in release 2 | -0.0356 | 0.0208 | 18.8 % | 44.5 deg | 218 ns |
+| CT 34 um | -0.0356 | 0.0208 | 7.7 % | 55.7 deg | 87 ns |
+| loads L 1 um, CT 34 um | -0.0603 | 0.0150 | 8.5 % | 54.3 deg | 139 ns |
+| pair L 1 um, loads L 1 um, CT 36 um | -0.0467 | 0.0124 | 10.4 % | 52.5 deg | 196 ns |
+| pair L 1.5 um, loads W 8 um L 1 um in four fingers, CT 40 um, MTS half | +0.0230 | 0.0156 | 5.8 % | 57.7 deg | 290 ns |
+| pair L 0.75 um, loads L 1 um, CT 35 um, this release | -0.0509 | 0.0133 | 10.0 % | 53.1 deg | 195 ns |
+
+The design takes the smallest change that meets every aim. With loads alone the two DC figures sit on their aims, and lengthening or shortening the loads trades one against the other. A pair of L 0.75 um brings both within, and CT 35 um is the smallest that keeps the overshoot under 11 % with that pair. The supply stays at most 99.7 uA.
 
 ## Results
 
@@ -192,6 +218,6 @@ The figure is the cell's own vdd current, the larger of its values at 0.5 and 16
 
 `SignalMirror` in src/signal_mirror.rs builds the array with `CentroidArray`, whose gate line is a port of its own and whose first output, the input unit, keeps its drain line apart from it. The amplifier's slots form six composite blocks stacked beside the array, and nets shared between blocks join on Metal4 columns. CT is the kit's cmim, drawn by `Mim` in src/mim.rs, over the array's right part, with Metal4 legs down to the tracks of iin and term.
 
-The cell measures 75.36 um by 67.685 um, 5,101 um2, by the GDS boundary of the build of branch i22-sig at commit 63f3bdd. Release 2 measured 59.98 um by 70.685 um, 4,240 um2. The longer units widen the array to 51.83 um, and CT still stands over its right part. The plan allowed about 3,000 um2 for the mirror.
+The cell measures 70.9 um by 71.685 um, 5,082 um2, by the GDS boundary of the build of branch i22-sig at commit 9dee314. Release 2 measured 59.98 um by 70.685 um, 4,240 um2. The array measures 45.23 um by 71.685 um. CT stands over its right part, and its bottom plate reaches 3.9 um past the array's edge, 2.7 um over the amplifier's blocks. The plan allowed about 3,000 um2 for the mirror.
 
 The input unit's drain line runs beside the gate line for the array's height, and the extraction of release 2 gave 41 fF between iin and the gate line. That capacitance works against the loop, since it couples the line into the node that the loop senses. Moving the input unit off the first place of the array would lower it and is left for the next layout change.

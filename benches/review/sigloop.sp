@@ -22,7 +22,7 @@ Lbreak gate_amp gate 1e6
 Cinject gate inject 1
 Vinject inject 0 dc 0 ac 1
 Vload load 0 0.45
-Xload load gate_amp 0 0 sg13_lv_nmos w=4.4u l=7.6u ng=2 m=17
+Xload load gate_amp 0 0 sg13_lv_nmos w=5.2u l=6.5u ng=2 m=17
 
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ fn every_copy_takes_two_units_on_the_gate_line() {
     for output in std::iter::once("iin".to_string()).chain((1..=15).map(|k| format!("cp{k}"))) {
         let device = cell.devices.iter().find(|d| d.name == format!("M{output}")).unwrap();
         assert_eq!(device.nets, [output.as_str(), "gate", "vss", "vss"].map(String::from));
-        assert_eq!((device.multiplier, device.w, device.l), (2, 2200, 7600));
+        assert_eq!((device.multiplier, device.w, device.l), (2, 2600, 6500));
     }
 }
 

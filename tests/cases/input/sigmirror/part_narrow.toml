@@ -12,8 +12,8 @@ gate = "gate"
 
 [array.unit]
 kind = "nmos"
-w = 2.2
-l = 7.6
+w = 2.6
+l = 6.5
 fingers = 1
 
 [[array.outputs]]
@@ -128,18 +128,18 @@ lower = { name = "MT0", kind = "nmos", w = 1.5, l = 2.0, drain = "term", gate = 
 block = 5
 
 [[slots]]
-lower = { name = "MTS", kind = "nmos", w = 4.4, l = 7.6, fingers = 2, drain = "term", gate = "gate", source = "vss" }
+lower = { name = "MTS", kind = "nmos", w = 5.2, l = 6.5, fingers = 2, drain = "term", gate = "gate", source = "vss" }
 upper = { name = "MCU", kind = "pmos", w = 0.5, l = 0.5, drain = "vss", gate = "upper_gate", source = "iin" }
 block = 5
 
 [[slots]]
-lower = { name = "M2", kind = "nmos", w = 10.0, l = 0.5, fingers = 2, drain = "gate", gate = "vx", source = "tail" }
-upper = { name = "MB", kind = "pmos", w = 4.0, l = 0.5, fingers = 2, drain = "gate", gate = "mirror", source = "vdd" }
+lower = { name = "M2", kind = "nmos", w = 10.0, l = 0.75, fingers = 4, drain = "gate", gate = "vx", source = "tail" }
+upper = { name = "MB", kind = "pmos", w = 4.0, l = 1.0, fingers = 2, drain = "gate", gate = "mirror", source = "vdd" }
 block = 6
 
 [[slots]]
-lower = { name = "M1", kind = "nmos", w = 10.0, l = 0.5, fingers = 2, drain = "mirror", gate = "iin", source = "tail" }
-upper = { name = "MA", kind = "pmos", w = 4.0, l = 0.5, fingers = 2, drain = "mirror", gate = "mirror", source = "vdd" }
+lower = { name = "M1", kind = "nmos", w = 10.0, l = 0.75, fingers = 4, drain = "mirror", gate = "iin", source = "tail" }
+upper = { name = "MA", kind = "pmos", w = 4.0, l = 1.0, fingers = 2, drain = "mirror", gate = "mirror", source = "vdd" }
 block = 6
 
 [[slots]]
@@ -149,7 +149,7 @@ block = 6
 
 [[capacitors]]
 name = "CT"
-w = 25.8
-l = 25.8
+w = 35.0
+l = 35.0
 plus = "iin"
 minus = "term"

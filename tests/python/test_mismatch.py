@@ -531,11 +531,10 @@ def test_the_study_prints_the_sizes_and_counts_it_reads(tmp_path, capsys):
     assert "Our copies carry I_OUT and the pedestal, 3 uA and 18 uA, where the thesis's carry 1 uA and 16 uA." in out
 
 
-@pytest.mark.xfail(strict=True, reason="cells/reference15.toml takes the pedestal on branch i22-ref")
 def test_the_cells_of_the_design_give_the_pedestal_and_the_counts():
     design = mismatch.read_design(ROOT / "cells")
     assert (design["diode"], design["levels"], design["pedestal"]) == (8, {1: 3, 15: 17}, 2)
-    assert design["copy"]["model"] == "sg13_lv_nmos" and design["copy"]["instances"] == 2 and design["copy"]["length_um"] == 5.6
+    assert design["copy"]["model"] == "sg13_lv_nmos" and design["copy"]["instances"] == 2 and design["copy"]["length_um"] == 6.5 and design["copy"]["width_um"] == 2.6
     assert design["unit"]["model"] == "sg13_lv_pmos" and design["unit"]["width_um"] == 1.0 and design["unit"]["instances"] == 2
 
 

@@ -4,17 +4,17 @@
 
 - iin takes the signal I_OUT and the pedestal I_P of two reference units, 2 uA, which reference15's output iped feeds into the node. The input unit and every copy carry I_OUT + I_P, 2.5 uA to 18 uA as I_OUT runs from 0.5 to 16 LSB, and the comparison at level 15 is at 17 uA.
 - The array has 32 half units of the NMOS signal unit (W 2.6 um, L 6.5 um, one finger each) on a 4 by 8 grid with a ring of dummies. The input unit iin and each copy take two half units, placed point-symmetrically about the centre. `make gradient` reads 0.00000 % on every copy.
-- A copy is 33.8 um2 of gate, about 1.2 times the 28 um2 of release 2, since the comparison at 17 uA raises the copy's mismatch. We spent the area on length rather than width. A wider unit at the same length moves towards weak inversion, where gm/Id rises, and barely helps. A longer unit lowers gm/Id and matches better per area. The table gives copy 15's error at 17 uA from a Monte Carlo run of the schematic with an idealised loop, at tt and -40 C, with each half unit an instance of its own as in the extraction.
+- A copy is 33.8 um2 of gate, about 1.2 times the 28 um2 of release 2, since the comparison at 17 uA raises the copy's mismatch. We spent the area on length rather than width. A wider unit at the same length moves towards weak inversion, where gm/Id rises, and barely helps. A longer unit lowers gm/Id and matches better per area. The table gives copy 15's error at 17 uA from a Monte Carlo run of the schematic with an idealised loop, at tt and -40 C, with each half unit an instance of its own as in the extraction. Every size took the same seeds from 1, and the decks were scratch runs that are not committed.
 
 | half unit W / L (um) | area of a copy (um2) | samples | copy at 17 uA, 3 sigma (LSB) |
 |---|---|---|---|
 | 2.5 / 5.6, release 2 | 28 | 200 | 0.412 |
 | 3.0 / 5.6 | 33.6 | 200 | 0.406 |
 | 2.8 / 6.0 | 33.6 | 200 | 0.384 |
-| 2.5 / 6.7 | 33.5 | 100 | 0.373 |
+| 2.5 / 6.7 | 33.5 | 175 | 0.353 |
 | 2.6 / 6.5, this release | 33.8 | 200 | 0.359 |
 | 2.8 / 6.7 | 37.5 | 200 | 0.348 |
-| 2.2 / 7.6 | 33.4 | 100 | 0.337 |
+| 2.2 / 7.6 | 33.4 | 200 | 0.318 |
 
 - With the reference's level 15 the copy of this release gives 0.397 LSB at three sigma, root-sum-square, against the plan's 0.42 LSB. W 2.8 um and L 6.7 um gains 0.011 LSB for 1.34 times release 2's area, which we did not spend.
 - We did not take W 2.2 um and L 7.6 um, which matches best, for want of headroom. At ss_hot and 18 uA its gate line rises to 0.75 V and its copies leave saturation at V_X of 0.435 V. A copy then moves by 10.4 nA per mV of drain voltage, and the amplifier's offset moved every copy by 0.127 LSB in a schematic run.

@@ -63,7 +63,7 @@ Three reviewers worked concrete cases at the corners, one from ordinary operatio
      - On an even grid no output with an odd unit count can have its centroid on the centre, so level 1 misses the gradient bar by a factor of 27.
      - major
      - Odd by odd grid, level 1 on the centre site, zero-sum triples for the other odd levels.
-     - Gradient check on refarray15 (``make gradient``): every output reads 0.00000 % along x, y and the diagonal. The fault units_in_sequence makes it fail.
+     - Gradient check on refarray15 and on the array units of reference15 (``make gradient``): every output reads 0.00000 % along x, y and the diagonal, on the 13 by 13 grid that the pedestal of release 3 needs. The fault units_in_sequence makes it fail.
 
 Second review
 -------------
@@ -83,7 +83,7 @@ A second reviewer read only the plan and reported six cases, S1 to S6, none of t
      - When nodes 1 to 14 fall on an input step, their gate-drain overlap pulls the reference gate line down, and only the 4-unit diode restores it. Every level reads high for hundreds of nanoseconds.
      - met on reference15; the conversion step is not built yet
      - The reference keeps level 15 within 0.1 LSB of its DC value from 9 ns (the mirror's share) after a 0.5 V, 100 ps fall of nodes 1 to 14, at every corner. The conversion bench adds a step from 0 to 14.5 LSB at each polarity.
-     - The kick case of refnodes on the extracted reference15, held by the row reference_kick. In signoff run signoff/cells.toml level 15 reads at most 0.073 LSB off from 9 ns, at ss_cold, where the uncascoded array of the schematic study below lifted level 14 by 0.87 LSB. The 0 to 14.5 LSB conversion step is not built yet.
+     - The kick case of refnodes on the extracted reference15, held by the row reference_kick. In signoff run signoff/cells.toml with the pedestal level 15 reads at most 0.081 LSB off from 9 ns, at ss_cold, where the uncascoded array of the schematic study below lifted level 14 by 0.87 LSB. The 0 to 14.5 LSB conversion step is not built yet.
    * - S2
      - The planned overload case steps from -14.5 uA to +0.25 uA only. Coming from idle, node 15 sits about 0.2 V above the trip point at ss_cold and returns on 0.25 uA, which takes far longer than the 6 ns slot.
      - confirmed, still open (and listed)
@@ -219,7 +219,7 @@ A third reviewer read the release 2 changes of the plan and worked T1 to T4, sev
      - Cascodes on the levels whose gate line hangs on a bias diode alone still pass the kick of nodes 1 to 14 on to level 15, which reads 0.34 LSB high 9 ns after the fall at ss_cold.
      - met on reference15; the conversion step is not built yet
      - About 4 pF of MOS capacitance from the cascode gate line to vdd and a bias branch of 2 uA or more. kick_lsb runs with the real bias branch and a row of our own holds it within 0.1 LSB.
-     - refnodes kick_lsb at every corner, 0.054 to 0.073 LSB with the 4.0 pF capacitor and 0.18 to 0.23 LSB with it deleted from the extracted netlist (doc/reference.md, Kick of falling nodes). The conversion step from 0 to 14.25 LSB is not built yet.
+     - refnodes kick_lsb at every corner, 0.059 to 0.081 LSB with the pedestal and a 6.0 pF capacitor. Release 2 read 0.054 to 0.073 LSB with 4.0 pF and 0.18 to 0.23 LSB with the capacitor deleted from the extracted netlist (doc/reference.md, Kick of falling nodes). The conversion step from 0 to 14.25 LSB is not built yet.
    * - T2
      - Bisecting the conversion delay on the whole top costs about 212 transients and takes CI past 60 minutes on 2 cores.
      - not built yet
@@ -264,7 +264,7 @@ Release 2 left both analog blocks outside their shares of the conversion time, s
      - The signal mirror's input drain has no conductance but its termination, which follows I_OUT. At 0.5 LSB at ss_hot the drain pole sits near 36 MHz with 50 fF, so one closed-loop mode decays no faster than about 9 ns whatever the drive, and a loop set to 70 MHz at 16 LSB keeps about 39 degrees at 0.5 LSB.
      - major
      - A pedestal of two reference units in the signal and in every level keeps the input unit at 2.5 uA or more inside the range, which puts the drain pole near 180 MHz. It costs 32 units, about 3,300 um2, 30 uA and about 0.04 LSB of mismatch at 3 sigma, which the copies may buy back with area.
-     - Not built yet (part:cell:pedestal). sigcopy already steps between 0.5 and 1.5 LSB, where the slow mode shows. At ss_hot the step from 1.5 to 0.5 LSB settles in 52.75 ns and the step back in 78.04 ns (doc/sigmirror.md, Steps).
+     - Built in release 3. Level k of reference15 takes k + 2 units, its output iped feeds the signal mirror's input, and the benches carry the pedestal. sigcopy steps between 0.5 and 1.5 LSB, where the slow mode shows, and mirror_spread holds the mismatch (doc/sigmirror.md, Steps, and doc/mismatch.md).
    * - U2
      - The amplifier's offset sets the input drain against the copies' drains. At about 2.5e-3 LSB a mV at full scale, 20 mV gives 0.05 LSB and takes 3 sigma to 0.44 LSB.
      - minor
@@ -274,7 +274,7 @@ Release 2 left both analog blocks outside their shares of the conversion time, s
      - The mirror's 0.25 LSB and the comparator's 0.25 LSB use the whole margin of a step that ends 0.25 LSB from a transition, and the reference kick has no share. From 0 to 14.25 LSB comparator 14 is left with -0.07 to -0.1 LSB and decides one period late.
      - critical
      - Every conversion case has an error budget at the decision. For 0 to 14.25 LSB it is 0.1 LSB for the mirror, 0.05 LSB for the kick and 0.1 LSB for the comparator. The kick is read over the comparator's integration window.
-     - Not built yet (part:bench:conversion_budget). refnodes reads the kick from 9 ns after the fall today, 0.054 to 0.073 LSB (doc/reference.md). The reading over the integration window comes with the pedestal (part:cell:pedestal).
+     - Not built yet (part:bench:conversion_budget). refnodes reads the kick from 9 ns after the fall, 0.059 to 0.081 LSB, and kick_window_lsb its mean over the integration window from the release to the next hold, 0.012 to 0.039 LSB (doc/reference.md, Kick of falling nodes).
    * - U4
      - The 9 ns share covers the input stage and the signal mirror together, but the mirror's own target was 9 ns too. At 70 MHz with 60 degrees a 15 LSB step needs up to 11.3 ns to reach 0.25 LSB before the input stage is counted.
      - critical

@@ -63,18 +63,18 @@ signoff runs a configuration's checks side by side, so its times overlap. In cel
 | mirror_nmos | `Mirror` | 4 : 2, 4, 8 units of unit_nmos | interdigitated row, source rail, ptap ring |
 | mirror_pmos | `Mirror` | 4 : 4, 8, 15 units of unit_pmos | interdigitated row, source rail, ntap ring in NWell |
 | diffpair_nmos | `DiffPair` | 2 units a side, sg13_lv_nmos W 4 um, L 1 um | A B B A row, common source rail, ptap ring |
-| refarray15 | `CentroidArray` | 132 units of unit_pmos: diode 8, I_MIN 4, levels 1 to 15 | 11 by 13 sites, dummy ring, ntap ring in NWell |
+| refarray15 | `CentroidArray` | 164 units of unit_pmos: diode 8, level k of k + 2 units, I_MIN 4, the pedestal I_P 2 | 13 by 13 sites, dummy ring, ntap ring in NWell |
 | cascode_wide | `WideSwingCascode` | 2 : 2 units of unit_nmos, cascodes W 20 um, L 1 um | mirror row with the bias diode, cascode row above, ptap ring |
 | cascode_regulated | `RegulatedCascode` | 2 : 2 units of unit_nmos, a cascode and a local amplifier a branch | NMOS rows in a ptap ring, PMOS loads in an ntap ring beside it |
 | currentcomp | `CurrentComparator` | 24 transistors: followers, two inverters, a reset gate and a latch | NMOS row in a ptap ring under a flipped PMOS row in an ntap ring, Metal3 tracks between |
 | cmpbank15 | `ComparatorBank` | 15 instances of currentcomp | a row of comparators joined by vdd, vss and en_latch |
-| reference15 | `CascodedReference` | the array of refarray15 with 2 bias units, a PMOS cascode on each output, the cascode bias and a 4 pF gate line capacitor | the array below a cascode block of a PMOS row in an ntap ring over an NMOS pair in a ptap ring |
-| sigmirror15 | `SignalMirror` | an input unit and 15 copies of the signal unit, each as two halves, an amplifier that holds the input drain at the trip point of a replica inverter, an input termination through a 1 pF MIM capacitor, and two clamps | 4 by 8 sites with a dummy ring, six composite blocks stacked beside it, the kit's cmim over the array |
+| reference15 | `CascodedReference` | the array of refarray15 with 2 bias units, a PMOS cascode on each output, the cascode bias and a 6 pF gate line capacitor | the array below a cascode block of a PMOS row in an ntap ring over an NMOS pair in a ptap ring |
+| sigmirror15 | `SignalMirror` | an input unit and 15 copies, each two half units of W 2.6 um and L 6.5 um, an amplifier that holds the input drain at the trip point of a replica inverter, an input termination through a 1.84 pF MIM capacitor, and two clamps | 4 by 8 sites with a dummy ring, six composite blocks stacked beside it, the kit's cmim over the array |
 
 `signoff/cells.toml` holds the release 2 cells to DRC, LVS, extraction and LEF, and runs the benches `cmpdelay`, `cmpbank`, `reflevels`, `refnodes` and `sigcopy` on their extracted netlists at every corner. reference15 is extracted with wire resistance and the others with capacitance only, each as a one-off run with and without it decided (doc/reference.md and doc/sigmirror.md, Extraction). The decks that the Monte Carlo samples rerun hold DC analyses only, and the transients run once a corner in decks of their own. `signoff/sizes.toml` holds the edge sizes of `tests/cases/sizes/` to the kit's DRC and LVS, and its bench `sizes` holds each extracted edge unit to the drain current of the kit's device of its description. doc/library.md lists the sizes each primitive takes and refuses.
 
 Each catalogue cell also has a schematic under `schematic/`, written in SPICE from its note's sizes table and apart from the generator. signoff holds every layout to it by LVS. A test holds the generated netlist equal to it device for device, with drain and source either way round and sizes within LVS's 1 %, and requires every size that the layout rounds to be the one its note names. Another test lists the few cards that a schematic shares word for word with the generated netlist, so a copy of the generator's output fails.
 
-The NMOS unit is the signal copy of the mirrors (28 um2 of gate), the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`, the comparator and its bank in `doc/comparator.md`, the cascoded reference in `doc/reference.md`, the signal mirror in `doc/sigmirror.md`.
+The NMOS unit is release 2's signal copy (28 um2 of gate), which the mirrors still use, and the PMOS unit is the 1 uA reference unit. Every unit cell has the ports d, g, s and b on Metal1, and the ring is b. The mirrors are described in `doc/mirror.md`, the pair and the array in `doc/array.md`, the cascodes in `doc/cascode.md`, the comparator and its bank in `doc/comparator.md`, the cascoded reference in `doc/reference.md`, the signal mirror in `doc/sigmirror.md`.
 
 See `doc/library.md` for how a primitive is drawn and `doc/design_review.rst` for the findings on the plan and what covers each.

@@ -107,67 +107,67 @@ The design takes the smallest change that meets every aim. With loads alone the 
 
 ## Results
 
-From `signoff run signoff/cells.toml` on the extracted sigmirror15 without wire resistance (parasitics = "c", see Extraction), from .ci/run on a clean clone at commit 903cffa. The DC deck of sigcopy, benches/sigcopy.sp, holds every copy output at the comparator's trip point, taken from a replica of its first inverter through a follower on each node, and sweeps the input from 0.5 to 16 LSB. It prints the error of copy 15 at 0.5, 1 and 16 LSB and of every copy at 16 LSB. Without wire resistance every copy reads the same at 16 LSB.
+From `signoff run signoff/cells.toml` on the extracted sigmirror15 without wire resistance (parasitics = "c", see Extraction), run in the working tree at commit 59c17bb. The DC deck of sigcopy, benches/sigcopy.sp, holds every copy output at the comparator's trip point, taken from a replica of its first inverter through a follower on each node, and sweeps I_OUT from 0.5 to 16 LSB with the 2 uA pedestal on top. It prints the error of copy 15 at I_OUT of 0.5, 1, 15 and 16 LSB and of every copy at 16 LSB, each against I_OUT + I_P. Without wire resistance every copy reads the same at 16 LSB.
 
-| corner | trip point (V) | copy 15 at 0.5 LSB | copy 15 at 1 LSB | every copy at 16 LSB |
-|---|---|---|---|---|
-| tt | 0.478 | +0.0052 | +0.0071 | +0.0073 |
-| ss_hot | 0.435 | +0.0075 | +0.0079 | -0.0140 |
-| ss_cold | 0.464 | +0.0025 | +0.0039 | -0.0013 |
-| ff_cold | 0.515 | +0.0173 | +0.0182 | +0.0325 |
-| limit | | within 0.02 | | within 0.1 |
+| corner | trip point (V) | copy 15 at 0.5 LSB | copy 15 at 1 LSB | copy 15 at 15 LSB | every copy at 16 LSB |
+|---|---|---|---|---|---|
+| tt | 0.478 | +0.0047 | +0.0048 | -0.0066 | -0.0079 |
+| ss_hot | 0.435 | +0.0038 | +0.0035 | -0.0405 | -0.0510 |
+| ss_cold | 0.464 | +0.0029 | +0.0029 | -0.0082 | -0.0094 |
+| ff_cold | 0.515 | +0.0133 | +0.0138 | +0.0140 | +0.0135 |
+| limit | | within 0.02 | | | within 0.1 |
 
 Errors are in LSB.
 
-signal_copies and signal_clamp_leak are rows of our own. The clamps' leakage shows as the copy error at 0.5 LSB, where it is largest against the signal. At ss_hot the copy error there is 0.0075 LSB, 7.5 nA, which bounds the clamps' leakage. The errors at ff_cold are the largest. The amplifier's finite gain leaves iin 11 mV to 28 mV below V_X there in a schematic run, so the copies, at V_X, carry a little more than the input unit.
-
-The deck took each figure from its own operating point until release 3. The sweep reaches the same points along one continuation, and at tt every figure agreed with the separate operating points within 0.00001 LSB.
+signal_copies and signal_clamp_leak are rows of our own, and both hold. The clamps' leakage shows as the copy error at 0.5 LSB, where it is largest against the signal. At ss_hot the copy error there is 0.0038 LSB, 3.8 nA, which bounds the clamps' leakage. The largest error at 0.5 LSB is at ff_cold, 0.0133 LSB, where the pair leaves iin below V_X and the copies carry a little more than the input unit. The largest at 16 LSB is at ss_hot, -0.0510 LSB, where iin sits above V_X and the units, 17 mV above V_DSAT, move by 4.8 nA a mV.
 
 ## Monte Carlo
 
-signoff runs 40 samples of the kit's mismatch at tt, at -40 C, 27 C and 125 C. The figures are three sigma about the mean, beside the thesis's Table 3.2 (effect of process variation on I_SIG), which gives 70 C and 175 C where we run 125 C.
+signoff runs 40 samples of the kit's mismatch at tt, at -40 C, 27 C and 125 C. The figures are three sigma about the mean, beside the thesis's Table 3.2 (effect of process variation on I_SIG), which gives 70 C and 175 C where we run 125 C. Our copies at 1 and 16 LSB carry 3 uA and 18 uA with the pedestal, where the thesis's carry 1 uA and 16 uA. The copy at 15 LSB is the one that comparator 15 weighs against level 15.
 
-| temperature | copy at 1 LSB, 3 sigma (LSB) | thesis | copy at 16 LSB, 3 sigma (LSB) | thesis |
-|---|---|---|---|---|
-| -40 C | 0.070 | 0.056 | 0.399 | 0.347 |
-| 27 C | 0.057 | 0.044 | 0.327 | 0.314 |
-| 125 C | 0.043 | 0.040 at 70 C | 0.255 | 0.299 at 70 C |
+| temperature | copy at 1 LSB, 3 sigma (LSB) | thesis | copy at 16 LSB, 3 sigma (LSB) | thesis | copy at 15 LSB, 3 sigma (LSB) |
+|---|---|---|---|---|---|
+| -40 C | 0.118 | 0.056 | 0.341 | 0.347 | 0.330 |
+| 27 C | 0.095 | 0.044 | 0.280 | 0.314 | 0.271 |
+| 125 C | 0.072 | 0.040 at 70 C | 0.227 | 0.299 at 70 C | 0.218 |
 
-The stretch rows signal_1_mc and signal_16_mc, which take the thesis's figures at -40 C, are missed at -40 C and 27 C and met at 125 C. signoff reports the mean plus three sigma, 0.075 LSB and 0.404 LSB at -40 C. The plan expected this. Its mismatch budget gives the copy 0.128 LSB at 16 LSB and -40 C, one sigma, for the input unit and the copy of 28 um2 each at gm/Id = 8.0 /V with the kit's width and length terms, which is 0.384 LSB at three sigma. The samples give 0.133 LSB, one sigma, within 4 % of it. The thesis reaches its lower figure with a copy of four times the area, which the plan traded for the reference's budget (doc/reference.md).
+signoff reports the mean plus three sigma. signal_16_mc, a stretch row that takes the thesis's 0.347 LSB at -40 C, is met at every temperature, 0.345 LSB at -40 C, where release 2 missed it with 0.404 LSB. signal_1_mc, at 0.056 LSB, is missed at every temperature, 0.122 LSB at -40 C. The pedestal puts 3 uA through the copy at 1 LSB, and a copy's error grows with its current, so this row cannot be met with the pedestal at any sensible copy size. The copy at 15 LSB reads 0.330 LSB at -40 C against the 0.359 LSB of the schematic study, inside the scatter of 40 samples, and doc/mismatch.md sets it beside the reference.
 
 ## Steps
 
-The steps run once a corner in a deck of their own, benches/sigsteps.sp, since signoff reruns the DC deck in every Monte Carlo sample. The deck first sweeps the input from 0.5 to 15.5 uA in steps of 0.5 uA, which gives copy 15's operating point at every level it steps to. It then steps the input every 400 ns through 0.5, 15.5, 14.5, 15.5, 1.5, 0.5, 1.5, 15.5, 0.5, 15.5 and 8.5 LSB, with 0.1 ns edges. benches/sigcopy.py reads both waveforms and measures each step.
+The steps run once a corner in a deck of their own, benches/sigsteps.sp, since signoff reruns the DC deck in every Monte Carlo sample. The deck first sweeps I_OUT from 0.5 to 15.5 uA in steps of 0.5 uA, with the pedestal on top, which gives copy 15's operating point at every level it steps to. It then steps I_OUT every 400 ns through 0.5, 15.5, 14.5, 15.5, 1.5, 0.5, 1.5, 15.5, 0.5, 15.5 and 8.5 LSB, with 0.1 ns edges and the pedestal on every level. benches/sigcopy.py reads both waveforms and measures each step, and its report names the steps by I_OUT.
 
 - settle_ns is the time of the copy's last exit from the band of 0.25 LSB around its operating point at the final current.
 - overshoot_pct is the copy's largest excursion past that operating point in the direction of the step, in percent of the step between the two operating points. A fall to mid-range can show it, where a fall to 0.5 LSB cannot go below zero.
 - A step still outside its band when its window ends fails the bench, and so does a missing or garbled waveform.
 
-From `signoff run signoff/cells.toml` on the extracted sigmirror15, from .ci/run on a clean clone at commit 903cffa. Each entry is the settling time in ns and the overshoot in percent.
+From the same signoff run as Results. Each entry is the settling time in ns and the overshoot in percent.
 
 | step (LSB) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0.5 to 15.5 | 67.7 / 0.00 | 94.3 / 0.87 | 68.5 / 1.05 | 51.4 / 1.72 |
-| 15.5 to 14.5 | 14.0 / 2.03 | 24.4 / 12.29 | 13.4 / 1.59 | 9.1 / 0.00 |
-| 14.5 to 15.5 | 13.7 / 1.55 | 24.0 / 11.91 | 13.0 / 0.91 | 8.9 / 0.00 |
-| 15.5 to 1.5 | 55.1 / 2.37 | 188.7 / 6.91 | 81.1 / 5.32 | 45.7 / 0.00 |
-| 1.5 to 0.5 | 26.6 / -0.02 | 52.8 / -0.90 | 25.9 / -0.01 | 17.2 / 0.00 |
-| 0.5 to 1.5 | 22.3 / -0.01 | 78.0 / -0.10 | 20.2 / -0.01 | 15.6 / 0.00 |
-| 1.5 to 15.5 | 61.5 / 0.00 | 73.1 / 0.72 | 62.8 / 0.00 | 47.0 / 0.00 |
-| 15.5 to 0.5 | 39.0 / 1.32 | 202.7 / 2.57 | 117.3 / 3.37 | 51.8 / 0.00 |
-| 0.5 to 15.5 | 67.7 / 0.00 | 96.7 / 0.94 | 68.5 / 1.05 | 51.4 / 1.72 |
-| 15.5 to 8.5 | 24.5 / 2.12 | 97.5 / 10.33 | 24.1 / 2.93 | 18.3 / 0.00 |
+| 0.5 to 15.5 | 109.4 / 0.00 | 115.1 / 1.12 | 109.8 / 0.00 | 86.7 / 0.00 |
+| 15.5 to 14.5 | 22.2 / 0.00 | 39.2 / 12.58 | 21.3 / 0.00 | 14.3 / 0.00 |
+| 14.5 to 15.5 | 21.9 / 0.00 | 38.6 / 12.24 | 20.9 / 0.00 | 14.0 / 0.00 |
+| 15.5 to 1.5 | 73.0 / -0.01 | 209.1 / 5.30 | 54.1 / 0.22 | 91.3 / 0.00 |
+| 1.5 to 0.5 | 33.4 / -0.07 | 58.3 / -0.40 | 32.9 / -0.06 | 20.5 / -0.01 |
+| 0.5 to 1.5 | 29.6 / -0.05 | 56.4 / -0.28 | 29.3 / -0.04 | 18.2 / 0.00 |
+| 1.5 to 15.5 | 102.5 / 0.00 | 97.5 / 1.62 | 103.2 / 0.00 | 82.2 / 0.00 |
+| 15.5 to 0.5 | 85.5 / -0.02 | 224.0 / 4.73 | 56.8 / 0.50 | 99.2 / 0.00 |
+| 0.5 to 15.5 | 109.3 / 0.00 | 116.1 / 1.11 | 109.8 / 0.00 | 86.7 / 0.00 |
+| 15.5 to 8.5 | 47.9 / 0.00 | 145.9 / 7.75 | 44.8 / 0.00 | 53.8 / 0.00 |
 | limit | at most 7 ns, at most 15 % | | | |
 
-signal_overshoot, the binding row of 15 %, holds at every corner. Its worst case is the 1-LSB fall near full scale at ss_hot, 12.29 %. signal_settle, our row of 7 ns, is missed by a wide margin, and the reasons are below.
+signal_overshoot, the binding row of 15 %, holds at every corner. Its worst case is the 1-LSB fall near full scale at ss_hot, 12.58 %, where release 2 read 12.29 % without the pedestal. signal_settle, our row of 7 ns, is missed by a wide margin, 224.0 ns on the fall to 0.5 LSB at ss_hot, where release 2 read 202.7 ns, and the reasons are below.
 
-The 1-LSB steps near 15 LSB show the loop's small-signal response. A loop of second order with the 54 degrees of phase margin that the AC run gives at ss_hot and 16 LSB has a damping factor of about 0.54, by the rule of a hundredth of the margin in degrees, and overshoots by exp(-0.54 pi / sqrt(1 - 0.54^2)), about 13 %. The bench reads 12.29 % and 11.91 % for the two steps there.
+The 1-LSB steps near 15 LSB show the loop's small-signal response. A loop of second order with the 53 degrees of phase margin that the AC run gives at ss_hot and 16 LSB has a damping factor of about 0.53, by the rule of a hundredth of the margin in degrees, and overshoots by exp(-0.53 pi / sqrt(1 - 0.53^2)), about 14 %. The bench reads 12.58 % and 12.24 % for the two steps there.
 
-The bench of release 2 centred its band on the copy's value at the end of a 200 ns window, which at ss_hot had not settled, and printed 75.6 ns for the fall to 0.5 LSB (review C4). Against the operating point the same fall takes 202.67 ns. A second simulation, written apart from the bench, holds each fall for 2 us after a rise from 0.5 LSB, takes the operating points by separate op runs and reads the last exit with ngspice's meas. At ss_hot it gives 202.78 ns for the fall to 0.5 LSB and 188.98 ns for the fall to 1.5 LSB, where the bench gives 202.67 ns and 188.72 ns, and it finds the copy 0.253 LSB from its operating point 200 ns after the fall to 0.5 LSB. That deck ran once by hand and is not committed.
+The pedestal lifts the steps near 0.5 LSB. At ss_hot the step from 1.5 to 0.5 LSB and back settles in 58.3 ns and 56.4 ns on the larger line of this release, where release 2 needed 52.8 ns and 78.0 ns. The slow tails after the full-scale falls remain, since the retuned pair and CT of this release hold the DC rows at the cost of settling (The loop, Amplifier and termination with the pedestal).
+
+The bench of release 2 centred its band on the copy's value at the end of a 200 ns window, which at ss_hot had not settled, and printed 75.6 ns for the fall to 0.5 LSB (review C4). Against the operating point the same fall took 202.67 ns. A second simulation, written apart from the bench, held each fall for 2 us after a rise from 0.5 LSB, took the operating points by separate op runs and read the last exit with ngspice's meas. At ss_hot on release 2's cell it gave 202.78 ns for the fall to 0.5 LSB and 188.98 ns for the fall to 1.5 LSB, where the bench gave 202.67 ns and 188.72 ns. That deck ran once by hand and is not committed.
 
 ## Extraction
 
-The cell is extracted without wire resistance (parasitics = "c"). We ran sigcopy once at every corner on signoff's extraction of the same layout with and without resistance, and no figure moved by a tenth of its margin. The table gives each figure at the corner where it is closest to its row.
+The cell is extracted without wire resistance (parasitics = "c"). We ran sigcopy once at every corner on signoff's extraction of release 2's layout with and without resistance, and no figure moved by a tenth of its margin. The table gives each figure at the corner where it is closest to its row, for release 2. We have not repeated the comparison on the layout of this release.
 
 | figure | corner | without resistance | with resistance | row |
 |---|---|---|---|---|
@@ -181,7 +181,7 @@ With resistance the copies at 16 LSB spread by up to 0.0039 LSB from one another
 
 ## Slewing
 
-On a falling step the pair steers the whole tail current out of the gate line. A hand calculation takes the line as 17 units of 28 um2 at 8 fF/um2 and the 195 fF of its extracted wiring, 4.0 pF, and the tail current from an operating point of the schematic. The steepest slope of the line in the extracted run is within 26 % of the estimate, below it at three corners, because the pair is not steered fully while iin stays within the clamps.
+On a falling step the pair steers the whole tail current out of the gate line. The gate line of this release holds 17 copies of 33.8 um2, the input unit's, the 15 copies' and MTS's, 575 um2 at about 8 fF/um2 and about 0.2 pF of wiring, 4.8 pF by hand. An AC run of signoff's extraction with iin and every copy held at 0.47 V and the line at 0.5 V gives 4.52 pF at ss_hot, 4.57 pF at ss_cold, 4.74 pF at tt and 4.97 pF at ff_cold, against the plan's 4.5 pF. That deck is a scratch run and is not committed. The table below is release 2's, whose hand calculation took the line as 17 units of 28 um2 at 8 fF/um2 and the 195 fF of its extracted wiring, 4.0 pF, and the tail current from an operating point of the schematic. The steepest slope of the line in the extracted run is within 26 % of the estimate, below it at three corners, because the pair is not steered fully while iin stays within the clamps.
 
 | corner | tail current (uA) | line swing (V) | hand slope (mV/ns) | steepest fall (mV/ns) | hand slewing time (ns) |
 |---|---|---|---|---|---|
@@ -197,8 +197,8 @@ On a rising step iin climbs to the upper clamp, the tail node follows M1's sourc
 ## Why settling takes tens of ns
 
 - Without a DC path into iin, the charge that the input unit lacks while the line slews must later be returned by an overshoot of equal charge. Only the clamps take that charge to a rail, and a clamp that leaks less than 20 nA at ss_hot must stay off until iin has moved by 0.2 V to 0.35 V, since its current grows by e only every 48 mV there.
-- After a fall to 0.5 LSB, iin sits below V_X by that margin, and the input unit must be nearly off while I_OUT recharges the node. At 0.5 uA the node's 90 fF and CT take tens of ns.
-- The input unit's gm falls ten times from 16 LSB to 0.5 LSB. A loop fast enough at 0.5 LSB would need non-dominant poles beyond 700 MHz at 16 LSB, or an amplifier whose gain falls as I_OUT rises.
+- After a fall to 0.5 LSB, iin sits below V_X by that margin, and the input unit must be nearly off while I_OUT + I_P recharges the node. At 2.5 uA the node and CT take tens of ns, where release 2 recharged them with 0.5 uA.
+- Without the pedestal the input unit's gm fell ten times from 16 LSB to 0.5 LSB. With it the unit runs from 2.5 uA to 18 uA, and at -40 C its gm falls about three times. A loop fast enough at the low end still needs an amplifier whose drive does not follow the tail current, which the class-AB drive is to give.
 
 We recorded three attempts at schematic level before this design, all throwaway runs that are not committed. A plain pair driving the line with a series resistor and capacitor from iin to ground rang with 40 % to 240 % overshoot. Adding class-A current paths from a capacitor at iin to the line gave phase margins below 10 degrees at 16 LSB. Class-AB boosters on the present loop raised the rising overshoot to between 10 % and 100 % without shortening the settling. The best settling we saw that also held the overshoot, with ideal bias currents that no corner keeps, was 39 ns. The row stays open on signoff/pending with its figure.
 
@@ -206,18 +206,18 @@ We recorded three attempts at schematic level before this design, all throwaway 
 
 | corner | supply (uA) |
 |---|---|
-| tt | 70.9 |
-| ss_hot | 48.9 |
-| ss_cold | 56.2 |
-| ff_cold | 98.2 |
+| tt | 71.8 |
+| ss_hot | 49.4 |
+| ss_cold | 56.5 |
+| ff_cold | 99.7 |
 | limit | at most 180 |
 
-The figure is the cell's own vdd current, the larger of its values at 0.5 and 16 LSB. It holds the amplifier, the bias, the replica, the clamps and the copy that feeds the termination, which carries up to 16 uA at full scale. The row signal_supply holds it to the 180 uA that the supply table gives the amplifier.
+The figure is the cell's own vdd current, the larger of its values at 0.5 and 16 LSB. It holds the amplifier, the bias, the replica, the clamps and the copy that feeds the termination, which carries up to 18 uA at full scale with the pedestal. The figures come from the signoff run of Results. The pedestal's own 2 uA through the input unit comes from reference15's iped and counts in the reference (doc/reference.md). The row signal_supply holds it to the 180 uA that the supply table gives the amplifier.
 
 ## Layout
 
 `SignalMirror` in src/signal_mirror.rs builds the array with `CentroidArray`, whose gate line is a port of its own and whose first output, the input unit, keeps its drain line apart from it. The amplifier's slots form six composite blocks stacked beside the array, and nets shared between blocks join on Metal4 columns. CT is the kit's cmim, drawn by `Mim` in src/mim.rs, over the array's right part, with Metal4 legs down to the tracks of iin and term.
 
-The cell measures 70.9 um by 71.685 um, 5,082 um2, by the GDS boundary of the build of branch i22-sig at commit 9dee314. Release 2 measured 59.98 um by 70.685 um, 4,240 um2. The array measures 45.23 um by 71.685 um. CT stands over its right part, and its bottom plate reaches 3.9 um past the array's edge, 2.7 um over the amplifier's blocks. The plan allowed about 3,000 um2 for the mirror.
+The cell measures 70.9 um by 71.685 um, 5,082 um2, by the GDS boundary of the build of branch i22-sig at commit 9dee314. Release 2 measured 59.98 um by 70.685 um, 4,240 um2. The larger copies, pair and CT add 842 um2, where the plan expected about 800 um2 for the copies. The array measures 45.23 um by 71.685 um. CT stands over its right part, and its bottom plate reaches 3.9 um past the array's edge, 2.7 um over the amplifier's blocks. The plan allowed about 3,000 um2 for the mirror.
 
 The input unit's drain line runs beside the gate line for the array's height, and the extraction of release 2 gave 41 fF between iin and the gate line. That capacitance works against the loop, since it couples the line into the node that the loop senses. Moving the input unit off the first place of the array would lower it and is left for the next layout change.

@@ -31,23 +31,24 @@ The threshold of comparator 15 moves by copy 15's error against the current it i
 
 ## Terms by temperature
 
-Three sigma in LSB, about the mean, with the thesis's Tables 3.2 and 3.3 beside. The thesis gives 70 C and 175 C where we run 125 C, so its 70 C stands beside our 125 C.
+From `signoff run signoff/cells.toml` and `signoff run signoff/flash4.toml` in the working tree at commit 59c17bb, and `study/mismatch.py build/signoff` on their runs. Three sigma in LSB, about the mean, with the thesis's Tables 3.2 and 3.3 beside. The thesis gives 70 C and 175 C where we run 125 C, so its 70 C stands beside our 125 C. Our copies at 1 and 16 LSB carry 3 uA and 18 uA, and our levels 1 and 15 take 3 and 17 units, where the thesis's carry 1 and 16 uA and take 1 and 15 units.
 
 | temperature | copy at 1 LSB | thesis | copy at 16 LSB | thesis | level 1 | thesis | level 15 | thesis |
 |---|---|---|---|---|---|---|---|---|
-| -40 C | 0.070 | 0.056 | 0.399 | 0.347 | 0.024 | 0.037 | 0.148 | 0.272 |
-| 27 C | 0.057 | 0.044 | 0.327 | 0.314 | 0.022 | 0.029 | 0.132 | 0.217 |
-| 125 C | 0.043 | 0.040 at 70 C | 0.255 | 0.299 at 70 C | 0.019 | 0.026 at 70 C | 0.116 | 0.194 at 70 C |
+| -40 C | 0.118 | 0.056 | 0.341 | 0.347 | 0.051 | 0.037 | 0.192 | 0.272 |
+| 27 C | 0.095 | 0.044 | 0.280 | 0.314 | 0.045 | 0.029 | 0.170 | 0.217 |
+| 125 C | 0.072 | 0.040 at 70 C | 0.227 | 0.299 at 70 C | 0.039 | 0.026 at 70 C | 0.146 | 0.194 at 70 C |
 
-| temperature | root-sum-square at level 15, 3 sigma (LSB) | thesis, Equation 3.27 on its own sigmas |
-|---|---|---|
-| -40 C | 0.425 | 0.442 |
-| 27 C | 0.353 | 0.382 |
-| 125 C | 0.280 | 0.358 at 70 C |
+| temperature | copy at 15 LSB + pedestal | pedestal | level 15 - pedestal | root-sum-square at level 15 | thesis, Equation 3.27 on its own sigmas |
+|---|---|---|---|---|---|
+| -40 C | 0.330 | 0.043 | 0.182 | 0.377 | 0.442 |
+| 27 C | 0.271 | 0.037 | 0.160 | 0.315 | 0.382 |
+| 125 C | 0.218 | 0.032 | 0.138 | 0.258 | 0.358 at 70 C |
 
 - -40 C is the worst temperature for every term, as in the thesis. The threshold's share grows as the overdrive shrinks in the cold.
-- Our copy spreads more than the thesis's and our reference less. The plan gave the reference a diode of 8 units and the kit's better PMOS matching, and kept the copy at 28 um2 a unit.
-- At -40 C the copy at 16 LSB carries 88 % of the variance.
+- The root-sum-square at level 15 is 0.377 LSB at -40 C, within the plan's 0.42 LSB. Release 2 read 0.425 LSB without the pedestal on copies of 28 um2. The copies of 33.8 um2 and the longer unit buy back the cost of the pedestal and 0.05 LSB more.
+- At -40 C the copy at 15 LSB + pedestal carries 77 % of the variance.
+- The terms at 1 LSB and level 1 lie above the thesis's, because with the pedestal they carry three units where the thesis's carry one. The stretch rows that take them, signal_1_mc and reference_1_mc, are missed (doc/sigmirror.md and doc/reference.md, Monte Carlo).
 
 ## Pelgrom estimate
 
@@ -58,7 +59,7 @@ The kit's mos_tt_mismatch section draws for each instance a threshold shift of d
 | sg13_lv_nmos | 3.9 | 0.50 | 4 | 2 |
 | sg13_lv_pmos | 2.2 | 0.33 | 4 | 2 |
 
-gm/Id comes from DC sweeps of the kit's typical devices in ngspice at -40 C, the copy at 3 uA, 17 uA and 18 uA and the reference unit at 1 uA, each of the size that the cells' TOML files give. It is 7.55 /V for the copy at 16 uA, 22.2 /V at 1 uA, and 10.2 /V for the reference unit at 1 uA.
+gm/Id comes from DC sweeps of the kit's typical devices in ngspice at -40 C, the copy at 3 uA, 17 uA and 18 uA and the reference unit at 1 uA, each of the size that the cells' TOML files give. For the copy of two half units of W 2.6 um and L 6.5 um it is 14.56 /V at 3 uA, 7.00 /V at 17 uA and 6.81 /V at 18 uA, and 10.17 /V for the reference unit at 1 uA.
 
 - A copy against the input scatters by sqrt(2) times one device, times its current in uA, I_OUT + 2.
 - A level of n units less the pedestal of p units, both mirrored from the diode of D units, scatters by one unit times sqrt(n + p + (n - p)^2 / D). The diode's error moves both, so only their difference of n - p units takes it.
@@ -67,13 +68,16 @@ gm/Id comes from DC sweeps of the kit's typical devices in ngspice at -40 C, the
 
 | term | one device (%) | 3 sigma, Pelgrom (LSB) | 3 sigma, Monte Carlo (LSB) |
 |---|---|---|---|
-| copy at 1 LSB | 1.644 | 0.070 | 0.070 |
-| copy at 16 LSB | 0.576 | 0.391 | 0.399 |
-| level 1 | 0.849 | 0.027 | 0.024 |
-| level 15 | 0.849 | 0.167 | 0.148 |
-| root-sum-square at level 15 | | 0.426 | 0.425 |
+| copy at 1 LSB | 0.987 | 0.126 | 0.118 |
+| copy at 15 LSB + pedestal | 0.490 | 0.353 | 0.330 |
+| copy at 16 LSB | 0.478 | 0.365 | 0.341 |
+| level 1 | 0.849 | 0.052 | 0.051 |
+| level 15 | 0.849 | 0.186 | 0.192 |
+| pedestal | 0.849 | 0.040 | 0.043 |
+| level 15 - pedestal | 0.849 | 0.175 | 0.182 |
+| root-sum-square at level 15 | | 0.394 | 0.377 |
 
-The estimate agrees with the samples within the scatter of 40 samples. Level 15 reads 11 % high, where the width term of the reference's 1 um fingers, 0.28 % a finger, is the largest part after the threshold. With the plan's 8.0 /V in place of 7.55 /V the copy at 16 LSB would read 0.413 LSB and the root-sum-square 0.445 LSB, so the plan's 0.418 LSB rests on a gm/Id near 7.6 /V, the figure of review R4.
+The estimate agrees with the samples within the scatter of 40 samples, which is 0.81 to 1.18 of the true sigma nine times in ten. The copy reads 7 % below the estimate and the reference 4 % above it. The schematic study that chose the copy's size (doc/sigmirror.md) gave 0.359 LSB for the copy at 17 uA over 200 samples, between the estimate and this run.
 
 ## Independence
 
@@ -81,16 +85,18 @@ The study correlates copy15_lsb with level15_lsb - pedestal_lsb over the mirrors
 
 | figure at -40 C | value |
 |---|---|
-| combined_lsb, mean (LSB) | -0.013 |
-| combined_lsb, 3 sigma (LSB) | 0.384 |
-| combined_lsb, mean minus and plus 3 sigma (LSB) | -0.397 to 0.372 |
-| root-sum-square of the cells runs, 3 sigma (LSB) | 0.425 |
-| ratio of the two | 0.90 |
-| correlation of copy15_lsb and level15_lsb in the mirrors samples | 0.04 |
-| 90 % interval of a 40-sample 3 sigma about the root-sum-square (LSB) | 0.345 to 0.503 |
+| combined_lsb, mean (LSB) | -0.018 |
+| combined_lsb, 3 sigma (LSB) | 0.429 |
+| combined_lsb, mean minus and plus 3 sigma (LSB) | -0.447 to 0.411 |
+| root-sum-square of the cells runs, 3 sigma (LSB) | 0.377 |
+| ratio of the two | 1.14 |
+| pedestal_lsb in the mirrors samples, 3 sigma (LSB) | 0.043 |
+| root-sum-square of the mirrors samples' own terms, 3 sigma (LSB) | 0.414 |
+| correlation of copy15_lsb and level15_lsb - pedestal_lsb in the mirrors samples | -0.095 |
+| 90 % interval of a 40-sample 3 sigma about the root-sum-square (LSB) | 0.306 to 0.445 |
 
-- The copy and the level are not correlated, and the combined spread lies inside the interval that the root-sum-square predicts for 40 samples. The assumption of independence holds.
-- The mirrors bench reads the copy at 15 LSB and the root-sum-square takes it at 16 LSB, as the thesis does, which puts the ratio a little below one for independent terms.
-- A 40-sample sigma lies within 0.81 to 1.18 of the true sigma nine times in ten (chi-square with 39 degrees of freedom). The same budget can therefore read anywhere from about 0.35 LSB to 0.50 LSB from one seed set to the next.
+- The copy and the reference side are barely correlated, and the combined spread lies inside the interval that the root-sum-square predicts for 40 samples. The assumption of independence holds.
+- The mirrors bench draws its own samples of both cells, so its terms differ from the cells runs' by the scatter of 40 samples. Its own root-sum-square, 0.414 LSB, lies 3.5 % below its combined 3 sigma, as a correlation of -0.095 predicts.
+- A 40-sample sigma lies within 0.81 to 1.18 of the true sigma nine times in ten (chi-square with 39 degrees of freedom). The same budget can therefore read anywhere from about 0.31 LSB to 0.45 LSB from one seed set to the next.
 
-mirror_spread reads -0.397 LSB at its worse end and is met. mirror_spread_corners, the same row at ss_cold and ff_cold, reads -0.400 LSB and is met too. The combined 3 sigma of 0.384 LSB is within the plan's 0.418 LSB. The root-sum-square of 0.425 LSB is not, by 2 %, and at its upper 90 % bound the same design could read 0.503 LSB on another seed set. The copy is where a larger margin would come from.
+mirror_spread reads -0.447 LSB at its worse end and is met. mirror_spread_corners, the same row at ss_cold and ff_cold, reads -0.446 LSB and is met too. The root-sum-square of 0.377 LSB is within the plan's 0.42 LSB. The combined 3 sigma of this seed set, 0.429 LSB, is 2 % past it and within the row.

@@ -167,17 +167,17 @@ The bench of release 2 centred its band on the copy's value at the end of a 200 
 
 ## Extraction
 
-The cell is extracted without wire resistance (parasitics = "c"). We ran sigcopy once at every corner on signoff's extraction of release 2's layout with and without resistance, and no figure moved by a tenth of its margin. The table gives each figure at the corner where it is closest to its row, for release 2. We have not repeated the comparison on the layout of this release.
+The cell is extracted without wire resistance (parasitics = "c"). We ran sigcopy once at every corner on signoff's extraction of this release's layout with and without resistance, by hand with the environment that signoff gives the command, at commit f6a9467. No figure moved by more than a tenth of its margin, and the overshoot came within 1 % of that tenth. The table gives each figure at the corner where it is closest to its row.
 
-| figure | corner | without resistance | with resistance | row |
-|---|---|---|---|---|
-| overshoot_pct | ss_hot | 12.29 % | 12.42 % | at most 15 % |
-| err_half_lsb | ff_cold | 0.01728 LSB | 0.01726 LSB | within 0.02 LSB |
-| copy_error_lsb | ff_cold | 0.0325 LSB | 0.0325 LSB | within 0.1 LSB |
-| supply_ua | ff_cold | 98.2 uA | 97.0 uA | at most 180 uA |
-| settle_ns | ss_hot | 202.67 ns | 206.15 ns | at most 7 ns, missed |
+| figure | corner | without resistance | with resistance | a tenth of the margin | row |
+|---|---|---|---|---|---|
+| overshoot_pct | ss_hot | 12.578 % | 12.819 % | 0.242 % | at most 15 % |
+| err_half_lsb | ff_cold | 0.01327 LSB | 0.01303 LSB | 0.00067 LSB | within 0.02 LSB |
+| copy_error_lsb | ss_hot | -0.0510 LSB | -0.0542 LSB, the worst copy | 0.0049 LSB | within 0.1 LSB |
+| supply_ua | ff_cold | 99.7 uA | 98.4 uA | 8.0 uA | at most 180 uA |
+| settle_ns | ss_hot | 224.0 ns | 227.4 ns | | at most 7 ns, missed |
 
-With resistance the copies at 16 LSB spread by up to 0.0039 LSB from one another, from their source rails, and copy 15 reads up to 0.0036 LSB lower. Without it every copy reads the same. The Monte Carlo rows read the same DC figures, so the same holds for them. Resistance extraction of the cell takes about 6 s, so it can come back whenever a layout or drive change needs it. The class-AB drive of release 3 has a gate line of higher bandwidth, where the line's resistance may matter, and its run repeats this comparison.
+With resistance the copies at 16 LSB spread by up to 0.0043 LSB from one another, from their source rails. Without it every copy reads the same. The Monte Carlo rows read the same DC figures, so the same holds for them. Release 2's cell gave 12.29 % and 12.42 % of overshoot in the same comparison. The class-AB drive of release 3 has a gate line of higher bandwidth, where the line's resistance may matter, and its run repeats this comparison.
 
 ## Slewing
 

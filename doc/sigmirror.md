@@ -218,6 +218,6 @@ The figure is the cell's own vdd current, the larger of its values at 0.5 and 16
 
 `SignalMirror` in src/signal_mirror.rs builds the array with `CentroidArray`, whose gate line is a port of its own and whose first output, the input unit, keeps its drain line apart from it. The amplifier's slots form six composite blocks stacked beside the array, and nets shared between blocks join on Metal4 columns. CT is the kit's cmim, drawn by `Mim` in src/mim.rs, over the array's right part, with Metal4 legs down to the tracks of iin and term.
 
-The cell measures 70.9 um by 71.685 um, 5,082 um2, by the GDS boundary of the build of branch i22-sig at commit 9dee314. Release 2 measured 59.98 um by 70.685 um, 4,240 um2. The larger copies, pair and CT add 842 um2, where the plan expected about 800 um2 for the copies. The array measures 45.23 um by 71.685 um. CT stands over its right part, and its bottom plate reaches 3.9 um past the array's edge, 2.7 um over the amplifier's blocks. The plan allowed about 3,000 um2 for the mirror.
+The cell measures 70.9 um by 71.685 um, 5,082 um2, by the GDS boundary of the build at commit 9dee314, which signoff gives as 5,082.5 um2. Release 2 measured 59.98 um by 70.685 um, 4,240 um2. The larger copies, pair and CT add 842 um2, where the plan expected about 800 um2 for the copies. The array measures 45.23 um by 71.685 um. CT stands over its right part, and its bottom plate reaches 3.9 um past the array's edge, 2.7 um over the amplifier's blocks. The plan allowed about 3,000 um2 for the mirror.
 
 The input unit's drain line runs beside the gate line for the array's height, and the extraction of release 2 gave 41 fF between iin and the gate line. That capacitance works against the loop, since it couples the line into the node that the loop senses. Moving the input unit off the first place of the array would lower it and is left for the next layout change.

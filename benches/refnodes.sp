@@ -76,7 +76,9 @@ end
 * Gear integration, since the trapezoidal rule rings in the current of an ideal source that
 * drives the extracted RC net.
 option method=gear
-tran 0.2n 60n 0 0.5n
+* Steps of at most 20 ps, since the current into level 15 just after the fall is fast on the
+* extracted RC net and longer steps integrate it short.
+tran 20p 60n 0 20p
 let before = i(vnode15)[0]
 let after = time ge 29.1n
 let kick_lsb = vecmax(abs(i(vnode15) - before)*after)*1e6

@@ -83,12 +83,12 @@ A second reviewer read only the plan and reported six cases, S1 to S6, none of t
      - When nodes 1 to 14 fall on an input step, their gate-drain overlap pulls the reference gate line down, and only the 4-unit diode restores it. Every level reads high for hundreds of nanoseconds.
      - met on reference15; the conversion step is not built yet
      - The reference keeps level 15 within 0.1 LSB of its DC value from 9 ns (the mirror's share) after a 0.5 V, 100 ps fall of nodes 1 to 14, at every corner. The conversion bench adds a step from 0 to 14.5 LSB at each polarity.
-     - The kick case of refnodes on the extracted reference15, held by the row reference_kick. In signoff run signoff/cells.toml with the pedestal level 15 reads at most 0.081 LSB off from 9 ns, at ss_cold, where the uncascoded array of the schematic study below lifted level 14 by 0.87 LSB. The 0 to 14.5 LSB conversion step is not built yet.
+     - The kick case of refnodes on the extracted reference15, held by the row reference_kick. In signoff run signoff/cells.toml with the pedestal level 15 reads at most 0.080 LSB off from 9 ns, at ss_cold, where the uncascoded array of the schematic study below lifted level 14 by 0.87 LSB. The 0 to 14.5 LSB conversion step is not built yet.
    * - S2
      - The planned overload case steps from -14.5 uA to +0.25 uA only. Coming from idle, node 15 sits about 0.2 V above the trip point at ss_cold and returns on 0.25 uA, which takes far longer than the 6 ns slot.
      - confirmed, still open (and listed)
      - cmpdelay runs the overload case both ways, -14.5 uA to +0.25 uA and +15 uA to -0.25 uA, with the array node capacitance, and prints the worse as delay_overload_ns. The conversion bench adds a step from 0 to 15.5 LSB at each polarity.
-     - cmpdelay runs both directions. In signoff run signoff/cells.toml the +15 to -0.25 uA case takes 26.56 ns at ss_cold against 27.32 ns the other way, so neither direction meets the slot. The conversion step from 0 to 15.5 LSB is not built yet.
+     - cmpdelay runs both directions. In signoff run signoff/cells.toml at ss_cold the -14.5 to +0.25 uA case takes 27.32 ns. The +15 to -0.25 uA case reaches its first right decision after 26.57 ns, but with the input held at -0.25 uA the decision turns wrong again in the following conversion, so that case is not recovered within the bench's 40 ns window. Neither direction meets the slot. The conversion step from 0 to 15.5 LSB is not built yet.
    * - S3
      - On a falling step the input unit's drain collapses below V_X, and a small new current recharges it slowly, so the copies read zero meanwhile. A step that ends at code 0 cannot see this.
      - confirmed, met in sigcopy; conversion step not built yet
@@ -219,7 +219,7 @@ A third reviewer read the release 2 changes of the plan and worked T1 to T4, sev
      - Cascodes on the levels whose gate line hangs on a bias diode alone still pass the kick of nodes 1 to 14 on to level 15, which reads 0.34 LSB high 9 ns after the fall at ss_cold.
      - met on reference15; the conversion step is not built yet
      - About 4 pF of MOS capacitance from the cascode gate line to vdd and a bias branch of 2 uA or more. kick_lsb runs with the real bias branch and a row of our own holds it within 0.1 LSB.
-     - refnodes kick_lsb at every corner, 0.059 to 0.081 LSB with the pedestal and a 6.0 pF capacitor. Release 2 read 0.054 to 0.073 LSB with 4.0 pF and 0.18 to 0.23 LSB with the capacitor deleted from the extracted netlist (doc/reference.md, Kick of falling nodes). The conversion step from 0 to 14.25 LSB is not built yet.
+     - refnodes kick_lsb at every corner, 0.059 to 0.080 LSB with the pedestal and a 6.0 pF capacitor. Release 2 read 0.054 to 0.073 LSB with 4.0 pF and 0.18 to 0.23 LSB with the capacitor deleted from the extracted netlist (doc/reference.md, Kick of falling nodes). The conversion step from 0 to 14.25 LSB is not built yet.
    * - T2
      - Bisecting the conversion delay on the whole top costs about 212 transients and takes CI past 60 minutes on 2 cores.
      - not built yet
@@ -274,7 +274,7 @@ Release 2 left both analog blocks outside their shares of the conversion time, s
      - The mirror's 0.25 LSB and the comparator's 0.25 LSB use the whole margin of a step that ends 0.25 LSB from a transition, and the reference kick has no share. From 0 to 14.25 LSB comparator 14 is left with -0.07 to -0.1 LSB and decides one period late.
      - critical
      - Every conversion case has an error budget at the decision. For 0 to 14.25 LSB it is 0.1 LSB for the mirror, 0.05 LSB for the kick and 0.1 LSB for the comparator. The kick is read over the comparator's integration window.
-     - Not built yet (part:bench:conversion_budget). refnodes reads the kick from 9 ns after the fall, 0.059 to 0.081 LSB, and kick_window_lsb its mean over the integration window from the release to the next hold, 0.012 to 0.039 LSB (doc/reference.md, Kick of falling nodes).
+     - Not built yet (part:bench:conversion_budget). refnodes reads the kick from 9 ns after the fall, 0.059 to 0.080 LSB, and kick_window_lsb its mean over the integration window from the release to the next hold, 0.038 to 0.068 LSB. That is within the 0.07 LSB share and above the 0.05 LSB share at tt, ss_cold and ff_cold (doc/reference.md, Kick of falling nodes).
    * - U4
      - The 9 ns share covers the input stage and the signal mirror together, but the mirror's own target was 9 ns too. At 70 MHz with 60 degrees a 15 LSB step needs up to 11.3 ns to reach 0.25 LSB before the input stage is counted.
      - critical

@@ -312,9 +312,10 @@ def test_refnodes_counts_from_nine_ns_after_the_fall_in_either_sense(tmp_path):
 def test_refnodes_window_mean_of_an_exponential_kick_by_hand(tmp_path):
     # Node 14 falls 0.5 V at 20 ns, so a gain of 1 uA/V takes 0.5 uA off level 15, decaying with tau.
     # Its mean over the window from 20 ns to 35 ns is -0.5 uA x tau / 15 ns x (1 - exp(-15 ns / tau)),
-    # -0.2590 LSB for tau = 10 ns and -0.1584 LSB for 5 ns. The 0.1 ns fall and Gear's method at steps
-    # of up to 0.5 ns move the bench's figure by a few tenths of a percent.
-    for tau in (10.0, 5.0):
+    # -0.2590 LSB for tau = 10 ns, -0.1584 LSB for 5 ns and -0.0333 LSB for 1 ns. The 0.1 ns fall and
+    # Gear's method at steps of up to 20 ps move the bench's figure by a few tenths of a percent, where
+    # steps of up to 0.5 ns read the 1 ns kick 5 % short.
+    for tau in (10.0, 5.0, 1.0):
         mean = -0.5 * tau / 15 * (1 - math.exp(-15 / tau))
         for gain in (1.0, -1.0):
             figures = printed(REFNODES, reference(kick=gain, tau=f"{tau}n"), tmp_path, kit(tmp_path))

@@ -61,7 +61,7 @@ From `signoff run signoff/cells.toml` on the extracted comparator, one run a cor
 |---|---|---|---|---|---|---|---|---|
 | tt | 6.56 | 5.48 | 6.41 | 9.39 | not decided | 24.55 | 3.52 | 0.478 |
 | ss_hot | 9.20 | 8.10 | 9.41 | 22.41 | not decided | 28.66 | 2.03 | 0.435 |
-| ss_cold | 9.44 | 7.34 | 9.67 | 14.22 | not decided | 27.32 | 1.50 | 0.464 |
+| ss_cold | 9.44 | 7.34 | 9.67 | 14.22 | not decided | 27.32, and not recovered from +15 uA within 40 ns | 1.50 | 0.464 |
 | ff_cold | 5.24 | 3.55 | 4.47 | 10.69 | not decided | 23.35 | 7.19 | 0.515 |
 | limit | 10 | 1.047 | 2.298 | 5.99 | 15.847 ns | 6 | 6 | |
 
@@ -79,10 +79,10 @@ The thesis's Table 3.1 gives the stretch bounds, 1.047 ns at 10 uA down to 15.84
 |---|---|---|
 | tt | 21.35 | 24.55 |
 | ss_hot | 28.66 | 26.57 |
-| ss_cold | 27.32 | 26.57 |
+| ss_cold | 27.32 | 26.57 to the first right decision only, not recovered within 40 ns |
 | ff_cold | 11.76 | 23.35 |
 
-A full-scale current overwhelms the reset while the latch holds. With 15 uA flowing in, the first inverter cannot sink it through the reset gate, and at ss_cold iin sits at 0.87 V when the latch releases. With 14.5 uA drawn out it falls below ground. After the release the follower on the far side drains the node back towards the trip point, and then amp must slew from a rail to the second inverter's threshold on the small difference current. In the +15 to -0.25 uA case at ss_cold the node reaches the trip point 15.3 ns after the release, and out follows 11.3 ns later.
+A full-scale current overwhelms the reset while the latch holds. With 15 uA flowing in, the first inverter cannot sink it through the reset gate, and at ss_cold iin sits at 0.87 V when the latch releases. With 14.5 uA drawn out it falls below ground. After the release the follower on the far side drains the node back towards the trip point, and then amp must slew from a rail to the second inverter's threshold on the small difference current. In the +15 to -0.25 uA case at ss_cold the node reaches the trip point 15.3 ns after the release, and out follows 11.3 ns later. That is the first right decision only. With the input held at -0.25 uA the next hold does not reset the node, and the decision turns wrong again in the following conversion. So this case is not recovered within the bench's 40 ns window, and cmpdelay, which changes the input to +1 uA 40 ns after the step, reads only the first right decision.
 
 ### Hand calculation of the overload recovery
 

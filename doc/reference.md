@@ -74,23 +74,27 @@ A hand estimate agrees. The kit's PMOS gives sigma(Vt) of about 2.2 mV um over t
 
 ## Kick of falling nodes
 
-The kick case of refnodes starts nodes 1 to 14 at 0.6 V and drops them to 0.1 V in 100 ps at 20 ns, while level 15, I_MIN and I_P stay at the trip point. kick_lsb is level 15's largest distance from its value before the fall, from 9 ns after the fall to 60 ns. A row of our own, reference_kick, holds it within 0.1 LSB. kick_window_lsb is the signed mean of the same error over the comparator's integration window. The conversion starts at a release of the latch, and the next hold follows 15 ns later (doc/comparator.md), so the window runs from the fall to 15 ns after it. The node integrates the difference current, so this mean is what moves a decision. The error budget at the decision gives the kick 0.07 LSB on the steps that end half an LSB from a transition and 0.05 LSB on the step to 14.25 LSB.
+The kick case of refnodes starts nodes 1 to 14 at 0.6 V and drops them to 0.1 V in 100 ps at 20 ns, while level 15, I_MIN and I_P stay at the trip point. kick_lsb is level 15's largest distance from its value before the fall, from 9 ns after the fall to 60 ns. A row of our own, reference_kick, holds it within 0.1 LSB. kick_window_lsb is the signed mean of the same error over the comparator's integration window. The conversion starts at a release of the latch, and the next hold follows 15 ns later (doc/comparator.md), so the window runs from the fall to 15 ns after it. The node integrates the difference current, so this mean is what moves a decision. The error budget at the decision gives the kick 0.07 LSB on the steps that end half an LSB from a transition and 0.05 LSB on the step to 14.25 LSB. The line dip is the cascode gate line's largest fall below its value before the fall, read from 20.2 ns.
+
+The table is from `signoff run signoff/cells.toml` in the working tree at commit c0b590b, with the deck's steps of at most 20 ps. The current into level 15 in the first nanosecond after the fall is fast on the extraction with wire resistance, and longer steps integrate it short. Halving the step to 10 ps moved kick_window_lsb at ss_cold by 0.5 %.
 
 | corner | kick_lsb (LSB) | kick_window_lsb (LSB) | line dip (mV) |
 |---|---|---|---|
-| tt | 0.059 | 0.024 | 9.7 |
-| ss_hot | 0.069 | 0.012 | 11.4 |
-| ss_cold | 0.081 | 0.039 | 10.2 |
-| ff_cold | 0.060 | 0.029 | 9.3 |
+| tt | 0.059 | 0.052 | 12.7 |
+| ss_hot | 0.069 | 0.038 | 13.5 |
+| ss_cold | 0.080 | 0.068 | 13.1 |
+| ff_cold | 0.060 | 0.057 | 12.5 |
 | limit | at most 0.1 | | |
 
-Release 2 read 0.073 LSB at ss_cold with MCAP of 40 um. The cascodes of levels 1 to 14 grew from 210 um to 266 um with the pedestal, and level 15 carries 17 uA, so with that capacitor the schematic's kick rose by 35 %. MCAP of 60 um brought the schematic back to 2.5 % above release 2, and the extracted cell reads 11 % above it. Without MCAP release 2's extracted cell read 0.234 LSB at ss_cold.
+kick_window_lsb is within the kick's 0.07 LSB share at every corner and above its 0.05 LSB share of the step to 14.25 LSB at tt, ss_cold and ff_cold. No row holds it yet, since the budget at the decision is not built (part:bench:conversion_budget).
+
+Release 2 read 0.073 LSB at ss_cold with MCAP of 40 um. The cascodes of levels 1 to 14 grew from 210 um to 266 um with the pedestal, and level 15 carries 17 uA, so with that capacitor the schematic's kick rose by 35 %. MCAP of 60 um brought the schematic back to 2.5 % above release 2, and the extracted cell reads 10 % above it. Without MCAP release 2's extracted cell read 0.234 LSB at ss_cold.
 
 The bench integrates with Gear's method. On an earlier layout of the block, with the trapezoidal rule, the current of the ideal source on level 15, which drives the extracted RC net, rang by 1.45 LSB after the fall while no node voltage moved, and Gear's method gave 0.074 LSB on the same netlist.
 
 ### Hand calculation of the line dip
 
-At ss_cold a 2 um cascode of L 1 um couples 1.01 fF from drain to gate in saturation, from an AC run of one device in the kit's models. Levels 1 to 14 hold 266 um of cascode, so their fall of 0.5 V pushes 134 fF x 0.5 V onto the line. We take the 11.1 fF of wiring between their nodes and the line from release 2's extraction, 73 fC in all. The line holds MCAP, 6.02 pF at ss_cold, about 0.2 pF of wiring, 0.16 pF of cascode gate-drain overlap, and the cascodes' gate-source capacitance, 2.55 pF for 328 um, which the sources partly follow. The charge over 6.38 pF without the gate-source part gives 11.4 mV, and over 8.93 pF with all of it 8.1 mV. The extracted run dips by 10.2 mV, inside that range.
+At ss_cold a 2 um cascode of L 1 um couples 1.01 fF from drain to gate in saturation, from an AC run of one device in the kit's models. Levels 1 to 14 hold 266 um of cascode, so their fall of 0.5 V pushes 134 fF x 0.5 V onto the line. We take the 11.1 fF of wiring between their nodes and the line from release 2's extraction, 73 fC in all. The line holds MCAP, 6.02 pF at ss_cold, about 0.2 pF of wiring, 0.16 pF of cascode gate-drain overlap, and the cascodes' gate-source capacitance, 2.55 pF for 328 um, which the sources partly follow. The charge over 6.38 pF without the gate-source part gives 11.4 mV, and over 8.93 pF with all of it 8.1 mV. The bench's 13.1 mV at ss_cold lies above that range, because the line is still settling at 20.2 ns. During the 100 ps fall about 0.7 mA flows onto the line, and its wire resistance holds the cascode gates away from MCAP. A one-off run of the same deck at ss_cold with steps of 10 ps, writing the line's waveform, shows the gate of level 13's cascode, the point the bench reads, 42 mV down at the end of the fall and MCAP's gate 24 mV down. Both settle at 8.3 mV within 0.5 ns. That settled dip lies inside the range, near the end that counts all of the gate-source capacitance.
 
 ## Extraction
 

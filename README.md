@@ -32,27 +32,27 @@ crates.io serves `gds21` and `lef21` only as 3.0.0-pre.2 for the 3.x line, so we
 
 `make test` prints the time of each step and a table of signoff's own time for each check, which includes the wait for a core. The Monte Carlo samples rerun only DC decks, and each layout is extracted with wire resistance only where a one-off run showed that it moves a figure by more than a tenth of its margin.
 
-The last measurement was .ci/run on a clean clone of commit f6a9467 with an empty HOME, pinned to two cores with `taskset -c 0,1` on an otherwise idle machine. It passed in 26 min 24 s, of which `make test` took 1,583 s. Runs of earlier commits took 19 min 38 s at d35f6d5 and 25 min 4 s at 3f68325, before the pedestal, and a run on this kind of machine may vary by about 15 %.
+The last measurement was .ci/run on a clean clone of commit 0616dd9 with an empty HOME, pinned to two cores with `taskset -c 0,1` on an otherwise idle machine. It passed in 23 min 39 s, of which `make test` took 1,419 s. Runs of earlier commits took 26 min 24 s at f6a9467 with the pedestal, and 19 min 38 s at d35f6d5 and 25 min 4 s at 3f68325 before it, and a run on this kind of machine may vary by about 15 %.
 
 | step | s |
 |---|---|
-| views, with the crate built from nothing | 74 |
-| cargo test | 29 |
-| Python tests, with their environment made | 131 |
-| PCell XOR, gradient and ring checks | 19 |
-| signoff primitives | 146 |
-| signoff sizes | 48 |
-| signoff cells | 778 |
-| signoff flash4 | 357 |
+| views, with the crate built from nothing | 54 |
+| cargo test | 20 |
+| Python tests, with their environment made | 106 |
+| PCell XOR, gradient and ring checks | 12 |
+| signoff primitives | 109 |
+| signoff sizes | 41 |
+| signoff cells | 805 |
+| signoff flash4 | 271 |
 
 | configuration | drc | lvs | pex | spec | faults |
 |---|---|---|---|---|---|
-| primitives | 30 | 36 | 40 | 119 | 26 |
-| sizes | 47 | 22 | 21 | 21 | |
-| cells | 71 | 72 | 95 | 708 | 69 |
-| flash4 | 36 | 6 | 5 | 356 | |
+| primitives | 24 | 22 | 22 | 86 | 23 |
+| sizes | 40 | 23 | 21 | 28 | |
+| cells | 57 | 58 | 107 | 758 | 46 |
+| flash4 | 21 | 4 | 3 | 270 | |
 
-signoff runs a configuration's checks side by side, so its times overlap. In cells the 124 runs of reflevels on the extraction with wire resistance add up to 590 s, by the times of their command and log files, so about 5 minutes of the spec check on two cores, and in flash4 the 124 runs of the mirrors bench take the whole of it. Release 2 as it landed took 96.7 minutes in the same way, with other work on the machine's other cores. Its cells configuration alone took 74 minutes, 28 of them in Magic's resistance extraction of reference15.
+signoff runs a configuration's checks side by side, so its times overlap. In cells the 124 runs of reflevels on the extraction with wire resistance add up to 463 s and the four runs of refnodes, at steps of 20 ps, to 499 s, by the times of their command and log files, so about 8 minutes of the spec check on two cores, and in flash4 the 124 runs of the mirrors bench take the whole of it. Release 2 as it landed took 96.7 minutes in the same way, with other work on the machine's other cores. Its cells configuration alone took 74 minutes, 28 of them in Magic's resistance extraction of reference15.
 
 ## Cells
 
